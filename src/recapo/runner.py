@@ -1,0 +1,313 @@
+"""Render SPICE deck templates, run ngspice once per deck, and cache parsed results by deck hash.
+
+Conventions every deck template in decks/ follows:
+  * It is a string.Template: ${name} placeholders. ${model_lib} and ${process} come from the
+    corner; everything else the caller passes.
+  * Header lines declare what a good run must produce:
+        *@meas name1 name2 ...     each must appear in the log as `name = value` (finite)
+        *@data file.dat ...        each must be written (wrdata) and hold only finite numbers
+  * Files are written relative to the run folder (the deck text never names a path of this
+    session, so its hash is stable across clones).
+Results are {"meas": {name: [values in print order]}, "data": {file: 2-D array}}.
+A run that shows a convergence error, a failed or missing .meas, or a NaN raises SimError naming
+the deck; nothing is cached for it and no default stands in.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .kit import DECKS, REPO, kit
+
+SPICEINIT = "set num_threads=1\n"
+
+_ERROR_PATTERNS = [
+    r"timestep too small",
+    r"singular matrix",
+    r"no convergence",
+    r"iteration limit reached",
+    r"gmin stepping failed",
+    r"source stepping failed",
+    r"simulation\(s\) aborted",
+    r"doAnalyses:",
+    r"^\s*error",
+    r"measure .* failed",
+    r"meas\w* .*failed",
+    r"could not find",
+    r"unknown (model|subckt|device)",
+    r"fatal",
+]
+_ERROR_RE = re.compile("|".join(f"(?:{p})" for p in _ERROR_PATTERNS), re.I | re.M)
+_MEAS_RE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|-?inf)\b", re.M | re.I)
+
+
+class SimError(RuntimeError):
+    """A deck that did not give a converged, complete result."""
+
+    def __init__(self, deck: "Deck", why: str):
+        super().__init__(f"deck {deck.name} [{deck.hash[:12]}]: {why}")
+        self.deck = deck
+        self.why = why
+
+
+def work_dir() -> Path:
+    return Path(os.environ.get("RECAPO_WORK", REPO / "work"))
+
+
+_VERSION_LOCK = threading.Lock()
+_VERSION: str | None = None
+
+
+def ngspice_version() -> str:
+    global _VERSION
+    with _VERSION_LOCK:
+        if _VERSION is None:
+            out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+            m = re.search(r"ngspice-\S+", out)
+            if not m:
+                raise RuntimeError("ngspice not found or unreadable version")
+            _VERSION = m.group(0)
+        return _VERSION
+
+
+def render(template: str, **params) -> str:
+    """Fill decks/<template>.sp (or a path) with params; a missing placeholder is an error."""
+    path = Path(template)
+    if not path.suffix:
+        path = DECKS / f"{template}.sp"
+    text = path.read_text()
+    p = {k: _fmt(v) for k, v in params.items()}
+    try:
+        return string.Template(text).substitute(p)
+    except KeyError as e:
+        raise KeyError(f"deck template {path.name} needs parameter {e}") from None
+
+
+def _fmt(v) -> str:
+    if isinstance(v, float):
+        return f"{v:.12g}"
+    return str(v)
+
+
+def corner_params(corner_name: str) -> dict:
+    from .kit import corner
+
+    c = corner(corner_name)
+    return {"model_lib": str(kit().model_lib), "process": c.process, "temp": c.temp, "vdd": c.vdd}
+
+
+@dataclass
+class Deck:
+    name: str            # human name, e.g. cv_sweep/nfet_01v8/w0.65
+    text: str
+    meas: list[str] = field(default_factory=list)
+    data: list[str] = field(default_factory=list)
+
+    def __post_init__(self):
+        for line in self.text.splitlines():
+            if line.startswith("*@meas"):
+                self.meas += line.split()[1:]
+            elif line.startswith("*@data"):
+                self.data += line.split()[1:]
+
+    @property
+    def hash(self) -> str:
+        h = hashlib.sha256()
+        # The model path and simulator version are part of the identity of a result.
+        for part in (self.text, str(kit().model_lib), ngspice_version(), SPICEINIT):
+            h.update(part.encode())
+            h.update(b"\0")
+        return h.hexdigest()
+
+
+def make_deck(name: str, template: str, corner_name: str | None = None, **params) -> Deck:
+    if corner_name is not None:
+        params = {**corner_params(corner_name), **params}
+    return Deck(name, render(template, **params))
+
+
+# --- cache -------------------------------------------------------------------------------------
+
+def _cache_path(h: str) -> Path:
+    return work_dir() / "cache" / h[:2] / f"{h}.npz"
+
+
+def _atomic_write_npz(path: Path, arrays: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    try:
+        with os.fdopen(fd, "wb") as f:
+            np.savez(f, **arrays)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+def cache_load(h: str) -> dict | None:
+    p = _cache_path(h)
+    if not p.is_file():
+        return None
+    with np.load(p, allow_pickle=False) as z:
+        meas = json.loads(str(z["__meas__"]))
+        data = {k[5:]: z[k] for k in z.files if k.startswith("data:")}
+    return {"meas": meas, "data": data}
+
+
+def cache_store(h: str, res: dict) -> None:
+    arrays = {"__meas__": np.array(json.dumps(res["meas"]))}
+    arrays.update({f"data:{k}": v for k, v in res["data"].items()})
+    _atomic_write_npz(_cache_path(h), arrays)
+
+
+# --- running -----------------------------------------------------------------------------------
+
+_COUNT_LOCK = threading.Lock()
+
+
+def _count_run(deck: Deck) -> None:
+    # One line per real ngspice start: tests count these to prove a rerun used the cache.
+    p = work_dir() / "ngspice_runs.txt"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with _COUNT_LOCK, open(p, "a") as f:
+        f.write(f"{deck.hash} {deck.name}\n")
+
+
+def runs_count() -> int:
+    p = work_dir() / "ngspice_runs.txt"
+    return len(p.read_text().splitlines()) if p.is_file() else 0
+
+
+def parse_meas(log: str) -> dict[str, list[float]]:
+    out: dict[str, list[float]] = {}
+    for m in _MEAS_RE.finditer(log):
+        out.setdefault(m.group(1).lower(), []).append(float(m.group(2)))
+    return out
+
+
+def _read_data(path: Path) -> np.ndarray:
+    text = path.read_text()
+    rows = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith(("#", "*"))]
+    try:
+        arr = np.array([[float(x) for x in r] for r in rows], dtype=float)
+    except ValueError as e:
+        raise ValueError(f"{path.name}: non-numeric entry ({e})") from None
+    return arr
+
+
+def check_result(deck: Deck, log: str, run: Path) -> dict:
+    bad = _ERROR_RE.search(log)
+    if bad:
+        line = log[log.rfind("\n", 0, bad.start()) + 1: log.find("\n", bad.end())].strip()
+        raise SimError(deck, f"ngspice reported: {line!r}")
+    meas = parse_meas(log)
+    for name in deck.meas:
+        vals = meas.get(name.lower())
+        if not vals:
+            raise SimError(deck, f".meas {name} missing from the log")
+        if not all(math.isfinite(v) for v in vals):
+            raise SimError(deck, f".meas {name} is not finite: {vals}")
+    data = {}
+    for fname in deck.data:
+        p = run / fname
+        if not p.is_file():
+            raise SimError(deck, f"data file {fname} was not written")
+        try:
+            arr = _read_data(p)
+        except ValueError as e:
+            raise SimError(deck, str(e)) from None
+        if arr.size == 0:
+            raise SimError(deck, f"data file {fname} is empty")
+        if not np.all(np.isfinite(arr)):
+            raise SimError(deck, f"data file {fname} holds NaN/inf")
+        data[fname] = arr
+    return {"meas": {k: v for k, v in meas.items() if k in {n.lower() for n in deck.meas}}, "data": data}
+
+
+def _run_one(deck: Deck) -> dict:
+    run = work_dir() / "run" / deck.hash[:16]
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    (run / "deck.sp").write_text(deck.text)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_ASCIIRAWFILE="1")
+    _count_run(deck)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = proc.stdout + "\n" + proc.stderr
+    (run / "ngspice.log").write_text(log)
+    if proc.returncode != 0:
+        tail = " | ".join(log.strip().splitlines()[-3:])
+        raise SimError(deck, f"ngspice exit {proc.returncode}: {tail}")
+    res = check_result(deck, log, run)
+    cache_store(deck.hash, res)
+    return res
+
+
+def jobs() -> int:
+    return max(1, int(os.environ.get("RECAPO_JOBS", os.cpu_count() or 1)))
+
+
+def run(deck: Deck) -> dict:
+    return run_all([deck])[0]
+
+
+def run_all(decks: list[Deck], workers: int | None = None, quiet: bool = False) -> list[dict]:
+    """Results in deck order. Cached decks are not run. Errors are gathered and raised together."""
+    workers = workers or jobs()
+    results: list[dict | None] = [None] * len(decks)
+    todo = []
+    for i, d in enumerate(decks):
+        c = cache_load(d.hash)
+        if c is None:
+            todo.append(i)
+        else:
+            results[i] = c
+    n = len(todo)
+    if n and not quiet:
+        print(f"[runner] {len(decks) - n} cached, {n} to run on {min(workers, n)} workers", file=sys.stderr)
+    errors: list[SimError] = []
+    done = 0
+    lock = threading.Lock()
+
+    def work(i):
+        nonlocal done
+        t0 = time.monotonic()
+        try:
+            results[i] = _run_one(decks[i])
+            status = "ok"
+        except SimError as e:
+            with lock:
+                errors.append(e)
+            status = f"FAILED: {e.why}"
+        with lock:
+            done += 1
+            if not quiet:
+                print(f"[runner] {done}/{n} {decks[i].name} [{decks[i].hash[:12]}] "
+                      f"{time.monotonic() - t0:.1f}s {status}", file=sys.stderr)
+
+    if n:
+        with ThreadPoolExecutor(max_workers=min(workers, n)) as ex:
+            list(ex.map(work, todo))
+    if errors:
+        if len(errors) == 1:
+            raise errors[0]
+        raise SimError(errors[0].deck, f"{errors[0].why} (and {len(errors) - 1} more failed decks: "
+                       + ", ".join(e.deck.name for e in errors[1:]) + ")")
+    return results  # type: ignore[return-value]
