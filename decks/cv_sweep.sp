@@ -1,6 +1,7 @@
 * Op-point gate capacitances of one device: nested dc sweep Vgs (inner) x Vds (outer), Vbs = ${vbs}.
 * Polarity sign ${sgn}: for a pfet every bias is applied negated so that the sweep axes stay
-* |Vgs|, |Vds| (source at ground, body at ${vbs}).
+* |Vgs|, |Vds| (source at ground, body at ${vbs_signed} V).
+* Columns of cv.dat (wrdata writes x,y pairs; x is the inner sweep value): cgg cgs cgd cgb cgso cgdo cgbo v(g) v(d).
 *@data cv.dat
 .lib ${model_lib} ${process}
 .temp ${temp}

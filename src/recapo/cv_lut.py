@@ -1,0 +1,291 @@
+"""Device C-V look-up table: gate capacitances of one device over |Vgs| x |Vds| (deck cv_sweep).
+
+Axes and polarity
+    vgs, vds are |Vgs|, |Vds| in volts, 0 .. 1.8 V on a uniform grid (step 0.025 V by default).
+    For a pfet the deck applies every bias negated (source at ground), so the same axes hold.
+    Body: Vbs = 0 unless a Vbs is given (nfet-like sign: body voltage = sign * vbs, so vbs < 0 is
+    reverse body bias for both polarities).
+
+Sign convention (all arrays in farads, indexed [i_vgs, i_vds])
+    What ngspice 45 prints for BSIM4 (checked on this kit, see tests/test_cv_lut.py):
+      * cgg = +dQg/dVg (intrinsic, >= 0);
+      * cgs, cgd, cgb = +dQg/dVs, +dQg/dVd, +dQg/dVb (intrinsic), i.e. normally <= 0, and the
+        gate row sums to zero: cgg + cgs + cgd + cgb = 0 to < 1e-23 F (charge neutrality of the
+        gate row; measured 1.4e-24 F nfet, 6e-24 F pfet_01v8_hvt, against ~1e-15 F terms). ngspice's
+        BSIM4 sets cgs = -(cgg + cgd + cgb), so this pins down our signs, not the physics.
+        Note: at Vds = 0 the printed cgs and cgd differ (BSIM4 capMod 2 is not Gummel-symmetric
+        there); the charge sweep's -dqg/dVd agrees with cgd only to ~3 % at that edge.
+        The same signs are printed for the pfets (the deck's negated biases do not flip them,
+        since dQg/dVx is invariant under Q -> -Q, V -> -V).
+      * cgso, cgdo, cgbo = the overlap capacitances of the instance (>= 0, bias independent
+        here because the kit sets cgsl = cgdl = 0).
+    Stored TOTALS (intrinsic + overlap), all >= 0 in normal operation:
+        cgg = Cgg_total = cgg + cgso + cgdo + cgbo                (= +dQg_total/dVg)
+        cgs = Cgs_total = -cgs + cgso                              (= -dQg_total/dVs)
+        cgd = Cgd_total = -cgd + cgdo                              (= -dQg_total/dVd)
+        cgb = Cgb_total = -cgb + cgbo                              (= -dQg_total/dVb)
+    so that Cgg_total = Cgs_total + Cgd_total + Cgb_total (gate-row neutrality, checked on load).
+    The intrinsic ngspice values are kept too (cgg_i, cgs_i, cgd_i, cgb_i, ngspice signs) for the
+    charge cross-check (recapo.charge_check), which compares cgg_i with d(qg)/dVg.
+
+Charge-consistent totals (deck qg_sweep, same grid, same model load count: one)
+    BSIM4's `qg` is the intrinsic gate charge; for the pfets ngspice prints it in the n-equivalent
+    frame (it rises with |Vgs|), so it is used unflipped. With the overlap charges
+    cgso*(Vg-Vs) + cgdo*(Vg-Vd) + cgbo*(Vg-Vb):
+        cgg_q = dqg/dVgs + cgso + cgdo + cgbo        (= +dQg_total/dVg)
+        cgd_q = -dqg/dVds + cgdo                     (= -dQg_total/dVd)
+    by second-order finite differences on the 0.025 V grid (centred inside, one-sided at the
+    grid edges). Why both: on this kit the op-point cgg exceeds dqg/dVg wherever drain current
+    flows (up to 2.0 % of the total for nfet_01v8 W=0.65, 3.5 % for pfet_01v8_hvt W=1, both at
+    high |Vgs| and |Vds|; 0.0004 fF at Vds = 0), while the gate current of a transient ramp, i.e.
+    what a circuit sees, follows cgg_q to 0.05 % (reports/charge_check.json). Gate-charge
+    predictions should therefore use cgg_q / cgd_q (recapo.cv_fit does).
+
+Results: work/results/lut/<device>_w<W>_l<L>_<process>_<T>[_vbs<V>].npz, written atomically.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit as _kit
+from .runner import Deck, SimError, make_deck, run_all, work_dir
+
+VMAX = 1.8          # V, the top of the sweep (nominal Vdd)
+STEP = 0.025        # V, <= 0.05 V as the issue asks
+# The spine devices: the widths sky130_fd_sc_hd__a221oi_1 uses, L = 0.15 um.
+SPINE = [("nfet_01v8", 0.65, 0.15), ("pfet_01v8_hvt", 1.0, 0.15)]
+_COLS = ["cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "vg", "vd"]
+# Gate-row neutrality of the stored totals: the intrinsic row cancels to ~1e-23 F, overlaps
+# enter both sides identically, so anything above 1e-21 F (1e-6 fF) is a bookkeeping error.
+NEUTRALITY_TOL = 1e-21
+
+
+def _tag(x: float) -> str:
+    s = f"{x:g}"
+    return s.replace("-", "n")
+
+
+def _temp_tag(t: float) -> str:
+    return ("n" if t < 0 else "") + f"{abs(t):g}"
+
+
+def lut_path(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
+             vbs: float = 0.0) -> Path:
+    device = device.removeprefix("sky130_fd_pr__")
+    name = f"{device}_w{_tag(w)}_l{_tag(l)}_{process}_{_temp_tag(temp)}"
+    if vbs != 0.0:
+        name += f"_vbs{_tag(vbs)}"
+    return work_dir() / "results" / "lut" / f"{name}.npz"
+
+
+def _validate(device: str, w: float, l: float, process: str, step: float) -> tuple[str, int]:
+    device = device.removeprefix("sky130_fd_pr__")
+    pol, _ = _kit.device(device)          # unknown device -> KitError
+    _kit.check_wl(device, w, l)           # W/L outside the model bins -> KitError
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise _kit.KitError(f"unknown process section {process!r}")
+    if not (0 < step <= 0.05):
+        raise ValueError(f"step {step} V: the LUT needs 0 < step <= 0.05 V")
+    return device, (1 if pol == "n" else -1)
+
+
+def lut_deck(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
+             vbs: float = 0.0, step: float = STEP, vmax: float = VMAX) -> Deck:
+    device, sgn = _validate(device, w, l, process, step)
+    return make_deck(f"cv_sweep/{device}/w{w:g}/l{l:g}/{process}/{temp:g}C/vbs{vbs:g}", "cv_sweep",
+                     model_lib=str(_kit.kit().model_lib), process=process, temp=float(temp),
+                     device=device, w=float(w), l=float(l), vbs=float(vbs),
+                     vbs_signed=float(sgn * vbs), sgn=sgn, vmax=float(vmax), step=float(step))
+
+
+def qg_deck(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
+            vbs: float = 0.0, step: float = STEP, vmax: float = VMAX) -> Deck:
+    device, sgn = _validate(device, w, l, process, step)
+    return make_deck(f"qg_sweep/{device}/w{w:g}/l{l:g}/{process}/{temp:g}C/vbs{vbs:g}", "qg_sweep",
+                     model_lib=str(_kit.kit().model_lib), process=process, temp=float(temp),
+                     device=device, w=float(w), l=float(l), vbs=float(vbs),
+                     vbs_signed=float(sgn * vbs), sgn=sgn, vmax=float(vmax), step=float(step),
+                     dstep=float(step))
+
+
+def parse_qg(deck: Deck, arr: np.ndarray, step: float = STEP, vmax: float = VMAX) -> np.ndarray:
+    """qg.dat -> intrinsic gate charge [i_vgs, i_vds] in C, n-equivalent frame (see docstring)."""
+    g = grid(step, vmax)
+    n = len(g)
+    if arr.shape != (n * n, 6):
+        raise SimError(deck, f"qg.dat shape {arr.shape}, expected ({n * n}, 6)")
+    y = arr[:, 1::2]
+    vg, vd = y[:, 1].reshape(n, n).T, y[:, 2].reshape(n, n).T
+    if np.max(np.abs(vg - g[:, None])) > 1e-6 or np.max(np.abs(vd - g[None, :])) > 1e-6:
+        raise SimError(deck, "qg.dat bias columns do not match the sweep grid")
+    return y[:, 0].reshape(n, n).T.copy()
+
+
+def grid(step: float = STEP, vmax: float = VMAX) -> np.ndarray:
+    n = int(round(vmax / step)) + 1
+    return np.round(np.arange(n) * step, 9)
+
+
+def _parse(deck: Deck, arr: np.ndarray, step: float, vmax: float) -> dict:
+    if arr.shape[1] != 2 * len(_COLS):
+        raise SimError(deck, f"cv.dat has {arr.shape[1]} columns, expected {2 * len(_COLS)}")
+    y = arr[:, 1::2]
+    c = {k: y[:, i] for i, k in enumerate(_COLS)}
+    g = grid(step, vmax)
+    n = len(g)
+    if len(arr) != n * n:
+        raise SimError(deck, f"cv.dat has {len(arr)} rows, expected {n}x{n} (grid endpoint lost?)")
+    # Rows: Vd outer, Vg inner -> reshape (vd, vg) and transpose to [i_vgs, i_vds].
+    out = {k: v.reshape(n, n).T.copy() for k, v in c.items()}
+    if np.max(np.abs(out["vg"] - g[:, None])) > 1e-6 or np.max(np.abs(out["vd"] - g[None, :])) > 1e-6:
+        raise SimError(deck, "cv.dat bias columns do not match the sweep grid")
+    return out
+
+
+@dataclass
+class Lut:
+    device: str
+    w: float
+    l: float
+    process: str
+    temp: float
+    vbs: float
+    vgs: np.ndarray      # V, |Vgs| grid
+    vds: np.ndarray      # V, |Vds| grid
+    cgg: np.ndarray      # F, Cgg_total  [i_vgs, i_vds]
+    cgs: np.ndarray      # F, Cgs_total = -dQg/dVs (with overlap)
+    cgd: np.ndarray      # F, Cgd_total = -dQg/dVd (with overlap)
+    cgb: np.ndarray      # F, Cgb_total = -dQg/dVb (with overlap)
+    cgg_i: np.ndarray    # F, ngspice intrinsic values, ngspice signs (see module docstring)
+    cgs_i: np.ndarray
+    cgd_i: np.ndarray
+    cgb_i: np.ndarray
+    cgso: np.ndarray
+    cgdo: np.ndarray
+    cgbo: np.ndarray
+    qg: np.ndarray       # C, intrinsic gate charge (qg_sweep), n-equivalent frame
+    cgg_q: np.ndarray    # F, charge-consistent Cgg_total = dQg_total/dVg
+    cgd_q: np.ndarray    # F, charge-consistent Cgd_total = -dQg_total/dVd
+    deck_hash: str       # full sha256 of the cv_sweep deck
+    qg_deck_hash: str    # full sha256 of the qg_sweep deck
+
+    @property
+    def hash12(self) -> str:
+        return self.deck_hash[:12]
+
+
+def _totals(r: dict) -> dict:
+    tot = {
+        "cgg": r["cgg"] + r["cgso"] + r["cgdo"] + r["cgbo"],
+        "cgs": -r["cgs"] + r["cgso"],
+        "cgd": -r["cgd"] + r["cgdo"],
+        "cgb": -r["cgb"] + r["cgbo"],
+    }
+    return tot
+
+
+def check_neutrality(lut: "Lut") -> float:
+    """Worst |Cgg - (Cgs + Cgd + Cgb)| in F; raises if above NEUTRALITY_TOL."""
+    err = float(np.max(np.abs(lut.cgg - (lut.cgs + lut.cgd + lut.cgb))))
+    if err > NEUTRALITY_TOL:
+        raise ValueError(f"{lut.device} [{lut.hash12}]: gate row not neutral, worst {err:.3e} F")
+    return err
+
+
+def _atomic_savez(path: Path, arrays: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    try:
+        with os.fdopen(fd, "wb") as f:
+            np.savez(f, **arrays)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+def build_luts(specs: list[tuple], process: str = "tt", temp: float = 25.0,
+               vbs_list: tuple[float, ...] = (0.0,), step: float = STEP) -> list[Lut]:
+    """specs: [(device, w, l), ...]; one deck per (device, W, L, Vbs), run in parallel (cached)."""
+    jobs = []
+    for dev, w, l in specs:
+        for vbs in vbs_list:
+            jobs.append((dev.removeprefix("sky130_fd_pr__"), float(w), float(l), float(vbs),
+                         lut_deck(dev, w, l, process, temp, vbs, step),
+                         qg_deck(dev, w, l, process, temp, vbs, step)))
+    results = run_all([d for j in jobs for d in j[-2:]])
+    luts = []
+    for k, (dev, w, l, vbs, deck, qdeck) in enumerate(jobs):
+        res, qres = results[2 * k], results[2 * k + 1]
+        raw = _parse(deck, res["data"]["cv.dat"], step, VMAX)
+        tot = _totals(raw)
+        g = grid(step, VMAX)
+        qg = parse_qg(qdeck, qres["data"]["qg.dat"], step, VMAX)
+        cgg_q = np.gradient(qg, step, axis=0, edge_order=2) + raw["cgso"] + raw["cgdo"] + raw["cgbo"]
+        cgd_q = -np.gradient(qg, step, axis=1, edge_order=2) + raw["cgdo"]
+        arrays = {**tot, "vgs": g, "vds": g, "qg": qg, "cgg_q": cgg_q, "cgd_q": cgd_q,
+                  **{f"{k}_i": raw[k] for k in ("cgg", "cgs", "cgd", "cgb")},
+                  "cgso": raw["cgso"], "cgdo": raw["cgdo"], "cgbo": raw["cgbo"],
+                  "meta": np.array(json.dumps({"device": dev, "w": w, "l": l, "process": process,
+                                               "temp": float(temp), "vbs": vbs, "units": "F, V",
+                                               "deck_hash": deck.hash, "qg_deck_hash": qdeck.hash}))}
+        _atomic_savez(lut_path(dev, w, l, process, temp, vbs), arrays)
+        luts.append(load_lut(dev, w, l, process, temp, vbs))
+    return luts
+
+
+def build_lut(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
+              vbs: float = 0.0, step: float = STEP) -> Lut:
+    return build_luts([(device, w, l)], process, temp, (vbs,), step)[0]
+
+
+def load_lut(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
+             vbs: float = 0.0) -> Lut:
+    """Load a LUT; builds it (ngspice via the cached runner) if its file is missing."""
+    device, _ = _validate(device, w, l, process, STEP)
+    p = lut_path(device, w, l, process, temp, vbs)
+    if not p.is_file():
+        return build_lut(device, w, l, process, temp, vbs)
+    with np.load(p, allow_pickle=False) as z:
+        meta = json.loads(str(z["meta"]))
+        lut = Lut(device=device, w=float(w), l=float(l), process=process, temp=float(temp),
+                  vbs=float(vbs), deck_hash=meta["deck_hash"], qg_deck_hash=meta["qg_deck_hash"],
+                  **{k: z[k] for k in ("vgs", "vds", "cgg", "cgs", "cgd", "cgb", "cgg_i", "cgs_i",
+                                       "cgd_i", "cgb_i", "cgso", "cgdo", "cgbo", "qg", "cgg_q",
+                                       "cgd_q")})
+    check_neutrality(lut)
+    return lut
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--device", action="append", help="device:W:L (um); default: the spine devices")
+    ap.add_argument("--process", default="tt")
+    ap.add_argument("--temp", type=float, default=25.0)
+    ap.add_argument("--vbs", type=float, action="append", help="extra Vbs values (V); 0 always")
+    a = ap.parse_args(argv)
+    specs = SPINE
+    if a.device:
+        specs = []
+        for s in a.device:
+            d, w, l = s.split(":")
+            specs.append((d, float(w), float(l)))
+    vbs = tuple(sorted({0.0, *(a.vbs or [])}))
+    for lut in build_luts(specs, a.process, a.temp, vbs):
+        i = int(np.argmin(np.abs(lut.vgs - 1.8)))
+        print(f"{lut.device} W={lut.w:g} L={lut.l:g} {lut.process} {lut.temp:g}C vbs={lut.vbs:g} "
+              f"[{lut.hash12}]: Cgg_total(1.8,0) = {lut.cgg[i, 0] * 1e15:.4f} fF, "
+              f"range {lut.cgg.min() * 1e15:.4f}..{lut.cgg.max() * 1e15:.4f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

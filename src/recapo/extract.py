@@ -1,0 +1,398 @@
+"""Layout-extracted netlist of a standard cell: Magic extraction with parasitic capacitances,
+checked against the kit's schematic netlist (device types, W/L, Netgen LVS) and smoke-simulated.
+
+Output: work/results/extract/<cell>.spice, a `.subckt <cell>` with the SAME port order as the
+kit's schematic subckt (so any bench can swap one netlist for the other), devices as
+sky130_fd_pr__* X-instances with w/l in um (the combined sky130 lib sets `.option scale=1.0u`),
+and every parasitic capacitor Magic reports (values in fF). Alongside it
+work/results/extract/<cell>.json: devices, LVS verdict, per-pin parasitic capacitance (fF), the
+smoke deck hash; and reports/extract.json, its small committed summary.
+
+Magic and Netgen run only in work/run/extract/<cell>/ on a copy of the .mag (never in the kit).
+The extraction is keyed by a hash of the .mag, the magicrc, our Tcl scripts, this module and the
+tool versions:
+a rerun with the same key skips Magic and Netgen but still re-checks the netlist it reads back.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import runner
+from .kit import REPO, Kit, KitError, check_wl, kit
+
+HERE = Path(__file__).resolve().parent
+MAGIC_TCL = HERE / "magic" / "extract.tcl"
+NETGEN_TCL = HERE / "magic" / "netgen_setup.tcl"
+DEFAULT_CELL = "sky130_fd_sc_hd__a221oi_1"
+SMOKE_CORNER = "tt_025C_1v80"
+
+# Bounds the result must sit in, else it is an error: a per-input-net parasitic total outside
+# this range means the extraction lost the wiring (too low) or merged nets (too high).
+PIN_CAP_BOUNDS_FF = (0.05, 2.0)
+
+# Ports Magic may add, mapped to the schematic port they are electrically (Magic names the
+# substrate VSUBS when a cell does not label it). Anything else unknown is an error.
+PORT_ALIASES = {"VSUBS": "VNB"}
+
+# Input states for the dc smoke test and the expected Y level (1 = VDD, 0 = ground).
+# a221oi: Y = !((A1&A2) | (B1&B2) | C1).
+SMOKE_STATES = {
+    "sky130_fd_sc_hd__a221oi_1": [
+        ({"A1": 0, "A2": 0, "B1": 0, "B2": 0, "C1": 0}, {"Y": 1}),
+        ({"A1": 1, "A2": 1, "B1": 0, "B2": 0, "C1": 0}, {"Y": 0}),
+        ({"A1": 0, "A2": 1, "B1": 1, "B2": 1, "C1": 0}, {"Y": 0}),
+        ({"A1": 1, "A2": 0, "B1": 1, "B2": 0, "C1": 1}, {"Y": 0}),
+        ({"A1": 1, "A2": 0, "B1": 0, "B2": 1, "C1": 0}, {"Y": 1}),
+    ],
+}
+SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+# A logic level within this fraction of VDD of its rail counts as that level.
+LEVEL_FRAC = 0.05
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+# --- SPICE text ---------------------------------------------------------------------------------
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
+
+
+def spice_value(s: str) -> float:
+    m = _NUM_RE.match(s.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {s!r}")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def _join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    return lines
+
+
+def subckt_text(text: str, cell: str) -> str:
+    """The `.subckt cell ... .ends` block from a SPICE library text."""
+    out, inside = [], False
+    for ln in _join_continuations(text):
+        words = ln.split()
+        if not inside and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+        if inside:
+            out.append(ln)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(out) + "\n"
+    raise KitError(f"no .subckt {cell} found")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w: float  # um (SPICE value, which the kit's .option scale=1.0u turns into um)
+    l: float  # um
+
+
+@dataclass
+class Netlist:
+    cell: str
+    ports: list[str]
+    devices: list[Device]
+    caps: list[tuple[str, str, str, float]]  # (name, n1, n2, fF)
+
+
+def parse_subckt(text: str, cell: str) -> Netlist:
+    block = subckt_text(text, cell)
+    lines = block.splitlines()
+    ports = lines[0].split()[2:]
+    devs, caps = [], []
+    for ln in lines[1:]:
+        w = ln.split()
+        if not w or w[0].startswith("*") or w[0].lower() == ".ends":
+            continue
+        kind = w[0][0].upper()
+        if kind == "X":
+            params = dict(p.split("=", 1) for p in w[6:] if "=" in p)
+            try:
+                devs.append(Device(w[0], w[1], w[2], w[3], w[4], w[5],
+                                   spice_value(params["w"]), spice_value(params["l"])))
+            except KeyError as e:
+                raise ExtractError(f"{cell}: device {w[0]} has no {e} parameter") from None
+        elif kind == "C":
+            caps.append((w[0], w[1], w[2], spice_value(w[3]) * 1e15))
+        else:
+            raise ExtractError(f"{cell}: unexpected element {w[0]!r} in the netlist")
+    return Netlist(cell, ports, devs, caps)
+
+
+def device_signature(n: Netlist) -> Counter:
+    return Counter((d.model, round(d.w, 4), round(d.l, 4)) for d in n.devices)
+
+
+# --- cache key ----------------------------------------------------------------------------------
+
+def _tool_version(cmd: list[str], pattern: str) -> str:
+    out = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    m = re.search(pattern, out.stdout + out.stderr)
+    if not m:
+        raise ExtractError(f"cannot read the version of {cmd[0]}")
+    return m.group(0)
+
+
+def source_hash(cell: str, k: Kit) -> str:
+    h = hashlib.sha256()
+    for p in (mag_path(cell, k), k.magicrc, MAGIC_TCL, NETGEN_TCL, netgen_setup(k), Path(__file__)):
+        h.update(p.read_bytes())
+        h.update(b"\0")
+    h.update(subckt_text(k.cell_spice.read_text(), cell).encode())
+    h.update(_tool_version(["magic", "--version"], r"\d+\.\d+\.\d+").encode())
+    h.update(_tool_version(["netgen", "-batch", "quit"], r"Netgen \S+").encode())
+    return h.hexdigest()
+
+
+def mag_path(cell: str, k: Kit) -> Path:
+    p = k.sc_hd / "mag" / f"{cell}.mag"
+    if not p.is_file():
+        raise KitError(f"no layout for {cell}: {p}")
+    return p
+
+
+def netgen_setup(k: Kit) -> Path:
+    p = k.root / "libs.tech" / "netgen" / f"{k.name}_setup.tcl"
+    if not p.is_file():
+        raise KitError(f"no Netgen setup in the kit: {p}")
+    return p
+
+
+def results_dir() -> Path:
+    return runner.work_dir() / "results" / "extract"
+
+
+def run_dir(cell: str) -> Path:
+    return runner.work_dir() / "run" / "extract" / cell
+
+
+# --- steps --------------------------------------------------------------------------------------
+
+def _run_magic(cell: str, k: Kit, rd: Path) -> Path:
+    shutil.copy2(mag_path(cell, k), rd / f"{cell}.mag")
+    env = dict(os.environ, RECAPO_CELL=cell)
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(MAGIC_TCL)],
+                          cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = proc.stdout + "\n" + proc.stderr
+    (rd / "magic.log").write_text(log)
+    out = rd / f"{cell}.magic.spice"
+    if proc.returncode != 0 or not out.is_file():
+        raise ExtractError(f"Magic extraction of {cell} failed (exit {proc.returncode}); see {rd / 'magic.log'}")
+    if re.search(r"^\s*(error|fatal)", log, re.I | re.M):
+        raise ExtractError(f"Magic reported an error extracting {cell}; see {rd / 'magic.log'}")
+    return out
+
+
+def _interface(cell: str, magic: Netlist, schematic_ports: list[str], magic_text: str) -> tuple[str, str]:
+    """Return (subckt text with the schematic's interface, note). If Magic's ports differ in order
+    or set, Magic's subckt is renamed <cell>__magic and wrapped."""
+    body = subckt_text(magic_text, cell)
+    if magic.ports == schematic_ports:
+        return body, "ports as extracted"
+    conn = []
+    for p in magic.ports:
+        q = p if p in schematic_ports else PORT_ALIASES.get(p)
+        if q is None or q not in schematic_ports:
+            raise ExtractError(f"{cell}: Magic port {p!r} has no schematic counterpart")
+        conn.append(q)
+    missing = set(schematic_ports) - set(conn)
+    if missing:
+        # An unconnected port would silently change what a bench measures on it.
+        raise ExtractError(f"{cell}: Magic netlist lacks ports {sorted(missing)}")
+    inner = f"{cell}__magic"
+    renamed = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{inner}", body, count=1, flags=re.I | re.M)
+    wrapper = (f".subckt {cell} {' '.join(schematic_ports)}\n"
+               f"Xmagic {' '.join(conn)} {inner}\n.ends\n")
+    return renamed + wrapper, f"wrapped: Magic order {' '.join(magic.ports)}"
+
+
+def _run_netgen(cell: str, k: Kit, rd: Path, ext: Path, sch: Path) -> str:
+    env = dict(os.environ, RECAPO_NETGEN_SETUP=str(netgen_setup(k)))
+    out = rd / "lvs.out"
+    proc = subprocess.run(["netgen", "-batch", "lvs", f"{ext.name} {cell}", f"{sch.name} {cell}",
+                           str(NETGEN_TCL), out.name, "-json"],
+                          cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (rd / "netgen.log").write_text(proc.stdout + "\n" + proc.stderr)
+    if proc.returncode != 0 or not out.is_file():
+        raise ExtractError(f"Netgen failed on {cell} (exit {proc.returncode}); see {rd / 'netgen.log'}")
+    finals = re.findall(r"^Final result:\s*(.+)$", out.read_text(), re.M)
+    if not finals:
+        raise ExtractError(f"Netgen gave no final result for {cell}; see {out}")
+    verdict = finals[-1].strip()
+    if "Circuits match uniquely" not in verdict:
+        raise ExtractError(f"LVS of {cell}: {verdict!r}; see {out}")
+    # Netgen still says "match uniquely" when only W/L differ; those are errors for us too.
+    if re.search(r"property errors", out.read_text(), re.I):
+        raise ExtractError(f"LVS of {cell}: {verdict} but property (W/L) errors; see {out}")
+    return verdict
+
+
+def check_devices(cell: str, ext: Netlist, sch: Netlist, k: Kit) -> None:
+    for d in ext.devices:
+        try:
+            check_wl(d.model, d.w, d.l, k=k)
+        except KitError as e:
+            raise ExtractError(f"{cell}: extracted {d.name}: {e}") from None
+    se, ss = device_signature(ext), device_signature(sch)
+    if se != ss:
+        raise ExtractError(f"{cell}: extracted devices {dict(se)} differ from the schematic {dict(ss)}")
+
+
+def pin_caps(n: Netlist, pins: list[str]) -> dict[str, float]:
+    """Total parasitic capacitance (fF) on each pin net: every capacitor with one end on it."""
+    out = {}
+    for p in pins:
+        out[p] = sum(c for _, a, b, c in n.caps if p in (a, b) and a != b)
+    return out
+
+
+def input_pins(cell: str) -> list[str]:
+    if cell not in SMOKE_STATES:
+        raise ExtractError(f"no input states known for {cell} (known: {', '.join(SMOKE_STATES)})")
+    return list(SMOKE_STATES[cell][0][0])
+
+
+def smoke_deck(cell: str, netlist_text: str, ports: list[str]) -> tuple[runner.Deck, list]:
+    instances, expect = [], []
+    for i, (inputs, outs) in enumerate(SMOKE_STATES[cell]):
+        nodes = []
+        for p in ports:
+            if p in inputs:
+                nodes.append("hi" if inputs[p] else "0")
+            elif p in SUPPLY_NODES:
+                nodes.append(SUPPLY_NODES[p])
+            elif p in outs:
+                nodes.append(f"{p.lower()}{i}")
+                expect.append((f"{p.lower()}{i}", outs[p], inputs))
+            else:
+                raise ExtractError(f"{cell}: smoke test does not know how to drive port {p}")
+        instances.append(f"X{i} {' '.join(nodes)} {cell}")
+    deck = runner.make_deck(f"extract_smoke/{cell}", "extract_smoke", SMOKE_CORNER,
+                            netlist=netlist_text.strip(), instances="\n".join(instances),
+                            outputs=" ".join(e[0] for e in expect))
+    return deck, expect
+
+
+def smoke(cell: str, netlist_text: str, ports: list[str]) -> dict:
+    deck, expect = smoke_deck(cell, netlist_text, ports)
+    res = runner.run(deck)
+    vdd = runner.corner_params(SMOKE_CORNER)["vdd"]
+    levels = {}
+    for node, level, inputs in expect:
+        v = res["meas"][node][0]
+        if abs(v - level * vdd) > LEVEL_FRAC * vdd:
+            raise ExtractError(f"deck extract_smoke [{deck.hash[:12]}] {SMOKE_CORNER}: {node} = {v:.4g} V "
+                               f"with inputs {inputs}, expected {'VDD' if level else '0'}")
+        levels[node] = {"inputs": inputs, "expect": level, "V": v}
+    return {"deck": deck.hash[:12], "corner": SMOKE_CORNER, "units": "V", "vdd": vdd, "outputs": levels}
+
+
+# --- top level ----------------------------------------------------------------------------------
+
+def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
+    """Extract `cell`, check it, write work/results/extract/<cell>.{spice,json}; return the .spice."""
+    k = (k or kit()).check()
+    key = source_hash(cell, k)
+    res_dir = results_dir()
+    res_dir.mkdir(parents=True, exist_ok=True)
+    out_spice, out_json = res_dir / f"{cell}.spice", res_dir / f"{cell}.json"
+    sch_text = subckt_text(k.cell_spice.read_text(), cell)
+    sch = parse_subckt(sch_text, cell)
+
+    prev = json.loads(out_json.read_text()) if out_json.is_file() else {}
+    if prev.get("source_hash") == key and out_spice.is_file():
+        text = out_spice.read_text()
+        lvs = prev["lvs"]
+        note = prev["interface"]
+    else:
+        rd = run_dir(cell)
+        if rd.exists():
+            shutil.rmtree(rd)
+        rd.mkdir(parents=True)
+        magic_text = _run_magic(cell, k, rd).read_text()
+        magic = parse_subckt(magic_text, cell)
+        body, note = _interface(cell, magic, sch.ports, magic_text)
+        header = (f"* {cell} extracted by Magic from the kit layout libs.ref/sky130_fd_sc_hd/mag/{cell}.mag\n"
+                  f"* (ext2spice lvs, cthresh 0: devices plus every parasitic capacitor, in fF).\n"
+                  f"* w/l in um: the sky130 model library sets .option scale=1.0u.\n"
+                  f"* Interface = the kit schematic subckt ({note}).\n")
+        # No source hash in the text: the smoke deck's hash must change only with the netlist.
+        text = header + body
+        (rd / "extracted.spice").write_text(text)
+        (rd / "schematic.spice").write_text(f"* kit schematic subckt of {cell}\n" + sch_text)
+        lvs = _run_netgen(cell, k, rd, rd / "extracted.spice", rd / "schematic.spice")
+        out_spice.write_text(text)
+
+    ext = parse_subckt(text, cell if note == "ports as extracted" else f"{cell}__magic")
+    check_devices(cell, ext, sch, k)
+    top_ports = subckt_text(text, cell).split("\n", 1)[0].split()[2:]
+    if top_ports != sch.ports:
+        raise ExtractError(f"{cell}: interface {top_ports} is not the schematic's {sch.ports}")
+    pins = input_pins(cell)
+    caps = pin_caps(ext, pins)
+    lo, hi = PIN_CAP_BOUNDS_FF
+    for p, c in caps.items():
+        if not lo <= c <= hi:
+            raise ExtractError(f"{cell}: parasitic capacitance on {p} is {c:.4g} fF, outside [{lo}, {hi}] fF")
+    sm = smoke(cell, text, sch.ports)
+    summary = {
+        "cell": cell, "source_hash": key, "spice": str(out_spice.relative_to(runner.work_dir())),
+        "ports": sch.ports, "interface": note, "lvs": lvs,
+        "devices": [{"name": d.name, "model": d.model, "d": d.d, "g": d.g, "s": d.s, "b": d.b,
+                     "w_um": d.w, "l_um": d.l} for d in ext.devices],
+        "n_caps": len(ext.caps), "n_caps_nonzero": sum(1 for c in ext.caps if c[3] != 0),
+        "units": "fF", "total_cap_fF": sum(c[3] for c in ext.caps),
+        "pin_cap_fF": caps, "smoke": sm,
+    }
+    out_json.write_text(json.dumps(summary, indent=1) + "\n")
+    return out_spice
+
+
+def main(argv: list[str] | None = None) -> int:
+    cells = (argv if argv is not None else sys.argv[1:]) or [DEFAULT_CELL]
+    report = {}
+    for cell in cells:
+        p = extract_cell(cell)
+        s = json.loads(p.with_suffix(".json").read_text())
+        report[cell] = {"ports": s["ports"], "lvs": s["lvs"], "n_devices": len(s["devices"]),
+                        "units": "fF", "pin_cap_fF": {k: round(v, 5) for k, v in s["pin_cap_fF"].items()},
+                        "total_cap_fF": round(s["total_cap_fF"], 5), "source_hash": s["source_hash"][:12],
+                        "smoke": {"deck": s["smoke"]["deck"], "corner": s["smoke"]["corner"],
+                                  "units": "V",
+                                  "outputs": {n: round(o["V"], 5) for n, o in s["smoke"]["outputs"].items()}}}
+        print(f"{cell}: {p}  LVS: {s['lvs']}  pin parasitics (fF): "
+              + ", ".join(f"{k}={v:.4f}" for k, v in s["pin_cap_fF"].items()))
+    rep = REPO / "reports" / "extract.json"
+    rep.parent.mkdir(exist_ok=True)
+    rep.write_text(json.dumps(report, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""Layout extraction of a221oi_1 (Magic + Netgen + ngspice smoke) and the QA rule (d) fault netlist."""
+import json
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from recapo import extract
+from recapo.kit import Kit, KitError, check_wl, kit
+
+CELL = "sky130_fd_sc_hd__a221oi_1"
+CASES = Path(__file__).parent / "cases"
+FAULT = CASES / "a221oi_1_A1_L2x.spice"
+PORTS = ["A1", "A2", "B1", "B2", "C1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    p = extract.extract_cell(CELL)
+    return p, json.loads(p.with_suffix(".json").read_text())
+
+
+def test_extracted_interface_matches_schematic(extracted):
+    p, _ = extracted
+    first = extract.subckt_text(p.read_text(), CELL).splitlines()[0].split()
+    assert first[:2] == [".subckt", CELL]
+    assert first[2:] == PORTS
+
+
+def test_extracted_devices_and_wl(extracted):
+    p, s = extracted
+    n = extract.parse_subckt(p.read_text(), CELL)
+    assert len(n.devices) == 10
+    sig = Counter((d.model, d.w, d.l) for d in n.devices)
+    assert sig == Counter({("sky130_fd_pr__nfet_01v8", 0.65, 0.15): 5,
+                           ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15): 5})
+    for d in n.devices:
+        check_wl(d.model, d.w, d.l)
+    # every input drives exactly one nfet and one pfet gate
+    gates = Counter(d.g for d in n.devices)
+    assert {g: gates[g] for g in ("A1", "A2", "B1", "B2", "C1")} == dict.fromkeys(("A1", "A2", "B1", "B2", "C1"), 2)
+
+
+def test_parasitic_caps_present_and_bounded(extracted):
+    _, s = extracted
+    assert s["units"] == "fF"
+    assert s["n_caps_nonzero"] > 20
+    assert 0.5 < s["total_cap_fF"] < 20.0
+    assert set(s["pin_cap_fF"]) == {"A1", "A2", "B1", "B2", "C1"}
+    for pin, c in s["pin_cap_fF"].items():
+        assert 0.05 <= c <= 2.0, (pin, c)
+
+
+def test_netgen_lvs_matches(extracted):
+    _, s = extracted
+    assert s["lvs"] == "Circuits match uniquely."
+    out = extract.run_dir(CELL) / "lvs.out"
+    assert "Circuits match uniquely" in out.read_text()
+
+
+def test_smoke_dc_levels(extracted):
+    _, s = extracted
+    sm = s["smoke"]
+    assert sm["corner"] == "tt_025C_1v80" and len(sm["deck"]) == 12
+    vdd = sm["vdd"]
+    assert len(sm["outputs"]) == 5
+    for node, o in sm["outputs"].items():
+        assert abs(o["V"] - o["expect"] * vdd) < 0.05 * vdd, (node, o)
+
+
+def test_rerun_is_cached(extracted):
+    from recapo import runner
+    n0 = runner.runs_count()
+    mtime = extract.run_dir(CELL).joinpath("magic.log").stat().st_mtime_ns
+    extract.extract_cell(CELL)
+    assert runner.runs_count() == n0
+    assert extract.run_dir(CELL).joinpath("magic.log").stat().st_mtime_ns == mtime
+
+
+def _kit_schematic():
+    return extract.parse_subckt(kit().cell_spice.read_text(), CELL)
+
+
+def test_fault_differs_in_exactly_one_l():
+    ref = _kit_schematic()
+    bad = extract.parse_subckt(FAULT.read_text(), CELL)
+    assert bad.ports == ref.ports == PORTS
+    assert len(bad.devices) == len(ref.devices) == 10
+    diffs = []
+    for a, b in zip(ref.devices, bad.devices):
+        assert (a.name, a.d, a.g, a.s, a.b, a.model, a.w) == (b.name, b.d, b.g, b.s, b.b, b.model, b.w)
+        if a.l != b.l:
+            diffs.append((a, b))
+    assert len(diffs) == 1
+    a, b = diffs[0]
+    assert a.g == "A1" and a.model == "sky130_fd_pr__nfet_01v8"
+    assert (a.l, b.l) == (0.15, 0.30)
+    check_wl(b.model, b.w, b.l)  # still inside the model bins
+
+
+def test_netgen_catches_fault(tmp_path):
+    k = kit()
+    shutil.copy(FAULT, tmp_path / "fault.spice")
+    (tmp_path / "schematic.spice").write_text("* kit\n" + extract.subckt_text(k.cell_spice.read_text(), CELL))
+    with pytest.raises(extract.ExtractError, match="LVS"):
+        extract._run_netgen(CELL, k, tmp_path, tmp_path / "fault.spice", tmp_path / "schematic.spice")
+
+
+def test_nokit_is_an_error():
+    with pytest.raises(KitError):
+        extract.extract_cell(CELL, k=Kit("nokit"))

@@ -1,0 +1,149 @@
+"""Ratio solver (issue section 3): Wp/Wn for trise = tfall of an FO4 inverter, nfet_01v8/pfet_01v8, tt, 25 C."""
+import math
+import re
+
+import pytest
+
+from recapo import ratio
+from recapo.kit import KitError
+
+
+@pytest.fixture(scope="module")
+def r18():
+    return ratio.solve("tt_025C_1v80")
+
+
+def test_thresholds_from_shipped_header():
+    th = ratio.thresholds()
+    # A slew window must lie inside the swing and be non-empty; the issue names 20/80 %.
+    assert 0 < th["slew_lower_threshold_pct_rise"] < th["slew_upper_threshold_pct_rise"] < 100
+    assert (th["slew_lower_threshold_pct_rise"], th["slew_upper_threshold_pct_rise"]) == (20.0, 80.0)
+
+
+def test_ratio_found_at_1v8_and_balanced(r18):
+    assert r18["status"] == "ratio", r18["text"]
+    assert r18["converged"].startswith("converged")
+    # Solver tolerance: |ln(trise/tfall)| <= FTOL = 0.005, i.e. trise/tfall within 0.5 % of 1.
+    assert abs(math.log(r18["trise_s"] / r18["tfall_s"])) <= ratio.FTOL
+    assert abs(r18["trise_s"] / r18["tfall_s"] - 1) <= math.exp(ratio.FTOL) - 1
+    assert re.fullmatch(r"[0-9a-f]{12}", r18["deck"])
+
+
+def test_ratio_1v8_physical_range(r18):
+    # At 1.8 V both devices are in strong inversion; the hole/electron mobility ratio of bulk Si
+    # (~1/2.5 to 1/3), narrowed by the stronger velocity saturation of electrons at L = 0.15 um,
+    # puts the balancing Wp/Wn between 1.5 and 4. Outside that the bench or model bins are wrong.
+    assert 1.5 <= r18["R"] <= 4.0
+    # Inside the pfet model bins (kit.check_wl raises otherwise).
+    ratio.check_wl(ratio.PDEV, r18["Wp_um"], ratio.L)
+    # A transition at 1.8 V through an FO4 of minimum inverters is tens of ps, not ns or fs.
+    assert 5e-12 < r18["trise_s"] < 1e-9
+
+
+def test_ratio_1v8_function_decreasing_and_bracketed(r18):
+    pts = r18["points"]
+    fs = [p["f"] for p in pts]      # sorted by R
+    assert fs[0] > 0 > fs[-1], "a wider pfet must turn trise > tfall into trise < tfall"
+    assert all(x >= y for x, y in zip(fs, fs[1:])), f"ln(trise/tfall) not decreasing in R: {fs}"
+
+
+@pytest.fixture(scope="module")
+def r02():
+    return ratio.solve("tt_025C_0v20")
+
+
+def test_0v2_ratio_or_finding_with_bracket_ends(r02):
+    r = r02
+    assert r["status"] in ("ratio", "finding")
+    # The extended bracket reaches below R = 1 (a stronger nfet), as low as the nfet bins allow.
+    lo, hi = r["bracket_R"]
+    assert lo <= 1 / 64 + 1e-12 and hi >= 8
+    if r["status"] == "ratio":
+        assert abs(math.log(r["trise_s"] / r["tfall_s"])) <= ratio.FTOL
+        assert re.fullmatch(r"[0-9a-f]{12}", r["deck"])
+    else:
+        assert f"{lo:.4g}" in r["text"] and f"{hi:.4g}" in r["text"]
+        assert len(r["decks"]) >= 2 and all(re.fullmatch(r"[0-9a-f]{12}", d) for d in r["decks"])
+        ends = {p["R"]: p for p in r["points"]}
+        for R in (min(ends), max(ends)):
+            assert ends[R]["deck"] in r["text"]
+            assert R == pytest.approx(lo) or R == pytest.approx(hi)
+        # A finding is only claimed where the measured points leave no sign change: every
+        # settled point has the same sign of ln(trise/tfall), and every other point is a rail
+        # failure that quotes its deck and levels.
+        fs = [p["f"] for p in r["points"] if p["f"] is not None]
+        assert not (min(fs, default=0) < 0 < max(fs, default=0))
+        for p in r["points"]:
+            if p["f"] is None:
+                assert p["failed"] and p["deck"] in p["failed"] and "yl" in p["levels_V"]
+                # "never reaches a rail": the low level sits outside the rail band
+                assert p["levels_V"]["yl"] > ratio.RAIL_PCT / 100 * r["vdd_V"]
+        assert r["edge_decks"] <= ratio.NEDGE
+
+
+def test_0v2_settled_points_are_sub_1v8_slow(r02):
+    # At 0.2 V the devices are sub-threshold: transitions are orders of magnitude slower than
+    # the tens of ps at 1.8 V (us to ms through an FO4), never faster than 1 ns.
+    for p in r02["points"]:
+        if p["f"] is not None:
+            assert 1e-9 < p["trise_s"] < 1e-1 and 1e-9 < p["tfall_s"] < 1e-1
+
+
+def test_r_below_1_grows_wn_with_wp_at_base():
+    base = ratio.base_width()
+    assert base == pytest.approx(ratio.wmin(ratio.PDEV))
+    for R in (1 / 64, 1 / 8, 0.5):
+        wn, wp = ratio.widths(R, base)
+        assert wp == base
+        assert wn == pytest.approx(base / R, abs=ratio.W_GRID)
+        assert wp / wn == pytest.approx(R, rel=1e-3)
+    for R in (1.0, 2.9405, 8.0):
+        wn, wp = ratio.widths(R, base)
+        assert wn == base and wp == pytest.approx(R * base, abs=ratio.W_GRID)
+    # The rendered deck carries exactly those widths.
+    wn, wp = ratio.widths(1 / 64, base)
+    d = ratio._deck("tt_025C_0v20", wn, wp, ratio.TU0)
+    assert f"Xdut a y vdd rinv wn={wn:.12g} wp={wp:.12g}" in d.text
+    assert wn == pytest.approx(26.88)
+
+
+def test_fail_record_keyed_by_hash_and_atomic(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECAPO_WORK", str(tmp_path))
+    wn, wp = ratio.widths(1.0, ratio.base_width())
+    d = ratio._deck("tt_025C_0v20", wn, wp, ratio.TU0)
+    p = ratio.store_fail_record(d, "no rail", {"yl": 0.17})
+    assert p.name == f"fail_{d.hash}.json"
+    assert [q.name for q in p.parent.iterdir()] == [p.name]      # no temp file left behind
+    assert ratio.load_fail_record(d.hash)["levels_V"] == {"yl": 0.17}
+    # A record whose content names another deck is refused, not trusted.
+    other = ratio._deck("tt_025C_0v20", wn, wp, 2 * ratio.TU0)
+    p.rename(ratio.fail_record_path(other.hash))
+    with pytest.raises(ratio.RatioError):
+        ratio.load_fail_record(other.hash)
+    with pytest.raises(ValueError):
+        ratio.fail_record_path(d.hash[:12])
+
+
+def test_iteration_count_respected(r18):
+    # The full solve needed r18["iterations"] interior decks; one fewer must stop unconverged.
+    n = r18["iterations"]
+    assert n >= 1
+    r = ratio.solve("tt_025C_1v80", maxiter=n - 1)
+    assert r["iterations"] == n - 1
+    assert r["status"] == "finding" and r["converged"] == "not converged"
+    assert f"maxiter={n - 1}" in r["text"]
+    lo, hi = r["bracket_final_R"]
+    assert lo < r18["R"] < hi
+
+
+def test_bracket_clamped_to_bins():
+    base = ratio.base_width()
+    lo, hi, notes = ratio.bracket(base, 1e-6, 1e6)
+    assert lo == pytest.approx(base / ratio.wmax(ratio.NDEV))
+    assert hi == pytest.approx(ratio.wmax(ratio.PDEV) / base) and len(notes) == 2
+    ratio.widths(lo, base)
+    ratio.widths(hi, base)
+    lo, hi, notes = ratio.bracket(base, *ratio.R_BRACKET)
+    assert (lo, hi, notes) == (1 / 64, 8.0, [])
+    with pytest.raises(KitError):
+        ratio.check_wl(ratio.PDEV, 0.5 * base, ratio.L)

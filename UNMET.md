@@ -4,3 +4,5 @@ One row each. CI prints this file. No release is cut while it has a row.
 
 | figure | goal | measured | issue |
 |---|---|---|---|
+| charge_check.op_cgg_vs_dQg | op-point cgg equals dQg/dVg of the charge sweep within the numerical bound (recapo.charge_check) at every grid point, tt 25 C | worst +0.0174 fF (3.13 % of intrinsic) nfet_01v8 W0.65 [cv daf4f0ed5bb8, qg 4a9f3a95e1c6]; +0.0401 fF (4.02 %) pfet_01v8_hvt W1 [cv 376f307a12f7, qg 445280612800]; only where drain current flows | 2 |
+| charge_check.op_cgg_vs_transient | op-point total Cgg equals the transient gate-current Cgg within 0.5 % + 0.002 fF, tt 25 C | -1.98 % nfet_01v8 [ramp 0a12bfaa489a]; -3.48 % pfet_01v8_hvt [ramp 9d6ed173f479] (the charge-based LUT cgg_q meets it: -0.05 %, -0.07 %) | 2 |
