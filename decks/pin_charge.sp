@@ -17,7 +17,10 @@ Xdut ${port_nodes} ${cell}
 Cload y 0 ${cload}
 ${hold}
 .control
-option abstol=1e-16 reltol=1e-4 chgtol=1e-20
+* Input currents at 0.2 V are ~1e-11 A and gate charges ~1e-15 C: the default abstol (1e-12 A)
+* and chgtol (1e-14 C) would not resolve them. chgtol below 1e-18 C stalls the step control at
+* the held source's switch (timestep too small), 1e-18 C is 0.03 % of a pin's charge.
+option abstol=1e-16 reltol=1e-4 chgtol=1e-18
 op
 let op_in0 = v(y)
 print op_in0

@@ -87,7 +87,10 @@ def header_text(corner_name: str, h: Header | None = None) -> str:
         elif a in shipped_oc:
             oc_lines.append(f"        {a} : {shipped_oc[a]};")
     mult, unit = h.capacitive_load_unit
-    lines = [f"library ({_q(library_name(corner_name))}) {{",
+    lines = [f"/* Recapo {library_name(corner_name)}: written by python -m recapo.liberty from the project's own",
+             f"   ngspice runs (pin charge, truth table, NLDM; deck hashes in reports/liberty__{corner_name}.json).",
+             "   Units, thresholds and the operating_conditions form follow the shipped sky130_fd_sc_hd header. */",
+             f"library ({_q(library_name(corner_name))}) {{",
              '    technology ("cmos");',
              f"    delay_model : {h.delay_model};"]
     lines += [f"    {a} : {_q(v)};" for a, v in h.units.items()]
@@ -120,7 +123,7 @@ def _table(name: str, idx1, idx2, values) -> list[str]:
     if len(idx1) != TABLE_LEN or len(idx2) != TABLE_LEN or len(values) != TABLE_LEN \
             or any(len(r) != TABLE_LEN for r in values):
         raise LibertyError(f"{name}: table is not {TABLE_LEN} x {TABLE_LEN} like {TEMPLATE}")
-    rows = ", \\\n                ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in values)
+    rows = ", \\\n                        ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in values)
     return [f"            {name} ({TEMPLATE}) {{",
             '                index_1 ("' + ", ".join(fmt(v) for v in idx1) + '");',
             '                index_2 ("' + ", ".join(fmt(v) for v in idx2) + '");',

@@ -81,13 +81,13 @@ def _um(value: str) -> float:
 def devices(subckt_text: str) -> list[tuple]:
     """(name, d, g, s, b, model, w_um, l_um) for every transistor instance (X... sky130_fd_pr__*).
 
-    W and L are in um (the kit's scale=1u: `w=650000u` is 0.65 um). Fingers (nf) and m are
-    folded into W so the prediction sees the total gate area.
+    W and L are in um (the kit's scale=1u: `w=650000u` is 0.65 um). A multiplier m is folded
+    into W so the prediction sees the total gate area (BSIM4's W is already the total over nf).
     """
     out = []
     for line in subckt_text.splitlines():
         tok = line.split()
-        if not tok or not tok[0][0] in "XxMm" or len(tok) < 6:
+        if not tok or tok[0][0] not in "XxMm" or len(tok) < 6:
             continue
         model = tok[5]
         if "fet" not in model:

@@ -59,7 +59,7 @@ CELL = "sky130_fd_sc_hd__a221oi_1"
 LOAD_F = 4e-15
 CAL_H0 = 10e-9
 CAL_GROW = 20.0
-CAL_STEPS = 6
+CAL_STEPS = 7
 CAL_TR_FRAC = 1e-3
 T80 = 0.8
 DONE = 0.95
@@ -240,11 +240,13 @@ def calibrate(cell, subckt, netname, corner) -> dict:
     return {"tr_s": tr, "phase_s": phase, "pins": found}
 
 
-def measure(cell: str = CELL, corner: str = "tt_025C_1v80", source="schematic") -> dict:
+def measure(cell: str = CELL, corner: str = "tt_025C_1v80", source="schematic",
+            timing: dict | None = None) -> dict:
+    """Run (or read from the cache) the bench; timing={"tr_s", "phase_s"} overrides calibration."""
     subckt = cell_subckt(cell, source)
     netname = netlist_name(source)
     vdd = kitmod.corner(corner).vdd
-    cal = calibrate(cell, subckt, netname, corner)
+    cal = timing or calibrate(cell, subckt, netname, corner)
     tr, phase = cal["tr_s"], cal["phase_s"]
     tmax = tr / 50
     ins, _ = io(subckt)
@@ -259,7 +261,7 @@ def measure(cell: str = CELL, corner: str = "tt_025C_1v80", source="schematic") 
     hres = run_all(held)
     out = {"cell": cell, "corner": corner, "netlist": netname, "units": "F", "load_F": LOAD_F,
            "vdd_V": vdd, "tr_s": tr, "phase_s": phase,
-           "calibration": cal["pins"], "pins": {}}
+           "calibration": cal.get("pins", "timing given by the caller"), "pins": {}}
     for p, fd, fr, hd, hr in zip(ins, free, fres, held, hres):
         fw, hw = _waves(fr, fd), _waves(hr, hd)
         e = _edges(fd, fr, fw, tr, phase)

@@ -5,8 +5,10 @@
 Rules (each proven by an injected fault under tests/cases/):
   (a) pin capacitances: rise_capacitance / fall_capacitance of every input pin equal the measured
       free rise / fall values of work/results/pincap/<cell>__<corner>__schematic.json within
-      CAP_TOL_PCT (the writer prints 6 significant digits; the bench is deterministic, so any
-      larger difference is a writing fault: e.g. rise and fall swapped), capacitance their mean;
+      CAP_TOL_PCT, capacitance their mean. The Liberty is a copy of a deterministic, cached
+      measurement printed with 6 significant digits (rounding <= 5e-4 %), so the tolerance is the
+      print precision with a 20x margin, not a measurement spread: any larger difference is a
+      writing fault, e.g. rise and fall swapped (at 0.2 V they differ by well under 1 %);
   (b) units: with the library's capacitive_load_unit, every pin capacitance must fall in
       CAP_RANGE_F (a standard-cell input pin is 0.1 fF to 100 fF) and every table time in
       TIME_RANGE_S: fF numbers written under a pF unit are 1000x too large and fail;
@@ -28,7 +30,7 @@ from liberty.parser import parse_liberty
 from . import liberty, truth
 from .liberty_header import unit_scale
 
-CAP_TOL_PCT = 1.0
+CAP_TOL_PCT = 0.01
 CAP_RANGE_F = (0.1e-15, 100e-15)
 TIME_RANGE_S = (1e-13, 1e-2)     # 0.1 ps (fast corner, light load) .. 10 ms (0.2 V, heavy load)
 TABLES = liberty.TABLES

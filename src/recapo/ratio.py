@@ -5,6 +5,23 @@ Bench (decks/ratio_fo4.sp): ideal source -> fixed two-inverter buffer -> the inv
 the 20-80 % output transition times, with the slew thresholds read from the shipped tt_025C_1v80
 header (slew_lower/upper_threshold_pct_rise/fall).
 
+Fixed drive stage: two identical inverters, each Wp = Wmin = 0.42 um, Wn = Wmin / BUF_R =
+53.76 um (BUF_R = 1/128), L = 0.15 um; the same at every supply and every R (it is the thesis'
+fixed buffer, so trise/tfall of different R see the same driver). It is n-heavy because of
+0.2 V: there both devices are sub-threshold and pfet_01v8 is far stronger than nfet_01v8 per
+um, so a conventional p-heavy buffer (Wn 0.84 / Wp 1.68 um, used before) left its low level at
+56 mV = 28 % of 0.2 V; the DUT pull-up then never turned off and the DUT output low sat just
+outside the 1 % rail band for most R (a bench artefact, not a property of the DUT). Measured
+static levels of a two-stage chain (one op deck per supply, tt 25 C; low / high end of the
+chain at 0.2 V): R_buf = 1/32: 1.93 mV / 199.93 mV (too close to the 2 mV band),
+1/64: 0.95 / 199.91 mV, 1/128: 0.47 / 199.87 mV, 1/256: 0.24 / 199.79 mV. 1/128 keeps both
+levels at least 4x inside the band without making the stage needlessly big; at 1.8 V the same
+chain sits within 1e-9 V of each rail (a weak pfet is still strongly on there).
+The deck checks this at every point: the DUT input must sit within RAIL_PCT of both rails at the
+same instants as the output (the time unit grows until it does); if on the last try it does not,
+the deck prints a "bench failure" line and withholds va_lo0/va_hi/va_lo1 (declared *@meas), and
+this module raises SimError naming the deck: a bench failure is never a finding.
+
 Sizing: R = Wp/Wn always (seed 000, section 3). The smaller device sits at the base width
 W0 = X * Wmin (Wmin of the L = 0.15 um bins) and the other one grows:
     R >= 1:  Wn = W0,      Wp = R * W0
@@ -28,8 +45,8 @@ inside the settling region; a sign change found there is then refined as above.
 Outcomes that are results, not exceptions ("findings"): no sign change over the evaluated
 points; a point whose inverter output never settles within RAIL_PCT of both rails (the deck
 says so; the finding quotes that deck and the levels it printed); the iteration count exhausted.
-Any other deck failure (convergence, missing output) is an error naming the deck, and a rail
-failure inside a sign-change bracket is an error too.
+Any other deck failure (convergence, missing output, DUT input off a rail) is an error naming the
+deck, and a rail failure inside a sign-change bracket is an error too.
 
 Rail-failure records: the runner caches only good runs, so a deck that ran cleanly but whose
 output never reached a rail would be rerun on every main(). That outcome is a measured result of
@@ -60,7 +77,9 @@ CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
 NDEV, PDEV = "nfet_01v8", "pfet_01v8"
 L = 0.15          # um
 X = 1             # transistor strength of the DUT: the smaller device is X * Wmin
-BUF_R = 2.0       # fixed buffer: Wn = 2 Wmin, Wp = BUF_R * that; the same at every supply and R
+BUF_R = 1 / 64    # fixed buffer stages: Wp = BUF_X * Wmin, Wn = Wp / BUF_R (n-heavy, see docstring)
+BUF_X = 8
+BUF_STAGES = 2    # fixed in the deck (Xb1, Xb2): an even count keeps the DUT input in phase
 R_BRACKET = (1 / 64, 8.0)
 MAXITER = 12
 FTOL = 0.005      # |ln(trise/tfall)| at the answer: trise/tfall within 0.5 % of 1
@@ -71,6 +90,16 @@ W_GRID = 1e-4     # um; the grown width is rounded so deck text (and hash) is re
 TU0, TU_GROW, NTRIES, RAIL_PCT = 1e-12, 4, 14, 1.0
 NEDGE = 6         # decks to locate the edge of the rail-settling region when an end does not settle
 RAIL_FAIL_MARK = "ratio_fo4: DUT output did not reach both rails"
+BENCH_FAIL_MARK = "ratio_fo4: bench failure"
+
+
+def buffer_widths() -> tuple[float, float]:
+    """(Wn, Wp) in um of each fixed buffer stage; the same at every supply and every R."""
+    wbp = _grid(BUF_X * wmin(PDEV))
+    wbn = _grid(wbp / BUF_R)
+    check_wl(NDEV, wbn, L)
+    check_wl(PDEV, wbp, L)
+    return wbn, wbp
 
 
 class RatioError(RuntimeError):
@@ -127,6 +156,8 @@ class Point:
     name: str
     trise_s: float | None = None
     tfall_s: float | None = None
+    tin_rise_s: float | None = None   # DUT input 20-80 % transitions (what the fixed stage delivers)
+    tin_fall_s: float | None = None
     f: float | None = None      # ln(trise/tfall)
     tunit_s: float | None = None
     tries: int | None = None
@@ -136,10 +167,10 @@ class Point:
 
 def _deck(cname: str, wn: float, wp: float, tu0: float) -> runner.Deck:
     th = thresholds()
-    wbn = 2 * wmin(NDEV)
+    wbn, wbp = buffer_widths()
     return runner.make_deck(
         f"ratio_fo4/{cname}/wn{wn:g}/wp{wp:g}/tu{tu0:g}", "ratio_fo4", cname,
-        wn=wn, wp=wp, l=L, wbn=wbn, wbp=round(BUF_R * wbn, 6), tu0=tu0, tu_grow=TU_GROW,
+        wn=wn, wp=wp, l=L, wbn=wbn, wbp=wbp, tu0=tu0, tu_grow=TU_GROW,
         ntries=NTRIES, rail_pct=RAIL_PCT,
         lo_pct=th["slew_lower_threshold_pct_rise"], hi_pct=th["slew_upper_threshold_pct_rise"])
 
@@ -178,11 +209,21 @@ def store_fail_record(d: runner.Deck, failed: str, levels: dict) -> Path:
     return p
 
 
+def _check_input(d: runner.Deck, lo0: float, hi: float, lo1: float, vdd: float) -> None:
+    """The deck already refuses to print off-rail input levels; this repeats the rule on the
+    numbers it did print, so a changed deck cannot slip a half-driven DUT through."""
+    band = RAIL_PCT / 100 * vdd
+    if not (lo0 < band and hi > vdd - band and lo1 < band):
+        raise runner.SimError(d, f"{BENCH_FAIL_MARK}: DUT input low {lo0:.4g} V, high {hi:.4g} V, low {lo1:.4g} V "
+                                 f"is not within {RAIL_PCT:g} % of both rails of {vdd:g} V")
+
+
 # --- evaluation --------------------------------------------------------------------------------
 
 def evaluate(cname: str, base: float, Rs: list[float], tu0: float = TU0, allow_fail: bool = False) -> list[Point]:
     """One deck per R, run in parallel. allow_fail turns a rail failure into a Point.failed;
     any other deck failure stays an error."""
+    vdd = corner(cname).vdd
     decks, pts = [], []
     for R in Rs:
         wn, wp = widths(R, base)
@@ -205,21 +246,30 @@ def evaluate(cname: str, base: float, Rs: list[float], tu0: float = TU0, allow_f
             text = log.read_text() if log.is_file() else ""
             # Only "ran cleanly, output never reached a rail" is a measured outcome; the runner
             # has already ruled out ngspice errors before it complains about the missing .meas.
-            if not (allow_fail and RAIL_FAIL_MARK in text and "missing from the log" in e.why):
+            if BENCH_FAIL_MARK in text:
+                # The fixed stage did not drive the DUT input to a rail: the bench is wrong, this
+                # says nothing about the DUT, so it is never a finding.
+                line = next(ln for ln in text.splitlines() if BENCH_FAIL_MARK in ln)
+                raise runner.SimError(d, line.strip()) from None
+            if not (allow_fail and RAIL_FAIL_MARK in text and ".meas trise missing from the log" in e.why):
                 raise
             m = runner.parse_meas(text)
             # Last try's levels: the DUT output high/low/high and its input high/low.
-            p.levels_V = {k: m[k][-1] for k in ("yh0", "yl", "yh1", "ya_hi", "ya_lo") if m.get(k)}
+            p.levels_V = {k: m[k][-1] for k in ("yh0", "yl", "yh1", "ya_lo0", "ya_hi", "ya_lo") if m.get(k)}
+            _check_input(d, p.levels_V["ya_lo0"], p.levels_V["ya_hi"], p.levels_V["ya_lo"], vdd)
             p.failed = f"{e} ({RAIL_FAIL_MARK} within {NTRIES} tries)"
             store_fail_record(d, p.failed, p.levels_V)
             return
         m = res["meas"]
         p.trise_s, p.tfall_s = m["trise"][-1], m["tfall"][-1]
+        p.tin_rise_s, p.tin_fall_s = m["tin_rise"][-1], m["tin_fall"][-1]
         if p.trise_s <= 0 or p.tfall_s <= 0:
             raise runner.SimError(d, f"non-positive transition time trise={p.trise_s} tfall={p.tfall_s}")
         p.f = math.log(p.trise_s / p.tfall_s)
         p.tunit_s, p.tries = m["tu_used"][-1], int(m["tries"][-1])
-        p.levels_V = {"yh0": m["vy_hi0"][-1], "yl": m["vy_lo"][-1], "yh1": m["vy_hi1"][-1]}
+        p.levels_V = {"yh0": m["vy_hi0"][-1], "yl": m["vy_lo"][-1], "yh1": m["vy_hi1"][-1],
+                      "ya_lo0": m["va_lo0"][-1], "ya_hi": m["va_hi"][-1], "ya_lo": m["va_lo1"][-1]}
+        _check_input(d, p.levels_V["ya_lo0"], p.levels_V["ya_hi"], p.levels_V["ya_lo"], vdd)
 
     with ThreadPoolExecutor(max_workers=min(len(decks), runner.jobs())) as ex:
         list(ex.map(one, range(len(decks))))
@@ -290,7 +340,9 @@ def solve(cname: str, x: int = X, R_range=R_BRACKET, maxiter: int = MAXITER,
     out = {"corner": cname, "process": c.process, "temp_C": c.temp, "vdd_V": c.vdd,
            "devices": [NDEV, PDEV], "L_um": L, "X": x, "base_W_um": base,
            "sizing": "R = Wp/Wn; R >= 1: Wn = base, Wp = R*base; R < 1: Wp = base, Wn = base/R",
-           "buffer": {"Wn_um": 2 * wmin(NDEV), "Wp_um": round(BUF_R * 2 * wmin(NDEV), 6)},
+           "buffer": {"stages": BUF_STAGES, "Wn_um": buffer_widths()[0], "Wp_um": buffer_widths()[1],
+                      "R_buf": buffer_widths()[1] / buffer_widths()[0],
+                      "note": "fixed at every supply and R; n-heavy so it reaches both rails at 0.2 V"},
            "thresholds_pct": thresholds(), "threshold_source": "$PDK_ROOT/" + str(Path(header().source).relative_to(pdk_root())),
            "bracket_R": [R_lo, R_hi], "bracket_notes": notes, "rail_pct": RAIL_PCT,
            "maxiter": maxiter, "nedge": nedge, "ftol_ln_ratio": ftol, "xtol_rel_R": xtol,

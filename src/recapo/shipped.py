@@ -97,7 +97,13 @@ def main(argv=None) -> int:
     out = {"stage": "shipped", "cell": truth.CELL, "bound_median_abs_error_pct": BOUND_PCT, "corners": {}}
     bad = []
     for c in SHIPPED_CORNERS:
-        r = compare(c)
+        try:
+            r = compare(c)
+        except (liberty.LibertyError, KeyError) as e:
+            out["corners"][c] = {"error": str(e)}
+            bad.append(c)
+            print(f"{c} schematic: FAILED {e}", file=sys.stderr)
+            continue
         out["corners"][c] = r
         ok = r["median_abs_error_pct"] <= BOUND_PCT
         bad += [] if ok else [c]

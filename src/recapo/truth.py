@@ -1,7 +1,14 @@
 """Truth table of a cell from its own netlist: dc operating point at every input code.
 
 The Liberty `function` and every arc's `timing_sense` come from these runs only. A code whose
-output sits between 20 % and 80 % of Vdd is not a logic level: that is an error naming the deck.
+output sits between 20 % and 80 % of Vdd is not a logic level: the cell is not functional at that
+corner. That is a finding (NotFunctional, a SimError naming the deck), stored with its levels so
+the Liberty writer can mark the cell dont_use there; any other failure (ngspice error, missing
+.meas, codes out of order) is a plain SimError and nothing is stored.
+
+Vmin (decks/truth_vmin.sp): the same table at every supply of a grid in one model load; Vmin is the
+lowest grid supply from which every supply up to the top of the grid classifies all 32 codes with
+the same rule, per process/temperature. Written to reports/truth.json "vmin_V".
 
 Results: work/results/truth/<cell>__<corner>__<netlist>.json
 """
@@ -23,6 +30,14 @@ CELL = "sky130_fd_sc_hd__a221oi_1"
 POWER = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 LOW, HIGH = 0.2, 0.8   # fraction of Vdd: outside [LOW, HIGH] is a logic level
 REPORT = REPO / "reports" / "truth.json"
+# Vmin grid: from the 0.2 V spine end upwards; fine enough to place Vmin within 25 mV.
+VMIN_START, VMIN_STOP, VMIN_STEP = 0.20, 0.60, 0.025
+# Process/temperature of the spine corners (the supply is the scanned variable).
+VMIN_CONDITIONS = ("tt_025C", "ss_100C", "ff_n40C")
+
+
+class NotFunctional(SimError):
+    """The run is complete but some output is no logic level: a finding about the cell."""
 
 
 # --- the cell netlist --------------------------------------------------------------------------
@@ -63,17 +78,25 @@ def truth_deck(cell: str, corner_name: str, netlist: str = "schematic") -> Deck:
                      ports=" ".join(nodes[p] for p in ports), out=outs[0].lower())
 
 
+def levels(ys, vdd: float) -> list[int | None]:
+    """The classification rule: 1 at or above HIGH x Vdd, 0 at or below LOW x Vdd, None between."""
+    out = []
+    for y in ys:
+        f = y / vdd
+        out.append(None if LOW < f < HIGH else (1 if f >= HIGH else 0))
+    return out
+
+
 def classify(deck: Deck, res: dict, vdd: float, n_in: int) -> list[int]:
     codes = [int(round(c)) for c in res["meas"]["code"]]
     ys = res["meas"]["y"]
     if codes != list(range(2 ** n_in)) or len(ys) != 2 ** n_in:
         raise SimError(deck, f"expected {2 ** n_in} codes in order, got {len(codes)} codes / {len(ys)} outputs")
-    bits = []
-    for c, y in zip(codes, ys):
-        f = y / vdd
-        if LOW < f < HIGH:
-            raise SimError(deck, f"code {c:0{n_in}b}: output {y:.4g} V is {100 * f:.1f} % of Vdd, not a logic level")
-        bits.append(1 if f >= HIGH else 0)
+    bits = levels(ys, vdd)
+    for c, (y, b) in enumerate(zip(ys, bits)):
+        if b is None:
+            raise NotFunctional(deck, f"code {c:0{n_in}b}: output {y:.4g} V is {100 * y / vdd:.1f} % of Vdd, "
+                                      "not a logic level")
     return bits
 
 
