@@ -50,6 +50,7 @@ samples/recapo_hd__%.lib: work/frag/%/$(CELL).lib
 	$(PY) -m recapo.liberty merge $* $@ $^
 
 liberty: pincap $(SAMPLES)
+	$(PY) -m recapo.truth
 
 signoff: liberty
 	$(PY) -m recapo.shipped

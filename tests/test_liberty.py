@@ -56,8 +56,29 @@ def test_minimizer_on_known_tables():
 def test_classify_rejects_mid_level():
     d = Deck("synthetic/mid", "*@meas code y\n")
     res = {"meas": {"code": [float(c) for c in range(32)], "y": [1.8] * 31 + [0.9]}}
-    with pytest.raises(SimError, match=r"synthetic/mid.*not a logic level"):
+    with pytest.raises(truth.NotFunctional, match=r"synthetic/mid.*not a logic level"):
         truth.classify(d, res, 1.8, 5)
+
+
+def test_classify_other_failures_are_not_a_finding():
+    # Only levels between the thresholds make a cell "not functional"; a broken run stays an error.
+    d = Deck("synthetic/short", "*@meas code y\n")
+    res = {"meas": {"code": [float(c) for c in range(31)], "y": [1.8] * 31}}
+    with pytest.raises(SimError, match="expected 32 codes") as e:
+        truth.classify(d, res, 1.8, 5)
+    assert not isinstance(e.value, truth.NotFunctional)
+
+
+def test_fragment_failed_truth_run_is_a_hard_error(tmp_path, monkeypatch):
+    d = Deck("synthetic/failed_truth", "*@meas code y\n")
+
+    def failed(*a, **k):
+        raise SimError(d, "ngspice reported: 'singular matrix'")
+    monkeypatch.setattr(truth, "status", failed)
+    out = tmp_path / f"{CELL}.lib"
+    with pytest.raises(SimError, match="synthetic/failed_truth"):
+        liberty.write_fragment(CELL, "tt_025C_0v20", out=out)
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("corner", SHIPPED_CORNERS)
@@ -146,3 +167,68 @@ def test_merge_rejects_a_non_fragment(tmp_path):
     bad.write_text("library (x) { }\n")
     with pytest.raises(liberty.LibertyError):
         liberty.merge("tt_025C_1v80", [bad], tmp_path / "o.lib", report=tmp_path / "r.json")
+
+
+LOW_CORNER = "tt_025C_0v20"
+
+
+def test_truth_not_functional_at_0v2():
+    """At 0.2 V (tt, 25 C) three series hvt pfets lose against the off nfets' leakage: the truth run
+    classifies the cell as not functional. A finding with its levels, not a run failure."""
+    t = truth.status(CELL, LOW_CORNER)
+    assert t["functional"] is False and re.fullmatch(r"[0-9a-f]{12}", t["deck"])
+    # the worst code sits between the logic thresholds (20 % / 80 % of Vdd)
+    assert 100 * truth.LOW < t["worst_level_pct"] < 100 * truth.HIGH
+    assert len(t["level_pct"]) == 32 and "function" not in t
+    with pytest.raises(truth.NotFunctional, match=t["deck"]):
+        truth.load(CELL, LOW_CORNER)
+
+
+def test_fragment_not_functional_at_0v2(tmp_path):
+    t = truth.status(CELL, LOW_CORNER)
+    frag = liberty.write_fragment(CELL, LOW_CORNER, out=tmp_path / f"{CELL}.lib")
+    text = frag.read_text()
+    assert "NOT FUNCTIONAL" in text and t["deck"] in text and f"{t['worst_level_pct']:.1f} % of Vdd" in text
+    out = tmp_path / "lib.lib"
+    liberty.merge(LOW_CORNER, [frag], out, report=tmp_path / "r.json")
+    cell = parse_liberty(out.read_text()).get_groups("cell")[0]
+    assert str(cell["dont_use"]).lower() == "true"
+    pins = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+    assert set(pins) == set(PINS) | {"Y"}
+    assert str(pins["Y"]["direction"]) == "output"
+    assert pins["Y"]["function"] is None and not pins["Y"].get_groups("timing")
+    pc = json.loads(liberty.pincap_path(CELL, LOW_CORNER).read_text())["pins"]
+    for p in PINS:
+        r, f = pc[p]["rise"]["free"] / 1e-12, pc[p]["fall"]["free"] / 1e-12
+        assert float(pins[p]["rise_capacitance"]) == pytest.approx(r, rel=1e-5)
+        assert float(pins[p]["fall_capacitance"]) == pytest.approx(f, rel=1e-5)
+        assert float(pins[p]["capacitance"]) == pytest.approx((r + f) / 2, rel=1e-5)
+        # an input pin of a small hd cell: 0.1 fF .. 100 fF
+        assert 1e-4 < float(pins[p]["capacitance"]) < 0.1
+    for m in re.finditer(r"pin \(\"(\w+)\"\) \{(.*?)\}", text, re.S):
+        if "direction : input" in m.group(2):
+            b = m.group(2)
+            assert b.index("capacitance :") < b.index("rise_capacitance") < b.index("fall_capacitance")
+    r = json.loads((tmp_path / "r.json").read_text())["cells"][CELL]
+    assert r["functional"] is False and r["truth_deck"] == t["deck"]
+    assert r["worst_level_pct"] == t["worst_level_pct"] and len(r["level_pct"]) == 32
+
+
+def test_vmin_scan():
+    """One deck per process/temperature scans the supply (0.2 .. 0.6 V, 25 mV) and all 32 codes."""
+    v = truth.vmin(CELL, write=False)
+    want = [a221oi(*[(c >> (4 - k)) & 1 for k in range(5)]) for c in range(32)]
+    tt = v["conditions"]["tt_025C"]
+    assert re.fullmatch(r"[0-9a-f]{12}", tt["deck"])
+    # consistent with the 0.2 V finding: tt 25 C needs more than 0.2 V, and far less than nominal
+    assert tt["vmin_V"] is not None and 0.2 < tt["vmin_V"] < 1.6
+    assert tt["bits_at_vmin"] == want
+    # the scan's 0.2 V table is the truth deck's: same operating points, another deck (0.01 % of Vdd)
+    t = truth.status(CELL, LOW_CORNER)
+    row = tt["scan"][0]
+    assert row["vdd_V"] == pytest.approx(0.2) and row["functional"] is False
+    assert row["worst_level_pct"] == pytest.approx(t["worst_level_pct"], abs=0.01)
+    for cond, vdd in (("ss_100C", 1.6), ("ff_n40C", 1.95)):
+        r = v["conditions"][cond]
+        assert r["vmin_V"] is not None and 0.2 <= r["vmin_V"] < vdd, (cond, r["vmin_V"])
+        assert r["bits_at_vmin"] == want, cond

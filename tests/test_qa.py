@@ -24,6 +24,21 @@ def test_clean_sample_passes_qa(corner):
     assert lib.is_file(), f"sample missing: {lib}"
     p = subprocess.run([sys.executable, "-m", "recapo.qa", str(lib)], capture_output=True, text=True, cwd=REPO)
     assert p.returncode == 0, p.stdout + p.stderr
+    if not truth.status(CELL, corner)["functional"]:
+        # rule (c) has no arc to check there: QA says so instead of passing silently
+        assert "timing_sense has nothing to check" in p.stdout, p.stdout
+
+
+def test_c_function_claimed_where_not_functional_fails(tmp_path):
+    """A library that claims a function at a corner where the truth run shows none fails (c)."""
+    clean = (REPO / "samples" / f"recapo_hd__{qa.SWAP_CORNER}.lib").read_text()
+    bad = clean.replace("direction : output;", 'direction : output;\n            function : "!C1";', 1)
+    bad = bad.replace("dont_use : true;", "", 1)
+    assert bad != clean
+    f = tmp_path / "nf.lib"
+    f.write_text(bad)
+    what = [x.what for x in rules(qa.check(f), "c")]
+    assert any("claims function" in w for w in what) and any("not dont_use" in w for w in what), what
 
 
 def test_a_swapped_rise_fall_at_0v2_fails():

@@ -61,6 +61,10 @@ def test_0v2_ratio_or_finding_with_bracket_ends(r02):
     if r["status"] == "ratio":
         assert abs(math.log(r["trise_s"] / r["tfall_s"])) <= ratio.FTOL
         assert re.fullmatch(r"[0-9a-f]{12}", r["deck"])
+        # Sub-threshold at 0.2 V the pfet carries more current per um than the nfet, so balance
+        # needs a wider nfet: R < 1. Both widths stay inside the model bins.
+        assert lo <= r["R"] < 1
+        ratio.check_wl(ratio.NDEV, r["Wn_um"], ratio.L)
     else:
         assert f"{lo:.4g}" in r["text"] and f"{hi:.4g}" in r["text"]
         assert len(r["decks"]) >= 2 and all(re.fullmatch(r"[0-9a-f]{12}", d) for d in r["decks"])
@@ -144,6 +148,53 @@ def test_bracket_clamped_to_bins():
     ratio.widths(lo, base)
     ratio.widths(hi, base)
     lo, hi, notes = ratio.bracket(base, *ratio.R_BRACKET)
-    assert (lo, hi, notes) == (1 / 64, 8.0, [])
+    assert (lo, hi, notes) == (1 / 512, 8.0, [])
     with pytest.raises(KitError):
         ratio.check_wl(ratio.PDEV, 0.5 * base, ratio.L)
+
+
+def test_fixed_buffer_is_n_heavy_and_the_same_everywhere():
+    wbn, wbp = ratio.buffer_widths()
+    # n-heavy enough to hold its low level inside the 1 % band at 0.2 V (see the module docstring)
+    assert wbp / wbn <= 1 / 64 + 1e-9
+    base = ratio.base_width()
+    lines = set()
+    for cname in ratio.CORNERS:
+        for R in (1 / 512, 1.0, 8.0):
+            d = ratio._deck(cname, *ratio.widths(R, base), ratio.TU0)
+            lines.add(tuple(ln for ln in d.text.splitlines() if ln.startswith(("Xb1", "Xb2"))))
+            # The DUT input check is a declared output of every deck.
+            assert {"va_lo0", "va_hi", "va_lo1"} <= set(d.meas)
+    assert lines == {(f"Xb1 in b1 vdd rinv wn={wbn:.12g} wp={wbp:.12g}",
+                      f"Xb2 b1 a vdd rinv wn={wbn:.12g} wp={wbp:.12g}")}
+
+
+def test_dut_input_on_both_rails_at_every_point(r18, r02):
+    for r in (r18, r02):
+        band = ratio.RAIL_PCT / 100 * r["vdd_V"]
+        for p in r["points"]:
+            lv = p["levels_V"]
+            assert lv["ya_lo0"] < band and lv["ya_lo"] < band, (r["corner"], p["deck"], lv)
+            assert lv["ya_hi"] > r["vdd_V"] - band, (r["corner"], p["deck"], lv)
+
+
+def test_input_check_rule():
+    d = ratio._deck("tt_025C_0v20", *ratio.widths(1.0, ratio.base_width()), ratio.TU0)
+    ratio._check_input(d, 0.0019, 0.1981, 0.0019, 0.2)
+    with pytest.raises(ratio.runner.SimError, match="bench failure"):
+        ratio._check_input(d, 0.05627, 0.1999, 0.05627, 0.2)
+
+
+def test_p_heavy_buffer_at_0v2_is_a_bench_error(tmp_path, monkeypatch):
+    # The former buffer (Wn 0.84 / Wp 1.68 um) leaves the DUT input low at ~28 % of 0.2 V: that
+    # must stop the solve with an error naming the deck, never become a finding or a record.
+    monkeypatch.setenv("RECAPO_WORK", str(tmp_path))
+    monkeypatch.setattr(ratio, "BUF_R", 2.0)
+    monkeypatch.setattr(ratio, "BUF_X", 4)
+    monkeypatch.setattr(ratio, "NTRIES", 1)
+    assert ratio.buffer_widths() == (0.84, 1.68)
+    # One try at a time unit long enough to settle at 0.2 V (16.8 us settles the solved points).
+    with pytest.raises(ratio.runner.SimError) as e:
+        ratio.evaluate("tt_025C_0v20", ratio.base_width(), [1 / 64], tu0=1.6e-5, allow_fail=True)
+    assert "bench failure" in str(e.value) and "ratio_fo4/tt_025C_0v20/wn26.88/wp0.42" in str(e.value)
+    assert not (tmp_path / "results" / "ratio").exists()

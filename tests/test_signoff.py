@@ -4,6 +4,9 @@ samples/recapo_hd__<corner>.lib for the four spine corners: liberty-parser parse
 reads it with tests/cases/a221oi_1_top.v and reports a finite path through a221oi_1; Yosys reads
 it and links the netlist (and its reading of `function` reproduces the measured truth table);
 the shipped comparison has median |error| <= 25 % at the three shipped corners.
+Where the truth run shows the cell not functional (tt_025C_0v20) the sample has no function and
+no arcs: Yosys links it as a black box, and the OpenSTA path is a missed figure (UNMET.md row
+signoff.sta_path.<corner>).
 """
 import math
 import os
@@ -14,7 +17,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from recapo import shipped, truth
+from recapo import shipped, truth, unmet
 from recapo.kit import SHIPPED_CORNERS, SPINE_CORNERS
 
 REPO = Path(__file__).resolve().parents[1]
@@ -41,7 +44,12 @@ def test_liberty_parser_parses_sample(corner):
     for p in PINS:
         for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
             assert float(pins[p][a]) > 0
-    assert len(pins["Y"].get_groups("timing")) == 5
+    if truth.status(CELL, corner)["functional"]:
+        assert len(pins["Y"].get_groups("timing")) == 5
+    else:
+        # not functional there (truth run): dont_use, no function, no arcs
+        assert str(cells[CELL]["dont_use"]).lower() == "true"
+        assert pins["Y"]["function"] is None and not pins["Y"].get_groups("timing")
 
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
@@ -53,10 +61,15 @@ def test_opensta_reports_finite_path(corner):
     assert p.returncode == 0, out
     assert not re.search(r"^(Error|Warning)", out, re.M), out
     m = re.search(r"^\s*(-?[0-9.eE+-]+|inf|-inf|nan)\s+data arrival time", out, re.M)
-    assert m, out
-    arrival = float(m.group(1))
-    assert math.isfinite(arrival) and arrival > 0, out
-    assert f"({CELL})" in out, out
+    arrival = float(m.group(1)) if m else math.nan
+    met = bool(m) and math.isfinite(arrival) and arrival > 0 and f"({CELL})" in out
+    if truth.status(CELL, corner)["functional"]:
+        assert met, out
+    else:
+        # The cell has no arcs where it is not functional: no path can exist, a missed figure.
+        assert re.search(r"^No paths found", out, re.M), out
+        unmet.check(f"signoff.sta_path.{corner}", met, "no path through a221oi_1: the cell is not functional "
+                    "there (truth table) so the library has no timing arcs")
 
 
 def _yosys(script: str) -> str:
@@ -78,6 +91,12 @@ def test_yosys_reads_sample_and_links(corner):
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_yosys_function_is_the_measured_table(corner):
+    if not truth.status(CELL, corner)["functional"]:
+        # No measured function: Yosys must not find one either (the cell is a black box there).
+        p = subprocess.run(["yosys", "-p", f"read_liberty {sample(corner)}"], capture_output=True, text=True,
+                           env=dict(os.environ, TMPDIR="/tmp"), timeout=120, stdin=subprocess.DEVNULL)
+        assert p.returncode != 0 and "Missing function on output Y" in p.stdout + p.stderr, p.stdout[-2000:]
+        return
     out = _yosys(f"read_liberty {sample(corner)}; hierarchy -top {CELL}; proc; eval -table {','.join(PINS)}")
     rows = re.findall(r"^\s*((?:1'[01]\s+){5})\|\s+1'([01])\s*$", out, re.M)
     assert len(rows) == 32, out[-2000:]

@@ -160,9 +160,30 @@ def pin_caps(pc: dict, h: Header) -> dict[str, dict]:
     return out
 
 
+def _input_pins(inputs, caps) -> list[str]:
+    lines = []
+    for p in inputs:
+        c = caps[p]
+        # capacitance first: OpenSTA lets a later `capacitance` overwrite rise/fall.
+        lines += [f"        pin ({_q(p)}) {{", "            direction : input;",
+                  f"            capacitance : {fmt(c['capacitance'])};",
+                  f"            rise_capacitance : {fmt(c['rise_capacitance'])};",
+                  f"            fall_capacitance : {fmt(c['fall_capacitance'])};", "        }"]
+    return lines
+
+
+def _report_units(h: Header) -> dict:
+    return {"capacitance": f"{fmt(h.capacitive_load_unit[0])}{h.cap_unit_name}", "time": h.units["time_unit"],
+            "area": "um2"}
+
+
 def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Path | None = None) -> tuple[str, dict]:
     h = header()
-    tt = truth.load(cell, corner_name, netlist)
+    # Only the truth run's own classification (levels between the thresholds) leads to the
+    # not-functional fragment; a failed run raises here.
+    tt = truth.status(cell, corner_name, netlist)
+    if not tt["functional"]:
+        return fragment_not_functional(cell, corner_name, tt, netlist, pincap)
     nl = nldm.load(cell, corner_name, netlist)
     pc = load_pincap(cell, corner_name, netlist, pincap)
     caps = pin_caps(pc, h)
@@ -171,13 +192,7 @@ def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pa
         raise LibertyError(f"pin-charge result {pc['_path']} lacks pins {missing}")
     area = lef_area(cell)
     lines = [f"    cell ({_q(cell)}) {{", f"        area : {fmt(area)};"]
-    for p in tt["inputs"]:
-        c = caps[p]
-        # capacitance first: OpenSTA lets a later `capacitance` overwrite rise/fall.
-        lines += [f"        pin ({_q(p)}) {{", "            direction : input;",
-                  f"            capacitance : {fmt(c['capacitance'])};",
-                  f"            rise_capacitance : {fmt(c['rise_capacitance'])};",
-                  f"            fall_capacitance : {fmt(c['fall_capacitance'])};", "        }"]
+    lines += _input_pins(tt["inputs"], caps)
     lines += [f"        pin ({_q(tt['output'])}) {{", "            direction : output;",
               f"            function : {_q(tt['function'])};"]
     for p in tt["inputs"]:
@@ -194,15 +209,59 @@ def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pa
             lines += ["    " + s for s in _table(t, nl["index_1"], nl["index_2"], a[t])]
         lines.append("            }")
     lines += ["        }", "    }"]
-    report = {"cell": cell, "corner": corner_name, "netlist": netlist,
-              "units": {"capacitance": f"{fmt(h.capacitive_load_unit[0])}{h.cap_unit_name}",
-                        "time": h.units["time_unit"], "area": "um2"},
-              "area": area, "function": tt["function"], "truth_deck": tt["deck"],
+    report = {"cell": cell, "corner": corner_name, "netlist": netlist, "units": _report_units(h),
+              "area": area, "functional": True, "function": tt["function"], "truth_deck": tt["deck"],
               "pincap_source": pc["_path"], "pincap_load_F": pc.get("load_F"),
               "pins": caps, "nldm": {"probe_deck": nl["probe"]["deck"], "index_1": nl["index_1"],
                                      "index_2": nl["index_2"],
                                      "arcs": {p: {"deck": a["deck"], "timing_sense": a["timing_sense"],
                                                   "side": a["side"]} for p, a in nl["arcs"].items()}}}
+    return "\n".join(lines) + "\n", report
+
+
+def fragment_not_functional(cell: str, corner_name: str, tt: dict, netlist: str = "schematic",
+                            pincap: Path | None = None) -> tuple[str, dict]:
+    """The cell at a corner where its truth run shows no logic levels: dont_use, the measured input
+    pin capacitances, and an output pin with no function and no timing (claiming either would be
+    false). A comment in the cell group states the finding."""
+    if tt.get("functional") is not False or "worst_level_pct" not in tt:
+        raise LibertyError(f"{cell} {corner_name}: not a not-functional truth record")
+    h = header()
+    pc = load_pincap(cell, corner_name, netlist, pincap)
+    caps = pin_caps(pc, h)
+    missing = [p for p in tt["inputs"] if p not in caps]
+    if missing:
+        raise LibertyError(f"pin-charge result {pc['_path']} lacks pins {missing}")
+    condition = corner_name.rsplit("_", 1)[0]
+    vm = truth.vmin(cell, (condition,), netlist)
+    v = vm["conditions"][condition]
+    c = corner(corner_name)
+    lo, hi = min(tt["level_pct"]), max(tt["level_pct"])
+    vmin_txt = (f"Lowest functional supply on the {vm['grid_V'][0]:g}..{vm['grid_V'][1]:g} V grid (step "
+                f"{vm['grid_V'][2]:g} V) at {c.process} {fmt(c.temp)} C: {v['vmin_V']} V [truth_vmin {v['deck']}]"
+                if v["vmin_V"] is not None else
+                f"No functional supply up to {vm['grid_V'][1]:g} V at {c.process} {fmt(c.temp)} C [truth_vmin {v['deck']}]")
+    area = lef_area(cell)
+    lines = [f"    cell ({_q(cell)}) {{",
+             f"        /* NOT FUNCTIONAL at {corner_name}: truth table [{tt['deck']}] code {tt['worst_code']} "
+             f"({','.join(tt['inputs'])})",
+             f"           gives {tt['output']} = {tt['worst_y_V']:.4g} V = {tt['worst_level_pct']:.1f} % of Vdd "
+             f"({fmt(c.vdd)} V), between the {100 * truth.LOW:g} % / {100 * truth.HIGH:g} % logic thresholds;",
+             f"           over the {len(tt['level_pct'])} codes {tt['output']} spans {lo:.2f} .. {hi:.2f} % of Vdd. "
+             f"Hence dont_use, no function and no timing on {tt['output']};",
+             "           the input pin capacitances are measured at this corner.",
+             f"           {vmin_txt}. */",
+             "        dont_use : true;", f"        area : {fmt(area)};"]
+    lines += _input_pins(tt["inputs"], caps)
+    lines += [f"        pin ({_q(tt['output'])}) {{", "            direction : output;", "        }", "    }"]
+    report = {"cell": cell, "corner": corner_name, "netlist": netlist, "units": _report_units(h) | {"level": "% of Vdd"},
+              "area": area, "functional": False, "dont_use": True, "function": None, "truth_deck": tt["deck"],
+              "finding": tt["finding"], "vdd_V": c.vdd, "worst_code": tt["worst_code"], "worst_y_V": tt["worst_y_V"],
+              "worst_level_pct": tt["worst_level_pct"], "level_pct": tt["level_pct"],
+              "thresholds_pct_of_vdd": [100 * truth.LOW, 100 * truth.HIGH],
+              "vmin": {"condition": condition, "vmin_V": v["vmin_V"], "deck": v["deck"], "grid_V": vm["grid_V"],
+                       "at_grid_bottom": v["at_grid_bottom"], "units": "V"},
+              "pincap_source": pc["_path"], "pincap_load_F": pc.get("load_F"), "pins": caps, "nldm": None}
     return "\n".join(lines) + "\n", report
 
 

@@ -16,6 +16,10 @@ Rules (each proven by an injected fault under tests/cases/):
       output function evaluates to the measured truth table;
   (t) every table's index lengths match its lu_table_template (Yosys abc asserts on a mismatch).
 The corner is the library's default_operating_conditions.
+
+At a corner where the truth run classifies the cell as not functional (recapo.truth), rule (c)
+checks the other side: the cell must be dont_use and its outputs must carry no function and no
+timing; timing_sense then has nothing to check, which QA states as a note (not a finding).
 """
 from __future__ import annotations
 
@@ -56,7 +60,9 @@ def _index(group, name: str) -> list[float]:
     return [float(x) for x in group.get_array(name).ravel()]
 
 
-def check(lib_path: Path, pincap_dir: Path | None = None) -> list[Finding]:
+def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | None = None) -> list[Finding]:
+    """Findings of every rule; `notes` (if given) collects what a rule had nothing to check."""
+    notes = notes if notes is not None else []
     lib = parse_liberty(Path(lib_path).read_text())
     name = Path(lib_path).name
     out: list[Finding] = []
@@ -75,11 +81,21 @@ def check(lib_path: Path, pincap_dir: Path | None = None) -> list[Finding]:
         except liberty.LibertyError as e:
             pc = None
             out.append(Finding("a", f"{name} {cell}", f"no measured pin capacitances to compare: {e}"))
+        nf = None     # the truth record where the cell is not functional at this corner
         try:
-            tt = truth.load(cell, corner_name)
+            tt = truth.status(cell, corner_name)
+            if not tt["functional"]:
+                nf, tt = tt, None
         except Exception as e:  # a corner without a valid truth table cannot pass rule (c)
             tt = None
             out.append(Finding("c", f"{name} {cell}", f"no truth table for {corner_name}: {e}"))
+        if nf is not None:
+            if _s(cg.get("dont_use")).lower() != "true":
+                out.append(Finding("c", f"{name} {cell}", f"not functional at {corner_name} (truth [{nf['deck']}]: "
+                                                          f"{nf['finding']}) but not dont_use"))
+            notes.append(f"QA (c) {name} {cell}: timing_sense has nothing to check: truth [{nf['deck']}] shows the "
+                         f"cell not functional at {corner_name} (worst level {nf['worst_level_pct']} % of Vdd), "
+                         "so the library carries no function and no arcs")
         for pin in cg.get_groups("pin"):
             pname = _s(pin.args[0])
             where = f"{name} {cell}/{pname}"
@@ -107,6 +123,12 @@ def check(lib_path: Path, pincap_dir: Path | None = None) -> list[Finding]:
                             if abs(err) > CAP_TOL_PCT:
                                 out.append(Finding("a", where, f"{a} {got:.5g} F differs from measured {w:.5g} F "
                                                               f"by {err:+.2f} % (> {CAP_TOL_PCT} %)"))
+            if nf is not None and _s(pin.get("direction")) == "output":
+                claims = (["function"] if pin.get("function") is not None else []) + \
+                         ([f"{len(pin.get_groups('timing'))} timing groups"] if pin.get_groups("timing") else [])
+                if claims:
+                    out.append(Finding("c", where, f"claims {' and '.join(claims)} but truth [{nf['deck']}] shows the "
+                                                  f"cell not functional at {corner_name}"))
             fn = pin.get("function")
             if fn is not None and tt is not None:
                 try:
@@ -163,29 +185,23 @@ def swap_pin(cell: str = truth.CELL, corner_name: str = SWAP_CORNER) -> tuple[st
 
 
 def make_cases(cell: str = truth.CELL) -> list[Path]:
-    """Write the injected-fault libraries. (a) is built at 0.2 V from the measured pin charges
-    (a pins-only cell: rise and fall swapped on the pin where they differ most); (b) and (c) are
-    edits of the committed tt_025C_1v80 sample."""
-    from .liberty_header import header
-    h = header()
+    """Write the injected-fault libraries, each an edit of a committed sample: (a) the 0.2 V
+    sample with rise and fall swapped on the pin where the measured values differ most; (b) and (c)
+    edits of the tt_025C_1v80 sample."""
     pc = liberty.load_pincap(cell, SWAP_CORNER)
-    caps = liberty.pin_caps(pc, h)
     pin, _ = swap_pin(cell, SWAP_CORNER)
-    lines = [f'    cell ("{cell}") {{']
-    for p, c in caps.items():
-        r, f = c["rise_capacitance"], c["fall_capacitance"]
-        if p == pin:
-            r, f = f, r     # the injected fault
-        lines += [f'        pin ("{p}") {{', "            direction : input;",
-                  f"            capacitance : {liberty.fmt(c['capacitance'])};",
-                  f"            rise_capacitance : {liberty.fmt(r)};", f"            fall_capacitance : {liberty.fmt(f)};",
-                  "        }"]
-    lines += ["    }"]
+    text = (liberty.REPO / "samples" / f"recapo_hd__{SWAP_CORNER}.lib").read_text()
+    m = re.search(rf'pin \("{pin}"\) \{{\s*direction : input;\s*capacitance : [^;]+;\s*'
+                  r"rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);", text)
+    if not m:
+        raise RuntimeError(f"samples/recapo_hd__{SWAP_CORNER}.lib has no input pin {pin} to swap")
+    r, f = m.group(1), m.group(2)
+    swapped = text[:m.start(1)] + f + text[m.end(1):m.start(2)] + r + text[m.end(2):]   # the injected fault
     note = (f"/* Injected fault for QA rule (a), written by python -m recapo.qa --make-cases: rise_capacitance and "
             f"fall_capacitance of pin {pin} swapped ({pc['_path'].split('/')[-1]}). */\n")
     out = []
     p = CASES / "qa_swapped_rise_fall.lib"
-    liberty._atomic_text(p, note + liberty.header_text(SWAP_CORNER, h) + "\n".join(lines) + "\n}\n")
+    liberty._atomic_text(p, note + swapped)
     out.append(p)
     sample = liberty.REPO / "samples" / f"recapo_hd__{FAULT_CORNER}.lib"
     text = sample.read_text()
@@ -217,9 +233,12 @@ def main(argv=None) -> int:
         return 2
     n = 0
     for p in argv:
-        fs = check(Path(p))
+        notes: list[str] = []
+        fs = check(Path(p), notes=notes)
         for f in fs:
             print(f)
+        for t in notes:
+            print(t)
         print(f"{p}: {len(fs)} finding(s)")
         n += len(fs)
     return 1 if n else 0

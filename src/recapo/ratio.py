@@ -5,22 +5,32 @@ Bench (decks/ratio_fo4.sp): ideal source -> fixed two-inverter buffer -> the inv
 the 20-80 % output transition times, with the slew thresholds read from the shipped tt_025C_1v80
 header (slew_lower/upper_threshold_pct_rise/fall).
 
-Fixed drive stage: two identical inverters, each Wp = Wmin = 0.42 um, Wn = Wmin / BUF_R =
-53.76 um (BUF_R = 1/128), L = 0.15 um; the same at every supply and every R (it is the thesis'
-fixed buffer, so trise/tfall of different R see the same driver). It is n-heavy because of
-0.2 V: there both devices are sub-threshold and pfet_01v8 is far stronger than nfet_01v8 per
-um, so a conventional p-heavy buffer (Wn 0.84 / Wp 1.68 um, used before) left its low level at
-56 mV = 28 % of 0.2 V; the DUT pull-up then never turned off and the DUT output low sat just
-outside the 1 % rail band for most R (a bench artefact, not a property of the DUT). Measured
-static levels of a two-stage chain (one op deck per supply, tt 25 C; low / high end of the
-chain at 0.2 V): R_buf = 1/32: 1.93 mV / 199.93 mV (too close to the 2 mV band),
-1/64: 0.95 / 199.91 mV, 1/128: 0.47 / 199.87 mV, 1/256: 0.24 / 199.79 mV. 1/128 keeps both
-levels at least 4x inside the band without making the stage needlessly big; at 1.8 V the same
-chain sits within 1e-9 V of each rail (a weak pfet is still strongly on there).
+Fixed drive stage: two identical inverters, each Wp = BUF_X * Wmin = 3.36 um and Wn = Wp / BUF_R
+= 215.04 um (BUF_R = 1/64, BUF_X = 8), L = 0.15 um; the same at every supply and every R (it is
+the thesis' fixed buffer, so every R sees the same driver).
+Why n-heavy: at 0.2 V both devices are sub-threshold and pfet_01v8 is far stronger per um than
+nfet_01v8, so the static low level of an inverter (the on nfet against the off pfet's leakage)
+stays well above ground unless the nfet is much wider. The p-heavy buffer used before (Wn 0.84 /
+Wp 1.68 um) left the DUT input low at 56 mV = 28 % of 0.2 V, which kept the DUT pull-up partly on
+and slowed its rise: a bench artefact. Static levels of a two-stage chain with Wp = 0.42 um
+(op, tt 25 C, 0.2 V, low / high end): R_buf 1/8: 2.52 / 199.89 mV, 1/32: 1.93 / 199.93 mV (inside
+the 2 mV band by a hair), 1/64: 0.95 / 199.91 mV, 1/128: 0.47 / 199.87 mV; at 1.8 V every chain
+sits within 1 nV of each rail. 1/64 is the mildest ratio with a 2x margin; the ratio is kept no
+more extreme than that because an n-heavy stage is slow to rise at 1.8 V (its 1/R_buf times wider
+nfet loads its own output), so the DUT input rise grows with 1/R_buf (1.8 V, at the answer,
+BUF_X = 1: 1/128 -> 437 ps, 1/64 -> 234 ps; BUF_X = 8, 1/64: 203 ps rise / 147 ps fall). BUF_X = 8 makes the stage strong against its load, the DUT,
+whose gate spans 0.84 to 27 um over the bracket, so the input edges hardly vary with R. With
+BUF_X = 1, 4, 8, 16 (BUF_R 1/128) the 1.8 V answer was 1.867, 2.039, 2.101, 2.106: it settles as
+the stage outgrows its load, which is what a fixed buffer should do.
 The deck checks this at every point: the DUT input must sit within RAIL_PCT of both rails at the
 same instants as the output (the time unit grows until it does); if on the last try it does not,
 the deck prints a "bench failure" line and withholds va_lo0/va_hi/va_lo1 (declared *@meas), and
 this module raises SimError naming the deck: a bench failure is never a finding.
+
+Bracket low end 1/512 (Wn = 215 um, inside the nfet bins): with the input on the rails, the
+0.2 V DUT balances near R = 1/130, so the former floor of 1/64 left it outside; between about
+1/30 and 1 the 0.2 V DUT's own output low sits 1.1-1.4 % of the supply above ground (measured
+with its input within 0.1 % of both rails), so those points are rail failures of the DUT.
 
 Sizing: R = Wp/Wn always (seed 000, section 3). The smaller device sits at the base width
 W0 = X * Wmin (Wmin of the L = 0.15 um bins) and the other one grows:
@@ -80,7 +90,7 @@ X = 1             # transistor strength of the DUT: the smaller device is X * Wm
 BUF_R = 1 / 64    # fixed buffer stages: Wp = BUF_X * Wmin, Wn = Wp / BUF_R (n-heavy, see docstring)
 BUF_X = 8
 BUF_STAGES = 2    # fixed in the deck (Xb1, Xb2): an even count keeps the DUT input in phase
-R_BRACKET = (1 / 64, 8.0)
+R_BRACKET = (1 / 512, 8.0)   # 1/512: Wn = 215 um; the 0.2 V root lies near 1/130
 MAXITER = 12
 FTOL = 0.005      # |ln(trise/tfall)| at the answer: trise/tfall within 0.5 % of 1
 XTOL = 0.002      # relative bracket width in R

@@ -235,8 +235,10 @@ def _update_report(cell: str, netlist: str, corners: dict) -> None:
 
 
 def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "schematic") -> dict[str, dict]:
-    """Truth table per corner. A corner whose output is no logic level, or whose table differs from
-    the first corner's, is an error naming its deck; the corners that passed are still written."""
+    """Truth table per corner. A corner where the cell is not functional gets a record with
+    "functional": false and its levels (a finding, not raised here). A failed run, or a functional
+    corner whose table differs from the first functional corner's, is an error naming its deck; the
+    corners that passed are still written."""
     ports, ins, outs = cell_pins(cell, netlist)
     decks = [truth_deck(cell, c, netlist) for c in corners]
     results = run_all(decks)
@@ -246,9 +248,17 @@ def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "sche
         ys = r["meas"]["y"]
         rec = {"cell": cell, "corner": c, "netlist": netlist_tag(netlist), "deck": d.hash[:12], "units": "V",
                "inputs": ins, "output": outs[0], "y_V": ys, "vdd_V": vdd,
-               "level_pct": [round(100 * y / vdd, 3) for y in ys]}
+               "level_pct": [round(100 * y / vdd, 3) for y in ys],
+               # how far the worst code sits from its nearest rail, % of Vdd (50 = mid-rail)
+               "worst_rail_distance_pct": float(f"{max(min(y / vdd, 1 - y / vdd) for y in ys) * 100:.3g}")}
         try:
             bits = classify(d, r, vdd, len(ins))
+        except NotFunctional as e:
+            worst = max(range(len(ys)), key=lambda k: min(ys[k] / vdd, 1 - ys[k] / vdd))
+            rec.update(functional=False, finding=e.why, worst_code=f"{worst:0{len(ins)}b}",
+                       worst_y_V=ys[worst], worst_level_pct=round(100 * ys[worst] / vdd, 3))
+            out[c] = rec
+            continue
         except SimError as e:
             errors[c] = e
             rec["error"] = str(e)
@@ -256,11 +266,11 @@ def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "sche
             continue
         fn = function_of(bits, ins)
         check_function(fn, bits, ins)
-        rec.update(bits=bits, function=fn, timing_sense=senses(bits, ins), side=sensitizing_sides(bits, ins),
-                   worst_rail_distance_pct=float(f"{max(min(y / vdd, 1 - y / vdd) for y in ys) * 100:.3g}"))
+        rec.update(functional=True, bits=bits, function=fn, timing_sense=senses(bits, ins),
+                   side=sensitizing_sides(bits, ins))
         out[c] = rec
     # The logic must not depend on the corner: a cell that changes function is a finding.
-    good = [c for c in corners if c not in errors]
+    good = [c for c in corners if c not in errors and out[c]["functional"]]
     for c in good[1:]:
         if out[c]["bits"] != out[good[0]]["bits"]:
             diff = [i for i, (a, b) in enumerate(zip(out[c]["bits"], out[good[0]]["bits"])) if a != b]
@@ -272,8 +282,10 @@ def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "sche
             p.unlink(missing_ok=True)
         else:
             _atomic_json(p, v)
-    _update_report(cell, netlist, {c: {k: v.get(k) for k in ("deck", "function", "timing_sense", "worst_rail_distance_pct",
-                                                          "level_pct", "error")} for c, v in out.items()})
+    _update_report(cell, netlist, {c: {k: v.get(k) for k in ("deck", "functional", "function", "timing_sense",
+                                                          "worst_rail_distance_pct", "finding", "worst_code",
+                                                          "worst_level_pct", "level_pct", "error")}
+                                   for c, v in out.items()})
     if errors:
         e = next(iter(errors.values()))
         if len(errors) > 1:
@@ -282,15 +294,100 @@ def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "sche
     return out
 
 
-def load(cell: str = CELL, corner_name: str = "tt_025C_1v80", netlist: str = "schematic") -> dict:
-    """The stored table of one corner if it belongs to today's deck, else computed (cached decks);
-    an error if the corner fails."""
+def status(cell: str = CELL, corner_name: str = "tt_025C_1v80", netlist: str = "schematic") -> dict:
+    """The record of one corner, functional or not ("functional": bool); a failed run raises.
+    The stored record is used if it belongs to today's deck, else the (cached) deck is rerun."""
     p = result_path(cell, corner_name, netlist)
     if p.is_file():
         r = json.loads(p.read_text())
-        if r.get("deck") == truth_deck(cell, corner_name, netlist).hash[:12]:
+        if r.get("deck") == truth_deck(cell, corner_name, netlist).hash[:12] and "functional" in r:
             return r
     return compute(cell, (corner_name,), netlist)[corner_name]
+
+
+def load(cell: str = CELL, corner_name: str = "tt_025C_1v80", netlist: str = "schematic") -> dict:
+    """The table of a functional corner; NotFunctional (naming the deck) where the cell has none."""
+    r = status(cell, corner_name, netlist)
+    if not r["functional"]:
+        raise NotFunctional(truth_deck(cell, corner_name, netlist), r["finding"])
+    return r
+
+
+# --- Vmin scan ---------------------------------------------------------------------------------
+
+def vmin_deck(cell: str, condition: str, netlist: str = "schematic", start: float = VMIN_START,
+              stop: float = VMIN_STOP, step: float = VMIN_STEP) -> Deck:
+    """condition: process and temperature as in a corner name, e.g. tt_025C."""
+    ports, ins, outs = cell_pins(cell, netlist)
+    if len(ins) != 5 or len(outs) != 1:
+        raise KitError(f"decks/truth_vmin.sp drives 5 inputs and reads 1 output; {cell} has {ins} -> {outs}")
+    nsteps = int(round((stop - start) / step))
+    if abs(start + nsteps * step - stop) > 1e-9 or nsteps < 1:
+        raise ValueError(f"Vmin grid {start}..{stop} V is not a whole number of {step} V steps")
+    nodes = {p: POWER.get(p) or (f"in{ins.index(p) + 1}" if p in ins else p.lower()) for p in ports}
+    # The supply in the corner name is a placeholder: the deck scans it (its ${vdd} is not used).
+    return make_deck(f"truth_vmin/{cell}/{condition}/{netlist_tag(netlist)}", "truth_vmin", f"{condition}_1v80",
+                     netlist=cell_subckt(cell, netlist), cell=cell, ports=" ".join(nodes[p] for p in ports),
+                     out=outs[0].lower(), vstart=start, vstop=stop, vstep=step, nsteps=nsteps)
+
+
+def vmin_rows(deck: Deck, res: dict, n_in: int = 5) -> list[dict]:
+    """Per supply: the levels and classification of all codes (same rule as the truth table)."""
+    vs, codes, ys = res["meas"]["vs"], [int(round(c)) for c in res["meas"]["code"]], res["meas"]["y"]
+    n = 2 ** n_in
+    if not (len(vs) == len(codes) == len(ys)) or len(ys) % n or codes != list(range(n)) * (len(ys) // n):
+        raise SimError(deck, f"expected whole tables of {n} codes in order, got {len(vs)}/{len(codes)}/{len(ys)} rows")
+    rows = []
+    for k in range(0, len(ys), n):
+        v = vs[k]
+        if any(abs(x - v) > 1e-9 for x in vs[k:k + n]):
+            raise SimError(deck, f"supply changed inside the table at row {k}")
+        y = ys[k:k + n]
+        bits = levels(y, v)
+        worst = max(range(n), key=lambda c: min(y[c] / v, 1 - y[c] / v))
+        rows.append({"vdd_V": round(v, 6), "functional": None not in bits, "bits": bits,
+                     "worst_code": f"{worst:0{n_in}b}", "worst_level_pct": round(100 * y[worst] / v, 3),
+                     "y_V": y})
+    return rows
+
+
+def vmin(cell: str = CELL, conditions=VMIN_CONDITIONS, netlist: str = "schematic", write: bool = True) -> dict:
+    """Vmin per process/temperature: the lowest grid supply from which every grid supply up to the
+    top classifies every code; None (a finding) if the top of the grid does not. The grid's tables
+    must agree with each other where they classify (one function at every functional supply)."""
+    decks = [vmin_deck(cell, c, netlist) for c in conditions]
+    results = run_all(decks)
+    out = {}
+    for c, d, r in zip(conditions, decks, results):
+        rows = vmin_rows(d, r)
+        vm = None
+        for row in reversed(rows):
+            if not row["functional"]:
+                break
+            vm = row
+        tables = {tuple(row["bits"]) for row in rows if row["functional"]}
+        if len(tables) > 1:
+            raise SimError(d, f"the functional supplies give {len(tables)} different truth tables")
+        out[c] = {"vmin_V": vm["vdd_V"] if vm else None, "deck": d.hash[:12],
+                  # at the grid's bottom Vmin is only an upper bound: the cell may work lower still
+                  "at_grid_bottom": bool(vm) and vm is rows[0], "process": c.split("_")[0],
+                  "temp_C": corner(f"{c}_1v80").temp, "bits_at_vmin": vm["bits"] if vm else None,
+                  "functional_below_vmin_V": [row["vdd_V"] for row in rows
+                                              if row["functional"] and vm and row["vdd_V"] < vm["vdd_V"]],
+                  "scan": [{k: row[k] for k in ("vdd_V", "functional", "worst_code", "worst_level_pct")}
+                           for row in rows]}
+    rec = {"units": "V", "grid_V": [VMIN_START, VMIN_STOP, VMIN_STEP], "netlist": netlist_tag(netlist),
+           "rule": f"every code below {100 * LOW:g} % or above {100 * HIGH:g} % of the supply, at this and every "
+                   "higher grid supply", "conditions": out}
+    if write:
+        rep = json.loads(REPORT.read_text()) if REPORT.is_file() else {}
+        if rep.get("stage") != "truth":
+            rep = {"stage": "truth", "cell": cell, "units": "V (level_pct: % of Vdd)",
+                   "thresholds_pct_of_vdd": [100 * LOW, 100 * HIGH], "netlists": {}}
+        rep.setdefault("vmin_V", {})[netlist_tag(netlist)] = rec | {
+            "conditions": {**rep.get("vmin_V", {}).get(netlist_tag(netlist), {}).get("conditions", {}), **out}}
+        _atomic_json(REPORT, rep)
+    return rec
 
 
 def main(argv=None) -> int:
@@ -305,9 +402,16 @@ def main(argv=None) -> int:
     for c, r in ((c, rep[c]) for c in corners):
         if r.get("error"):
             print(f"{c} [{r['deck']}]: FAILED {r['error']}", file=sys.stderr)
+        elif not r.get("functional"):
+            print(f"{c} [{r['deck']}]: NOT FUNCTIONAL (finding): {r['finding']}; worst code {r['worst_code']} "
+                  f"at {r['worst_level_pct']} % of Vdd")
         else:
             print(f"{c} [{r['deck']}]: Y = {r['function']}  senses {r['timing_sense']}  "
                   f"worst level {r['worst_rail_distance_pct']} % of Vdd from its rail")
+    if not argv:
+        v = vmin(CELL)
+        for c, r in v["conditions"].items():
+            print(f"Vmin {c} [{r['deck']}]: {r['vmin_V']} V (grid {VMIN_START}..{VMIN_STOP} V step {VMIN_STEP} V)")
     return 1 if bad else 0
 
 

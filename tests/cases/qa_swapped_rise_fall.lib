@@ -37,6 +37,13 @@ library ("recapo_hd__tt_025C_0v20") {
         index_2 ("1, 2");
     }
     cell ("sky130_fd_sc_hd__a221oi_1") {
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [2484fb2bd54b] code 00000 (A1,A2,B1,B2,C1)
+           gives Y = 0.07319 V = 36.6 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
+           over the 32 codes Y spans 0.80 .. 36.60 % of Vdd. Hence dont_use, no function and no timing on Y;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.325 V [truth_vmin 9f82ae2692a9]. */
+        dont_use : true;
+        area : 8.7584;
         pin ("A1") {
             direction : input;
             capacitance : 0.001194;
@@ -66,6 +73,9 @@ library ("recapo_hd__tt_025C_0v20") {
             capacitance : 0.00121698;
             rise_capacitance : 0.00121645;
             fall_capacitance : 0.00121751;
+        }
+        pin ("Y") {
+            direction : output;
         }
     }
 }

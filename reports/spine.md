@@ -26,10 +26,9 @@ Rule: shared/seeds/000 section 3.2/3.3.1.1: trise = tfall (20-80 %), FO4 of iden
 
 | corner | result | trise (s) | tfall (s) | iterations | deck |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | Wp/Wn = 1.8674 (Wn 0.42 um, Wp 0.7843 um) | 1.3187e-10 | 1.3248e-10 | 3 | d4fab02380cf |
-| tt_025C_0v20 | finding (see below) | - | - | 0 | 9b01c71e0a2f, 2bf685faf414, c2154faa0623, 057a218dc0c0, 7c54ac8230e2, 118ec6d84ed1, 35d2db939158, 8c8f8ccac208, 1f0b07dd0254 |
+| tt_025C_1v80 | Wp/Wn = 2.1314 (Wn 0.42 um, Wp 0.8952 um) | 9.3493e-11 | 9.3791e-11 | 3 | 61abe57bbe86 |
+| tt_025C_0v20 | Wp/Wn = 0.0073 (Wn 57.2383 um, Wp 0.42 um) | 2.5148e-04 | 2.5153e-04 | 2 | 32fd7c422ae2 |
 
-- tt_025C_0v20: no ratio balances in R=[0.01562, 8]: the FO4 inverter output does not settle within 1 % of both rails of 0.2 V at 5 of 9 points, so f is undefined there. The output settles at R=0.03193 (ln(trise/tfall) -1.5867, deck 7c54ac8230e2) but not at R=0.03408 (deck 118ec6d84ed1); 6 deck(s) spent on that edge. Points: R=0.01562 (Wn 26.88 um, Wp 0.42 um, deck 9b01c71e0a2f): ln(trise/tfall) = -0.8794 (trise 0.0001027 s, tfall 0.0002474 s); R=0.02628 (Wn 15.9829 um, Wp 0.42 um, deck c2154faa0623): ln(trise/tfall) = -1.4052 (trise 6.051e-05 s, tfall 0.0002466 s); R=0.02993 (Wn 14.035 um, Wp 0.42 um, deck 057a218dc0c0): ln(trise/tfall) = -1.5267 (trise 5.372e-05 s, tfall 0.0002473 s); R=0.03193 (Wn 13.152 um, Wp 0.42 um, deck 7c54ac8230e2): ln(trise/tfall) = -1.5867 (trise 5.068e-05 s, tfall 0.0002477 s); R=0.03408 (Wn 12.3245 um, Wp 0.42 um, deck 118ec6d84ed1): output never settles at both rails: high 0.1999 V, low 0.002125 V, DUT input high 0.1999 V / low 0.0004719 V; R=0.04419 (Wn 9.5035 um, Wp 0.42 um, deck 35d2db939158): output never settles at both rails: high 0.1999 V, low 0.002791 V, DUT input high 0.1999 V / low 0.0004719 V; R=0.125 (Wn 3.36 um, Wp 0.42 um, deck 8c8f8ccac208): output never settles at both rails: high 0.1999 V, low 0.002523 V, DUT input high 0.1999 V / low 0.0004719 V; R=1 (Wn 0.42 um, Wp 0.42 um, deck 1f0b07dd0254): output never settles at both rails: high 0.2 V, low 0.1732 V, DUT input high 0.1999 V / low 0.0004719 V; R=8 (Wn 0.42 um, Wp 3.36 um, deck 2bf685faf414): output never settles at both rails: high 0.2 V, low 0.181 V, DUT input high 0.1999 V / low 0.0004719 V
 
 ## 4. Pin charge (gate = held output, Miller = free - held)
 
@@ -99,7 +98,8 @@ QA rule (d), a221oi_1_A1_L2x.spice at tt_025C_1v80: flagged ['A1'].
 - tt_025C_1v80: function `(!A2&!B2&!C1) | (!A2&!B1&!C1) | (!A1&!B2&!C1) | (!A1&!B1&!C1)` from truth deck 70deebc560d5; all arcs ['negative_unate'].
 - ss_100C_1v60: function `(!A2&!B2&!C1) | (!A2&!B1&!C1) | (!A1&!B2&!C1) | (!A1&!B1&!C1)` from truth deck e937964615be; all arcs ['negative_unate'].
 - ff_n40C_1v95: function `(!A2&!B2&!C1) | (!A2&!B1&!C1) | (!A1&!B2&!C1) | (!A1&!B1&!C1)` from truth deck 7094d0c02387; all arcs ['negative_unate'].
-- tt_025C_0v20: not functional (truth deck 2484fb2bd54b): 
+- tt_025C_0v20: not functional (truth deck 2484fb2bd54b): code 00000: output 0.07319 V is 36.6 % of Vdd, not a logic level
+- Vmin scan: {"schematic": {"units": "V", "grid_V": [0.2, 0.6, 0.025], "netlist": "schematic", "rule": "every code below 20 % or above 80 % of the supply, at this and every higher grid supply", "conditions": {"tt_025C": {"vmin_V": 0.325, "deck": "9f82ae2692a9", "at_grid_bottom": false, "process": "tt", "temp_C": 25.0, "bits_at_vmin": [1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0], "functional_below_vmin_V": [], "scan": [{"vdd_V": 0.2, "functional": false, "worst_code": "00000", "worst_level_pct": 36.597}, {"vdd_V": 0.225, "functional": false, "worst_code": "00000", "worst_level_pct": 47.481}, {"vdd_V": 0.25, "functional": false, "worst_code": "10000", "worst_level_pct": 44.069}, {"vdd_V": 0.275, "functional": false, "worst_code": "10100", "worst_level_pct": 44.852}, {"vdd_V": 0.3, "functional": false, "worst_code": "10100", "worst_level_pct": 76.244}, {"vdd_V": 0.325, "functional": true, "worst_code": "10100", "worst_level_pct": 92.118}, {"vdd_V": 0.35, "functional": true, "worst_code": "10100", "worst_level_pct": 96.669}, {"vdd_V": 0.375, "functional": true, "worst_code": "10100", "worst_level_pct": 98.462}, {"vdd_V": 0.4, "functional": true, "worst_code": "10100", "worst_level_pct": 99.256}, {"vdd_V": 0.425, "functional": true, "worst_code": "10100", "worst_level_pct": 99.628}, {"vdd_V": 0.45, "functional": true, "worst_code": "10100", "worst_level_pct": 99.809}, {"vdd_V": 0.475, "functional": true, "worst_code": "10100", "worst_level_pct": 99.899}, {"vdd_V": 0.5, "functional": true, "worst_code": "10100", "worst_level_pct": 99.945}, {"vdd_V": 0.525, "functional": true, "worst_code": "10100", "worst_level_pct": 99.969}, {"vdd_V": 0.55, "functional": true, "worst_code": "10100", "worst_level_pct": 99.982}, {"vdd_V": 0.575, "functional": true, "worst_code": "10100", "worst_level_pct": 99.989}, {"vdd_V": 0.6, "functional": true, "worst_code": "10100", "worst_level_pct": 99.993}]}, "ss_100C": {"vmin_V": 0.2, "deck": "c117b4ff5fd4", "at_grid_bottom": true, "process": "ss", "temp_C": 100.0, "bits_at_vmin": [1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0], "functional_below_vmin_V": [], "scan": [{"vdd_V": 0.2, "functional": true, "worst_code": "10100", "worst_level_pct": 89.916}, {"vdd_V": 0.225, "functional": true, "worst_code": "10100", "worst_level_pct": 95.01}, {"vdd_V": 0.25, "functional": true, "worst_code": "10100", "worst_level_pct": 97.422}, {"vdd_V": 0.275, "functional": true, "worst_code": "10100", "worst_level_pct": 98.63}, {"vdd_V": 0.3, "functional": true, "worst_code": "10100", "worst_level_pct": 99.256}, {"vdd_V": 0.325, "functional": true, "worst_code": "10100", "worst_level_pct": 99.589}, {"vdd_V": 0.35, "functional": true, "worst_code": "10100", "worst_level_pct": 99.769}, {"vdd_V": 0.375, "functional": true, "worst_code": "10100", "worst_level_pct": 99.868}, {"vdd_V": 0.4, "functional": true, "worst_code": "10100", "worst_level_pct": 99.923}, {"vdd_V": 0.425, "functional": true, "worst_code": "10100", "worst_level_pct": 99.954}, {"vdd_V": 0.45, "functional": true, "worst_code": "10100", "worst_level_pct": 99.972}, {"vdd_V": 0.475, "functional": true, "worst_code": "10100", "worst_level_pct": 99.983}, {"vdd_V": 0.5, "functional": true, "worst_code": "10100", "worst_level_pct": 99.989}, {"vdd_V": 0.525, "functional": true, "worst_code": "10100", "worst_level_pct": 99.993}, {"vdd_V": 0.55, "functional": true, "worst_code": "10100", "worst_level_pct": 99.995}, {"vdd_V": 0.575, "functional": true, "worst_code": "10100", "worst_level_pct": 99.997}, {"vdd_V": 0.6, "functional": true, "worst_code": "10100", "worst_level_pct": 99.998}]}, "ff_n40C": {"vmin_V": 0.475, "deck": "3065b442d9ee", "at_grid_bottom": false, "process": "ff", "temp_C": -40.0, "bits_at_vmin": [1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0], "functional_below_vmin_V": [], "scan": [{"vdd_V": 0.2, "functional": false, "worst_code": "00000", "worst_level_pct": 23.173}, {"vdd_V": 0.225, "functional": false, "worst_code": "00000", "worst_level_pct": 23.374}, {"vdd_V": 0.25, "functional": false, "worst_code": "00000", "worst_level_pct": 23.725}, {"vdd_V": 0.275, "functional": false, "worst_code": "00000", "worst_level_pct": 24.398}, {"vdd_V": 0.3, "functional": false, "worst_code": "00000", "worst_level_pct": 25.679}, {"vdd_V": 0.325, "functional": false, "worst_code": "00000", "worst_level_pct": 27.966}, {"vdd_V": 0.35, "functional": false, "worst_code": "00000", "worst_level_pct": 31.924}, {"vdd_V": 0.375, "functional": false, "worst_code": "00000", "worst_level_pct": 39.167}, {"vdd_V": 0.4, "functional": false, "worst_code": "01000", "worst_level_pct": 49.492}, {"vdd_V": 0.425, "functional": false, "worst_code": "01100", "worst_level_pct": 49.85}, {"vdd_V": 0.45, "functional": false, "worst_code": "10100", "worst_level_pct": 70.141}, {"vdd_V": 0.475, "functional": true, "worst_code": "10100", "worst_level_pct": 94.65}, {"vdd_V": 0.5, "functional": true, "worst_code": "10100", "worst_level_pct": 98.181}, {"vdd_V": 0.525, "functional": true, "worst_code": "10100", "worst_level_pct": 99.25}, {"vdd_V": 0.55, "functional": true, "worst_code": "10100", "worst_level_pct": 99.661}, {"vdd_V": 0.575, "functional": true, "worst_code": "10100", "worst_level_pct": 99.836}, {"vdd_V": 0.6, "functional": true, "worst_code": "10100", "worst_level_pct": 99.915}]}}}}
 
 Shipped comparison (pF; median |error| over capacitance, rise_capacitance, fall_capacitance of the five pins; bound 25.0 %):
 
@@ -119,5 +119,6 @@ Shipped comparison (pF; median |error| over capacitance, rise_capacitance, fall_
 
 - charge_check.op_cgg_vs_dQg: goal op-point cgg equals dQg/dVg of the charge sweep within the numerical bound (recapo.charge_check) at every grid point, tt 25 C; measured worst +0.0174 fF (3.13 % of intrinsic) nfet_01v8 W0.65 [cv daf4f0ed5bb8, qg 4a9f3a95e1c6]; +0.0401 fF (4.02 %) pfet_01v8_hvt W1 [cv 376f307a12f7, qg 445280612800]; only where drain current flows
 - charge_check.op_cgg_vs_transient: goal op-point total Cgg equals the transient gate-current Cgg within 0.5 % + 0.002 fF, tt 25 C; measured -1.98 % nfet_01v8 [ramp 0a12bfaa489a]; -3.48 % pfet_01v8_hvt [ramp 9d6ed173f479] (the charge-based LUT cgg_q meets it: -0.05 %, -0.07 %)
+- signoff.sta_path.tt_025C_0v20: goal OpenSTA reports a finite path through sky130_fd_sc_hd__a221oi_1 in samples/recapo_hd__tt_025C_0v20.lib with tests/cases/a221oi_1_top.v; measured "No paths found": a221oi_1 is not functional at 0.2 V, tt 25 C (truth_table 2484fb2bd54b: all inputs low gives Y = 0.0732 V = 36.6 % of Vdd), so the sample marks it dont_use with no function and no timing arcs; Vmin tt 25 C = 0.325 V [truth_vmin 9f82ae2692a9]
 
 A cached rerun of `make` starts no ngspice run (tests/test_make_cached.py).
