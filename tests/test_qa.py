@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from recapo import liberty, qa, truth
+from recapo import qa, truth
 from recapo.kit import SPINE_CORNERS
 
 REPO = Path(__file__).resolve().parents[1]

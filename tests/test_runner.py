@@ -1,7 +1,6 @@
 """The sweep runner: convergence errors name their deck, nothing bad is cached, reruns hit the cache."""
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from recapo import runner

@@ -122,3 +122,14 @@ def test_sample_prints_the_measured_caps(corner):
     for p in PINS:
         for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
             assert float(pins[p][a]) == pytest.approx(r["pins"][p][a]["ours_pF"], rel=1e-4)
+
+
+def test_extracted_median_error_goal():
+    """Layout-extracted netlist at tt_025C_1v80 against shipped: the later release's 10 % goal.
+    A miss must stand in UNMET.md."""
+    from recapo import unmet
+
+    r = shipped.compare("tt_025C_1v80", netlist="extracted")
+    assert r["n"] == 15
+    unmet.check("signoff.extracted_median_10pct", r["median_abs_error_pct"] <= 10.0,
+                f"median |error| {r['median_abs_error_pct']:.2f} % (tt_025C_1v80, extracted)")

@@ -45,15 +45,15 @@ hashes (12 hex), the corner and the units (fF and %).
 """
 from __future__ import annotations
 
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import atomic
 from . import kit as _kit
 from .cv_lut import SPINE, STEP, VMAX, build_luts, _validate
-from .runner import REPO, Deck, SimError, make_deck, run_all
+from .runner import REPO, Deck, make_deck, run_all
 
 PROCESS, TEMP, CORNER = "tt", 25.0, "tt_025C_1v80"
 REL_FLOOR = 1e-3
@@ -164,10 +164,7 @@ def run_checks(specs=SPINE) -> dict:
 
 
 def write_report(out: dict, path: Path = REPORT) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(out, indent=1) + "\n")
-    tmp.replace(path)
+    atomic.write_json(path, out)
 
 
 # Figures whose miss is recorded in UNMET.md (recapo.unmet); every other miss raises.

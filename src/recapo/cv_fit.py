@@ -36,15 +36,14 @@ from __future__ import annotations
 import functools
 import hashlib
 import json
-import os
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RBFInterpolator
 
+from . import atomic
 from .cv_lut import SPINE, VMAX, Lut, build_luts, load_lut, lut_path
 from .runner import REPO, work_dir
 
@@ -171,18 +170,6 @@ def train(lut: Lut, source: str = "charge", seed: int = SEED) -> tuple[Fit, dict
     return fit, stats
 
 
-def _atomic_savez(path: Path, arrays: dict) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as f:
-            np.savez(f, **arrays)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-
-
 def sample_hash(train_idx: np.ndarray) -> str:
     return hashlib.sha256(np.asarray(train_idx, np.int64).tobytes()).hexdigest()[:16]
 
@@ -191,7 +178,7 @@ def save(fit: Fit, stats: dict, lut: Lut) -> Path:
     n = len(lut.vgs)
     tr, held = sample(n, fit.seed)
     p = fit_path(fit.device, fit.w, fit.l, fit.process, fit.temp, fit.source)
-    _atomic_savez(p, {"seed": np.array(fit.seed), "train_idx": tr, "heldout_idx": held,
+    atomic.savez(p, {"seed": np.array(fit.seed), "train_idx": tr, "heldout_idx": held,
                       "training_points": fit.training_points, "heldout_points": fit.heldout_points,
                       "stats": np.array(json.dumps(stats)),
                       "meta": np.array(json.dumps({"lut_deck": lut.deck_hash, "qg_deck": lut.qg_deck_hash,
@@ -253,10 +240,7 @@ def main(argv: list[str] | None = None) -> int:
                       f"{s['heldout_median_abs_fF']:.6f} fF, {s['worst_ratio_to_bound']:.2f} of bound")
         out["devices"][f"{lut.device}_w{lut.w:g}_l{lut.l:g}"] = dev
     out["pass"] = bool(ok)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    tmp = REPORT.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(out, indent=1) + "\n")
-    tmp.replace(REPORT)
+    atomic.write_json(REPORT, out)
     if not ok:
         print("cv_fit: held-out error above the bound (source=charge)", file=sys.stderr)
         return 1

@@ -47,14 +47,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import atomic
 from . import kit as _kit
 from .runner import Deck, SimError, make_deck, run_all, work_dir
 
@@ -200,18 +199,6 @@ def check_neutrality(lut: "Lut") -> float:
     return err
 
 
-def _atomic_savez(path: Path, arrays: dict) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as f:
-            np.savez(f, **arrays)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-
-
 def build_luts(specs: list[tuple], process: str = "tt", temp: float = 25.0,
                vbs_list: tuple[float, ...] = (0.0,), step: float = STEP) -> list[Lut]:
     """specs: [(device, w, l), ...]; one deck per (device, W, L, Vbs), run in parallel (cached)."""
@@ -237,7 +224,7 @@ def build_luts(specs: list[tuple], process: str = "tt", temp: float = 25.0,
                   "meta": np.array(json.dumps({"device": dev, "w": w, "l": l, "process": process,
                                                "temp": float(temp), "vbs": vbs, "units": "F, V",
                                                "deck_hash": deck.hash, "qg_deck_hash": qdeck.hash}))}
-        _atomic_savez(lut_path(dev, w, l, process, temp, vbs), arrays)
+        atomic.savez(lut_path(dev, w, l, process, temp, vbs), arrays)
         luts.append(load_lut(dev, w, l, process, temp, vbs))
     return luts
 

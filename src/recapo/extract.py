@@ -26,6 +26,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import atomic
 from . import runner
 from .kit import REPO, Kit, KitError, check_wl, kit
 
@@ -347,7 +348,7 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
         (rd / "extracted.spice").write_text(text)
         (rd / "schematic.spice").write_text(f"* kit schematic subckt of {cell}\n" + sch_text)
         lvs = _run_netgen(cell, k, rd, rd / "extracted.spice", rd / "schematic.spice")
-        out_spice.write_text(text)
+        atomic.write_text(out_spice, text)
 
     ext = parse_subckt(text, cell if note == "ports as extracted" else f"{cell}__magic")
     check_devices(cell, ext, sch, k)
@@ -370,7 +371,7 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
         "units": "fF", "total_cap_fF": sum(c[3] for c in ext.caps),
         "pin_cap_fF": caps, "smoke": sm,
     }
-    out_json.write_text(json.dumps(summary, indent=1) + "\n")
+    atomic.write_json(out_json, summary)
     return out_spice
 
 
@@ -390,7 +391,7 @@ def main(argv: list[str] | None = None) -> int:
               + ", ".join(f"{k}={v:.4f}" for k, v in s["pin_cap_fF"].items()))
     rep = REPO / "reports" / "extract.json"
     rep.parent.mkdir(exist_ok=True)
-    rep.write_text(json.dumps(report, indent=1) + "\n")
+    atomic.write_json(rep, report)
     return 0
 
 

@@ -154,3 +154,15 @@ def check_wl(dev: str, w: float, l: float, nf: int = 1, k: Kit | None = None) ->
         if b.lmin - eps <= l < b.lmax + eps and b.wmin - eps <= wf < b.wmax + eps:
             return b
     raise KitError(f"{dev}: W={w} um (per finger {wf}) L={l} um is outside the model bins")
+
+
+def shown(path) -> str:
+    """A path as reports show it: relative to the repo, or under $PDK_ROOT, so committed
+    reports do not name this machine's folders."""
+    p = Path(path).resolve()
+    for base, label in ((REPO, ""), (pdk_root().resolve(), "$PDK_ROOT/")):
+        try:
+            return label + str(p.relative_to(base))
+        except ValueError:
+            pass
+    return str(p)

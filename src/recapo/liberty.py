@@ -18,16 +18,14 @@ the library atomically and reports/liberty__<corner>.json from the sidecars.
 from __future__ import annotations
 
 import json
-import os
 import re
-import statistics
 import sys
-import tempfile
 from pathlib import Path
 
-from . import nldm, truth
+from . import atomic
+from . import kit as _kit, nldm, truth
 from .kit import REPO, corner, kit
-from .liberty_header import Header, header, read_header
+from .liberty_header import Header, header
 from .runner import work_dir
 
 TEMPLATE = "recapo_del_2x2"
@@ -140,7 +138,7 @@ def load_pincap(cell: str, corner_name: str, netlist: str = "schematic", path: P
         raise LibertyError(f"{p}: units {pc.get('units')!r}, expected F")
     if pc.get("corner") != corner_name or pc.get("cell") != cell:
         raise LibertyError(f"{p}: holds {pc.get('cell')} at {pc.get('corner')}, expected {cell} at {corner_name}")
-    return pc | {"_path": str(p)}
+    return pc | {"_path": _kit.shown(p)}
 
 
 def pin_caps(pc: dict, h: Header) -> dict[str, dict]:
@@ -265,24 +263,12 @@ def fragment_not_functional(cell: str, corner_name: str, tt: dict, netlist: str 
     return "\n".join(lines) + "\n", report
 
 
-def _atomic_text(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-
-
 def write_fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Path | None = None,
                    out: Path | None = None) -> Path:
     text, report = fragment(cell, corner_name, netlist, pincap)
     out = out or frag_path(cell, corner_name)
-    _atomic_text(out.with_suffix(".json"), json.dumps(report, indent=1) + "\n")
-    _atomic_text(out, text)
+    atomic.write_text(out.with_suffix(".json"), json.dumps(report, indent=1) + "\n")
+    atomic.write_text(out, text)
     return out
 
 
@@ -305,10 +291,10 @@ def merge(corner_name: str, fragments, out, report: Path | None = None) -> Path:
             if r["corner"] != corner_name:
                 raise LibertyError(f"{f}: fragment of corner {r['corner']}, merging {corner_name}")
             reports[r["cell"]] = r
-    _atomic_text(out, header_text(corner_name) + "".join(body) + "}\n")
+    atomic.write_text(out, header_text(corner_name) + "".join(body) + "}\n")
     if report is None:
         report = REPO / "reports" / f"liberty__{corner_name}.json"
-    _atomic_text(report, json.dumps({"stage": "liberty", "corner": corner_name, "library": str(out.name),
+    atomic.write_text(report, json.dumps({"stage": "liberty", "corner": corner_name, "library": str(out.name),
                                      "cells": reports}, indent=1) + "\n")
     return out
 

@@ -22,6 +22,7 @@ import math
 import sys
 from pathlib import Path
 
+from . import atomic
 from . import truth
 from .kit import REPO, SPINE_CORNERS, KitError, corner
 from .liberty_header import Header, header
@@ -160,7 +161,7 @@ def compute_corner(cell: str, corner_name: str, netlist: str = "schematic") -> d
            "truth_deck": tt["deck"], "probe": pr, "index_1": index_1, "index_2": index_2,
            "variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
            "settle_s": settle, "arcs": arcs}
-    truth._atomic_json(result_path(cell, corner_name, netlist), res)
+    atomic.write_json(result_path(cell, corner_name, netlist), res)
     _update_report(res)
     return res
 
@@ -174,7 +175,7 @@ def _update_report(r: dict) -> None:
         "index_1": r["index_1"], "index_2": r["index_2"],
         "arcs": {p: {k: a[k] for k in ("deck", "timing_sense", "cell_rise", "cell_fall", "rise_transition",
                                          "fall_transition")} for p, a in r["arcs"].items()}}
-    truth._atomic_json(REPORT, rep)
+    atomic.write_json(REPORT, rep)
 
 
 def load(cell: str, corner_name: str, netlist: str = "schematic") -> dict:

@@ -50,6 +50,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import atomic
 from . import kit as kitmod
 from .kit import REPO, SPINE_CORNERS
 from .netlist import cell_subckt, devices, extracted_path, netlist_name, nodes, ports
@@ -298,7 +299,7 @@ def result_path(cell: str, corner: str, netlist: str) -> Path:
 def write(res: dict) -> Path:
     p = result_path(res["cell"], res["corner"], res["netlist"])
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(res, indent=1))
+    atomic.write_json(p, res)
     return p
 
 
@@ -339,7 +340,7 @@ def main(argv=None) -> None:
         write(results[-1])
     rep = REPO / "reports" / "pincap.json"
     rep.parent.mkdir(exist_ok=True)
-    rep.write_text(json.dumps(summary(results), indent=1) + "\n")
+    atomic.write_json(rep, summary(results))
     for r in results:
         for p, v in r["pins"].items():
             print(f"{r['corner']:14s} {r['netlist']:10s} {p}: rise free {v['rise']['free']*1e15:.3f} "

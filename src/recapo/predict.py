@@ -45,12 +45,12 @@ the design intent, i.e. the kit's schematic devices at the schematic's held-run 
 from __future__ import annotations
 
 import functools
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import atomic
 from . import kit as kitmod
 from . import pin_charge
 from .kit import REPO
@@ -279,7 +279,7 @@ def main(argv=None) -> int:
                                              "deck_held": r[e]["deck"]} for e in ("rise", "fall")}
                                      for p, r in q.items()}}
     REPORT.parent.mkdir(exist_ok=True)
-    REPORT.write_text(json.dumps(rep, indent=1) + "\n")
+    atomic.write_json(REPORT, rep)
     for c, cr in rep["corners"].items():
         for pin, e in cr.items():
             for edge, v in e.items():

@@ -23,7 +23,6 @@ timing; timing_sense then has nothing to check, which QA states as a note (not a
 """
 from __future__ import annotations
 
-import json
 import re
 import sys
 from dataclasses import dataclass
@@ -31,6 +30,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import atomic
 from . import liberty, truth
 from .liberty_header import unit_scale
 
@@ -201,7 +201,7 @@ def make_cases(cell: str = truth.CELL) -> list[Path]:
             f"fall_capacitance of pin {pin} swapped ({pc['_path'].split('/')[-1]}). */\n")
     out = []
     p = CASES / "qa_swapped_rise_fall.lib"
-    liberty._atomic_text(p, note + swapped)
+    atomic.write_text(p, note + swapped)
     out.append(p)
     sample = liberty.REPO / "samples" / f"recapo_hd__{FAULT_CORNER}.lib"
     text = sample.read_text()
@@ -209,14 +209,14 @@ def make_cases(cell: str = truth.CELL) -> list[Path]:
     fF = re.sub(r"(\b(?:rise_|fall_)?capacitance : )([0-9.eE+-]+);",
                  lambda m: f"{m.group(1)}{liberty.fmt(float(m.group(2)) * 1000)};", text)
     p = CASES / "qa_pf_unit_ff_values.lib"
-    liberty._atomic_text(p, "/* Injected fault for QA rule (b): pin capacitances in fF numbers under "
+    atomic.write_text(p, "/* Injected fault for QA rule (b): pin capacitances in fF numbers under "
                             "capacitive_load_unit (1, pf). */\n" + fF)
     out.append(p)
     # (c): the first arc's timing_sense negated.
     m = re.search(r"timing_sense : (\w+);", text)
     neg = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}[m.group(1)]
     p = CASES / "qa_negated_timing_sense.lib"
-    liberty._atomic_text(p, "/* Injected fault for QA rule (c): timing_sense of the first arc negated. */\n"
+    atomic.write_text(p, "/* Injected fault for QA rule (c): timing_sense of the first arc negated. */\n"
                          + text[:m.start()] + f"timing_sense : {neg};" + text[m.end():])
     out.append(p)
     return out

@@ -72,13 +72,12 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from . import atomic
 from . import runner
 from .kit import REPO, bins, check_wl, corner, pdk_root
 from .liberty_header import header
@@ -207,15 +206,7 @@ def load_fail_record(h: str) -> dict | None:
 
 def store_fail_record(d: runner.Deck, failed: str, levels: dict) -> Path:
     p = fail_record_path(d.hash)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=p.stem, suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            json.dump({"hash": d.hash, "deck": d.name, "failed": failed, "levels_V": levels}, f, indent=1)
-        os.replace(tmp, p)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
+    atomic.write_json(p, {"hash": d.hash, "deck": d.name, "failed": failed, "levels_V": levels})
     return p
 
 
@@ -459,7 +450,7 @@ def main(argv: list[str] | None = None) -> int:
            "FO4 of identical inverters, driven by a fixed buffer", "corners": results}
     out = REPO / "reports" / "ratio.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(rep, indent=1) + "\n")
+    atomic.write_json(out, rep)
     print(f"{'corner':14s} {'status':8s} {'R':>8s} {'trise [s]':>11s} {'tfall [s]':>11s} {'iter':>4s}  deck")
     for cname, r in results.items():
         if r["status"] == "ratio":

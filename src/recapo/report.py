@@ -6,13 +6,12 @@ each number was measured by its own stage, which also owns the pass/fail decisio
 from __future__ import annotations
 
 import json
-import os
 import sys
-import tempfile
 from pathlib import Path
 
+from . import atomic
 from . import unmet
-from .kit import REPO, SHIPPED_CORNERS, SPINE_CORNERS
+from .kit import REPO, SPINE_CORNERS
 from .runner import runs_count
 
 REPORTS = REPO / "reports"
@@ -24,13 +23,6 @@ def _load(name: str) -> dict:
     if not p.is_file():
         raise FileNotFoundError(f"{p} missing: run its stage first (make {name})")
     return json.loads(p.read_text())
-
-
-def _atomic_write(path: Path, data: bytes) -> None:
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(fd, "wb") as f:
-        f.write(data)
-    os.replace(tmp, path)
 
 
 def _section_device(out: list[str]) -> None:
@@ -191,7 +183,7 @@ def build() -> str:
 
 def main(argv: list[str] | None = None) -> int:
     text = build()
-    _atomic_write(REPORTS / "spine.md", text.encode())
+    atomic.write_text(REPORTS / "spine.md", text)
     print(f"wrote {REPORTS / 'spine.md'}; ngspice runs recorded on this machine: {runs_count()}")
     return 0
 

@@ -23,7 +23,6 @@ import shutil
 import string
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -32,6 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import atomic
 from .kit import DECKS, REPO, kit
 
 SPICEINIT = "set num_threads=1\n"
@@ -147,18 +147,6 @@ def _cache_path(h: str) -> Path:
     return work_dir() / "cache" / h[:2] / f"{h}.npz"
 
 
-def _atomic_write_npz(path: Path, arrays: dict) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as f:
-            np.savez(f, **arrays)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-
-
 def cache_load(h: str) -> dict | None:
     p = _cache_path(h)
     if not p.is_file():
@@ -172,7 +160,7 @@ def cache_load(h: str) -> dict | None:
 def cache_store(h: str, res: dict) -> None:
     arrays = {"__meas__": np.array(json.dumps(res["meas"]))}
     arrays.update({f"data:{k}": v for k, v in res["data"].items()})
-    _atomic_write_npz(_cache_path(h), arrays)
+    atomic.savez(_cache_path(h), arrays)
 
 
 # --- running -----------------------------------------------------------------------------------

@@ -9,7 +9,6 @@ result). Writes reports/shipped.json.
 from __future__ import annotations
 
 import functools
-import json
 import re
 import statistics
 import sys
@@ -17,7 +16,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import liberty, truth
+from . import atomic
+from . import kit as _kit, liberty, truth
 from .kit import REPO, SHIPPED_CORNERS, kit
 from .liberty_header import header, read_header
 
@@ -60,7 +60,7 @@ def shipped_pin_caps(corner_name: str, cell: str = truth.CELL) -> dict:
             continue
         name = str(p.args[0]).strip('"')
         pins[name] = {a: float(p[a]) for a in ATTRS if p.get(a) is not None}
-    return {"cap_F": h.cap_F, "source": str(path), "pins": pins}
+    return {"cap_F": h.cap_F, "source": _kit.shown(path), "pins": pins}
 
 
 def compare(corner_name: str, cell: str = truth.CELL, netlist: str = "schematic",
@@ -117,7 +117,7 @@ def main(argv=None) -> int:
     else:
         out["extracted"] = {"missing": str(ext)}
         print(f"tt_025C_1v80 extracted: no result yet ({ext})")
-    liberty._atomic_text(REPORT, json.dumps(out, indent=1) + "\n")
+    atomic.write_json(REPORT, out)
     return 1 if bad else 0
 
 

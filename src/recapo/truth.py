@@ -16,13 +16,12 @@ from __future__ import annotations
 
 import itertools
 import json
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
-from .kit import REPO, SPINE_CORNERS, KitError, corner, kit
+from . import atomic
+from .kit import REPO, SPINE_CORNERS, KitError, corner
 from . import netlist as _netlist
 from .runner import Deck, SimError, make_deck, run_all, work_dir
 
@@ -215,15 +214,6 @@ def result_path(cell: str, corner_name: str, netlist: str = "schematic") -> Path
     return work_dir() / "results" / "truth" / f"{cell}__{corner_name}__{netlist_tag(netlist)}.json"
 
 
-def _atomic_json(path: Path, obj) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        json.dump(obj, f, indent=1)
-        f.write("\n")
-    os.replace(tmp, path)
-
-
 def _update_report(cell: str, netlist: str, corners: dict) -> None:
     """reports/truth.json keyed by netlist then corner; a run for some corners keeps the others."""
     rep = json.loads(REPORT.read_text()) if REPORT.is_file() else {}
@@ -231,7 +221,7 @@ def _update_report(cell: str, netlist: str, corners: dict) -> None:
         rep = {"stage": "truth", "cell": cell, "units": "V (level_pct: % of Vdd)",
                "thresholds_pct_of_vdd": [100 * LOW, 100 * HIGH], "netlists": {}}
     rep["netlists"].setdefault(netlist_tag(netlist), {}).update(corners)
-    _atomic_json(REPORT, rep)
+    atomic.write_json(REPORT, rep)
 
 
 def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "schematic") -> dict[str, dict]:
@@ -281,7 +271,7 @@ def compute(cell: str = CELL, corners=tuple(SPINE_CORNERS), netlist: str = "sche
         if "error" in v:
             p.unlink(missing_ok=True)
         else:
-            _atomic_json(p, v)
+            atomic.write_json(p, v)
     _update_report(cell, netlist, {c: {k: v.get(k) for k in ("deck", "functional", "function", "timing_sense",
                                                           "worst_rail_distance_pct", "finding", "worst_code",
                                                           "worst_level_pct", "level_pct", "error")}
@@ -386,7 +376,7 @@ def vmin(cell: str = CELL, conditions=VMIN_CONDITIONS, netlist: str = "schematic
                    "thresholds_pct_of_vdd": [100 * LOW, 100 * HIGH], "netlists": {}}
         rep.setdefault("vmin_V", {})[netlist_tag(netlist)] = rec | {
             "conditions": {**rep.get("vmin_V", {}).get(netlist_tag(netlist), {}).get("conditions", {}), **out}}
-        _atomic_json(REPORT, rep)
+        atomic.write_json(REPORT, rep)
     return rec
 
 
