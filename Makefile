@@ -14,6 +14,8 @@ export TMPDIR := /tmp
 
 .PHONY: all setup device ratio extract pincap predict liberty signoff report test clean FORCE
 .DELETE_ON_ERROR:
+# Fragments are kept for inspection; make would otherwise delete them as intermediates.
+.SECONDARY:
 
 all: setup device ratio extract pincap predict liberty signoff report
 

@@ -96,23 +96,23 @@ def _validate(device: str, w: float, l: float, process: str, step: float) -> tup
     return device, (1 if pol == "n" else -1)
 
 
-def lut_deck(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
-             vbs: float = 0.0, step: float = STEP, vmax: float = VMAX) -> Deck:
+def _sweep_deck(template: str, device: str, w: float, l: float, process: str, temp: float,
+                vbs: float, step: float, vmax: float, **extra) -> Deck:
     device, sgn = _validate(device, w, l, process, step)
-    return make_deck(f"cv_sweep/{device}/w{w:g}/l{l:g}/{process}/{temp:g}C/vbs{vbs:g}", "cv_sweep",
+    return make_deck(f"{template}/{device}/w{w:g}/l{l:g}/{process}/{temp:g}C/vbs{vbs:g}", template,
                      model_lib=str(_kit.kit().model_lib), process=process, temp=float(temp),
                      device=device, w=float(w), l=float(l), vbs=float(vbs),
-                     vbs_signed=float(sgn * vbs), sgn=sgn, vmax=float(vmax), step=float(step))
+                     vbs_signed=float(sgn * vbs), sgn=sgn, vmax=float(vmax), step=float(step), **extra)
+
+
+def lut_deck(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
+             vbs: float = 0.0, step: float = STEP, vmax: float = VMAX) -> Deck:
+    return _sweep_deck("cv_sweep", device, w, l, process, temp, vbs, step, vmax)
 
 
 def qg_deck(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
             vbs: float = 0.0, step: float = STEP, vmax: float = VMAX) -> Deck:
-    device, sgn = _validate(device, w, l, process, step)
-    return make_deck(f"qg_sweep/{device}/w{w:g}/l{l:g}/{process}/{temp:g}C/vbs{vbs:g}", "qg_sweep",
-                     model_lib=str(_kit.kit().model_lib), process=process, temp=float(temp),
-                     device=device, w=float(w), l=float(l), vbs=float(vbs),
-                     vbs_signed=float(sgn * vbs), sgn=sgn, vmax=float(vmax), step=float(step),
-                     dstep=float(step))
+    return _sweep_deck("qg_sweep", device, w, l, process, temp, vbs, step, vmax, dstep=float(step))
 
 
 def parse_qg(deck: Deck, arr: np.ndarray, step: float = STEP, vmax: float = VMAX) -> np.ndarray:

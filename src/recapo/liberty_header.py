@@ -93,21 +93,16 @@ def _s(v) -> str:
 @functools.lru_cache(maxsize=None)
 def read_header(path: str) -> Header:
     lib = parse_liberty(header_text(Path(path)))
-    units = {}
-    for a in UNIT_ATTRS:
+
+    def need(a):
         v = lib.get(a)
         if v is None:
             raise ValueError(f"{path}: header lacks {a}")
-        units[a] = _s(v)
-    clu = lib.get("capacitive_load_unit")
-    if clu is None:
-        raise ValueError(f"{path}: header lacks capacitive_load_unit")
-    thr = {}
-    for a in THRESHOLD_ATTRS:
-        v = lib.get(a)
-        if v is None:
-            raise ValueError(f"{path}: header lacks {a}")
-        thr[a] = float(v)
+        return v
+
+    units = {a: _s(need(a)) for a in UNIT_ATTRS}
+    clu = need("capacitive_load_unit")
+    thr = {a: float(need(a)) for a in THRESHOLD_ATTRS}
     oc = lib.get_groups("operating_conditions")
     if not oc:
         raise ValueError(f"{path}: header has no operating_conditions group")
