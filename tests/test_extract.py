@@ -110,3 +110,14 @@ def test_netgen_catches_fault(tmp_path):
 def test_nokit_is_an_error():
     with pytest.raises(KitError):
         extract.extract_cell(CELL, k=Kit("nokit"))
+
+
+def test_capacitor_order_is_canonical():
+    """Magic's capacitor order varies between runs; the written netlist (and so every deck hash
+    built on it) must not."""
+    from recapo.extract import canonical_caps
+
+    a = ".subckt c A B Y\nX0 Y A 0 0 n w=1 l=0.15\nC0 A B 0.1f\nC1 B Y 0.2f\nC2 A Y 0\n.ends\n"
+    b = ".subckt c A B Y\nX0 Y A 0 0 n w=1 l=0.15\nC7 A Y 0\nC3 B Y 0.2f\nC9 A B 0.1f\n.ends\n"
+    assert canonical_caps(a) == canonical_caps(b)
+    assert canonical_caps(b).splitlines()[2:5] == ["C0 A B 0.1f", "C1 A Y 0", "C2 B Y 0.2f"]

@@ -233,6 +233,17 @@ def _interface(cell: str, magic: Netlist, schematic_ports: list[str], magic_text
     return renamed + wrapper, f"wrapped: Magic order {' '.join(magic.ports)}"
 
 
+def canonical_caps(body: str) -> str:
+    """Magic writes the parasitic capacitors in a different order from run to run. Sort them by
+    (nodes, value) and renumber, so the same layout always gives the same text and deck hash."""
+    lines = body.splitlines()
+    idx = [i for i, ln in enumerate(lines) if re.match(r"^C\S*\s", ln)]
+    caps = sorted((lines[i].split()[1:] for i in idx), key=lambda w: (w[0], w[1], w[2:]))
+    for n, (i, w) in enumerate(zip(idx, caps)):
+        lines[i] = f"C{n} " + " ".join(w)
+    return "\n".join(lines) + ("\n" if body.endswith("\n") else "")
+
+
 def _run_netgen(cell: str, k: Kit, rd: Path, ext: Path, sch: Path) -> str:
     env = dict(os.environ, RECAPO_NETGEN_SETUP=str(netgen_setup(k)))
     out = rd / "lvs.out"
@@ -339,6 +350,7 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
         magic_text = _run_magic(cell, k, rd).read_text()
         magic = parse_subckt(magic_text, cell)
         body, note = _interface(cell, magic, sch.ports, magic_text)
+        body = canonical_caps(body)
         header = (f"* {cell} extracted by Magic from the kit layout libs.ref/sky130_fd_sc_hd/mag/{cell}.mag\n"
                   f"* (ext2spice lvs, cthresh 0: devices plus every parasitic capacitor, in fF).\n"
                   f"* w/l in um: the sky130 model library sets .option scale=1.0u.\n"

@@ -56,11 +56,11 @@ Load on Y (free): 4.0 fF. Window: [input ramp start, max(input ramp end, free ou
 | tt_025C_0v20 | schematic | B1 | 1.191 / 1.143 / 0.048 | 1.196 / 1.157 / 0.039 | 1.148e-03 | 760e2b9de6c4/5277f67477dc |
 | tt_025C_0v20 | schematic | B2 | 1.188 / 1.181 / 0.007 | 1.185 / 1.163 / 0.022 | 1.126e-03 | 66305f411390/98248d161df8 |
 | tt_025C_0v20 | schematic | C1 | 1.216 / 1.149 / 0.067 | 1.218 / 1.149 / 0.068 | 9.673e-04 | e9ffd825a324/145b0bf32275 |
-| tt_025C_1v80 | extracted | A1 | 2.339 / 2.031 / 0.308 | 2.412 / 2.178 / 0.234 | 2.705e-10 | cefbb28c1f48/e8fdb5c54d4e |
-| tt_025C_1v80 | extracted | A2 | 2.349 / 2.209 / 0.140 | 2.331 / 2.128 / 0.203 | 2.680e-10 | 8a1af6f3f25b/5a60a0365f3e |
-| tt_025C_1v80 | extracted | B1 | 2.375 / 2.045 / 0.330 | 2.397 / 2.110 / 0.287 | 2.587e-10 | 6e0c586f45e1/f36983fb730f |
-| tt_025C_1v80 | extracted | B2 | 2.389 / 2.242 / 0.147 | 2.320 / 2.084 / 0.237 | 2.559e-10 | 40aa8712acc0/e371f1c8f0b6 |
-| tt_025C_1v80 | extracted | C1 | 2.458 / 2.087 / 0.370 | 2.256 / 1.891 / 0.365 | 2.388e-10 | 53863f24a3e7/3c00b95856d9 |
+| tt_025C_1v80 | extracted | A1 | 2.339 / 2.031 / 0.308 | 2.412 / 2.178 / 0.234 | 2.705e-10 | ff406906e143/bcb1f86aaad1 |
+| tt_025C_1v80 | extracted | A2 | 2.349 / 2.209 / 0.140 | 2.331 / 2.128 / 0.203 | 2.680e-10 | 2fd61c1436c1/5065c0d5122a |
+| tt_025C_1v80 | extracted | B1 | 2.375 / 2.045 / 0.330 | 2.397 / 2.110 / 0.287 | 2.587e-10 | 6fa4dbffa880/681a52d627dc |
+| tt_025C_1v80 | extracted | B2 | 2.389 / 2.242 / 0.147 | 2.320 / 2.084 / 0.237 | 2.559e-10 | 3d223473fc64/f0d270388063 |
+| tt_025C_1v80 | extracted | C1 | 2.458 / 2.087 / 0.370 | 2.256 / 1.891 / 0.365 | 2.388e-10 | f72162ba3691/2584df3295be |
 
 Prediction from the device fit (line integral of fitted Cgg, Cgd between held-run window start/end states); gate part: |pred - held| <= max(5 %, 0.1 fF).
 
