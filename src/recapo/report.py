@@ -125,6 +125,17 @@ def _section_liberty(out: list[str]) -> None:
     out.append("")
 
 
+def _finish(plt, fig, ax, xlabel: str, ylabel: str, name: str) -> Path:
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    p = REPORTS / name
+    fig.savefig(p)
+    plt.close(fig)
+    return p
+
+
 def histograms() -> list[Path]:
     import matplotlib
     matplotlib.use("Agg")
@@ -140,27 +151,13 @@ def histograms() -> list[Path]:
         ax.hist(tot, bins=15, alpha=0.6, histtype="step", label=f"total {c}")
     ax.axvline(-5, color="k", ls=":")
     ax.axvline(5, color="k", ls=":")
-    ax.set_xlabel("prediction error vs SPICE (%)")
-    ax.set_ylabel("pin x edge")
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    p = REPORTS / "hist_predict.png"
-    fig.savefig(p)
-    paths.append(p)
-    plt.close(fig)
+    paths.append(_finish(plt, fig, ax, "prediction error vs SPICE (%)", "pin x edge", "hist_predict.png"))
 
     fig, ax = plt.subplots(figsize=(5, 3), dpi=90)
     for c, d in list(sh["corners"].items()) + [("tt_025C_1v80 extracted", sh["extracted"])]:
         errs = [v["error_pct"] for pin in d["pins"].values() for v in pin.values()]
         ax.hist(errs, bins=12, alpha=0.6, label=c)
-    ax.set_xlabel("ours - shipped (% of shipped)")
-    ax.set_ylabel("pin attributes")
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    p = REPORTS / "hist_shipped.png"
-    fig.savefig(p)
-    paths.append(p)
-    plt.close(fig)
+    paths.append(_finish(plt, fig, ax, "ours - shipped (% of shipped)", "pin attributes", "hist_shipped.png"))
     return paths
 
 
