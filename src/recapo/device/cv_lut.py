@@ -53,9 +53,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import atomic
-from . import kit as _kit
-from .runner import Deck, SimError, make_deck, run_all, work_dir
+from .. import atomic
+from .. import kit as _kit
+from ..sim.runner import Deck, SimError, make_deck, run_all, work_dir
 
 VMAX = 1.8          # V, the top of the sweep (nominal Vdd)
 STEP = 0.025        # V, <= 0.05 V as the issue asks

@@ -50,10 +50,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import atomic
-from . import kit as kitmod
+from .. import atomic
+from .. import kit as kitmod
 from . import pin_charge
-from .kit import REPO
+from ..kit import REPO
 from .netlist import cell_subckt, devices
 
 CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]

@@ -50,11 +50,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import atomic
-from . import kit as kitmod
-from .kit import REPO, SPINE_CORNERS
+from .. import atomic
+from .. import kit as kitmod
+from ..kit import REPO, SPINE_CORNERS
 from .netlist import cell_subckt, devices, extracted_path, netlist_name, nodes, ports
-from .runner import Deck, SimError, make_deck, run_all, work_dir
+from ..sim.runner import Deck, SimError, make_deck, run_all, work_dir
 
 CELL = "sky130_fd_sc_hd__a221oi_1"
 LOAD_F = 4e-15

@@ -30,9 +30,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import atomic
+from .. import atomic
 from . import liberty, truth
-from .liberty_header import unit_scale
+from .header import unit_scale
 
 CAP_TOL_PCT = 0.01
 CAP_RANGE_F = (0.1e-15, 100e-15)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .kit import kit
+from ..kit import kit
 
 REFERENCE_CORNER = "tt_025C_1v80"
 

@@ -43,9 +43,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RBFInterpolator
 
-from . import atomic
+from .. import atomic
 from .cv_lut import SPINE, VMAX, Lut, build_luts, load_lut, lut_path
-from .runner import REPO, work_dir
+from ..sim.runner import REPO, work_dir
 
 SEED = 20250101
 TRAIN_FRACTION = 0.25     # of the grid points with |Vds| > 0.1 V

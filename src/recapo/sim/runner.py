@@ -31,8 +31,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import atomic
-from .kit import DECKS, REPO, kit
+from .. import atomic
+from ..kit import DECKS, REPO, kit
 
 SPICEINIT = "set num_threads=1\n"
 
@@ -98,6 +98,12 @@ def render(template: str, **params) -> str:
         raise KeyError(f"deck template {path.name} needs parameter {e}") from None
 
 
+def cards(part: str, rows: list[dict]) -> str:
+    """One card (or a few lines) per row from decks/parts/<part>.sp, joined: for the pieces of a
+    deck whose count follows the cell (one source per input, one print per output)."""
+    return "\n".join(render(DECKS / "parts" / f"{part}.sp", **r).rstrip("\n") for r in rows)
+
+
 def _fmt(v) -> str:
     if isinstance(v, float):
         return f"{v:.12g}"
@@ -105,7 +111,7 @@ def _fmt(v) -> str:
 
 
 def corner_params(corner_name: str) -> dict:
-    from .kit import corner
+    from ..kit import corner
 
     c = corner(corner_name)
     return {"model_lib": str(kit().model_lib), "process": c.process, "temp": c.temp, "vdd": c.vdd}

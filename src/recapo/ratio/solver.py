@@ -77,10 +77,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import atomic
-from . import runner
-from .kit import REPO, bins, check_wl, corner, pdk_root
-from .liberty_header import header
+from .. import atomic
+from ..sim import runner
+from ..kit import REPO, bins, check_wl, corner, pdk_root
+from ..liberty.header import header
 
 CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
 NDEV, PDEV = "nfet_01v8", "pfet_01v8"

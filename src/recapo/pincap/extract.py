@@ -26,9 +26,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import atomic
-from . import runner
-from .kit import REPO, Kit, KitError, check_wl, kit
+from .. import atomic
+from ..sim import runner
+from ..kit import REPO, Kit, KitError, check_wl, kit
 
 HERE = Path(__file__).resolve().parent
 MAGIC_TCL = HERE / "magic" / "extract.tcl"

@@ -16,10 +16,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import atomic
+from .. import atomic
 from . import kit as _kit, liberty, truth
-from .kit import REPO, SHIPPED_CORNERS, kit
-from .liberty_header import header, read_header
+from ..kit import REPO, SHIPPED_CORNERS, kit
+from .header import header, read_header
 
 ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 BOUND_PCT = 25.0          # sign-off: median |error| at every shipped corner (schematic netlist)

@@ -22,11 +22,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import atomic
+from .. import atomic
 from . import kit as _kit, nldm, truth
-from .kit import REPO, corner, kit
-from .liberty_header import Header, header
-from .runner import work_dir
+from ..kit import REPO, corner, kit
+from .header import Header, header
+from ..sim.runner import work_dir
 
 TEMPLATE = "recapo_del_2x2"
 TABLE_LEN = 2            # index length of TEMPLATE; every table must match it (Yosys abc asserts)

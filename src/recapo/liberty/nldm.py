@@ -22,11 +22,11 @@ import math
 import sys
 from pathlib import Path
 
-from . import atomic
+from .. import atomic
 from . import truth
-from .kit import REPO, SPINE_CORNERS, KitError, corner
-from .liberty_header import Header, header
-from .runner import Deck, SimError, make_deck, run_all, work_dir
+from ..kit import REPO, SPINE_CORNERS, KitError, corner
+from .header import Header, header
+from ..sim.runner import Deck, SimError, make_deck, run_all, work_dir
 
 SLEW_FACTORS = (0.5, 4.0)      # index_1 = factor x t_p (rounded to 2 significant digits)
 LOADS_PF = (0.002, 0.02)       # index_2, pF: about one and ten input pins of a small hd cell

@@ -50,10 +50,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import atomic
-from . import kit as _kit
+from .. import atomic
+from .. import kit as _kit
 from .cv_lut import SPINE, STEP, VMAX, build_luts, _validate
-from .runner import REPO, Deck, make_deck, run_all
+from ..sim.runner import REPO, Deck, make_deck, run_all
 
 PROCESS, TEMP, CORNER = "tt", 25.0, "tt_025C_1v80"
 REL_FLOOR = 1e-3
@@ -173,7 +173,7 @@ FIG_OP_VS_RAMP = "charge_check.op_cgg_vs_transient"
 
 
 def check(out: dict) -> None:
-    from . import unmet
+    from .. import unmet
 
     bad = []
     for name, d in out["devices"].items():

@@ -1,0 +1,3 @@
+  let b = floor(code / ${weight}) - 2 * floor(code / (2 * ${weight}))
+  let v = b * vdd
+  alter V${name} dc = $$&v

@@ -1,0 +1,1 @@
+  echo "${label} = $$&v(${node})"
