@@ -11,7 +11,7 @@ Vpwr vdd 0 ${vdd}
 ${input_sources}
 Xdut ${ports} ${cell}
 .control
-let vdd = ${vdd}
+let vsup = ${vdd}
 let code = 0
 let b = 0
 let v = 0

@@ -12,18 +12,18 @@ ${input_sources}
 Xdut ${ports} ${cell}
 .control
 let k = 0
-let vdd = 0
+let vsup = 0
 let code = 0
 let b = 0
 let v = 0
 while k <= ${nsteps}
-  let vdd = ${vstart} + k * ${vstep}
-  alter Vpwr dc = $$&vdd
+  let vsup = ${vstart} + k * ${vstep}
+  alter Vpwr dc = $$&vsup
   let code = 0
   while code < ${ncodes}
 ${set_inputs}
     op
-    echo "vs = $$&vdd"
+    echo "vs = $$&vsup"
     echo "code = $$&code"
 ${print_outputs}
     let code = code + 1

@@ -1,3 +1,3 @@
   let b = floor(code / ${weight}) - 2 * floor(code / (2 * ${weight}))
-  let v = b * vdd
+  let v = b * vsup
   alter V${name} dc = $$&v

@@ -1,0 +1,3 @@
+      let a0 = const.lv0_${pin}[k]
+      let a1 = const.lv1_${pin}[k]
+      alter @V${name}[pwl] = [ 0 $$&a0 $$&t0 $$&a0 $$&t1 $$&a1 $$&tstop $$&a1 ]

@@ -1,0 +1,1 @@
+      let ${vec} = ${vec} + const.${sel}[k] * v(${node})

@@ -1,0 +1,1 @@
+  alter vho_${out} dc = $$&yf_${out}

@@ -1,0 +1,3 @@
+  echo "sw_${out} = $$&sw_${out}"
+  echo "yf_${out} = $$&yf_${out}"
+  echo "yt_${out} = $$&yt_${out}"

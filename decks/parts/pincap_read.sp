@@ -1,0 +1,1 @@
+  let ${var}_${out} = v(fo_${out})

@@ -1,0 +1,3 @@
+      let a0 = const.lo_${pin}[$$j] * vsup
+      let a1 = const.hi_${pin}[$$j] * vsup
+      alter @v${node}[pwl] = [ 0 $$&a0 $$&t0 $$&a0 $$&t1 $$&a1 $$&tstop $$&a1 ]

@@ -1,0 +1,1 @@
+V${name} ${node} 0 PWL(0 0 1 0)
