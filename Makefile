@@ -1,23 +1,28 @@
-# Recapo spine: deck templates -> device LUT/fit -> ratio -> pin charge -> Liberty -> sign-off.
+# Recapo: deck templates -> device LUT/fit -> ratio -> cell model -> pin charge -> Liberty -> sign-off.
 # Every stage is cached by deck hash, so a second `make` on an unchanged tree runs no ngspice.
+# `make` builds the default set (all cells at the four spine corners); `make test` runs the tests,
+# which regenerate the fixed CI sample (CI_CELLS x CI_CORNERS) and check the committed samples.
 SHELL := /bin/bash
 PYTHON3 ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
-CELL := sky130_fd_sc_hd__a221oi_1
+CELLS := a221oi_1 nor3_4 clkbuf_8 mux2i_2 fa_1 inv_1 nand2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v20
+# The fixed sample CI regenerates afresh and compares byte for byte with samples/ (README).
+CI_CELLS := a221oi_1 mux2i_2
+CI_CORNERS := tt_025C_1v80 tt_025C_0v20
 SAMPLES := $(CORNERS:%=samples/recapo_hd__%.lib)
-FRAGS := $(CORNERS:%=work/frag/%/$(CELL).lib)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export TMPDIR := /tmp
+export RECAPO_CELLS ?= $(CELLS)
+export RECAPO_CORNERS ?= $(CORNERS)
 
-.PHONY: all setup device ratio extract pincap predict liberty signoff report test clean FORCE
+.PHONY: all setup device ratio extract cells pincap predict nldm frags liberty signoff report test clean
 .DELETE_ON_ERROR:
-# Fragments are kept for inspection; make would otherwise delete them as intermediates.
 .SECONDARY:
 
-all: setup device ratio extract pincap predict liberty signoff report
+all: setup device ratio extract cells pincap predict nldm liberty signoff report
 
 setup: $(VENV)/ok
 
@@ -29,40 +34,51 @@ $(VENV)/ok: pyproject.toml
 	touch $@
 
 device: setup
-	$(PY) -m recapo.cv_lut
-	$(PY) -m recapo.charge_check
-	$(PY) -m recapo.cv_fit
+	$(PY) -m recapo.device.cv_lut
+	$(PY) -m recapo.device.charge_check
+	$(PY) -m recapo.device.cv_fit
 
 ratio: setup
-	$(PY) -m recapo.ratio
+	$(PY) -m recapo.ratio.solver
 
 extract: setup
-	$(PY) -m recapo.extract
+	$(PY) -m recapo.pincap.extract
 
-pincap: setup extract
-	$(PY) -m recapo.pin_charge
+# The cell model at every corner: truth tables, Vmin scans, speed probes.
+cells: setup
+	$(PY) -m recapo.cell.truth
+	$(PY) -m recapo.cell.speed
+
+pincap: cells extract
+	$(PY) -m recapo.pincap.pin_charge
 
 predict: device pincap
-	$(PY) -m recapo.predict
+	$(PY) -m recapo.pincap.predict
 
-work/frag/%/$(CELL).lib: FORCE setup
-	$(PY) -m recapo.liberty frag $(CELL) $*
+nldm: cells
+	$(PY) -m recapo.liberty.nldm
 
-samples/recapo_hd__%.lib: work/frag/%/$(CELL).lib
-	$(PY) -m recapo.liberty merge $* $@ $^
+# One fragment per (cell, corner) in work/frag/<corner>/, merged per corner into samples/.
+frags: pincap nldm
+	@set -e; for k in $(RECAPO_CORNERS); do for c in $(RECAPO_CELLS); do \
+	  $(PY) -m recapo.liberty.writer frag sky130_fd_sc_hd__$$c $$k; done; done
 
-liberty: pincap $(SAMPLES)
-	$(PY) -m recapo.truth
+liberty: frags
+	@set -e; for k in $(RECAPO_CORNERS); do \
+	  $(PY) -m recapo.liberty.writer merge $$k samples/recapo_hd__$$k.lib \
+	    $$(for c in $(RECAPO_CELLS); do echo work/frag/$$k/sky130_fd_sc_hd__$$c.lib; done); done
 
 signoff: liberty
-	$(PY) -m recapo.shipped
-	$(PY) -m recapo.qa $(SAMPLES)
+	$(PY) -m recapo.liberty.shipped
+	$(PY) -m recapo.liberty.qa $(SAMPLES)
 
 report: signoff predict ratio device
 	$(PY) -m recapo.report
 
-test: all
-	$(PY) -m pytest -q
+# Tests by part, each stage timed (CI prints the times); the fixed sample is built by the tests.
+test: setup
+	@RECAPO_CELLS="$(CI_CELLS)" RECAPO_CORNERS="$(CI_CORNERS)" RECAPO_REPORTS="$(CURDIR)/work/reports" \
+	  bash tests/stages.sh
 
 clean:
 	rm -rf work

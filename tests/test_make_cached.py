@@ -3,7 +3,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from recapo import runner
+from recapo.sim import runner
 
 REPO = Path(__file__).resolve().parents[1]
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from recapo import ratio
+from recapo.ratio import solver as ratio
 from recapo.kit import KitError
 
 

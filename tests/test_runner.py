@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from recapo import runner
+from recapo.sim import runner
 from recapo.kit import Kit, KitError, corner
 
 CASES = Path(__file__).parent / "cases"

@@ -156,6 +156,27 @@ def check_wl(dev: str, w: float, l: float, nf: int = 1, k: Kit | None = None) ->
     raise KitError(f"{dev}: W={w} um (per finger {wf}) L={l} um is outside the model bins")
 
 
+def reports_dir() -> Path:
+    """Where stage mains write their short reports: reports/ (committed) unless $RECAPO_REPORTS
+    says otherwise; `make test` points it into work/ so a partial CI build never rewrites the
+    committed reports of the full set."""
+    return Path(os.environ.get("RECAPO_REPORTS", REPO / "reports"))
+
+
+def selected(var: str, default: list[str]) -> list[str]:
+    """The cells or corners a stage main runs on: $RECAPO_CELLS / $RECAPO_CORNERS (space
+    separated, set by make) or the default set."""
+    v = os.environ.get(var, "").split()
+    return v or list(default)
+
+
+def selected_corners() -> list[str]:
+    out = selected("RECAPO_CORNERS", SPINE_CORNERS)
+    for c in out:
+        corner(c)          # a malformed name fails here
+    return out
+
+
 def shown(path) -> str:
     """A path as reports show it: relative to the repo, or under $PDK_ROOT, so committed
     reports do not name this machine's folders."""

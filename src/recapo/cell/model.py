@@ -116,6 +116,12 @@ class Cell:
         return self.table().pin_states(pin)
 
 
+def selected_cells() -> list[Cell]:
+    """$RECAPO_CELLS (short or full names, space separated) or DEFAULT_CELLS."""
+    from ..kit import selected
+    return [cell(n) for n in selected("RECAPO_CELLS", DEFAULT_CELLS)]
+
+
 @functools.lru_cache(maxsize=None)
 def cell(name: str) -> Cell:
     full = name if name.startswith(PREFIX) else PREFIX + name

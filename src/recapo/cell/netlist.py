@@ -116,7 +116,7 @@ def parse(text: str, cell: str, where: str = "netlist", source: str = "schematic
                 raise KitError(f"{cell} ({where}): device {w[0]} has no w or l")
             mult = spice_value(params.get("m", params.get("mult", "1")))
             devs.append(Device(w[0], w[1], w[2], w[3], w[4], w[5],
-                               spice_value(params["w"]) * 1e6 * mult, spice_value(params["l"]) * 1e6))
+                               spice_value(params["w"]) * mult, spice_value(params["l"])))
         elif kind == "C":
             caps.append((w[0], w[1], w[2], spice_value(w[3]) * 1e15))
         elif kind == "X":

@@ -126,3 +126,27 @@ def probe_all(pairs, source="schematic") -> dict:
 def probe(c, corner_name: str, source="schematic") -> dict:
     c = _cell(c)
     return probe_all([(c, corner_name)], source)[(c.name, corner_name)]
+
+
+def main(argv=None) -> int:
+    import sys
+
+    from .. import atomic
+    from ..kit import reports_dir, selected_corners
+    from .model import selected_cells
+    pairs = [(c, k) for c in selected_cells() for k in selected_corners()]
+    ps = probe_all(pairs)
+    rep = {"stage": "speed", "units": "s", "load_F": LOAD_F, "ramp": f"window/{RAMP_DIV}",
+           "rule": f"window x{GROW:g} from {H0:g} s until every moving output ends within "
+                   f"{100 * DONE_FRAC:g} % of its own swing", "cells": {}}
+    for (name, k), p in ps.items():
+        rep["cells"].setdefault(name, {})[k] = {x: p[x] for x in ("deck", "functional", "H_s", "delay50_s", "t_p_s")} \
+            | {"edges": len(p["jobs"]), "edges_without_motion": len(p["still"])}
+        print(f"{name} {k} [{p['deck']}]: slowest delay50 {p['delay50_s']:.4g} s, t_p {p['t_p_s']:.4g} s, "
+              f"window {p['H_s']:.3g} s", file=sys.stderr)
+    atomic.write_json(reports_dir() / "speed.json", rep)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -264,14 +264,17 @@ def vmin(c, conditions=VMIN_CONDITIONS, source="schematic") -> dict:
 
 
 def main(argv=None) -> int:
-    from .model import DEFAULT_CELLS, cell
+    from ..kit import reports_dir, selected_corners
+    from .model import cell, selected_cells
     argv = sys.argv[1:] if argv is None else argv
-    cells = [cell(a) for a in argv] or [cell(n) for n in DEFAULT_CELLS]
+    cells = [cell(a) for a in argv] or selected_cells()
+    corners = tuple(selected_corners())
+    # every deck of the set at once (parallel, cached); the per-cell loop below reads the cache
+    run_all([truth_deck(c, k) for c in cells for k in corners] + [vmin_deck(c, k) for c in cells for k in VMIN_CONDITIONS])
     rep = {"stage": "truth", "units": "V (level_pct: % of Vdd)", "thresholds_pct_of_vdd": [100 * LOW, 100 * HIGH],
            "cells": {}}
-    bad = 0
     for c in cells:
-        recs = compute(c, tuple(SPINE_CORNERS))
+        recs = compute(c, corners)
         vm = vmin(c)
         rep["cells"][c.name] = {
             "corners": {k: {x: r.get(x) for x in ("deck", "functional", "function", "worst_rail_distance_pct",
@@ -283,8 +286,8 @@ def main(argv=None) -> int:
             print(f"{c.short:10s} {k} [{r['deck']}]: {what}")
         print(f"{c.short:10s} Vmin " + ", ".join(f"{k} {v['vmin_V']} V [{v['deck']}]" for k, v in vm["conditions"].items()))
     rep["vmin_grid_V"] = [VMIN_START, VMIN_STOP, VMIN_STEP]
-    atomic.write_json(REPORT, rep)
-    return 1 if bad else 0
+    atomic.write_json(reports_dir() / REPORT.name, rep)
+    return 0
 
 
 if __name__ == "__main__":

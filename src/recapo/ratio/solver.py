@@ -79,7 +79,7 @@ from pathlib import Path
 
 from .. import atomic
 from ..sim import runner
-from ..kit import REPO, bins, check_wl, corner, pdk_root
+from ..kit import REPO, bins, check_wl, corner, pdk_root, reports_dir
 from ..liberty.header import header
 
 CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
@@ -448,7 +448,7 @@ def main(argv: list[str] | None = None) -> int:
         results[cname] = solve(cname)
     rep = {"stage": "ratio", "rule": "shared/seeds/000 section 3.2/3.3.1.1: trise = tfall (20-80 %), "
            "FO4 of identical inverters, driven by a fixed buffer", "corners": results}
-    out = REPO / "reports" / "ratio.json"
+    out = reports_dir() / "ratio.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     atomic.write_json(out, rep)
     print(f"{'corner':14s} {'status':8s} {'R':>8s} {'trise [s]':>11s} {'tfall [s]':>11s} {'iter':>4s}  deck")
@@ -461,7 +461,7 @@ def main(argv: list[str] | None = None) -> int:
                   f"{','.join(r['decks'])}")
     for r in results.values():
         print(r["text"])
-    print(f"wrote {out.relative_to(REPO)}", file=sys.stderr)
+    print(f"wrote {out}", file=sys.stderr)
     return 0
 
 
