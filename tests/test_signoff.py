@@ -1,13 +1,15 @@
-"""Sign-off of the committed sample libraries (issue section 5): each test fails CI when missed.
+"""Sign-off of the committed sample libraries: each test fails CI when missed.
 
-samples/recapo_hd__<corner>.lib for the four spine corners: liberty-parser parses it; OpenSTA
-reads it with tests/cases/a221oi_1_top.v and reports a finite path through a221oi_1; Yosys reads
-it and links the netlist (and its reading of `function` reproduces the measured truth table);
-the shipped comparison has median |error| <= 25 % at the three shipped corners.
-Where the truth run shows the cell not functional (tt_025C_0v20) the sample has no function and
-no arcs: Yosys links it as a black box, and the OpenSTA path is a missed figure (UNMET.md row
-signoff.sta_path.<corner>).
+samples/recapo_hd__<corner>.lib for the four spine corners hold every default cell. liberty-parser
+parses each; Yosys MAPS a small design (tests/cases/map_top.v: a 4-bit adder, a 2:1 mux, an
+and-or-invert term) with `abc -liberty` and leaves no `$_` cell; OpenSTA reads the library with the
+mapped netlist and the corner's SDC (sta/<corner>.sdc, values from sta/spec.json) and reports a
+finite path with no line starting Warning or Error (OpenSTA exits 0 on warnings); Yosys' reading of
+every `function` is the measured truth table. Where only the inverter works (tt_025C_0v20) abc
+cannot map (it needs an inverter and a 2-input gate): that miss is an UNMET.md row, and OpenSTA is
+then checked on an inverter chain (tests/cases/inv_chain.v).
 """
+import json
 import math
 import os
 import re
@@ -17,14 +19,16 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from recapo import shipped, truth, unmet
-from recapo.kit import SHIPPED_CORNERS, SPINE_CORNERS
+from recapo import unmet
+from recapo.cell import logic
+from recapo.cell.model import DEFAULT_CELLS, cell
+from recapo.kit import SPINE_CORNERS
 
 REPO = Path(__file__).resolve().parents[1]
-TOP_V = REPO / "tests" / "cases" / "a221oi_1_top.v"
-TOP = "a221oi_1_top"
-CELL = truth.CELL
-PINS = ["A1", "A2", "B1", "B2", "C1"]
+CASES = REPO / "tests" / "cases"
+MAP_TOP = CASES / "map_top.v"
+INV_CHAIN = CASES / "inv_chain.v"
+MISSION = {"sky130_fd_sc_hd__" + c for c in ("a221oi_1", "nor3_4", "clkbuf_8", "mux2i_2", "fa_1")}
 
 
 def sample(corner: str) -> Path:
@@ -33,103 +37,157 @@ def sample(corner: str) -> Path:
     return p
 
 
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
-def test_liberty_parser_parses_sample(corner):
+def _s(v) -> str:
+    return str(v).strip().strip('"')
+
+
+def cells_of(corner: str) -> dict:
     lib = parse_liberty(sample(corner).read_text())
-    assert str(lib.args[0]).strip('"') == f"recapo_hd__{corner}"
-    cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
-    assert CELL in cells
-    pins = {str(p.args[0]).strip('"'): p for p in cells[CELL].get_groups("pin")}
-    assert set(PINS) <= set(pins)
-    for p in PINS:
-        for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            assert float(pins[p][a]) > 0
-    if truth.status(CELL, corner)["functional"]:
-        assert len(pins["Y"].get_groups("timing")) == 5
-    else:
-        # not functional there (truth run): dont_use, no function, no arcs
-        assert str(cells[CELL]["dont_use"]).lower() == "true"
-        assert pins["Y"]["function"] is None and not pins["Y"].get_groups("timing")
+    return {_s(c.args[0]): c for c in lib.get_groups("cell")}
+
+
+def functional_cells(corner: str) -> set[str]:
+    return {n for n, c in cells_of(corner).items() if _s(c.get("dont_use")).lower() != "true"}
 
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
-def test_opensta_reports_finite_path(corner):
-    env = dict(os.environ, RECAPO_LIB=str(sample(corner)), RECAPO_VERILOG=str(TOP_V), RECAPO_TOP=TOP)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(REPO / "sta" / "read_sample.tcl")],
-                       capture_output=True, text=True, env=env, timeout=120, stdin=subprocess.DEVNULL)
+def test_liberty_parser_reads_every_cell(corner):
+    """Every default cell, every input's capacitance triple, and per output one timing group per
+    arc of the cell's logic (non_unate pins as two groups) or, where the cell does not work at this
+    corner, dont_use with no function and no timing."""
+    cells = cells_of(corner)
+    assert set(DEFAULT_CELLS) <= set(cells)
+    for name in DEFAULT_CELLS:
+        c, g = cell(name), cells[name]
+        pins = {_s(p.args[0]): p for p in g.get_groups("pin")}
+        assert set(c.inputs) | set(c.outputs) <= set(pins)
+        for p in c.inputs:
+            for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                assert float(pins[p][a]) > 0, (name, p, a)
+        if c.functional(corner):
+            assert _s(g.get("dont_use")).lower() != "true"
+            for o in c.outputs:
+                got = sorted((_s(t.get("related_pin")), _s(t.get("timing_sense"))) for t in pins[o].get_groups("timing"))
+                want = sorted((a.related_pin, a.sense) for a in c.arcs() if a.pin == o)
+                assert got == want, (name, o)
+        else:
+            assert _s(g.get("dont_use")).lower() == "true"
+            for o in c.outputs:
+                assert pins[o].get("function") is None and not pins[o].get_groups("timing")
+
+
+def _yosys(script: str, ok: bool = True) -> subprocess.CompletedProcess:
+    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"),
+                       timeout=300, stdin=subprocess.DEVNULL)
+    if ok:
+        assert p.returncode == 0, p.stdout[-3000:] + p.stderr
+    return p
+
+
+def map_design(corner: str, out: Path) -> subprocess.CompletedProcess:
+    lib = sample(corner)
+    return _yosys(f"read_verilog {MAP_TOP}; synth -flatten -top recapo_map_top; dfflibmap -liberty {lib}; "
+                  f"abc -liberty {lib}; opt_clean; select -assert-none t:$_*; tee -o {out}.stat stat -liberty {lib}; "
+                  f"write_verilog -noattr {out}", ok=False)
+
+
+def can_map(corner: str) -> bool:
+    """abc needs an inverter and a 2-input gate among the cells that work at this corner."""
+    f = functional_cells(corner)
+    return "sky130_fd_sc_hd__inv_1" in f and "sky130_fd_sc_hd__nand2_1" in f
+
+
+def _sta(corner: str, verilog: Path, top: str) -> str:
+    env = dict(os.environ, RECAPO_LIB=str(sample(corner)), RECAPO_VERILOG=str(verilog), RECAPO_TOP=top,
+               RECAPO_SDC=str(REPO / "sta" / f"{corner}.sdc"))
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(REPO / "sta" / "check_design.tcl")],
+                       capture_output=True, text=True, env=env, timeout=300, stdin=subprocess.DEVNULL)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert not re.search(r"^(Error|Warning)", out, re.M), out
+    return out
+
+
+def _arrival(out: str) -> float:
     m = re.search(r"^\s*(-?[0-9.eE+-]+|inf|-inf|nan)\s+data arrival time", out, re.M)
-    arrival = float(m.group(1)) if m else math.nan
-    met = bool(m) and math.isfinite(arrival) and arrival > 0 and f"({CELL})" in out
-    if truth.status(CELL, corner)["functional"]:
-        assert met, out
-    else:
-        # The cell has no arcs where it is not functional: no path can exist, a missed figure.
-        assert re.search(r"^No paths found", out, re.M), out
-        unmet.check(f"signoff.sta_path.{corner}", met, "no path through a221oi_1: the cell is not functional "
-                    "there (truth table) so the library has no timing arcs")
-
-
-def _yosys(script: str) -> str:
-    env = dict(os.environ, TMPDIR="/tmp")
-    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=env, timeout=120,
-                       stdin=subprocess.DEVNULL)
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
-    return p.stdout
+    return float(m.group(1)) if m else math.nan
 
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
-def test_yosys_reads_sample_and_links(corner):
-    lib = sample(corner)
-    out = _yosys(f"read_liberty -lib {lib}; read_verilog {TOP_V}; hierarchy -check -top {TOP}; stat -liberty {lib}")
-    m = re.search(rf"^\s*2\s+([0-9.]+)\s+{CELL}\s*$", out, re.M)
-    assert m, out[-2000:]
-    assert float(m.group(1)) > 0   # area from the library (LEF SIZE) x 2 instances
-
-
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
-def test_yosys_function_is_the_measured_table(corner):
-    if not truth.status(CELL, corner)["functional"]:
-        # No measured function: Yosys must not find one either (the cell is a black box there).
-        p = subprocess.run(["yosys", "-p", f"read_liberty {sample(corner)}"], capture_output=True, text=True,
-                           env=dict(os.environ, TMPDIR="/tmp"), timeout=120, stdin=subprocess.DEVNULL)
-        assert p.returncode != 0 and "Missing function on output Y" in p.stdout + p.stderr, p.stdout[-2000:]
+def test_yosys_maps_and_opensta_times_the_design(corner, tmp_path):
+    mapped = tmp_path / "mapped.v"
+    if not can_map(corner):
+        # Only the inverter works here: abc has no 2-input gate, the design cannot be mapped.
+        p = map_design(corner, mapped)
+        met = p.returncode == 0 and mapped.is_file()
+        unmet.check(f"signoff.yosys_map.{corner}", met,
+                    f"cells working at {corner}: {sorted(functional_cells(corner))}")
+        # OpenSTA still reads the library and times what does work: an inverter chain.
+        out = _sta(corner, INV_CHAIN, "recapo_inv_chain")
+        assert math.isfinite(_arrival(out)) and _arrival(out) > 0 and "(sky130_fd_sc_hd__inv_1)" in out, out
         return
-    out = _yosys(f"read_liberty {sample(corner)}; hierarchy -top {CELL}; proc; eval -table {','.join(PINS)}")
-    rows = re.findall(r"^\s*((?:1'[01]\s+){5})\|\s+1'([01])\s*$", out, re.M)
-    assert len(rows) == 32, out[-2000:]
-    got = {int("".join(re.findall(r"1'([01])", ins)), 2): int(y) for ins, y in rows}
-    t = truth.load(CELL, corner)
-    assert [got[c] for c in range(32)] == t["bits"]
+    p = map_design(corner, mapped)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
+    stat = Path(f"{mapped}.stat").read_text()
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", stat))
+    assert used <= set(DEFAULT_CELLS) and used & MISSION, used
+    out = _sta(corner, mapped, "recapo_map_top")
+    t = _arrival(out)
+    assert math.isfinite(t) and t > 0, out
+    assert re.search(r"\(sky130_fd_sc_hd__\w+\)", out), out
 
 
-@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
-def test_shipped_median_error(corner):
-    r = shipped.compare(corner)
-    assert r["n"] == 15
-    assert r["median_abs_error_pct"] <= shipped.BOUND_PCT, r
+@pytest.mark.parametrize("corner", SPINE_CORNERS)
+def test_yosys_reads_each_function_as_the_measured_table(corner):
+    lib = sample(corner)
+    for name in sorted(functional_cells(corner)):
+        c = cell(name)
+        p = _yosys(f"read_liberty {lib}; hierarchy -top {name}; proc; eval -table {','.join(c.inputs)}")
+        head = re.search(r"^\s*((?:\\\w+\s+)+)\|((?:\s+\\\w+)+)\s*$", p.stdout, re.M)
+        assert head, p.stdout[-2000:]
+        names_in, names_out = (re.findall(r"\\(\w+)", head.group(k)) for k in (1, 2))
+        assert names_in == c.inputs and sorted(names_out) == sorted(c.outputs), head.group(0)
+        rows = re.findall(r"^\s*((?:1'[01]\s+)+)\|\s+((?:1'[01]\s*)+)$", p.stdout, re.M)
+        assert len(rows) == 2 ** len(c.inputs), (name, p.stdout[-2000:])
+        want = c.status(corner)["bits"]
+        for ins, outs in rows:
+            code = int("".join(re.findall(r"1'([01])", ins)), 2)
+            got = [int(x) for x in re.findall(r"1'([01])", outs)]
+            assert got == [want[o][code] for o in names_out], (name, code)
 
 
-@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
-def test_sample_prints_the_measured_caps(corner):
-    """The committed sample carries the pin bench's numbers (pF, 6 significant digits)."""
-    lib = parse_liberty(sample(corner).read_text())
-    cell = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == CELL][0]
-    pins = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
-    r = shipped.compare(corner)
-    for p in PINS:
-        for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            assert float(pins[p][a]) == pytest.approx(r["pins"][p][a]["ours_pF"], rel=1e-4)
+def test_sta_constraints_are_the_spec():
+    """Clock, input transitions, loads, I/O delays and derates of every SDC equal sta/spec.json."""
+    spec = json.loads((REPO / "sta" / "spec.json").read_text())
+    num = r"([-+0-9.eE]+)"
+    for corner in SPINE_CORNERS:
+        v = spec["corners"][corner]
+        sdc = (REPO / "sta" / f"{corner}.sdc").read_text()
+        got = {
+            "clock_period": re.search(rf"create_clock -name {spec['clock']} -period {num}", sdc),
+            "input_transition": re.search(rf"set_input_transition {num} \[all_inputs\]", sdc),
+            "output_load": re.search(rf"set_load {num} \[all_outputs\]", sdc),
+            "input_delay": re.search(rf"set_input_delay {num} -clock {spec['clock']}", sdc),
+            "output_delay": re.search(rf"set_output_delay {num} -clock {spec['clock']}", sdc),
+            "derate_early": re.search(rf"set_timing_derate -early {num}", sdc),
+            "derate_late": re.search(rf"set_timing_derate -late {num}", sdc)}
+        for k, m in got.items():
+            assert m, (corner, k)
+            assert float(m.group(1)) == pytest.approx(v[k], rel=1e-12), (corner, k)
+        assert set(got) == set(v)
 
 
-def test_extracted_median_error_goal():
-    """Layout-extracted netlist at tt_025C_1v80 against shipped: the later release's 10 % goal.
-    A miss must stand in UNMET.md."""
-    from recapo import unmet
+@pytest.mark.parametrize("delta,ok", [(0.0, True), (1e-9, False)])
+def test_sta_spec_check_catches_a_drift(delta, ok):
+    """The spec comparison is exact: a constraint moved by one part in 1e9 is a mismatch."""
+    spec = json.loads((REPO / "sta" / "spec.json").read_text())["corners"]["tt_025C_1v80"]
+    written = spec["input_transition"] * (1 + delta)
+    assert (written == pytest.approx(spec["input_transition"], rel=1e-12)) is ok
 
-    r = shipped.compare("tt_025C_1v80", netlist="extracted")
-    assert r["n"] == 15
-    unmet.check("signoff.extracted_median_10pct", r["median_abs_error_pct"] <= 10.0,
-                f"median |error| {r['median_abs_error_pct']:.2f} % (tt_025C_1v80, extracted)")
+
+def test_samples_carry_no_limits_yet():
+    """sta/spec.json states that no max_transition / max_capacitance is written yet: the samples
+    must agree (the limits come with the measured 7x7 tables)."""
+    for corner in SPINE_CORNERS:
+        text = sample(corner).read_text()
+        assert "max_transition" not in text and "max_capacitance" not in text

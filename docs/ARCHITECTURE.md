@@ -1,62 +1,104 @@
-# Recapo architecture (spine)
+# Recapo architecture
 
-Python package `recapo` (src/recapo), deck templates in `decks/` (one .sp per measurement),
-Tcl for STA in `sta/`, tests in `tests/` (inputs we write: `tests/cases/`, files taken from
-elsewhere: `tests/fixtures/`). `make` drives the stages, `make test` runs pytest.
+Python package `recapo` (src/recapo), deck templates in `decks/` (one .sp per measurement, and
+`decks/parts/` for the cards whose count follows the cell), Tcl and SDC for STA in `sta/`, tests
+in `tests/` (inputs we write: `tests/cases/`, files taken from elsewhere: `tests/fixtures/`).
+`make` drives the stages on the default set, `make test` runs the tests part by part.
+
+## The five parts and the cell model
+
+| folder | part | modules |
+|---|---|---|
+| `sim/` | 1. deck templates and the sweep runner | `runner` (render, hash, cache, run, convergence check, `cards`) |
+| `device/` | 2. device LUT store and fitter | `cv_lut`, `charge_check`, `cv_fit` |
+| `ratio/` | 3. equal rise/fall Wp/Wn | `solver` |
+| `pincap/` | 4. pin-charge bench, prediction, extraction | `pin_charge`, `predict`, `extract` |
+| `liberty/` | 5. Liberty writer, NLDM, QA, shipped comparison | `header`, `nldm`, `writer`, `qa`, `shipped` |
+| `cell/` | the one cell model every stage asks | `netlist`, `verilog`, `logic`, `truth`, `speed`, `model` |
+
+Shared below them: `kit` (kit, corners, devices and bins, report folder, selected cells and
+corners), `atomic` (atomic writes), `unmet` (UNMET.md rows). `cell` imports only `sim` and `kit`;
+parts 2-5 import `cell`; nothing imports a later part, so there is no import cycle.
 
 ## Kit and corners (`recapo.kit`)
 * `kit()` -> Kit for $PDK_ROOT/$PDK (sky130A); `Kit("nokit").check()` raises `KitError`.
-* `corner("tt_025C_1v80")` -> Corner(process="tt", temp=25.0, vdd=1.8).
-  Spine corners: `SPINE_CORNERS` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v20);
-  `SHIPPED_CORNERS` are the first three.
+* `corner("tt_025C_1v80")` -> Corner(process="tt", temp=25.0, vdd=1.8). Spine corners:
+  `SPINE_CORNERS` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v20); `SHIPPED_CORNERS`
+  the first three.
 * `check_wl(device, w, l)` raises `KitError` if W/L (um) is outside the model bins.
-* Model library: `libs.tech/combined/sky130.lib.spice`, `.lib <path> <process>`.
+* Stage mains run on `$RECAPO_CELLS` x `$RECAPO_CORNERS` (set by make; default all cells, the
+  four corners) and write their short reports under `$RECAPO_REPORTS` (default `reports/`;
+  `make test` points it into `work/` so a CI build of the fixed sample never rewrites the
+  committed reports of the full set).
 
-## Runner (`recapo.runner`)
+## Runner (`recapo.sim.runner`)
 * `make_deck(name, template, corner_name=None, **params) -> Deck`: renders `decks/<template>.sp`
   (string.Template, `${x}`); with a corner it adds `${model_lib} ${process} ${temp} ${vdd}`.
-* Deck header lines `*@meas a b` and `*@data f.dat` declare required outputs.
-  Decks write files relative to their run folder (never absolute paths: the deck hash must be
-  stable across clones).
-* `run_all(decks, workers=None) -> [ {"meas": {name: [floats]}, "data": {file: ndarray}} ]`.
-  Cached by deck hash (deck text + model lib path + ngspice version) in `work/cache/`;
-  a run folder per deck in `work/run/`; each real ngspice start is appended to
-  `work/ngspice_runs.txt` (`runs_count()`); workers = $RECAPO_JOBS or nproc.
-* Any ngspice error (timestep too small, singular matrix, ...), a missing/failed `.meas`, or a
-  NaN raises `SimError` naming the deck; nothing is cached for it.
-* `$RECAPO_WORK` (default `work/`) holds run/, cache/ and results/ (never committed).
+* `cards(part, rows)`: one card per row from `decks/parts/<part>.sp` (a source per input, a print
+  per output): SPICE lives only in templates, never in Python strings.
+* Deck header lines `*@meas a b` and `*@data f.dat` declare required outputs. Decks write files
+  relative to their run folder (the deck hash must be stable across clones).
+* `run_all(decks, workers=None)`: cached by deck hash (deck text + model lib path + ngspice
+  version + .spiceinit) in `work/cache/`; a run folder per deck in `work/run/`; one thread per
+  ngspice; each real start is appended to `work/ngspice_runs.txt`; workers = $RECAPO_JOBS or nproc.
+* Any ngspice error (timestep too small, singular matrix, a line starting `error`), a
+  missing/failed `.meas`, or a NaN raises `SimError` naming the deck; nothing is cached for it.
+* Control-language rule (measured): a control vector must never share a node's name. After an
+  analysis the node's vector shadows it (`vdd` became a whole waveform); decks use `vsup`.
+
+## The cell model (`recapo.cell`)
+* `model.cell(name)`: ports from the kit subckt line, directions from the kit's functional
+  Verilog (`verilog`: a small 0/1/x/z interpreter of gate primitives and UDP tables, since Yosys
+  reads no UDP), devices from the netlist (`netlist`, the one SPICE reader; W/L in um, m folded
+  into W; `deck_text` renames `#` to `h` for ngspice expressions).
+* Function: `truth` runs one deck per (cell, corner) with every input code in a control loop.
+  Functional criterion: every output of every code at or below 20 % or at or above 80 % of Vdd;
+  otherwise the cell is not functional there (a finding, `NotFunctional`). At a functional corner
+  the table must equal the kit Verilog's (a mismatch is an error naming the code) and every
+  other functional corner's. The cell's logic is its table at tt_025C_1v80.
+* Arcs (`logic.Table.arcs`): one per (related pin, output, sense) with the side codes that
+  sensitise it with that sense; a non_unate pin (mux2i_2 S->Y, fa_1 A/B/CIN->SUM) gives one arc
+  per sense, as the kit's Liberty writes one timing group per sense. `kind` is the Liberty
+  timing_type (`combinational` now; three_state_enable/disable, rising_edge, setup/hold and
+  min_pulse_width fit the same record). `pin_states(pin)`: the side codes under which the pin
+  moves any output (the pin-charge states).
+* Speed (`speed.probe`): one deck per (cell, corner): every pin, state and input edge, a
+  near-step input, 4 fF on every output, the window grown x20 from 10 ns until every moving
+  output ends within 5 % of its own swing. Pin charge and NLDM take their time scales from it.
+* Vmin: the truth table at every supply of a 0.2..0.6 V grid (25 mV) in one deck per
+  process/temperature.
+
+## Every edge starts from DC steady state
+Each measured edge (speed probe, pin charge, NLDM) is its own `tran` whose initial operating point
+has the cell at the DC steady state of its pre-edge code: no edge follows another one inside a
+transient. Why: a221oi_1's cell_rise moved by 7 % with how long Y had sat low before the edge
+(floating internal pull-up nodes), so a pulse would leak history into the tables.
 
 ## Stages and their outputs
-Each stage is a module with a `main()` (`python -m recapo.<module>`), reads earlier stages'
-results from `work/results/`, writes its own there, and writes a small committed summary
-`reports/<stage>.json` (numbers with deck hash, corner and units). `recapo.report` writes
-`reports/spine.md` and the histograms.
 
-| stage | module | results |
-|---|---|---|
-| device LUT | `cv_lut` | `work/results/lut/<device>_w<W>_l<L>_<process>_<T>.npz` |
-| charge cross-check | `charge_check` | `reports/charge_check.json` |
-| fit | `cv_fit` | `work/results/fit/...`, `reports/cv_fit.json` (seed, sample list, held-out) |
-| ratio | `ratio` | `reports/ratio.json` |
-| pin charge | `pin_charge` | `work/results/pincap/<cell>__<corner>__<netlist>.json` |
-| prediction | `predict` | `reports/predict.json` |
-| truth / NLDM | `truth`, `nldm` | `work/results/truth/...`, `work/results/nldm/...` |
-| Liberty | `liberty` | `work/frag/<corner>/<cell>.lib` -> make merges -> `samples/recapo_hd__<corner>.lib` |
-| QA / shipped | `qa`, `shipped` | `reports/shipped.json` |
-| layout | `extract` | `work/results/extract/<cell>.spice` |
+| stage (make) | module | results (work/, never committed) | committed report |
+|---|---|---|---|
+| device | `device.cv_lut`, `charge_check`, `cv_fit` | `results/lut/`, `results/fit/` | `reports/charge_check.json`, `cv_fit.json` |
+| ratio | `ratio.solver` | | `reports/ratio.json` |
+| extract | `pincap.extract` | `results/extract/<cell>.spice` | `reports/extract.json` |
+| cells | `cell.truth`, `cell.speed` | `results/truth/<cell>__<corner>__<netlist>.json` | `reports/truth.json`, `speed.json` |
+| pincap | `pincap.pin_charge` | `results/pincap/<cell>__<corner>__<netlist>.json` | `reports/pincap.json` |
+| predict | `pincap.predict` | | `reports/predict.json` |
+| nldm | `liberty.nldm` | `results/nldm/<cell>__<corner>__<netlist>.json` | `reports/nldm.json` |
+| frags / liberty | `liberty.writer` | `frag/<corner>/<cell>.lib` (+ .json) | `samples/recapo_hd__<corner>.lib`, `reports/liberty__<corner>.json` |
+| signoff | `liberty.shipped`, `liberty.qa` | | `reports/shipped.json`, `hist_shipped.png` |
+| report | `report` | | `reports/recapo.md` |
 
-### Pin-charge result format (`work/results/pincap/<cell>__<corner>__<netlist>.json`)
-```
-{"cell": "sky130_fd_sc_hd__a221oi_1", "corner": "tt_025C_1v80", "netlist": "schematic",
- "units": "F", "load_F": ..., "pins": {"A1": {
-     "side": {"A2": 1, "B1": 0, ...},                 # side inputs that make A1 control Y
-     "rise": {"free": C, "held": C, "gate": C, "miller": C, "window_s": [t0, t1],
-              "deck": {"free": hash12, "held": hash12}, "bias": {...node voltages...}},
-     "fall": {...}}}}
-```
-Capacitances are in farads; Liberty writes pF (the shipped header's capacitive_load_unit).
+Capacitances in results are in farads; Liberty writes pF (the shipped header's
+capacitive_load_unit). Liberty's unconditional values are the worst case over the side states:
+the largest pin capacitance per edge, the largest delay and transition at each table point.
 
 ## Sign convention for device capacitances
-See `recapo.cv_lut` docstring: totals are reported as positive self-capacitance
+See `recapo.device.cv_lut` docstring: totals are reported as positive self-capacitance
 Cgg_total = cgg + cgso + cgdo + cgbo, and transcapacitances Cgx = -dQg/dVx (>= 0 in normal
 operation), all in farads.
+
+## STA constraints
+`sta/spec.json` is the one spec of the constraints (clock, input transition, load, I/O delays,
+derates per corner); `sta/<corner>.sdc` carry them and `tests/test_signoff.py` compares the two.
+No Liberty limits and no SPEF/RC corners are written yet.
