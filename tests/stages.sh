@@ -10,7 +10,7 @@ stages=(
   "2 device LUT and fit:tests/test_cv_lut.py tests/test_charge_check.py tests/test_cv_fit.py"
   "3 ratio:tests/test_ratio.py"
   "4 pin charge, prediction, extraction:tests/test_pin_charge.py tests/test_predict.py tests/test_extract.py"
-  "5 Liberty, QA, sign-off:tests/test_liberty.py tests/test_qa.py tests/test_signoff.py tests/test_make_cached.py"
+  "5 Liberty, QA, sign-off:tests/test_liberty.py tests/test_qa.py tests/test_signoff.py tests/test_ci_sample.py"
 )
 total_p=0; total_f=0; rc=0; times=()
 for s in "${stages[@]}"; do

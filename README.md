@@ -7,21 +7,39 @@ Device C-V and pin-capacitance kit for wide-voltage sky130 logic (0.2 V to 1.8 V
 ## Set-up on a fresh machine (two commands)
 
 ```
-make        # venv + packages, then the default set: Liberty for sky130_fd_sc_hd__a221oi_1
-            # at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v20 -> samples/
-make test   # runs pytest (sign-off: liberty-parser, OpenSTA, Yosys, shipped comparison, QA)
+make        # venv + packages, then the default set: Liberty for the cells below at
+            # tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v20 -> samples/, reports/
+make test   # the tests, part by part and timed; they regenerate the fixed CI sample
 ```
+
+Default cells (sky130_fd_sc_hd): a221oi_1, nor3_4, clkbuf_8, mux2i_2, fa_1, and inv_1, nand2_1
+(Yosys' abc needs an inverter and a 2-input gate to map anything).
 
 Needs on PATH: ngspice 45, sta (OpenSTA), yosys, magic, netgen; Python 3.11.
 `RECAPO_JOBS` sets the number of parallel ngspice decks (default: all cores; each deck runs one
 thread in its own folder under `work/run/`). Results are cached by deck hash in `work/cache/`,
-so a second `make` runs no ngspice. `.ci/run` runs `make test` and prints `UNMET.md`.
+so a second `make` runs no ngspice. `make <stage>` builds one stage on the default set (device,
+ratio, extract, cells, pincap, predict, nldm, frags, liberty, signoff, report); `RECAPO_CELLS` and
+`RECAPO_CORNERS` narrow it (e.g. `make frags RECAPO_CELLS="inv_1" RECAPO_CORNERS="tt_025C_1v80"`).
+
+## CI
+
+`.ci/run` runs `make test` and prints `UNMET.md`. The fixed CI sample is
+**sky130_fd_sc_hd__a221oi_1 and sky130_fd_sc_hd__mux2i_2 at tt_025C_1v80 and tt_025C_0v20**:
+CI builds their truth tables, speed probes, pin charge and NLDM afresh and checks that each
+regenerated Liberty fragment stands byte for byte in the committed `samples/`. Every committed
+sample (all cells, four corners) is read by liberty-parser, Yosys (maps `tests/cases/map_top.v`)
+and OpenSTA (with `sta/<corner>.sdc`), and passes the QA rules that need no bulk results.
+`tests/stages.sh` prints the time of each part.
 
 ## Layout
-- `decks/` SPICE deck templates, one per measurement (`${name}` placeholders).
-- `src/recapo/` the stages: `runner` (render, hash, cache, run, convergence check), `kit`,
-  `cv_lut`, `charge_check`, `cv_fit`, `ratio`, `pin_charge`, `predict`, `extract`, `truth`,
-  `nldm`, `liberty`, `shipped`, `qa`, `report`.
-- `sta/` Tcl for OpenSTA. `samples/` merged Liberty per corner. `reports/` short reports.
+- `decks/` SPICE deck templates, one per measurement (`${name}` placeholders); `decks/parts/`
+  the cards whose count follows the cell.
+- `src/recapo/`: `sim/` (part 1: runner), `device/` (2: LUT, charge check, fit), `ratio/` (3),
+  `pincap/` (4: pin charge, prediction, extraction), `liberty/` (5: NLDM, writer, QA, shipped
+  comparison), `cell/` (the cell model all parts ask: netlist, kit Verilog, logic, truth
+  tables, speed probe).
+- `sta/` Tcl and SDC for OpenSTA, `sta/spec.json` the one spec of the constraints.
+- `samples/` merged Liberty per corner. `reports/` short reports (numbers with deck hashes).
 - `tests/cases/` inputs we wrote; `tests/fixtures/` inputs taken from elsewhere.
-- `docs/ARCHITECTURE.md` conventions (deck headers, result formats, sign convention).
+- `docs/ARCHITECTURE.md` conventions (deck headers, result formats, sign convention, DC-start rule).
