@@ -1,4 +1,9 @@
-"""Liberty stage (issue section 5): header, truth table, NLDM, fragment writer and merge."""
+"""Liberty stage (issue section 5): header, NLDM tables, fragment writer, merge, shipped comparison.
+
+Fixed CI sample: a221oi_1 and mux2i_2 at tt_025C_1v80 (functional: NLDM on every arc and side
+state) and tt_025C_0v20 (not functional: dont_use fragments). Pin capacitances come from hand-made
+files (tests/cases/handmade_pincap__*.json, not measurements) wherever only the writer is tested.
+"""
 import json
 import re
 import subprocess
@@ -8,24 +13,26 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from recapo import liberty, liberty_header, nldm, truth
-from recapo.kit import SHIPPED_CORNERS
-from recapo.runner import Deck, SimError
+from recapo import unmet
+from recapo.cell import truth
+from recapo.cell.model import cell
+from recapo.kit import corner
+from recapo.liberty import header as lh, nldm, shipped, writer
+from recapo.sim.runner import Deck, SimError, cards, make_deck, run
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
-CELL = truth.CELL
-HANDMADE = CASES / "handmade_pincap__sky130_fd_sc_hd__a221oi_1__tt_025C_1v80.json"
-PINS = ["A1", "A2", "B1", "B2", "C1"]
+TT, LOW = "tt_025C_1v80", "tt_025C_0v20"
+SAMPLE_CELLS = ("sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__mux2i_2")
 
 
-def a221oi(a1, a2, b1, b2, c1):
-    # The kit's documented logic of a221oi: Y = !((A1 & A2) | (B1 & B2) | C1).
-    return int(not ((a1 and a2) or (b1 and b2) or c1))
+def handmade(c: str, k: str) -> Path:
+    # A hand-written test input (not a measurement): it only exercises the writer and QA.
+    return CASES / f"handmade_pincap__{cell(c).name}__{k}.json"
 
 
 def test_header_read_from_shipped():
-    h = liberty_header.header()
+    h = lh.header()
     assert h.units["time_unit"] == "1ns" and h.cap_unit_name == "pf"
     assert h.time_s == pytest.approx(1e-9) and h.cap_F == pytest.approx(1e-12)
     assert h.delay_model == "table_lookup"
@@ -35,38 +42,266 @@ def test_header_read_from_shipped():
 
 
 def test_unit_scale():
-    assert liberty_header.unit_scale("1ns", "s") == pytest.approx(1e-9)
-    assert liberty_header.unit_scale("pf", "f") == pytest.approx(1e-12)
-    assert liberty_header.unit_scale("ff", "f") == pytest.approx(1e-15)
+    assert lh.unit_scale("1ns", "s") == pytest.approx(1e-9)
+    assert lh.unit_scale("pf", "f") == pytest.approx(1e-12)
+    assert lh.unit_scale("ff", "f") == pytest.approx(1e-15)
     with pytest.raises(ValueError):
-        liberty_header.unit_scale("1ns", "f")
+        lh.unit_scale("1ns", "f")
 
 
-def test_minimizer_on_known_tables():
-    pins = ["A", "B", "C"]
-    maj = [int(bin(c).count("1") >= 2) for c in range(8)]
-    f = truth.function_of(maj, pins)
-    truth.check_function(f, maj, pins)
-    assert f.count("|") == 2            # majority: three 2-literal products
-    xor = [bin(c).count("1") % 2 for c in range(8)]
-    assert truth.senses(xor, pins) == {p: "non_unate" for p in pins}
-    assert truth.senses(maj, pins) == {p: "positive_unate" for p in pins}
+def test_round2():
+    assert nldm.round2(0.1234) == 0.12 and nldm.round2(9.96e-3) == 0.01 and nldm.round2(2.09e6) == 2.1e6
+    with pytest.raises(ValueError):
+        nldm.round2(0.0)
 
 
-def test_classify_rejects_mid_level():
-    d = Deck("synthetic/mid", "*@meas code y\n")
-    res = {"meas": {"code": [float(c) for c in range(32)], "y": [1.8] * 31 + [0.9]}}
-    with pytest.raises(truth.NotFunctional, match=r"synthetic/mid.*not a logic level"):
-        truth.classify(d, res, 1.8, 5)
+# --- NLDM ------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tables():
+    return nldm.compute_all([(c, TT) for c in SAMPLE_CELLS])
 
 
-def test_classify_other_failures_are_not_a_finding():
-    # Only levels between the thresholds make a cell "not functional"; a broken run stays an error.
-    d = Deck("synthetic/short", "*@meas code y\n")
-    res = {"meas": {"code": [float(c) for c in range(31)], "y": [1.8] * 31}}
-    with pytest.raises(SimError, match="expected 32 codes") as e:
-        truth.classify(d, res, 1.8, 5)
-    assert not isinstance(e.value, truth.NotFunctional)
+@pytest.mark.parametrize("name", SAMPLE_CELLS)
+def test_nldm_every_arc_and_state(tables, name):
+    c = cell(name)
+    r = tables[(c.name, TT)]
+    assert re.fullmatch(r"[0-9a-f]{12}", r["deck"]) and re.fullmatch(r"[0-9a-f]{12}", r["probe"]["deck"])
+    assert r["index_2"] == list(nldm.LOADS_PF)
+    tp_ns = r["probe"]["t_p_s"] / 1e-9
+    assert r["index_1"] == [nldm.round2(f * tp_ns) for f in nldm.SLEW_FACTORS]
+    # one deck per (cell, corner): every arc x state x input edge x (transition, load) is a tran in it
+    assert r["n_tran"] == sum(len(a.states) for a in c.arcs()) * 2 * 4
+    assert sorted(r["arcs"]) == sorted(a.name for a in c.arcs())
+    for a in c.arcs():
+        rec = r["arcs"][a.name]
+        assert (rec["related_pin"], rec["pin"], rec["timing_sense"]) == (a.related_pin, a.pin, a.sense)
+        assert rec["states"] == [dict(s) for s in a.states] and len(rec["per_state"]) == len(a.states)
+        for t in nldm.TABLES:
+            v = rec[t]
+            assert len(v) == 2 and all(len(row) == 2 for row in v)
+            for i in range(2):
+                for j in range(2):
+                    per = [s[t][i][j] for s in rec["per_state"]]
+                    # the unconditional value is the worst state's; the minimum is kept beside it
+                    assert v[i][j] == max(per) and rec[f"{t}_min"][i][j] == min(per)
+                    assert per[rec[f"{t}_worst_state"][i][j]] == v[i][j]
+                    # Bounds at 1.8 V on 2-20 fF: 5 ps .. 5 ns. A delay may be negative when the
+                    # input ramp is much slower than the output, never by more than the ramp.
+                    lo = -r["index_1"][i] if t.startswith("cell_") else 0.005
+                    assert lo < v[i][j] < 5.0, (a.name, t, v)
+            # More load, slower output (each row over index_2)
+            assert all(row[1] > row[0] for row in v), (a.name, t, v)
+
+
+def test_nldm_non_unate_pin_has_both_senses(tables):
+    r = tables[("sky130_fd_sc_hd__mux2i_2", TT)]
+    s = {n: a for n, a in r["arcs"].items() if a["related_pin"] == "S"}
+    assert sorted(a["timing_sense"] for a in s.values()) == ["negative_unate", "positive_unate"]
+    assert [a["states"] for a in s.values()] == [[{"A0": 1, "A1": 0}], [{"A0": 0, "A1": 1}]]
+
+
+def test_nldm_side_states_differ_and_worst_is_kept(tables):
+    """The side states are really different circuits (a single chosen state would be fast): in
+    a221oi_1 C1 -> Y the nine states' cell_rise spread by more than 1.5x (stated bound; measured
+    1.76x at tt), and the table is the slowest of them."""
+    rep = nldm.summary(tables[("sky130_fd_sc_hd__a221oi_1", TT)])
+    c1 = rep["arcs"]["C1->Y:negative_unate"]
+    assert c1["n_states"] == 9
+    assert c1["cell_rise"]["spread_max_over_min"] > 1.5
+    assert c1["cell_rise"]["max"][0][0] > 1.5 * c1["cell_rise"]["min"][0][0]
+
+
+def test_nldm_not_functional_raises():
+    for name in SAMPLE_CELLS:
+        with pytest.raises(truth.NotFunctional):
+            nldm.compute(name, LOW)
+
+
+def _check_point(c, corner_name, rec, k_state, in_edge, i, j, r):
+    """Recompute one table point with decks/nldm_check.sp: its own template, own threshold code."""
+    h = lh.header()
+    vdd = corner(corner_name).vdd
+    side = rec["states"][k_state]
+    a = rec["related_pin"]
+    out_edge = in_edge if rec["timing_sense"] == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
+    pct = h.thresholds
+    span = (pct[f"slew_upper_threshold_pct_{in_edge}"] - pct[f"slew_lower_threshold_pct_{in_edge}"]) / 100
+    ramp = r["index_1"][i] * 1e-9 * pct["slew_derate_from_library"] / span
+    tp = r["probe"]["t_p_s"]
+    lo_v, hi_v = (vdd * pct[f"slew_lower_threshold_pct_{out_edge}"] / 100,
+                  vdd * pct[f"slew_upper_threshold_pct_{out_edge}"] / 100)
+    d = make_deck(f"nldm_check/{c.name}/{corner_name}/{rec['related_pin']}/{k_state}/{in_edge}/{i}{j}", "nldm_check",
+                  corner_name, cell=c.name, netlist_name="schematic", netlist=c.netlist().deck_text,
+                  ports=c.instance_nodes(),
+                  side_sources=cards("vdc", [{"name": f"in_{p.lower()}", "node": f"in_{p.lower()}",
+                                              "value": v * vdd} for p, v in side.items()]),
+                  arc_node=f"in_{a.lower()}", a0=0.0 if in_edge == "rise" else vdd, a1=vdd if in_edge == "rise" else 0.0,
+                  t0=tp, t1=tp + ramp, cload=r["index_2"][j] * 1e-12, cmin=r["index_2"][0] * 1e-12,
+                  loads=cards("nldm_load", [{"name": f"l_{o.lower()}", "node": f"out_{o.lower()}",
+                                             "value": (r["index_2"][j] if o == rec["pin"] else r["index_2"][0]) * 1e-12}
+                                            for o in c.outputs]),
+                  tmax=ramp / 50, tstop=tp + ramp + 100 * tp, out_node=f"out_{rec['pin'].lower()}",
+                  vin=vdd * pct[f"input_threshold_pct_{in_edge}"] / 100, in_dir=in_edge,
+                  vout=vdd * pct[f"output_threshold_pct_{out_edge}"] / 100, out_dir=out_edge,
+                  vfrom=lo_v if out_edge == "rise" else hi_v, vto=hi_v if out_edge == "rise" else lo_v)
+    m = run(d)["meas"]
+    return out_edge, m["dly"][0] / 1e-9, m["slew"][0] / 1e-9 / pct["slew_derate_from_library"]
+
+
+@pytest.mark.parametrize("arc,in_edge,i,j", [("C1->Y:negative_unate", "fall", 0, 0),
+                                             ("C1->Y:negative_unate", "rise", 1, 1)])
+def test_nldm_point_independent_deck(tables, arc, in_edge, i, j):
+    """The worst state's table point against a plain .tran/.meas deck at 5x finer time steps:
+    delay and transition within 1 %."""
+    c = cell("a221oi_1")
+    r = tables[(c.name, TT)]
+    rec = r["arcs"][arc]
+    out_edge = "rise" if in_edge == "fall" else "fall"
+    k = rec[f"cell_{out_edge}_worst_state"][i][j]
+    oe, dly, slew = _check_point(c, TT, rec, k, in_edge, i, j, r)
+    assert oe == out_edge
+    assert dly == pytest.approx(rec[f"cell_{out_edge}"][i][j], rel=0.01)
+    assert slew == pytest.approx(rec["per_state"][k][f"{out_edge}_transition"][i][j], rel=0.01)
+
+
+def _synthetic(c, corner_name, frac_start=0.0, frac_end=0.0, row=0):
+    """A perfect result for every point of a cell's deck (the truth run's DC levels), with one
+    point moved by the given fractions of its swing at the start and at the end."""
+    st = c.status(corner_name)
+    rs = nldm.rows(c)
+    m = {k: [] for k in ("nd", "ns", "ny0", "ny1")}
+    for n, r in enumerate(rs):
+        y0, y1 = nldm.dc_levels(st, r)
+        for p in range(4):
+            m["nd"].append(1e-10)
+            m["ns"].append(1e-10)
+            hit = n == row and p == 0
+            m["ny0"].append(y0 + (frac_start * (y1 - y0) if hit else 0.0))
+            m["ny1"].append(y1 - (frac_end * (y1 - y0) if hit else 0.0))
+    return st, rs, {"meas": m, "data": {}}
+
+
+@pytest.mark.parametrize("row", [0, 1])          # row 0: input rise (Y falls), row 1: input fall (Y rises)
+@pytest.mark.parametrize("where", ["start", "end"])
+def test_swing_gate(row, where):
+    c = cell("a221oi_1")
+    d = Deck("synthetic/nldm_swing", "*@meas nd ns ny0 ny1\n")
+    for frac, ok in ((nldm.SWING - 1e-4, True), (nldm.SWING + 1e-4, False)):
+        st, rs, res = _synthetic(c, TT, **({"frac_start": frac} if where == "start" else {"frac_end": frac}), row=row)
+        if ok:
+            nldm.check_swing(d, res, rs, 4, st)
+        else:
+            with pytest.raises(SimError, match=r"synthetic/nldm_swing.*does not complete its swing"):
+                nldm.check_swing(d, res, rs, 4, st)
+
+
+def test_swing_gate_counts_points():
+    c = cell("a221oi_1")
+    st, rs, res = _synthetic(c, TT)
+    res["meas"]["ny1"].pop()
+    with pytest.raises(SimError, match="points per measurement"):
+        nldm.check_swing(Deck("synthetic/short", ""), res, rs, 4, st)
+
+
+# --- writer ------------------------------------------------------------------------------------
+
+def _lib_pins(cg):
+    return {str(p.args[0]).strip('"'): p for p in cg.get_groups("pin")}
+
+
+def _merge(tmp_path, corner_name, nl=None):
+    frags = [writer.write_fragment(c, corner_name, pincap=handmade(c, corner_name),
+                                   out=tmp_path / "frag" / f"{cell(c).name}.lib", nl=(nl or {}).get(cell(c).name))
+             for c in SAMPLE_CELLS]
+    out = tmp_path / "lib.lib"
+    writer.merge(corner_name, frags, out, report=tmp_path / "rep.json")
+    return frags, out
+
+
+def test_fragment_and_merge_tt(tmp_path, tables):
+    frags, out = _merge(tmp_path, TT, {n: tables[(n, TT)] for n in SAMPLE_CELLS})
+    text = out.read_text()
+    # capacitance must precede rise/fall in every input pin (OpenSTA overwrites rise/fall with it).
+    for m in re.finditer(r"pin \(\"(\w+)\"\) \{(.*?)\}", text, re.S):
+        if "direction : input" in m.group(2):
+            b = m.group(2)
+            assert b.index("capacitance :") < b.index("rise_capacitance") < b.index("fall_capacitance")
+    lib = parse_liberty(text)
+    assert str(lib.args[0]).strip('"') == "recapo_hd__tt_025C_1v80"
+    rep = json.loads((tmp_path / "rep.json").read_text())
+    for cg in lib.get_groups("cell"):
+        c = cell(str(cg.args[0]).strip('"'))
+        assert float(cg["area"]) == pytest.approx(writer.lef_area(c.name))
+        pins = _lib_pins(cg)
+        hm = json.loads(handmade(c.name, TT).read_text())["pins"]
+        for p in c.inputs:
+            for a in writer.CAP_ATTRS:
+                assert float(pins[p][a]) == pytest.approx(hm[p][a] / 1e-12, rel=1e-5)
+        st = c.status(TT)
+        r = tables[(c.name, TT)]
+        for o in c.outputs:
+            assert str(pins[o]["function"]).strip('"') == st["function"][o]
+            groups = pins[o].get_groups("timing")
+            want = [a for a in c.arcs() if a.pin == o]
+            assert [(str(g["related_pin"]).strip('"'), str(g["timing_sense"])) for g in groups] == \
+                [(a.related_pin, a.sense) for a in want]
+            for g, a in zip(groups, want):
+                assert str(g["timing_type"]) == "combinational"
+                for t in writer.TABLES:
+                    tab = g.get_groups(t)[0]
+                    got = [float(x) for x in tab.get_array("values").ravel()]
+                    assert got == pytest.approx([x for row in r["arcs"][a.name][t] for x in row], rel=1e-5)
+        # gate / Miller / spread parts live in the sidecar, never in the library
+        side = rep["cells"][c.name]
+        assert side["pins"][c.inputs[0]]["rise_miller"] == pytest.approx(hm[c.inputs[0]]["rise"]["miller"] / 1e-12)
+        assert side["nldm"]["deck"] == r["deck"]
+    assert "miller" not in text and "gate" not in text.lower().replace("pg_pin", "")
+    cg = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+    # mux2i_2 S -> Y is non_unate: one group per sense, as the kit writes it
+    ys = _lib_pins(cg["sky130_fd_sc_hd__mux2i_2"])["Y"].get_groups("timing")
+    assert sorted(str(g["timing_sense"]) for g in ys if str(g["related_pin"]).strip('"') == "S") == \
+        ["negative_unate", "positive_unate"]
+
+
+def test_merge_is_deterministic(tmp_path, tables):
+    nl = {n: tables[(n, TT)] for n in SAMPLE_CELLS}
+    frags, out = _merge(tmp_path, TT, nl)
+    first = out.read_bytes()
+    rep1 = (tmp_path / "rep.json").read_bytes()
+    # the same fragments in the other order, and rewritten: byte-identical library and report
+    frags2 = [writer.write_fragment(c, TT, pincap=handmade(c, TT), out=tmp_path / "again" / f"{cell(c).name}.lib",
+                                    nl=nl[cell(c).name]) for c in SAMPLE_CELLS]
+    out2 = tmp_path / "again" / "lib.lib"
+    writer.merge(TT, list(reversed(frags2)), out2, report=tmp_path / "rep2.json")
+    assert out2.read_bytes() == first
+    assert (tmp_path / "rep2.json").read_bytes() == rep1
+
+
+def test_fragment_not_functional_at_0v2(tmp_path):
+    frags, out = _merge(tmp_path, LOW)
+    lib = parse_liberty(out.read_text())
+    rep = json.loads((tmp_path / "rep.json").read_text())["cells"]
+    for cg in lib.get_groups("cell"):
+        c = cell(str(cg.args[0]).strip('"'))
+        t = c.status(LOW)
+        assert t["functional"] is False
+        text = (tmp_path / "frag" / f"{c.name}.lib").read_text()
+        assert "NOT FUNCTIONAL" in text and t["deck"] in text and f"{t['worst_level_pct']:.1f} % of Vdd" in text
+        assert "Lowest functional supply" in text or "No functional supply" in text
+        assert str(cg["dont_use"]).lower() == "true"
+        pins = _lib_pins(cg)
+        assert set(pins) == set(c.inputs) | set(c.outputs)
+        for o in c.outputs:
+            assert str(pins[o]["direction"]) == "output"
+            assert pins[o]["function"] is None and not pins[o].get_groups("timing")
+        hm = json.loads(handmade(c.name, LOW).read_text())["pins"]
+        for p in c.inputs:
+            for a in writer.CAP_ATTRS:
+                assert float(pins[p][a]) == pytest.approx(hm[p][a] / 1e-12, rel=1e-5)
+        r = rep[c.name]
+        assert r["functional"] is False and r["truth_deck"] == t["deck"] and r["nldm"] is None
+        assert r["vmin"]["vmin_V"] is None or 0.2 < r["vmin"]["vmin_V"] <= 0.6
 
 
 def test_fragment_failed_truth_run_is_a_hard_error(tmp_path, monkeypatch):
@@ -75,160 +310,81 @@ def test_fragment_failed_truth_run_is_a_hard_error(tmp_path, monkeypatch):
     def failed(*a, **k):
         raise SimError(d, "ngspice reported: 'singular matrix'")
     monkeypatch.setattr(truth, "status", failed)
-    out = tmp_path / f"{CELL}.lib"
+    out = tmp_path / "x.lib"
     with pytest.raises(SimError, match="synthetic/failed_truth"):
-        liberty.write_fragment(CELL, "tt_025C_0v20", out=out)
+        writer.write_fragment("a221oi_1", LOW, pincap=handmade("a221oi_1", LOW), out=out)
     assert not out.exists()
 
 
-@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
-def test_truth_table_measured(corner):
-    t = truth.load(CELL, corner)
-    assert t["inputs"] == PINS and t["output"] == "Y"
-    want = [a221oi(*[(c >> (4 - k)) & 1 for k in range(5)]) for c in range(32)]
-    assert t["bits"] == want
-    truth.check_function(t["function"], want, PINS)
-    assert t["timing_sense"] == {p: "negative_unate" for p in PINS}
-    # Full-swing static logic: every level within 1 % of Vdd from its rail.
-    assert t["worst_rail_distance_pct"] < 1.0
-    assert re.fullmatch(r"[0-9a-f]{12}", t["deck"])
+def test_pincap_of_wrong_cell_or_layout_is_rejected(tmp_path):
+    with pytest.raises(writer.LibertyError, match="expected sky130_fd_sc_hd__mux2i_2"):
+        writer.load_pincap("mux2i_2", TT, path=handmade("a221oi_1", TT))
+    old = json.loads(handmade("a221oi_1", TT).read_text())
+    for p in old["pins"].values():
+        del p["rise_capacitance"]
+    f = tmp_path / "old.json"
+    f.write_text(json.dumps(old))
+    with pytest.raises(writer.LibertyError, match="lacks"):
+        writer.load_pincap("a221oi_1", TT, path=f)
 
 
-@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
-def test_nldm_tables(corner):
-    r = nldm.load(CELL, corner)
-    assert r["index_2"] == list(nldm.LOADS_PF)
-    assert len(r["index_1"]) == 2 and r["index_1"][0] < r["index_1"][1]
-    assert set(r["arcs"]) == set(PINS)
-    for p, a in r["arcs"].items():
-        assert re.fullmatch(r"[0-9a-f]{12}", a["deck"])
-        for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            v = a[t]
-            assert len(v) == 2 and all(len(row) == 2 for row in v)
-            # Bounds: a small hd cell at 1.6-1.95 V switches in 5 ps .. 5 ns on 2-20 fF. A delay may
-            # be negative when the input ramp is much slower than the output (the output crosses
-            # 50 % before the input does), but never by more than the input transition itself.
-            for i, row in enumerate(v):
-                for x in row:
-                    lo = -r["index_1"][i] if t.startswith("cell_") else 0.005
-                    assert lo < x < 5.0, (p, t, v)
-            # More load, slower output (each row over index_2).
-            assert all(row[1] > row[0] for row in v), (p, t, v)
-
-
-def test_nldm_index_scales_with_corner_speed():
-    ss, tt, ff = (nldm.load(CELL, c) for c in ("ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95"))
-    assert ss["probe"]["t_p_s"] > tt["probe"]["t_p_s"] > ff["probe"]["t_p_s"]
-    assert ss["index_1"][0] >= tt["index_1"][0] >= ff["index_1"][0]
-
-
-def test_fragment_and_merge_handmade(tmp_path):
-    # HANDMADE is a hand-written test input (not a measurement): it only exercises the writer.
-    frag = liberty.write_fragment(CELL, "tt_025C_1v80", pincap=HANDMADE, out=tmp_path / "frag" / f"{CELL}.lib")
-    text = frag.read_text()
-    # capacitance must precede rise/fall in every pin (OpenSTA overwrites rise/fall with it).
-    for m in re.finditer(r"pin \(\"(\w+)\"\) \{(.*?)\}", text, re.S):
-        body = m.group(2)
-        if "direction : input" in body:
-            assert body.index("capacitance :") < body.index("rise_capacitance") < body.index("fall_capacitance")
-    out = tmp_path / "lib.lib"
-    rep = tmp_path / "rep.json"
-    liberty.merge("tt_025C_1v80", [frag], out, report=rep)
-    lib = parse_liberty(out.read_text())
-    assert str(lib.args[0]).strip('"') == "recapo_hd__tt_025C_1v80"
-    cell = lib.get_groups("cell")[0]
-    pins = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
-    hm = json.loads(HANDMADE.read_text())["pins"]
-    for p in PINS:
-        assert float(pins[p]["rise_capacitance"]) == pytest.approx(hm[p]["rise"]["free"] / 1e-12, rel=1e-5)
-        assert float(pins[p]["fall_capacitance"]) == pytest.approx(hm[p]["fall"]["free"] / 1e-12, rel=1e-5)
-    timings = pins["Y"].get_groups("timing")
-    assert len(timings) == 5
-    r = json.loads(rep.read_text())
-    # gate / Miller parts live in the report, never in the library.
-    assert "miller" not in out.read_text()
-    assert r["cells"][CELL]["pins"]["A1"]["rise_miller"] == pytest.approx(hm["A1"]["rise"]["miller"] / 1e-12)
-
-
-def test_merge_cli_is_atomic_and_complete(tmp_path):
-    frag = liberty.write_fragment(CELL, "tt_025C_1v80", pincap=HANDMADE, out=tmp_path / f"{CELL}.lib")
+def test_merge_cli(tmp_path):
+    frag = writer.write_fragment("a221oi_1", LOW, pincap=handmade("a221oi_1", LOW), out=tmp_path / "a.lib")
     out = tmp_path / "m.lib"
-    p = subprocess.run([sys.executable, "-m", "recapo.liberty", "merge", "tt_025C_1v80", str(out), str(frag),
-                        "--report", str(tmp_path / "r.json")],
-                       capture_output=True, text=True, cwd=tmp_path)
+    p = subprocess.run([sys.executable, "-m", "recapo.liberty.writer", "merge", LOW, str(out), str(frag),
+                        "--report", str(tmp_path / "r.json")], capture_output=True, text=True, cwd=tmp_path)
     assert p.returncode == 0, p.stderr
     text = out.read_text()
     assert text.count("{") == text.count("}")
     assert not list(tmp_path.glob("*.tmp"))
 
 
-def test_merge_rejects_a_non_fragment(tmp_path):
+def test_merge_rejects_bad_fragments(tmp_path):
     bad = tmp_path / "x.lib"
     bad.write_text("library (x) { }\n")
-    with pytest.raises(liberty.LibertyError):
-        liberty.merge("tt_025C_1v80", [bad], tmp_path / "o.lib", report=tmp_path / "r.json")
+    with pytest.raises(writer.LibertyError, match="not a cell fragment"):
+        writer.merge(TT, [bad], tmp_path / "o.lib", report=tmp_path / "r.json")
+    nos = tmp_path / "y.lib"
+    nos.write_text('cell ("sky130_fd_sc_hd__inv_1") { }\n')
+    with pytest.raises(writer.LibertyError, match="no sidecar"):
+        writer.merge(TT, [nos], tmp_path / "o.lib", report=tmp_path / "r.json")
+    frag = writer.write_fragment("a221oi_1", LOW, pincap=handmade("a221oi_1", LOW), out=tmp_path / "a.lib")
+    with pytest.raises(writer.LibertyError, match="merging"):
+        writer.merge(TT, [frag], tmp_path / "o.lib", report=tmp_path / "r.json")
 
 
-LOW_CORNER = "tt_025C_0v20"
+# --- shipped comparison -------------------------------------------------------------------------
+
+def test_shipped_bound_gate():
+    assert shipped.summarise([25.01, -25.01, 25.01])["met"] is False
+    assert shipped.summarise([24.99, -24.99, 24.99])["met"] is True
+    # the median, not the max, is the figure: one large error among small ones still meets it
+    s = shipped.summarise([1.0, -2.0, 80.0])
+    assert s["met"] and s["median_abs_error_pct"] == 2.0 and s["max_abs_error_pct"] == 80.0
 
 
-def test_truth_not_functional_at_0v2():
-    """At 0.2 V (tt, 25 C) three series hvt pfets lose against the off nfets' leakage: the truth run
-    classifies the cell as not functional. A finding with its levels, not a run failure."""
-    t = truth.status(CELL, LOW_CORNER)
-    assert t["functional"] is False and re.fullmatch(r"[0-9a-f]{12}", t["deck"])
-    # the worst code sits between the logic thresholds (20 % / 80 % of Vdd)
-    assert 100 * truth.LOW < t["worst_level_pct"] < 100 * truth.HIGH
-    assert len(t["level_pct"]) == 32 and "function" not in t
-    with pytest.raises(truth.NotFunctional, match=t["deck"]):
-        truth.load(CELL, LOW_CORNER)
+def test_cell_classes():
+    want = {"a221oi_1": "AOI/complex", "mux2i_2": "AOI/complex", "fa_1": "AOI/complex", "nor3_4": "NOR/NAND/INV",
+            "nand2_1": "NOR/NAND/INV", "inv_1": "NOR/NAND/INV", "clkbuf_8": "buffer"}
+    assert {c: shipped.cell_class(c) for c in want} == want
 
 
-def test_fragment_not_functional_at_0v2(tmp_path):
-    t = truth.status(CELL, LOW_CORNER)
-    frag = liberty.write_fragment(CELL, LOW_CORNER, out=tmp_path / f"{CELL}.lib")
-    text = frag.read_text()
-    assert "NOT FUNCTIONAL" in text and t["deck"] in text and f"{t['worst_level_pct']:.1f} % of Vdd" in text
-    out = tmp_path / "lib.lib"
-    liberty.merge(LOW_CORNER, [frag], out, report=tmp_path / "r.json")
-    cell = parse_liberty(out.read_text()).get_groups("cell")[0]
-    assert str(cell["dont_use"]).lower() == "true"
-    pins = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
-    assert set(pins) == set(PINS) | {"Y"}
-    assert str(pins["Y"]["direction"]) == "output"
-    assert pins["Y"]["function"] is None and not pins["Y"].get_groups("timing")
-    pc = json.loads(liberty.pincap_path(CELL, LOW_CORNER).read_text())["pins"]
-    for p in PINS:
-        r, f = pc[p]["rise"]["free"] / 1e-12, pc[p]["fall"]["free"] / 1e-12
-        assert float(pins[p]["rise_capacitance"]) == pytest.approx(r, rel=1e-5)
-        assert float(pins[p]["fall_capacitance"]) == pytest.approx(f, rel=1e-5)
-        assert float(pins[p]["capacitance"]) == pytest.approx((r + f) / 2, rel=1e-5)
-        # an input pin of a small hd cell: 0.1 fF .. 100 fF
-        assert 1e-4 < float(pins[p]["capacitance"]) < 0.1
-    for m in re.finditer(r"pin \(\"(\w+)\"\) \{(.*?)\}", text, re.S):
-        if "direction : input" in m.group(2):
-            b = m.group(2)
-            assert b.index("capacitance :") < b.index("rise_capacitance") < b.index("fall_capacitance")
-    r = json.loads((tmp_path / "r.json").read_text())["cells"][CELL]
-    assert r["functional"] is False and r["truth_deck"] == t["deck"]
-    assert r["worst_level_pct"] == t["worst_level_pct"] and len(r["level_pct"]) == 32
+@pytest.mark.parametrize("name", SAMPLE_CELLS)
+def test_shipped_compare_uses_writer_values(name):
+    r = shipped.compare(name, TT, pincap=handmade(name, TT))
+    c = cell(name)
+    assert set(r["pins"]) == set(c.inputs) and r["n"] == 3 * len(c.inputs)
+    hm = json.loads(handmade(name, TT).read_text())["pins"]
+    for p, attrs in r["pins"].items():
+        for a, v in attrs.items():
+            assert v["ours_pF"] == pytest.approx(hm[p][a] / 1e-12, rel=1e-6)
+            assert v["error_pct"] == pytest.approx(100 * (v["ours_pF"] - v["shipped_pF"]) / v["shipped_pF"], abs=2e-3)
+            assert 1e-4 < v["shipped_pF"] < 0.1
 
 
-def test_vmin_scan():
-    """One deck per process/temperature scans the supply (0.2 .. 0.6 V, 25 mV) and all 32 codes."""
-    v = truth.vmin(CELL, write=False)
-    want = [a221oi(*[(c >> (4 - k)) & 1 for k in range(5)]) for c in range(32)]
-    tt = v["conditions"]["tt_025C"]
-    assert re.fullmatch(r"[0-9a-f]{12}", tt["deck"])
-    # consistent with the 0.2 V finding: tt 25 C needs more than 0.2 V, and far less than nominal
-    assert tt["vmin_V"] is not None and 0.2 < tt["vmin_V"] < 1.6
-    assert tt["bits_at_vmin"] == want
-    # the scan's 0.2 V table is the truth deck's: same operating points, another deck (0.01 % of Vdd)
-    t = truth.status(CELL, LOW_CORNER)
-    row = tt["scan"][0]
-    assert row["vdd_V"] == pytest.approx(0.2) and row["functional"] is False
-    assert row["worst_level_pct"] == pytest.approx(t["worst_level_pct"], abs=0.01)
-    for cond, vdd in (("ss_100C", 1.6), ("ff_n40C", 1.95)):
-        r = v["conditions"][cond]
-        assert r["vmin_V"] is not None and 0.2 <= r["vmin_V"] < vdd, (cond, r["vmin_V"])
-        assert r["bits_at_vmin"] == want, cond
+@pytest.mark.parametrize("name", SAMPLE_CELLS)
+def test_shipped_median_error(name):
+    """Measured pin capacitances (worst case over the side states) against shipped at tt."""
+    r = shipped.compare(name, TT)
+    unmet.check(shipped.figure(name, TT), r["met"],
+                f"median |error| {r['median_abs_error_pct']} % over {r['n']} values [pincap {r['pincap_deck']}]")

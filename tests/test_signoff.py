@@ -191,3 +191,34 @@ def test_samples_carry_no_limits_yet():
     for corner in SPINE_CORNERS:
         text = sample(corner).read_text()
         assert "max_transition" not in text and "max_capacitance" not in text
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+@pytest.mark.parametrize("name", DEFAULT_CELLS)
+def test_shipped_median_per_cell(name, corner):
+    """The committed sample's pin capacitances against the kit's shipped Liberty at the same corner
+    (comparison only): median |error| over capacitance, rise_capacitance and fall_capacitance of
+    every input pin <= 25 % per cell, or the cell's UNMET.md row."""
+    from recapo.liberty import shipped
+    g = cells_of(corner)[name]
+    lib = parse_liberty(sample(corner).read_text())
+    clu = lib.get("capacitive_load_unit")
+    ours_pF = float(clu[0]) * {"pf": 1.0, "ff": 1e-3}[_s(clu[1]).lower()]
+    ship = shipped.shipped_pin_caps(corner, name)
+    ship_pF = ship["cap_F"] / 1e-12
+    errs = []
+    pins = {_s(p.args[0]): p for p in g.get_groups("pin")}
+    for pin, attrs in ship["pins"].items():
+        for a in shipped.ATTRS:
+            o, s = float(pins[pin][a]) * ours_pF, attrs[a] * ship_pF
+            errs.append(100 * (o - s) / s)
+    r = shipped.summarise(errs)
+    assert r["n"] == 3 * len(cell(name).inputs)
+    unmet.check(shipped.figure(name, corner), r["met"],
+                f"median abs error {r['median_abs_error_pct']} %, max {r['max_abs_error_pct']} %")
+
+
+@pytest.mark.parametrize("med,ok", [(24.99, True), (25.0, True), (25.01, False)])
+def test_shipped_bound_edges(med, ok):
+    from recapo.liberty import shipped
+    assert shipped.summarise([med, -med, med])["met"] is ok

@@ -1,23 +1,31 @@
 """QA of written Liberty files against the project's own measurements.
 
-    python -m recapo.qa <lib>...        exit 1 on any finding
+    python -m recapo.liberty.qa <lib>...        exit 1 on any finding
+    python -m recapo.liberty.qa --make-cases [--from DIR]   write tests/cases/qa_*.lib
 
 Rules (each proven by an injected fault under tests/cases/):
-  (a) pin capacitances: rise_capacitance / fall_capacitance of every input pin equal the measured
-      free rise / fall values of work/results/pincap/<cell>__<corner>__schematic.json within
-      CAP_TOL_PCT, capacitance their mean. The Liberty is a copy of a deterministic, cached
-      measurement printed with 6 significant digits (rounding <= 5e-4 %), so the tolerance is the
-      print precision with a 20x margin, not a measurement spread: any larger difference is a
-      writing fault, e.g. rise and fall swapped (at 0.2 V they differ by well under 1 %);
+  (a) pin capacitances: capacitance / rise_capacitance / fall_capacitance of every input pin equal
+      the measured worst-case values of work/results/pincap/<cell>__<corner>__schematic.json within
+      CAP_TOL_PCT. The Liberty is a copy of a deterministic, cached measurement printed with 6
+      significant digits (rounding <= 5e-4 %), so the tolerance is the print precision with a 20x
+      margin, not a measurement spread: any larger difference is a writing fault, e.g. rise and
+      fall swapped;
   (b) units: with the library's capacitive_load_unit, every pin capacitance must fall in
-      CAP_RANGE_F (a standard-cell input pin is 0.1 fF to 100 fF) and every table time in
-      TIME_RANGE_S: fF numbers written under a pF unit are 1000x too large and fail;
-  (c) logic: each timing arc's timing_sense equals the truth-table result of that corner, and the
-      output function evaluates to the measured truth table;
+      CAP_RANGE_F (a standard-cell input pin is 0.1 fF to 100 fF) and every load index in
+      LOAD_RANGE_F: fF numbers under a pF unit are 1000x too large and fail. Times span seven
+      decades over the corners (5 ps at ff 1.95 V to 20 ms at 0.2 V), so no fixed range separates a
+      unit fault from a true value; every table transition must lie within TR_RATIO of the cell's
+      own time scale t_p at that corner (recapo.cell.speed.probe, a deck of its own): measured
+      0.09 .. 9.7 x t_p over the default cells and spine corners, so 1000x is far outside;
+  (c) logic, on every arc of every cell: each output's function evaluates to the corner's measured
+      truth table, and the timing groups of each (related_pin, output) carry exactly the senses
+      the table gives: a unate pin exactly one group of its sense, a non_unate pin exactly one
+      positive_unate and one negative_unate group (the kit's form; `non_unate` itself is not
+      written), a pin that never moves the output no group;
   (t) every table's index lengths match its lu_table_template (Yosys abc asserts on a mismatch).
 The corner is the library's default_operating_conditions.
 
-At a corner where the truth run classifies the cell as not functional (recapo.truth), rule (c)
+At a corner where the truth run classifies a cell as not functional (recapo.cell.truth), rule (c)
 checks the other side: the cell must be dont_use and its outputs must carry no function and no
 timing; timing_sense then has nothing to check, which QA states as a note (not a finding).
 """
@@ -31,13 +39,18 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import atomic
-from . import liberty, truth
+from ..cell import logic
+from ..cell.model import cell as _cell
+from ..kit import REPO
+from . import writer
 from .header import unit_scale
 
 CAP_TOL_PCT = 0.01
 CAP_RANGE_F = (0.1e-15, 100e-15)
-TIME_RANGE_S = (1e-13, 1e-2)     # 0.1 ps (fast corner, light load) .. 10 ms (0.2 V, heavy load)
-TABLES = liberty.TABLES
+LOAD_RANGE_F = (0.1e-15, 100e-12)
+TR_RATIO = (0.01, 100.0)         # table transition / t_p of the speed probe
+TABLES = writer.TABLES
+CAP_ATTRS = writer.CAP_ATTRS
 
 
 @dataclass
@@ -60,6 +73,48 @@ def _index(group, name: str) -> list[float]:
     return [float(x) for x in group.get_array(name).ravel()]
 
 
+def _want_senses(st: dict) -> dict[tuple[str, str], list[str]]:
+    """{(related_pin, output): [sense, ...]} of the corner's measured truth table."""
+    t = logic.Table(tuple(st["inputs"]), tuple(st["outputs"]), {o: tuple(b) for o, b in st["bits"].items()})
+    out: dict[tuple[str, str], list[str]] = {}
+    for a in t.arcs():
+        out.setdefault((a.related_pin, a.pin), []).append(a.sense)
+    return out
+
+
+def _check_caps(out, where, pin, cap_F, clu, pc_pin):
+    vals = {a: pin.get(a) for a in CAP_ATTRS}
+    for a, v in vals.items():
+        if v is None:
+            out.append(Finding("a", where, f"{a} missing"))
+            continue
+        f = float(v) * cap_F
+        if not CAP_RANGE_F[0] <= f <= CAP_RANGE_F[1]:
+            out.append(Finding("b", where, f"{a} {float(v):g} x {cap_F:g} F = {f:.4g} F is outside "
+                                          f"{CAP_RANGE_F[0]:g}..{CAP_RANGE_F[1]:g} F for an input pin "
+                                          f"(unit {float(clu[0]):g}{_s(clu[1])}): wrong unit?"))
+    if pc_pin is False:
+        return
+    if pc_pin is None:
+        out.append(Finding("a", where, "pin not in the measured pin-charge result"))
+        return
+    for a in CAP_ATTRS:
+        if vals[a] is None:
+            continue
+        got, w = float(vals[a]) * cap_F, pc_pin[a]
+        err = 100 * (got - w) / w
+        if abs(err) > CAP_TOL_PCT:
+            out.append(Finding("a", where, f"{a} {got:.6g} F differs from measured {w:.6g} F "
+                                          f"by {err:+.4f} % (> {CAP_TOL_PCT} %)"))
+
+
+def _t_p(cname: str, corner_name: str, cache: dict) -> dict:
+    if (cname, corner_name) not in cache:
+        from ..cell import speed
+        cache[(cname, corner_name)] = speed.probe(cname, corner_name)
+    return cache[(cname, corner_name)]
+
+
 def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | None = None) -> list[Finding]:
     """Findings of every rule; `notes` (if given) collects what a rule had nothing to check."""
     notes = notes if notes is not None else []
@@ -70,82 +125,72 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
     clu = lib.get("capacitive_load_unit")
     cap_F = float(clu[0]) * unit_scale(_s(clu[1]), "f")
     time_s = unit_scale(_s(lib.get("time_unit")), "s")
-    templates = {}
+    templates, tp_cache = {}, {}
     for t in lib.get_groups("lu_table_template"):
         templates[_s(t.args[0])] = (len(_index(t, "index_1")), len(_index(t, "index_2")))
     for cg in lib.get_groups("cell"):
-        cell = _s(cg.args[0])
+        cname = _s(cg.args[0])
         try:
-            pc = liberty.load_pincap(cell, corner_name, "schematic",
-                                     pincap_dir / f"{cell}__{corner_name}__schematic.json" if pincap_dir else None)
-        except liberty.LibertyError as e:
+            pc = writer.load_pincap(cname, corner_name, "schematic",
+                                    pincap_dir / f"{cname}__{corner_name}__schematic.json" if pincap_dir else None)
+        except writer.LibertyError as e:
             pc = None
-            out.append(Finding("a", f"{name} {cell}", f"no measured pin capacitances to compare: {e}"))
-        nf = None     # the truth record where the cell is not functional at this corner
+            out.append(Finding("a", f"{name} {cname}", f"no measured pin capacitances to compare: {e}"))
+        st, nf = None, None     # truth record where functional / where not functional
         try:
-            tt = truth.status(cell, corner_name)
-            if not tt["functional"]:
-                nf, tt = tt, None
+            rec = _cell(cname).status(corner_name)
+            st, nf = (rec, None) if rec["functional"] else (None, rec)
         except Exception as e:  # a corner without a valid truth table cannot pass rule (c)
-            tt = None
-            out.append(Finding("c", f"{name} {cell}", f"no truth table for {corner_name}: {e}"))
+            out.append(Finding("c", f"{name} {cname}", f"no truth table for {corner_name}: {e}"))
         if nf is not None:
             if _s(cg.get("dont_use")).lower() != "true":
-                out.append(Finding("c", f"{name} {cell}", f"not functional at {corner_name} (truth [{nf['deck']}]: "
-                                                          f"{nf['finding']}) but not dont_use"))
-            notes.append(f"QA (c) {name} {cell}: timing_sense has nothing to check: truth [{nf['deck']}] shows the "
+                out.append(Finding("c", f"{name} {cname}", f"not functional at {corner_name} (truth [{nf['deck']}]: "
+                                                           f"{nf['finding']}) but not dont_use"))
+            notes.append(f"QA (c) {name} {cname}: timing_sense has nothing to check: truth [{nf['deck']}] shows the "
                          f"cell not functional at {corner_name} (worst level {nf['worst_level_pct']} % of Vdd), "
                          "so the library carries no function and no arcs")
-        for pin in cg.get_groups("pin"):
-            pname = _s(pin.args[0])
-            where = f"{name} {cell}/{pname}"
-            if _s(pin.get("direction")) == "input":
-                vals = {a: pin.get(a) for a in ("capacitance", "rise_capacitance", "fall_capacitance")}
-                for a, v in vals.items():
-                    if v is None:
-                        out.append(Finding("a", where, f"{a} missing"))
-                        continue
-                    f = float(v) * cap_F
-                    if not CAP_RANGE_F[0] <= f <= CAP_RANGE_F[1]:
-                        out.append(Finding("b", where, f"{a} {float(v):g} x {cap_F:g} F = {f:.4g} F is outside "
-                                                      f"{CAP_RANGE_F[0]:g}..{CAP_RANGE_F[1]:g} F for an input pin "
-                                                      f"(unit {float(clu[0]):g}{_s(clu[1])}): wrong unit?"))
-                if pc is not None and all(v is not None for v in vals.values()):
-                    m = pc["pins"].get(pname)
-                    if m is None:
-                        out.append(Finding("a", where, "pin not in the measured pin-charge result"))
-                    else:
-                        want = {"rise_capacitance": m["rise"]["free"], "fall_capacitance": m["fall"]["free"]}
-                        want["capacitance"] = (want["rise_capacitance"] + want["fall_capacitance"]) / 2
-                        for a, w in want.items():
-                            got = float(vals[a]) * cap_F
-                            err = 100 * (got - w) / w
-                            if abs(err) > CAP_TOL_PCT:
-                                out.append(Finding("a", where, f"{a} {got:.5g} F differs from measured {w:.5g} F "
-                                                              f"by {err:+.2f} % (> {CAP_TOL_PCT} %)"))
-            if nf is not None and _s(pin.get("direction")) == "output":
+        want = _want_senses(st) if st is not None else {}
+        pins = {_s(p.args[0]): p for p in cg.get_groups("pin")}
+        if st is not None:
+            for p in st["inputs"] + st["outputs"]:
+                if p not in pins:
+                    out.append(Finding("c", f"{name} {cname}/{p}", f"pin missing (truth [{st['deck']}] has it)"))
+        for pname, pin in pins.items():
+            where = f"{name} {cname}/{pname}"
+            direction = _s(pin.get("direction"))
+            if direction == "input":
+                _check_caps(out, where, pin, cap_F, clu, False if pc is None else pc["pins"].get(pname))
+            if nf is not None and direction == "output":
                 claims = (["function"] if pin.get("function") is not None else []) + \
                          ([f"{len(pin.get_groups('timing'))} timing groups"] if pin.get_groups("timing") else [])
                 if claims:
                     out.append(Finding("c", where, f"claims {' and '.join(claims)} but truth [{nf['deck']}] shows the "
                                                   f"cell not functional at {corner_name}"))
-            fn = pin.get("function")
-            if fn is not None and tt is not None:
-                try:
-                    truth.check_function(_s(fn), tt["bits"], tt["inputs"])
-                except AssertionError as e:
-                    out.append(Finding("c", where, str(e)))
+            if st is not None and direction == "output":
+                fn = pin.get("function")
+                if fn is None:
+                    out.append(Finding("c", where, "output without function"))
+                else:
+                    try:
+                        logic.check_function(_s(fn), st["bits"][pname], st["inputs"])
+                    except (AssertionError, KeyError) as e:
+                        out.append(Finding("c", where, f"function {_s(fn)!r}: {e}"))
+                got: dict[str, list[str]] = {}
+                for tg in pin.get_groups("timing"):
+                    got.setdefault(_s(tg.get("related_pin")), []).append(_s(tg.get("timing_sense")))
+                for rp in sorted(set(got) | {r for r, o in want if o == pname}):
+                    w = sorted(want.get((rp, pname), []))
+                    g = sorted(got.get(rp, []))
+                    if g != w:
+                        kind = ("non_unate: one positive_unate and one negative_unate group" if len(w) == 2
+                                else f"one {w[0]} group" if w else "no timing group (the pin never moves it)")
+                        out.append(Finding("c", f"{where} arc {rp}", f"timing_sense {g or 'none'} but the truth table "
+                                                                    f"[{st['deck']}] gives {kind}"))
             for tg in pin.get_groups("timing"):
                 rp = _s(tg.get("related_pin"))
-                sense = _s(tg.get("timing_sense"))
-                if tt is not None:
-                    want = tt["timing_sense"].get(rp)
-                    if sense != want:
-                        out.append(Finding("c", f"{where} arc {rp}", f"timing_sense {sense} but the truth table "
-                                                                    f"[{tt['deck']}] gives {want}"))
                 for tname in TABLES:
                     for tab in tg.get_groups(tname):
-                        tw = f"{where} arc {rp} {tname}"
+                        tw = f"{where} arc {rp} {_s(tg.get('timing_sense'))} {tname}"
                         tpl = _s(tab.args[0]) if tab.args else ""
                         i1, i2 = _index(tab, "index_1"), _index(tab, "index_2")
                         if tpl not in templates:
@@ -157,79 +202,127 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
                         if len(vals) != len(i1) * len(i2):
                             out.append(Finding("t", tw, f"{len(vals)} values for {len(i1)}x{len(i2)} indices"))
                         if tname.endswith("transition"):
+                            tp = _t_p(cname, corner_name, tp_cache)
                             for x in vals:
-                                if not TIME_RANGE_S[0] <= x * time_s <= TIME_RANGE_S[1]:
-                                    out.append(Finding("b", tw, f"transition {x:g} x {time_s:g} s is outside "
-                                                                f"{TIME_RANGE_S[0]:g}..{TIME_RANGE_S[1]:g} s"))
+                                q = x * time_s / tp["t_p_s"]
+                                if not TR_RATIO[0] <= q <= TR_RATIO[1]:
+                                    out.append(Finding("b", tw, f"transition {x:g} x {time_s:g} s is {q:.3g} x the "
+                                                                f"cell's t_p {tp['t_p_s']:.3g} s [speed {tp['deck']}], "
+                                                                f"outside {TR_RATIO[0]:g}..{TR_RATIO[1]:g}: wrong unit?"))
                         for x in i2:
-                            if not CAP_RANGE_F[0] <= x * cap_F <= 1000 * CAP_RANGE_F[1]:
-                                out.append(Finding("b", tw, f"load index {x:g} x {cap_F:g} F is implausible"))
+                            if not LOAD_RANGE_F[0] <= x * cap_F <= LOAD_RANGE_F[1]:
+                                out.append(Finding("b", tw, f"load index {x:g} x {cap_F:g} F is outside "
+                                                            f"{LOAD_RANGE_F[0]:g}..{LOAD_RANGE_F[1]:g} F"))
     return out
 
 
 # --- injected faults (tests/cases/qa_*.lib) ------------------------------------------------------
 
-CASES = liberty.REPO / "tests" / "cases"
+CASES = REPO / "tests" / "cases"
+SAMPLES = REPO / "samples"
 SWAP_CORNER = "tt_025C_0v20"
 FAULT_CORNER = "tt_025C_1v80"
+SENSE_CELL = "sky130_fd_sc_hd__mux2i_2"
+SENSE_ARC = ("A0", "Y")
 
 
-def swap_pin(cell: str = truth.CELL, corner_name: str = SWAP_CORNER) -> tuple[str, float]:
-    """The input pin whose measured free rise and fall capacitances differ most, and by how much
-    (percent of their mean)."""
-    pc = liberty.load_pincap(cell, corner_name)
-    diffs = {p: 200 * (d["rise"]["free"] - d["fall"]["free"]) / (d["rise"]["free"] + d["fall"]["free"])
-             for p, d in pc["pins"].items()}
-    p = max(diffs, key=lambda k: abs(diffs[k]))
-    return p, diffs[p]
-
-
-def make_cases(cell: str = truth.CELL) -> list[Path]:
-    """Write the injected-fault libraries, each an edit of a committed sample: (a) the 0.2 V
-    sample with rise and fall swapped on the pin where the measured values differ most; (b) and (c)
-    edits of the tt_025C_1v80 sample."""
-    pc = liberty.load_pincap(cell, SWAP_CORNER)
-    pin, _ = swap_pin(cell, SWAP_CORNER)
-    text = (liberty.REPO / "samples" / f"recapo_hd__{SWAP_CORNER}.lib").read_text()
-    m = re.search(rf'pin \("{pin}"\) \{{\s*direction : input;\s*capacitance : [^;]+;\s*'
-                  r"rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);", text)
+def cell_span(text: str, cell: str) -> tuple[int, int]:
+    """Start and end offsets of `cell ("<cell>") { ... }` in Liberty text, braces matched."""
+    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
     if not m:
-        raise RuntimeError(f"samples/recapo_hd__{SWAP_CORNER}.lib has no input pin {pin} to swap")
-    r, f = m.group(1), m.group(2)
-    swapped = text[:m.start(1)] + f + text[m.end(1):m.start(2)] + r + text[m.end(2):]   # the injected fault
-    note = (f"/* Injected fault for QA rule (a), written by python -m recapo.qa --make-cases: rise_capacitance and "
-            f"fall_capacitance of pin {pin} swapped ({pc['_path'].split('/')[-1]}). */\n")
+        raise KeyError(f"no cell {cell}")
+    depth, i = 0, m.end() - 1
+    while i < len(text):
+        ch = text[i]
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return m.start(), i + 1
+        elif ch == '"':
+            i = text.index('"', i + 1)
+        i += 1
+    raise ValueError(f"unbalanced braces in cell {cell}")
+
+
+def lib_cells(text: str) -> list[str]:
+    return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.M)
+
+
+def swap_pin(lib_text: str, corner_name: str = SWAP_CORNER, pincap_dir: Path | None = None) -> tuple[str, str, float]:
+    """(cell, input pin, rise - fall in % of their mean) whose measured worst-case rise and fall
+    capacitances differ most, over the cells of a library."""
+    best = None
+    for cname in lib_cells(lib_text):
+        pc = writer.load_pincap(cname, corner_name, "schematic",
+                                pincap_dir / f"{cname}__{corner_name}__schematic.json" if pincap_dir else None)
+        for p, d in pc["pins"].items():
+            r, f = d["rise_capacitance"], d["fall_capacitance"]
+            diff = 200 * (r - f) / (r + f)
+            if best is None or abs(diff) > abs(best[2]):
+                best = (cname, p, diff)
+    if best is None:
+        raise KeyError("library without cells")
+    return best
+
+
+def make_cases(src: Path = SAMPLES, dest: Path = CASES, pincap_dir: Path | None = None) -> list[Path]:
+    """Write the injected-fault libraries, each an edit of a library in `src` (the committed
+    samples): (a) the 0.2 V library with rise and fall swapped on the pin whose measured values
+    differ most; (b) the tt_025C_1v80 library with every pin capacitance in fF numbers; (c) the
+    tt_025C_1v80 library with the mux2i_2 A0 -> Y timing_sense negated."""
     out = []
-    p = CASES / "qa_swapped_rise_fall.lib"
-    atomic.write_text(p, note + swapped)
+    text = (src / f"{writer.library_name(SWAP_CORNER)}.lib").read_text()
+    cname, pin, diff = swap_pin(text, SWAP_CORNER, pincap_dir)
+    a, b = cell_span(text, cname)
+    body = text[a:b]
+    m = re.search(rf'pin \("{pin}"\) \{{\s*direction : input;\s*capacitance : [^;]+;\s*'
+                  r"rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);", body)
+    if not m:
+        raise RuntimeError(f"{src.name}/{writer.library_name(SWAP_CORNER)}.lib: {cname} has no input pin {pin} to swap")
+    r, f = m.group(1), m.group(2)
+    body = body[:m.start(1)] + f + body[m.end(1):m.start(2)] + r + body[m.end(2):]   # the injected fault
+    note = (f"/* Injected fault for QA rule (a), written by python -m recapo.liberty.qa --make-cases: "
+            f"rise_capacitance and fall_capacitance of {cname} pin {pin} swapped (measured rise - fall "
+            f"{diff:+.3f} % of their mean, the largest at {SWAP_CORNER}). */\n")
+    p = dest / "qa_swapped_rise_fall.lib"
+    atomic.write_text(p, note + text[:a] + body + text[b:])
     out.append(p)
-    sample = liberty.REPO / "samples" / f"recapo_hd__{FAULT_CORNER}.lib"
-    text = sample.read_text()
+    text = (src / f"{writer.library_name(FAULT_CORNER)}.lib").read_text()
     # (b): the numbers of a library written in fF under a pF unit.
     fF = re.sub(r"(\b(?:rise_|fall_)?capacitance : )([0-9.eE+-]+);",
-                 lambda m: f"{m.group(1)}{liberty.fmt(float(m.group(2)) * 1000)};", text)
-    p = CASES / "qa_pf_unit_ff_values.lib"
+                lambda m: f"{m.group(1)}{writer.fmt(float(m.group(2)) * 1000)};", text)
+    p = dest / "qa_pf_unit_ff_values.lib"
     atomic.write_text(p, "/* Injected fault for QA rule (b): pin capacitances in fF numbers under "
-                            "capacitive_load_unit (1, pf). */\n" + fF)
+                         "capacitive_load_unit (1, pf). */\n" + fF)
     out.append(p)
-    # (c): the first arc's timing_sense negated.
-    m = re.search(r"timing_sense : (\w+);", text)
+    # (c): timing_sense of the mux2i_2 A0 -> Y arc negated.
+    a, b = cell_span(text, SENSE_CELL)
+    body = text[a:b]
+    o = re.search(rf'pin \("{SENSE_ARC[1]}"\) \{{\s*direction : output;', body)
+    m = re.compile(rf'related_pin : "{SENSE_ARC[0]}";\s*timing_sense : (\w+);').search(body, o.end()) if o else None
+    if not m:
+        raise RuntimeError(f"{writer.library_name(FAULT_CORNER)}.lib: {SENSE_CELL} has no arc "
+                           f"{SENSE_ARC[0]} -> {SENSE_ARC[1]}")
     neg = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}[m.group(1)]
-    p = CASES / "qa_negated_timing_sense.lib"
-    atomic.write_text(p, "/* Injected fault for QA rule (c): timing_sense of the first arc negated. */\n"
-                         + text[:m.start()] + f"timing_sense : {neg};" + text[m.end():])
+    body = body[:m.start(1)] + neg + body[m.end(1):]
+    p = dest / "qa_negated_timing_sense.lib"
+    atomic.write_text(p, f"/* Injected fault for QA rule (c): timing_sense of {SENSE_CELL} {SENSE_ARC[0]} -> "
+                         f"{SENSE_ARC[1]} negated ({m.group(1)} -> {neg}). */\n" + text[:a] + body + text[b:])
     out.append(p)
     return out
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["--make-cases"]:
-        for p in make_cases():
+    if argv[:1] == ["--make-cases"]:
+        src = Path(argv[argv.index("--from") + 1]) if "--from" in argv else SAMPLES
+        for p in make_cases(src):
             print(p)
         return 0
     if not argv:
-        print("usage: python -m recapo.qa <lib>... | --make-cases", file=sys.stderr)
+        print("usage: python -m recapo.liberty.qa <lib>... | --make-cases [--from DIR]", file=sys.stderr)
         return 2
     n = 0
     for p in argv:

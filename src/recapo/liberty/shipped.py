@@ -1,10 +1,16 @@
 """Comparison only: our pin capacitances against the shipped sky130_fd_sc_hd Liberty.
 
 Only the cell's group is read from the shipped library (its text is cut out first, then parsed);
-nothing from it enters our libraries. Per corner the figure is the median |error| over
-capacitance, rise_capacitance and fall_capacitance of every input pin (15 values for a221oi_1).
-Ours are exactly the values the Liberty writer prints (recapo.liberty.pin_caps of the pin-charge
-result). Writes reports/shipped.json.
+nothing from it enters our libraries. Per cell and shipped corner the figure is the median |error|
+over capacitance, rise_capacitance and fall_capacitance of every input pin (e.g. 15 values for
+a221oi_1), bound BOUND_PCT. Ours are exactly the values the Liberty writer prints
+(recapo.liberty.writer.pin_caps of the pin-charge result: the worst case over the side states).
+
+    python -m recapo.liberty.shipped [cell...]
+
+(default $RECAPO_CELLS at the shipped corners among $RECAPO_CORNERS) writes <reports>/shipped.json
+and <reports>/hist_shipped.png (errors per cell class; recapo.kit.reports_dir). A cell/corner
+whose median misses the bound must have its row in UNMET.md (figure shipped.median.<cell>.<corner>).
 """
 from __future__ import annotations
 
@@ -16,14 +22,31 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import atomic
-from . import kit as _kit, liberty, truth
-from ..kit import REPO, SHIPPED_CORNERS, kit
+from .. import atomic, unmet
+from ..cell.model import cell as _cell, selected_cells
+from ..kit import SHIPPED_CORNERS, kit, reports_dir, selected_corners, shown
+from . import writer
 from .header import header, read_header
 
-ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
-BOUND_PCT = 25.0          # sign-off: median |error| at every shipped corner (schematic netlist)
-REPORT = REPO / "reports" / "shipped.json"
+ATTRS = writer.CAP_ATTRS
+BOUND_PCT = 25.0          # sign-off: median |error| per cell at every shipped corner (schematic netlist)
+EXTRACTED = ("sky130_fd_sc_hd__a221oi_1", "tt_025C_1v80")
+# Cell classes of the histogram, by the kit's cell family name (the part before _<drive>).
+CLASSES = (("AOI/complex", r"^(a\d+oi|o\d+ai|a\d+o|o\d+a|mux\d+i?|fa|ha|xor\d+|xnor\d+|maj\d+)$"),
+           ("NOR/NAND/INV", r"^(nor\d+b?|nand\d+b?|inv|and\d+b?|or\d+b?)$"),
+           ("buffer", r"^(buf|clkbuf|clkinv|bufinv|dlygate\w*)$"))
+
+
+def cell_class(cell: str) -> str:
+    family = re.sub(r"_\d+$", "", _cell(cell).short)
+    for name, rx in CLASSES:
+        if re.match(rx, family):
+            return name
+    raise KeyError(f"{cell}: no cell class for family {family!r}")
+
+
+def figure(cell: str, corner_name: str) -> str:
+    return f"shipped.median.{_cell(cell).short}.{corner_name}"
 
 
 def cell_group_text(path: Path, cell: str) -> str:
@@ -48,8 +71,9 @@ def cell_group_text(path: Path, cell: str) -> str:
 
 
 @functools.lru_cache(maxsize=None)
-def shipped_pin_caps(corner_name: str, cell: str = truth.CELL) -> dict:
+def shipped_pin_caps(corner_name: str, cell: str) -> dict:
     """{pin: {attr: value in the shipped library's capacitance unit}} plus that unit in farads."""
+    cell = _cell(cell).name
     path = kit().shipped_lib(corner_name)
     h = read_header(str(path))
     lib = parse_liberty("library (shipped_cut) {\n" + cell_group_text(path, cell) + "\n}\n")
@@ -60,17 +84,26 @@ def shipped_pin_caps(corner_name: str, cell: str = truth.CELL) -> dict:
             continue
         name = str(p.args[0]).strip('"')
         pins[name] = {a: float(p[a]) for a in ATTRS if p.get(a) is not None}
-    return {"cap_F": h.cap_F, "source": _kit.shown(path), "pins": pins}
+    return {"cap_F": h.cap_F, "source": shown(path), "pins": pins}
 
 
-def compare(corner_name: str, cell: str = truth.CELL, netlist: str = "schematic",
-            pincap: Path | None = None, shipped_corner: str | None = None) -> dict:
+def summarise(errors_pct: list[float], bound: float = BOUND_PCT) -> dict:
+    """Median and max |error| of signed errors (%) and whether the median meets the bound."""
+    a = [abs(e) for e in errors_pct]
+    med = statistics.median(a)
+    return {"n": len(a), "median_abs_error_pct": round(med, 3), "max_abs_error_pct": round(max(a), 3),
+            "bound_pct": bound, "met": med <= bound}
+
+
+def compare(cell: str, corner_name: str, netlist: str = "schematic", pincap: Path | None = None,
+            shipped_corner: str | None = None) -> dict:
     """Our values (from the pin-charge result) against shipped at `shipped_corner` (default: same)."""
+    c = _cell(cell)
     sc = shipped_corner or corner_name
-    ship = shipped_pin_caps(sc, cell)
+    ship = shipped_pin_caps(sc, c.name)
     h = header()
-    pc = liberty.load_pincap(cell, corner_name, netlist, pincap)
-    ours = liberty.pin_caps(pc, h)
+    pc = writer.load_pincap(c.name, corner_name, netlist, pincap)
+    ours = writer.pin_caps(pc, h)
     to_pF = lambda v, f_per_unit: v * f_per_unit / 1e-12
     rows, errs = {}, []
     for pin, attrs in ship["pins"].items():
@@ -79,45 +112,84 @@ def compare(corner_name: str, cell: str = truth.CELL, netlist: str = "schematic"
         rows[pin] = {}
         for a in ATTRS:
             if a not in attrs:
-                raise KeyError(f"shipped {cell} pin {pin} lacks {a}")
+                raise KeyError(f"shipped {c.name} pin {pin} lacks {a}")
             o, s = to_pF(ours[pin][a], h.cap_F), to_pF(attrs[a], ship["cap_F"])
             e = 100.0 * (o - s) / s
-            errs.append(abs(e))
-            decks = {k: ours[pin].get(f"{k}_deck") for k in ("rise", "fall")}
-            rows[pin][a] = {"ours_pF": round(o, 7), "shipped_pF": round(s, 7), "error_pct": round(e, 3),
-                            "decks": decks}
-    return {"corner": corner_name, "shipped_corner": sc, "netlist": netlist, "units": "pF",
-            "pincap_source": pc["_path"], "shipped_source": ship["source"], "n": len(errs),
-            "median_abs_error_pct": round(statistics.median(errs), 3),
-            "max_abs_error_pct": round(max(errs), 3), "pins": rows}
+            errs.append(e)
+            rows[pin][a] = {"ours_pF": round(o, 7), "shipped_pF": round(s, 7), "error_pct": round(e, 3)}
+    return {"cell": c.name, "class": cell_class(c.name), "corner": corner_name, "shipped_corner": sc,
+            "netlist": netlist, "units": "pF", "pincap_source": pc["_path"], "pincap_deck": pc.get("deck"),
+            "shipped_source": ship["source"], **summarise(errs), "pins": rows}
+
+
+def histogram(rep: dict, path: Path | None = None) -> Path:
+    """Signed errors per cell class over the shipped corners (schematic netlist)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    by = {name: [] for name, _ in CLASSES}
+    for cname, corners in rep["cells"].items():
+        for k, r in corners.items():
+            if "pins" in r:
+                by[r["class"]] += [v["error_pct"] for pin in r["pins"].values() for v in pin.values()]
+    used = [(n, e) for n, e in by.items() if e]
+    fig, axes = plt.subplots(1, max(1, len(used)), figsize=(2.3 * max(1, len(used)), 2.4), dpi=80, squeeze=False)
+    lim = 5 * (int(max([BOUND_PCT] + [abs(x) for _, e in used for x in e]) / 5) + 2)
+    for ax, (n, e) in zip(axes[0], used):
+        ax.hist(e, bins=range(-lim, lim + 1, 2), color="0.4")
+        ax.set_xlim(-lim, lim)
+        for x in (-BOUND_PCT, BOUND_PCT):
+            ax.axvline(x, color="k", ls=":", lw=0.8)
+        ax.set_title(f"{n} ({len(e)})", fontsize=8)
+        ax.set_xlabel("ours - shipped, % of shipped", fontsize=7)
+        ax.tick_params(labelsize=6)
+    axes[0][0].set_ylabel("pin attributes", fontsize=7)
+    fig.tight_layout()
+    path = path or reports_dir() / "hist_shipped.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+    return path
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = {"stage": "shipped", "cell": truth.CELL, "bound_median_abs_error_pct": BOUND_PCT, "corners": {}}
+    cells = [_cell(a).name for a in argv] or [c.name for c in selected_cells()]
+    out = {"stage": "shipped", "units": "pF, error in % of shipped", "bound_median_abs_error_pct": BOUND_PCT,
+           "rule": "median |error| over capacitance, rise_capacitance, fall_capacitance of every input pin",
+           "cells": {}}
     bad = []
-    for c in SHIPPED_CORNERS:
-        try:
-            r = compare(c)
-        except (liberty.LibertyError, KeyError) as e:
-            out["corners"][c] = {"error": str(e)}
-            bad.append(c)
-            print(f"{c} schematic: FAILED {e}", file=sys.stderr)
-            continue
-        out["corners"][c] = r
-        ok = r["median_abs_error_pct"] <= BOUND_PCT
-        bad += [] if ok else [c]
-        print(f"{c} schematic: median |error| {r['median_abs_error_pct']} % over {r['n']} values "
-              f"(max {r['max_abs_error_pct']} %) {'<=' if ok else '>'} {BOUND_PCT} %")
-    ext = liberty.pincap_path(truth.CELL, "tt_025C_1v80", "extracted")
-    if ext.is_file():
-        r = compare("tt_025C_1v80", netlist="extracted")
+    for name in cells:
+        for k in [k for k in selected_corners() if k in SHIPPED_CORNERS]:
+            try:
+                r = compare(name, k)
+            except (writer.LibertyError, KeyError) as e:
+                out["cells"].setdefault(name, {})[k] = {"error": str(e)}
+                bad.append(f"{_cell(name).short} {k}: no comparison")
+                print(f"{_cell(name).short:9s} {k}: FAILED {e}", file=sys.stderr)
+                continue
+            fig = figure(name, k)
+            r["figure"] = fig
+            r["unmet_listed"] = unmet.listed(fig)
+            out["cells"].setdefault(name, {})[k] = r
+            if r["met"] == r["unmet_listed"]:
+                bad.append(f"{fig}: {'met but listed in' if r['met'] else 'missed and not listed in'} UNMET.md")
+            print(f"{_cell(name).short:9s} {k}: median |error| {r['median_abs_error_pct']} % over {r['n']} values "
+                  f"(max {r['max_abs_error_pct']} %) {'<=' if r['met'] else '>'} {BOUND_PCT} % "
+                  f"[pincap {r['pincap_deck']}]")
+    c, k = EXTRACTED
+    ext = writer.pincap_path(c, k, "extracted")
+    try:
+        r = compare(c, k, netlist="extracted")
         out["extracted"] = r
-        print(f"tt_025C_1v80 extracted: median |error| {r['median_abs_error_pct']} % over {r['n']} values")
-    else:
-        out["extracted"] = {"missing": str(ext)}
-        print(f"tt_025C_1v80 extracted: no result yet ({ext})")
-    atomic.write_json(REPORT, out)
+        print(f"{_cell(c).short} {k} extracted: median |error| {r['median_abs_error_pct']} % over {r['n']} values")
+    except writer.LibertyError as e:
+        out["extracted"] = {"missing": shown(ext), "error": str(e)}
+        print(f"{_cell(c).short} {k} extracted: no result ({e})")
+    atomic.write_json(reports_dir() / "shipped.json", out)
+    histogram(out)
+    for b in bad:
+        print(b, file=sys.stderr)
     return 1 if bad else 0
 
 

@@ -2,18 +2,22 @@
 
 Sources, all the project's own results except the header form:
   * header units, thresholds, delay_model and the operating_conditions form: the shipped
-    tt_025C_1v80 header (recapo.liberty_header); voltage/temperature/process: the corner name;
-  * pin capacitances: work/results/pincap/<cell>__<corner>__<netlist>.json (recapo pin bench):
-    rise_capacitance / fall_capacitance = the free (with Miller) rise / fall values, capacitance =
-    their mean; the gate and Miller parts go to the sidecar report, not into Liberty;
-  * function and timing_sense: recapo.truth; NLDM tables: recapo.nldm;
+    tt_025C_1v80 header (recapo.liberty.header); voltage/temperature/process: the corner name;
+  * pin capacitances: work/results/pincap/<cell>__<corner>__<netlist>.json (recapo.pincap),
+    farads: rise_capacitance / fall_capacitance = the largest free (with Miller) value of that edge
+    over the pin's side states, capacitance = their mean; gate, Miller and the spread over the
+    states go to the sidecar report, never into Liberty;
+  * function, arcs and timing_sense: the cell model (recapo.cell.model), one timing group per arc
+    (a non_unate pin gets one group per sense, as the kit's Liberty writes it); NLDM tables:
+    recapo.liberty.nldm (per point the largest value over the arc's side states);
   * area: the kit's LEF SIZE (um2).
 
-    python -m recapo.liberty frag <cell> <corner> [--netlist N] [--pincap FILE]
-    python -m recapo.liberty merge <corner> <out.lib> <frag.lib>... [--report R]
+    python -m recapo.liberty.writer frag <cell> <corner> [--netlist N] [--pincap FILE] [--out F]
+    python -m recapo.liberty.writer merge <corner> <out.lib> <frag.lib>... [--report R]
 
 A fragment work/frag/<corner>/<cell>.lib has a sidecar <cell>.json (report fields); merge writes
-the library atomically and reports/liberty__<corner>.json from the sidecars.
+the library atomically (cells in name order, so the same fragments give the same bytes) and
+<reports>/liberty__<corner>.json from the sidecars (recapo.kit.reports_dir).
 """
 from __future__ import annotations
 
@@ -23,14 +27,18 @@ import sys
 from pathlib import Path
 
 from .. import atomic
-from . import kit as _kit, nldm, truth
-from ..kit import REPO, corner, kit
-from .header import Header, header
+from ..cell import netlist as _netlist
+from ..cell import truth
+from ..cell.model import cell as _cell
+from ..kit import corner, kit, reports_dir, shown
 from ..sim.runner import work_dir
+from . import nldm
+from .header import Header, header, header_text as shipped_header_text
 
 TEMPLATE = "recapo_del_2x2"
 TABLE_LEN = 2            # index length of TEMPLATE; every table must match it (Yosys abc asserts)
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 class LibertyError(RuntimeError):
@@ -50,15 +58,16 @@ def library_name(corner_name: str) -> str:
 
 
 def pincap_path(cell: str, corner_name: str, netlist: str = "schematic") -> Path:
-    return work_dir() / "results" / "pincap" / f"{cell}__{corner_name}__{netlist}.json"
+    return work_dir() / "results" / "pincap" / f"{_cell(cell).name}__{corner_name}__{_netlist.source_name(netlist)}.json"
 
 
 def frag_path(cell: str, corner_name: str) -> Path:
-    return work_dir() / "frag" / corner_name / f"{cell}.lib"
+    return work_dir() / "frag" / corner_name / f"{_cell(cell).name}.lib"
 
 
 def lef_area(cell: str) -> float:
     """Cell area (um2) from the kit's LEF SIZE."""
+    cell = _cell(cell).name
     lef = kit().sc_hd / "lef" / "sky130_fd_sc_hd.lef"
     text = lef.read_text()
     m = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
@@ -67,7 +76,7 @@ def lef_area(cell: str) -> float:
     s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
     if not s:
         raise LibertyError(f"MACRO {cell} has no SIZE in {lef}")
-    return float(s.group(1)) * float(s.group(2))
+    return round(float(s.group(1)) * float(s.group(2)), 6)
 
 
 # --- header ------------------------------------------------------------------------------------
@@ -85,7 +94,7 @@ def header_text(corner_name: str, h: Header | None = None) -> str:
         elif a in shipped_oc:
             oc_lines.append(f"        {a} : {shipped_oc[a]};")
     mult, unit = h.capacitive_load_unit
-    lines = [f"/* Recapo {library_name(corner_name)}: written by python -m recapo.liberty from the project's own",
+    lines = [f"/* Recapo {library_name(corner_name)}: written by python -m recapo.liberty.writer from the project's own",
              f"   ngspice runs (pin charge, truth table, NLDM; deck hashes in reports/liberty__{corner_name}.json).",
              "   Units, thresholds and the operating_conditions form follow the shipped sky130_fd_sc_hd header. */",
              f"library ({_q(library_name(corner_name))}) {{",
@@ -109,51 +118,44 @@ def header_text(corner_name: str, h: Header | None = None) -> str:
 def _shipped_oc_values(h: Header) -> dict:
     """Non-numeric attributes of the shipped operating_conditions (tree_type): form, not data."""
     from liberty.parser import parse_liberty
-    from .liberty_header import header_text as shipped_header
-    lib = parse_liberty(shipped_header(Path(h.source)))
+    lib = parse_liberty(shipped_header_text(Path(h.source)))
     oc = lib.get_groups("operating_conditions")[0]
     return {a.name: str(a.value) for a in oc.attributes if a.name not in ("voltage", "process", "temperature")}
 
 
-# --- fragment ----------------------------------------------------------------------------------
-
-def _table(name: str, idx1, idx2, values) -> list[str]:
-    if len(idx1) != TABLE_LEN or len(idx2) != TABLE_LEN or len(values) != TABLE_LEN \
-            or any(len(r) != TABLE_LEN for r in values):
-        raise LibertyError(f"{name}: table is not {TABLE_LEN} x {TABLE_LEN} like {TEMPLATE}")
-    rows = ", \\\n                        ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in values)
-    return [f"            {name} ({TEMPLATE}) {{",
-            '                index_1 ("' + ", ".join(fmt(v) for v in idx1) + '");',
-            '                index_2 ("' + ", ".join(fmt(v) for v in idx2) + '");',
-            f"                values ({rows});",
-            "            }"]
-
+# --- pin capacitances --------------------------------------------------------------------------
 
 def load_pincap(cell: str, corner_name: str, netlist: str = "schematic", path: Path | None = None) -> dict:
-    p = path or pincap_path(cell, corner_name, netlist)
+    name = _cell(cell).name
+    p = Path(path) if path else pincap_path(name, corner_name, netlist)
     if not p.is_file():
-        raise LibertyError(f"no pin-charge result for {cell} at {corner_name}: {p} (run python -m recapo.pin_charge)")
+        raise LibertyError(f"no pin-charge result for {name} at {corner_name}: {p} (run python -m recapo.pincap.pin_charge)")
     pc = json.loads(p.read_text())
     if pc.get("units") != "F":
         raise LibertyError(f"{p}: units {pc.get('units')!r}, expected F")
-    if pc.get("corner") != corner_name or pc.get("cell") != cell:
-        raise LibertyError(f"{p}: holds {pc.get('cell')} at {pc.get('corner')}, expected {cell} at {corner_name}")
-    return pc | {"_path": _kit.shown(p)}
+    if pc.get("corner") != corner_name or pc.get("cell") != name:
+        raise LibertyError(f"{p}: holds {pc.get('cell')} at {pc.get('corner')}, expected {name} at {corner_name}")
+    for pin, d in pc.get("pins", {}).items():
+        missing = [a for a in CAP_ATTRS if a not in d]
+        if missing:
+            raise LibertyError(f"{p}: pin {pin} lacks {missing} (a pin-charge result of another layout?)")
+    return pc | {"_path": shown(p)}
 
 
 def pin_caps(pc: dict, h: Header) -> dict[str, dict]:
     """Liberty pin capacitances (library unit) and the report fields, from a pin-charge result."""
     out = {}
     for pin, d in pc["pins"].items():
-        r, f = d["rise"], d["fall"]
-        rec = {"rise_capacitance": r["free"] / h.cap_F, "fall_capacitance": f["free"] / h.cap_F}
-        rec["capacitance"] = (rec["rise_capacitance"] + rec["fall_capacitance"]) / 2
-        for edge, e in (("rise", r), ("fall", f)):
-            for part in ("held", "gate", "miller"):
-                if part in e:
-                    rec[f"{edge}_{part}"] = e[part] / h.cap_F
-            rec[f"{edge}_deck"] = e.get("deck")
-            rec[f"{edge}_window_s"] = e.get("window_s")
+        rec = {a: d[a] / h.cap_F for a in CAP_ATTRS}
+        for edge in ("rise", "fall"):
+            for part in ("free", "held", "gate", "miller"):
+                if part in d.get(edge, {}):
+                    rec[f"{edge}_{part}"] = d[edge][part] / h.cap_F
+            sp = d.get("spread", {}).get(edge)
+            if sp:
+                rec[f"{edge}_min"], rec[f"{edge}_max"] = sp["min"] / h.cap_F, sp["max"] / h.cap_F
+        if "states" in d:
+            rec["states"] = d["states"]
         out[pin] = rec
     return out
 
@@ -175,134 +177,173 @@ def _report_units(h: Header) -> dict:
             "area": "um2"}
 
 
-def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Path | None = None) -> tuple[str, dict]:
-    h = header()
-    # Only the truth run's own classification (levels between the thresholds) leads to the
-    # not-functional fragment; a failed run raises here.
-    tt = truth.status(cell, corner_name, netlist)
-    if not tt["functional"]:
-        return fragment_not_functional(cell, corner_name, tt, netlist, pincap)
-    nl = nldm.load(cell, corner_name, netlist)
-    pc = load_pincap(cell, corner_name, netlist, pincap)
+def _caps_for(c, corner_name, netlist, pincap, h) -> tuple[dict, dict]:
+    pc = load_pincap(c.name, corner_name, netlist, pincap)
     caps = pin_caps(pc, h)
-    missing = [p for p in tt["inputs"] if p not in caps]
+    missing = [p for p in c.inputs if p not in caps]
     if missing:
         raise LibertyError(f"pin-charge result {pc['_path']} lacks pins {missing}")
-    area = lef_area(cell)
-    lines = [f"    cell ({_q(cell)}) {{", f"        area : {fmt(area)};"]
-    lines += _input_pins(tt["inputs"], caps)
-    lines += [f"        pin ({_q(tt['output'])}) {{", "            direction : output;",
-              f"            function : {_q(tt['function'])};"]
-    for p in tt["inputs"]:
-        a = nl["arcs"].get(p)
-        if a is None:
-            continue
-        if a["timing_sense"] != tt["timing_sense"][p]:
-            raise LibertyError(f"{cell} {corner_name} arc {p}: NLDM sense {a['timing_sense']} "
-                               f"!= truth {tt['timing_sense'][p]}")
-        lines += ["            timing () {", f"                related_pin : {_q(p)};",
-                  f"                timing_sense : {tt['timing_sense'][p]};",
-                  "                timing_type : combinational;"]
-        for t in TABLES:
-            lines += ["    " + s for s in _table(t, nl["index_1"], nl["index_2"], a[t])]
-        lines.append("            }")
-    lines += ["        }", "    }"]
-    report = {"cell": cell, "corner": corner_name, "netlist": netlist, "units": _report_units(h),
-              "area": area, "functional": True, "function": tt["function"], "truth_deck": tt["deck"],
-              "pincap_source": pc["_path"], "pincap_load_F": pc.get("load_F"),
-              "pins": caps, "nldm": {"probe_deck": nl["probe"]["deck"], "index_1": nl["index_1"],
-                                     "index_2": nl["index_2"],
-                                     "arcs": {p: {"deck": a["deck"], "timing_sense": a["timing_sense"],
-                                                  "side": a["side"]} for p, a in nl["arcs"].items()}}}
+    return pc, caps
+
+
+# --- fragment ----------------------------------------------------------------------------------
+
+def _table(name: str, idx1, idx2, values) -> list[str]:
+    if len(idx1) != TABLE_LEN or len(idx2) != TABLE_LEN or len(values) != TABLE_LEN \
+            or any(len(r) != TABLE_LEN for r in values):
+        raise LibertyError(f"{name}: table is not {TABLE_LEN} x {TABLE_LEN} like {TEMPLATE}")
+    rows = ", \\\n                        ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in values)
+    return [f"            {name} ({TEMPLATE}) {{",
+            '                index_1 ("' + ", ".join(fmt(v) for v in idx1) + '");',
+            '                index_2 ("' + ", ".join(fmt(v) for v in idx2) + '");',
+            f"                values ({rows});",
+            "            }"]
+
+
+def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Path | None = None,
+             nl: dict | None = None) -> tuple[str, dict]:
+    h = header()
+    c = _cell(cell)
+    # Only the truth run's own classification (levels between the thresholds) leads to the
+    # not-functional fragment; a failed run raises here.
+    st = c.status(corner_name, netlist)
+    if not st["functional"]:
+        return fragment_not_functional(c.name, corner_name, st, netlist, pincap)
+    nl = nl or nldm.load(c, corner_name, netlist)
+    pc, caps = _caps_for(c, corner_name, netlist, pincap, h)
+    arcs = c.arcs()
+    names = [a.name for a in arcs]
+    if sorted(nl["arcs"]) != sorted(names):
+        raise LibertyError(f"{c.name} {corner_name}: NLDM result [{nl['deck']}] has arcs {sorted(nl['arcs'])}, "
+                           f"the cell model {sorted(names)}")
+    area = lef_area(c.name)
+    lines = [f"    cell ({_q(c.name)}) {{", f"        area : {fmt(area)};"]
+    lines += _input_pins(c.inputs, caps)
+    for o in c.outputs:
+        lines += [f"        pin ({_q(o)}) {{", "            direction : output;",
+                  f"            function : {_q(st['function'][o])};"]
+        for a in arcs:
+            if a.pin != o:
+                continue
+            r = nl["arcs"][a.name]
+            want = st["timing_sense"][o][a.related_pin]
+            if not (want == a.sense or (want == "non_unate" and a.sense in ("positive_unate", "negative_unate"))):
+                raise LibertyError(f"{c.name} {corner_name} arc {a.name}: the corner's truth table gives {want}")
+            lines += ["            timing () {", f"                related_pin : {_q(a.related_pin)};",
+                      f"                timing_sense : {a.sense};",
+                      f"                timing_type : {a.kind};"]
+            for t in TABLES:
+                lines += ["    " + s for s in _table(t, nl["index_1"], nl["index_2"], r[t])]
+            lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    report = {"cell": c.name, "corner": corner_name, "netlist": _netlist.source_name(netlist),
+              "units": _report_units(h), "area": area, "functional": True, "function": st["function"],
+              "truth_deck": st["deck"], "pincap_source": pc["_path"], "pincap_deck": pc.get("deck"),
+              "pincap_load_F": pc.get("load_F"), "pins": caps,
+              "nldm": {"source": shown(nldm.result_path(c, corner_name, netlist)), **nldm.summary(nl),
+                       "worst_state": {n: {t: a[f"{t}_worst_state"] for t in nldm.TABLES} for n, a in nl["arcs"].items()}}}
     return "\n".join(lines) + "\n", report
 
 
-def fragment_not_functional(cell: str, corner_name: str, tt: dict, netlist: str = "schematic",
+def fragment_not_functional(cell: str, corner_name: str, st: dict, netlist: str = "schematic",
                             pincap: Path | None = None) -> tuple[str, dict]:
     """The cell at a corner where its truth run shows no logic levels: dont_use, the measured input
-    pin capacitances, and an output pin with no function and no timing (claiming either would be
-    false). A comment in the cell group states the finding."""
-    if tt.get("functional") is not False or "worst_level_pct" not in tt:
+    pin capacitances, and output pins with no function and no timing (claiming either would be
+    false). A comment in the cell group states the finding and Vmin."""
+    if st.get("functional") is not False or "worst_level_pct" not in st:
         raise LibertyError(f"{cell} {corner_name}: not a not-functional truth record")
     h = header()
-    pc = load_pincap(cell, corner_name, netlist, pincap)
-    caps = pin_caps(pc, h)
-    missing = [p for p in tt["inputs"] if p not in caps]
-    if missing:
-        raise LibertyError(f"pin-charge result {pc['_path']} lacks pins {missing}")
+    c = _cell(cell)
+    pc, caps = _caps_for(c, corner_name, netlist, pincap, h)
     condition = corner_name.rsplit("_", 1)[0]
-    vm = truth.vmin(cell, (condition,), netlist)
+    vm = truth.vmin(c, (condition,), netlist)
     v = vm["conditions"][condition]
-    c = corner(corner_name)
-    lo, hi = min(tt["level_pct"]), max(tt["level_pct"])
+    k = corner(corner_name)
+    wo = st["worst_output"]
+    lv = st["level_pct"]
+    span = "; ".join(f"{o} {min(x):.2f} .. {max(x):.2f} %" for o, x in lv.items())
     vmin_txt = (f"Lowest functional supply on the {vm['grid_V'][0]:g}..{vm['grid_V'][1]:g} V grid (step "
-                f"{vm['grid_V'][2]:g} V) at {c.process} {fmt(c.temp)} C: {v['vmin_V']} V [truth_vmin {v['deck']}]"
+                f"{vm['grid_V'][2]:g} V) at {k.process} {fmt(k.temp)} C: {v['vmin_V']} V [truth_vmin {v['deck']}]"
                 if v["vmin_V"] is not None else
-                f"No functional supply up to {vm['grid_V'][1]:g} V at {c.process} {fmt(c.temp)} C [truth_vmin {v['deck']}]")
-    area = lef_area(cell)
-    lines = [f"    cell ({_q(cell)}) {{",
-             f"        /* NOT FUNCTIONAL at {corner_name}: truth table [{tt['deck']}] code {tt['worst_code']} "
-             f"({','.join(tt['inputs'])})",
-             f"           gives {tt['output']} = {tt['worst_y_V']:.4g} V = {tt['worst_level_pct']:.1f} % of Vdd "
-             f"({fmt(c.vdd)} V), between the {100 * truth.LOW:g} % / {100 * truth.HIGH:g} % logic thresholds;",
-             f"           over the {len(tt['level_pct'])} codes {tt['output']} spans {lo:.2f} .. {hi:.2f} % of Vdd. "
-             f"Hence dont_use, no function and no timing on {tt['output']};",
+                f"No functional supply up to {vm['grid_V'][1]:g} V at {k.process} {fmt(k.temp)} C [truth_vmin {v['deck']}]")
+    area = lef_area(c.name)
+    outs = ", ".join(c.outputs)
+    lines = [f"    cell ({_q(c.name)}) {{",
+             f"        /* NOT FUNCTIONAL at {corner_name}: truth table [{st['deck']}] code {st['worst_code']} "
+             f"({','.join(c.inputs)})",
+             f"           gives {wo} = {st['worst_y_V']:.4g} V = {st['worst_level_pct']:.1f} % of Vdd "
+             f"({fmt(k.vdd)} V), between the {100 * truth.LOW:g} % / {100 * truth.HIGH:g} % logic thresholds;",
+             f"           over the {len(lv[wo])} codes: {span} of Vdd. Hence dont_use, no function and no timing on {outs};",
              "           the input pin capacitances are measured at this corner.",
              f"           {vmin_txt}. */",
              "        dont_use : true;", f"        area : {fmt(area)};"]
-    lines += _input_pins(tt["inputs"], caps)
-    lines += [f"        pin ({_q(tt['output'])}) {{", "            direction : output;", "        }", "    }"]
-    report = {"cell": cell, "corner": corner_name, "netlist": netlist, "units": _report_units(h) | {"level": "% of Vdd"},
-              "area": area, "functional": False, "dont_use": True, "function": None, "truth_deck": tt["deck"],
-              "finding": tt["finding"], "vdd_V": c.vdd, "worst_code": tt["worst_code"], "worst_y_V": tt["worst_y_V"],
-              "worst_level_pct": tt["worst_level_pct"], "level_pct": tt["level_pct"],
+    lines += _input_pins(c.inputs, caps)
+    for o in c.outputs:
+        lines += [f"        pin ({_q(o)}) {{", "            direction : output;", "        }"]
+    lines.append("    }")
+    report = {"cell": c.name, "corner": corner_name, "netlist": _netlist.source_name(netlist),
+              "units": _report_units(h) | {"level": "% of Vdd"},
+              "area": area, "functional": False, "dont_use": True, "function": None, "truth_deck": st["deck"],
+              "finding": st["finding"], "vdd_V": k.vdd, "worst_output": wo, "worst_code": st["worst_code"],
+              "worst_y_V": st["worst_y_V"], "worst_level_pct": st["worst_level_pct"], "level_pct": lv,
               "thresholds_pct_of_vdd": [100 * truth.LOW, 100 * truth.HIGH],
               "vmin": {"condition": condition, "vmin_V": v["vmin_V"], "deck": v["deck"], "grid_V": vm["grid_V"],
                        "at_grid_bottom": v["at_grid_bottom"], "units": "V"},
-              "pincap_source": pc["_path"], "pincap_load_F": pc.get("load_F"), "pins": caps, "nldm": None}
+              "pincap_source": pc["_path"], "pincap_deck": pc.get("deck"), "pincap_load_F": pc.get("load_F"),
+              "pins": caps, "nldm": None}
     return "\n".join(lines) + "\n", report
 
 
 def write_fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Path | None = None,
-                   out: Path | None = None) -> Path:
-    text, report = fragment(cell, corner_name, netlist, pincap)
+                   out: Path | None = None, nl: dict | None = None) -> Path:
+    text, report = fragment(cell, corner_name, netlist, pincap, nl)
     out = out or frag_path(cell, corner_name)
     atomic.write_text(out.with_suffix(".json"), json.dumps(report, indent=1) + "\n")
     atomic.write_text(out, text)
     return out
 
 
+def _frag_cell(text: str, f: Path) -> str:
+    m = re.match(r'\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', text)
+    if not m:
+        raise LibertyError(f"{f}: not a cell fragment")
+    return m.group(1)
+
+
 def merge(corner_name: str, fragments, out, report: Path | None = None) -> Path:
-    """Header + fragments + closing brace, written atomically; the sidecar reports are gathered
-    into reports/liberty__<corner>.json (or `report`)."""
+    """Header + fragments (in cell-name order) + closing brace, written atomically; the sidecar
+    reports are gathered into reports/liberty__<corner>.json (or `report`)."""
     out = Path(out)
     frags = [Path(f) for f in fragments]
     if not frags:
         raise LibertyError("merge: no fragments")
-    body, reports = [], {}
+    body, reports = {}, {}
     for f in frags:
         text = f.read_text()
-        if not re.match(r"\s*cell\s*\(", text):
-            raise LibertyError(f"{f}: not a cell fragment")
-        body.append(text)
+        name = _frag_cell(text, f)
+        if name in body:
+            raise LibertyError(f"{f}: a second fragment of {name}")
+        body[name] = text
         side = f.with_suffix(".json")
-        if side.is_file():
-            r = json.loads(side.read_text())
-            if r["corner"] != corner_name:
-                raise LibertyError(f"{f}: fragment of corner {r['corner']}, merging {corner_name}")
-            reports[r["cell"]] = r
-    atomic.write_text(out, header_text(corner_name) + "".join(body) + "}\n")
+        if not side.is_file():
+            raise LibertyError(f"{f}: no sidecar report {side.name}")
+        r = json.loads(side.read_text())
+        if r["corner"] != corner_name or r["cell"] != name:
+            raise LibertyError(f"{f}: sidecar of {r['cell']} at {r['corner']}, merging {name} at {corner_name}")
+        reports[name] = r
+    atomic.write_text(out, header_text(corner_name) + "".join(body[n] for n in sorted(body)) + "}\n")
     if report is None:
-        report = REPO / "reports" / f"liberty__{corner_name}.json"
+        report = reports_dir() / f"liberty__{corner_name}.json"
     atomic.write_text(report, json.dumps({"stage": "liberty", "corner": corner_name, "library": str(out.name),
-                                     "cells": reports}, indent=1) + "\n")
+                                          "cells": {n: reports[n] for n in sorted(reports)}}, indent=1) + "\n")
     return out
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     import argparse
-    ap = argparse.ArgumentParser(prog="python -m recapo.liberty")
+    ap = argparse.ArgumentParser(prog="python -m recapo.liberty.writer")
     sub = ap.add_subparsers(dest="cmd", required=True)
     f = sub.add_parser("frag", help="write work/frag/<corner>/<cell>.lib")
     f.add_argument("cell")
