@@ -1,4 +1,4 @@
-"""reports/spine.md and its error histograms, from the stage summaries in reports/*.json.
+"""reports/recapo.md and the prediction histogram, from the stage summaries in reports/*.json.
 
 Every figure is quoted with its corner, units and deck hash (12 hex). The report only gathers:
 each number was measured by its own stage, which also owns the pass/fail decision.
@@ -9,28 +9,66 @@ import json
 import sys
 from pathlib import Path
 
-from . import atomic
-from . import unmet
-from .kit import REPO, SPINE_CORNERS
-from .runner import runs_count
+from . import atomic, unmet
+from .kit import SHIPPED_CORNERS, SPINE_CORNERS, reports_dir
+from .sim.runner import runs_count
 
-REPORTS = REPO / "reports"
-CELL = "sky130_fd_sc_hd__a221oi_1"
+# ngspice starts per (cell, corner) of the spine's a221oi_1 bench, counted in its make log:
+# pin charge 15 (calibration per pin and window size, then free and held per pin), NLDM 6 (probe
+# and one deck per arc), truth 1 at the three nominal corners; at 0.2 V pin charge needed 40.
+SPINE_STARTS = {"tt_025C_1v80": 22, "ss_100C_1v60": 22, "ff_n40C_1v95": 22, "tt_025C_0v20": 41}
 
 
 def _load(name: str) -> dict:
-    p = REPORTS / f"{name}.json"
+    p = reports_dir() / f"{name}.json"
     if not p.is_file():
-        raise FileNotFoundError(f"{p} missing: run its stage first (make {name})")
+        raise FileNotFoundError(f"{p} missing: run its stage first")
     return json.loads(p.read_text())
+
+
+def _short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def _section_cells(out: list[str]) -> None:
+    tr, sp = _load("truth"), _load("speed")
+    out += ["## Cells at the spine corners (cell model: truth tables, Vmin, speed probe)", "",
+            f"Functional: every output of every code within {tr['thresholds_pct_of_vdd'][0]:g} % / "
+            f"{tr['thresholds_pct_of_vdd'][1]:g} % of Vdd from its rail (DC truth table, checked against the "
+            "kit's functional Verilog). Not functional: dont_use, measured pin caps, no arcs.", "",
+            "| cell | " + " | ".join(SPINE_CORNERS) + " | Vmin tt 25 C / ss 100 C / ff -40 C (V) |",
+            "|---|" + "---|" * (len(SPINE_CORNERS) + 1)]
+    for cell, d in tr["cells"].items():
+        row = []
+        for k in SPINE_CORNERS:
+            r = d["corners"].get(k)
+            if r is None:
+                row.append("-")
+            elif r["functional"]:
+                row.append(f"works [{r['deck']}]")
+            else:
+                row.append(f"no: {r['worst_output']} at {r['worst_level_pct']:.1f} % of Vdd, code "
+                           f"{r['worst_code']} [{r['deck']}]")
+        vm = d["vmin_V"]
+        out.append(f"| {_short(cell)} | " + " | ".join(row) + " | " +
+                   " / ".join(f"{vm[c]['vmin_V']}" + (" (grid bottom)" if vm[c]["at_grid_bottom"] else "")
+                              for c in ("tt_025C", "ss_100C", "ff_n40C")) + " |")
+    out += ["", f"Speed probe ({sp['rule']}; {sp['load_F'] * 1e15:g} fF on every output): slowest 50 % delay "
+            "per cell and corner, s [deck].", "",
+            "| cell | " + " | ".join(SPINE_CORNERS) + " |", "|---|" + "---|" * len(SPINE_CORNERS)]
+    for cell, d in sp["cells"].items():
+        out.append(f"| {_short(cell)} | " + " | ".join(
+            f"{d[k]['delay50_s']:.3g} [{d[k]['deck']}]" if k in d else "-" for k in SPINE_CORNERS) + " |")
+    out += ["", "ngspice starts per cell and corner: truth table 1, speed probe 1, pin charge 1, NLDM 1 (none "
+            "where the cell is not functional), i.e. 4 (3); the spine's a221oi_1 bench needed "
+            + ", ".join(f"{v} at {k}" for k, v in SPINE_STARTS.items()) + ".", ""]
 
 
 def _section_device(out: list[str]) -> None:
     cc, fit = _load("charge_check"), _load("cv_fit")
     out += ["## 2. Device LUT, charge cross-check, fit (tt, 25 C)", "",
             "Sign convention: totals Cgg = cgg + cgso + cgdo + cgbo; transcapacitances Cgx = -dQg/dVx "
-            "(positive). Grid |Vgs| x |Vds| 0..1.8 V, step "
-            f"{cc['grid']['step_V']} V, Vbs = 0.", "",
+            f"(positive). Grid |Vgs| x |Vds| 0..1.8 V, step {cc['grid']['step_V']} V, Vbs = 0.", "",
             "| device | cv deck | qg deck | op cgg - dQg/dVg worst | of total | ramp vs op total | ramp vs charge total |",
             "|---|---|---|---|---|---|---|"]
     for name, d in cc["devices"].items():
@@ -39,19 +77,17 @@ def _section_device(out: list[str]) -> None:
                    f"{s['worst_abs_fF']:.4f} fF ({s['worst_rel_pct']:.2f} % intrinsic) | "
                    f"{s['worst_rel_of_total_pct']:.2f} % | {r['worst_vs_lut_total']['rel_pct']:+.2f} % "
                    f"[{d['deck']['qg_ramp']}] | {r['worst_vs_charge_total']['rel_pct']:+.2f} % |")
-    out += ["", f"Bound (sweep): {cc['bound_sweep']}; bound (ramp): "
-            f"{next(iter(cc['devices'].values()))['ramp']['bound']}. The op-point cgg exceeds the charge "
-            "slope where drain current flows (UNMET.md); the LUT's charge-based totals (cgg_q) agree with "
-            "the transient gate current and are what the fit uses.", "",
+    out += ["", f"Bound (sweep): {cc['bound_sweep']}. The op-point cgg exceeds the charge slope where drain "
+            "current flows (UNMET.md); the LUT's charge-based totals agree with the transient gate current and "
+            "are what the fit uses.", "",
             f"Fit: {fit['method']}; seed {fit['seed']}; bound {fit['bound']}.", "",
-            "| device | train / held-out points | sample sha256/16 | Cgg held-out worst | Cgg held-out median | Cgd held-out worst |",
-            "|---|---|---|---|---|---|"]
+            "| device | train / held-out points | sample sha256/16 | Cgg held-out worst | Cgd held-out worst |",
+            "|---|---|---|---|---|"]
     for name, d in fit["devices"].items():
         g, c = d["charge"]["cgg"], d["charge"]["cgd"]
         out.append(f"| {name} | {d['train_size']} / {d['heldout_size']} | {d['sample_sha256_16']} | "
                    f"{g['heldout_worst_rel_pct']:.3f} % ({g['heldout_worst_abs_fF']:.4f} fF) | "
-                   f"{g['heldout_median_rel_pct']:.4f} % | {c['heldout_worst_rel_pct']:.2f} % "
-                   f"({c['heldout_worst_abs_fF']:.4f} fF) |")
+                   f"{c['heldout_worst_rel_pct']:.2f} % ({c['heldout_worst_abs_fF']:.4f} fF) |")
     out.append("")
 
 
@@ -65,123 +101,107 @@ def _section_ratio(out: list[str]) -> None:
             out.append(f"| {c} | Wp/Wn = {d['R']:.4f} (Wn {d['Wn_um']} um, Wp {d['Wp_um']} um) | "
                        f"{d['trise_s']:.4e} | {d['tfall_s']:.4e} | {d['iterations']} | {d['deck']} |")
         else:
-            out.append(f"| {c} | finding (see below) | - | - | {d.get('iterations', 0)} | "
+            out.append(f"| {c} | finding: {d['text']} | - | - | {d.get('iterations', 0)} | "
                        f"{', '.join(d.get('decks', []))} |")
-    out.append("")
-    out += [f"- {d['text']}" for d in r["corners"].values() if d.get("R") is None]
     out.append("")
 
 
 def _section_pincap(out: list[str]) -> None:
     pc, pr = _load("pincap"), _load("predict")
-    out += ["## 4. Pin charge (gate = held output, Miller = free - held)", "",
-            f"Load on Y (free): {pc['load_fF']} fF. Window: {pc['window']}. Liberty `capacitance`: "
-            f"{pc['capacitance']}.", "",
-            "| corner | netlist | pin | rise free / gate / Miller (fF) | fall free / gate / Miller (fF) | "
-            "window rise (s) | decks free/held |", "|---|---|---|---|---|---|---|"]
+    out += ["## 4. Pin charge over every sensitising side state (fF)", "",
+            f"Load {pc['load_fF']} fF on every output (free). Window: {pc['window']}. Gate part: {pc['gate']}; "
+            f"Miller: {pc['miller']}. Liberty: {pc['capacitance']}.", "",
+            "| cell | corner | pin | states | rise min..max | fall min..max | gate / Miller at the worst rise | deck |",
+            "|---|---|---|---|---|---|---|---|"]
     for res in pc["results"]:
         for pin, d in res["pins"].items():
             r, f = d["rise"], d["fall"]
-            w = r["window_s"][1] - r["window_s"][0]
-            out.append(f"| {res['corner']} | {res['netlist']} | {pin} | {r['free_fF']:.3f} / {r['held_fF']:.3f} / "
-                       f"{r['miller_fF']:.3f} | {f['free_fF']:.3f} / {f['held_fF']:.3f} / {f['miller_fF']:.3f} | "
-                       f"{w:.3e} | {r['deck']['free']}/{r['deck']['held']} |")
-    out += ["", f"Prediction from the device fit ({pr['method']}); {pr['bound']}.", "",
-            "| corner | pin | edge | held (fF) | predicted gate (fF) | error | free (fF) | predicted total | error |",
-            "|---|---|---|---|---|---|---|---|---|"]
-    for c, pins in pr["corners"].items():
-        for pin, edges in pins.items():
-            for e, d in edges.items():
-                out.append(f"| {c} | {pin} | {e} | {d['held_fF']:.4f} | {d['pred_gate_fF']:.4f} | "
-                           f"{d['err_pct']:+.2f} % ({d['err_fF']:+.4f} fF) | {d['free_fF']:.4f} | "
-                           f"{d['pred_total_fF']:.4f} | {d['total_err_pct']:+.2f} % |")
-    for c, w in pr["worst"].items():
-        out.append(f"\nWorst at {c}: gate {w['gate_err_pct']:.2f} % ({w['gate_err_fF']:.4f} fF), "
-                   f"total {w['total_err_pct']:.2f} % ({w['total_err_fF']:.4f} fF).")
+            out.append(f"| {_short(res['cell'])} | {res['corner']} | {pin} | {d['states']} | "
+                       f"{r['min_fF']:.3f}..{r['max_fF']:.3f} | {f['min_fF']:.3f}..{f['max_fF']:.3f} | "
+                       f"{r['gate_fF']:.3f} / {r['miller_fF']:+.3f} | {res['deck']} |")
+    out += ["", f"Prediction of the gate part from the device fit ({pr['method']}); {pr['bound']}.", "",
+            "| cell | corner | worst error | worst / bound | deck |", "|---|---|---|---|---|"]
+    for cell, ks in pr["cells"].items():
+        for k, d in ks.items():
+            out.append(f"| {_short(cell)} | {k} | {d['worst_err_pct']:.2f} % | {d['worst_ratio_to_bound']:.2f} | "
+                       f"{d['deck']} |")
     q = pr["qa_rule_d"]
-    out += ["", f"QA rule (d), {q['netlist']} at {q['corner']}: flagged {q['flagged']}.", ""]
+    out += ["", f"QA rule (d), {q['netlist']} at {q['corner']}: flagged {q['flagged']} [{q['deck']}].", ""]
 
 
 def _section_liberty(out: list[str]) -> None:
-    sh, tr = _load("shipped"), _load("truth")
-    out += ["## 5. Liberty, sign-off, QA", ""]
-    tsch = tr["netlists"]["schematic"]
-    for c in SPINE_CORNERS:
-        d = tsch.get(c)
-        if d is None:
-            continue
-        if d.get("function"):
-            out.append(f"- {c}: function `{d['function']}` from truth deck {d['deck']}; all arcs "
-                       f"{sorted(set(d['timing_sense'].values()))}.")
-        else:
-            out.append(f"- {c}: not functional (truth deck {d['deck']}): {d.get('finding', '')}")
-    if "vmin_V" in tr:
-        out.append(f"- Vmin scan: {json.dumps(tr['vmin_V'])}")
-    out += ["", "Shipped comparison (pF; median |error| over capacitance, rise_capacitance, fall_capacitance "
-            f"of the five pins; bound {sh['bound_median_abs_error_pct']} %):", "",
-            "| corner | netlist | median abs error | max abs error |", "|---|---|---|---|"]
-    for c, d in list(sh["corners"].items()) + [("extracted", sh["extracted"])]:
-        out.append(f"| {d['corner']} | {d['netlist']} | {d['median_abs_error_pct']:.2f} % | {d['max_abs_error_pct']:.2f} % |")
+    nl, sh = _load("nldm"), _load("shipped")
+    out += ["## 5. NLDM over every side state, Liberty, shipped comparison", "",
+            f"{nl['rule']}. Spread = the largest max/min over the table points of an arc's states.", "",
+            "| cell | corner | arc | states | cell_rise spread | cell_fall spread | deck |", "|---|---|---|---|---|---|---|"]
+    for cell, ks in nl["cells"].items():
+        for k, d in ks.items():
+            for name, a in d.get("arcs", {}).items():
+                if a["n_states"] < 2:
+                    continue
+                out.append(f"| {_short(cell)} | {k} | {name} | {a['n_states']} | "
+                           f"{a['cell_rise']['spread_max_over_min']:.2f}x | {a['cell_fall']['spread_max_over_min']:.2f}x | "
+                           f"{d['deck']} |")
+    out += ["", "Arcs with one sensitising state (nor3_4, clkbuf_8, inv_1, nand2_1, mux2i_2 S) have no spread.", "",
+            "Shipped comparison (comparison only; pF; median |error| over capacitance, rise_capacitance, "
+            f"fall_capacitance of every input pin; bound {sh.get('bound_median_abs_error_pct', 25.0)} %):", "",
+            "| cell | class | " + " | ".join(SHIPPED_CORNERS) + " |", "|---|---|" + "---|" * len(SHIPPED_CORNERS)]
+    for cell, ks in sh["cells"].items():
+        cls = next(iter(ks.values()))["class"]
+        out.append(f"| {_short(cell)} | {cls} | " + " | ".join(
+            (f"{ks[k]['median_abs_error_pct']:.1f} % (max {ks[k]['max_abs_error_pct']:.1f} %)"
+             + ("" if ks[k]["met"] else " MISS")) if k in ks else "-" for k in SHIPPED_CORNERS) + " |")
+    ex = sh.get("extracted")
+    if ex and "median_abs_error_pct" in ex:
+        out.append(f"\nExtracted (Magic) {_short(ex['cell'])} at {ex['corner']}: median {ex['median_abs_error_pct']:.1f} %.")
     out.append("")
 
 
-def _finish(plt, fig, ax, xlabel: str, ylabel: str, name: str) -> Path:
-    ax.set_xlabel(xlabel)
-    ax.set_ylabel(ylabel)
+def histogram() -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    pr = _load("predict")
+    fig, ax = plt.subplots(figsize=(5, 3), dpi=90)
+    for k in ("tt_025C_1v80", "tt_025C_0v20"):
+        errs = [p["worst_err_pct"] * (1 if p["pred_gate_fF"] >= p["held_fF"] else -1)
+                for ks in pr["cells"].values() if k in ks for p in ks[k]["pins"].values()]
+        ax.hist(errs, bins=15, alpha=0.6, label=k)
+    for x in (-5, 5):
+        ax.axvline(x, color="k", ls=":")
+    ax.set_xlabel("gate part: prediction - SPICE, worst state and edge per pin (%)")
+    ax.set_ylabel("pins")
     ax.legend(fontsize=6)
     fig.tight_layout()
-    p = REPORTS / name
+    p = reports_dir() / "hist_predict.png"
     fig.savefig(p)
     plt.close(fig)
     return p
 
 
-def histograms() -> list[Path]:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    pr, sh = _load("predict"), _load("shipped")
-    paths = []
-    fig, ax = plt.subplots(figsize=(5, 3), dpi=90)
-    for c, pins in pr["corners"].items():
-        gate = [d["err_pct"] for edges in pins.values() for d in edges.values()]
-        tot = [d["total_err_pct"] for edges in pins.values() for d in edges.values()]
-        ax.hist(gate, bins=15, alpha=0.6, label=f"gate {c}")
-        ax.hist(tot, bins=15, alpha=0.6, histtype="step", label=f"total {c}")
-    ax.axvline(-5, color="k", ls=":")
-    ax.axvline(5, color="k", ls=":")
-    paths.append(_finish(plt, fig, ax, "prediction error vs SPICE (%)", "pin x edge", "hist_predict.png"))
-
-    fig, ax = plt.subplots(figsize=(5, 3), dpi=90)
-    for c, d in list(sh["corners"].items()) + [("tt_025C_1v80 extracted", sh["extracted"])]:
-        errs = [v["error_pct"] for pin in d["pins"].values() for v in pin.values()]
-        ax.hist(errs, bins=12, alpha=0.6, label=c)
-    paths.append(_finish(plt, fig, ax, "ours - shipped (% of shipped)", "pin attributes", "hist_shipped.png"))
-    return paths
-
-
 def build() -> str:
-    out = ["# Recapo spine report: sky130_fd_sc_hd__a221oi_1", "",
-           "Generated by `python -m recapo.report` from reports/*.json. Capacitances in fF unless "
-           "stated; Liberty values in pF; deck hashes are the first 12 hex of the deck's sha256.", ""]
+    out = ["# Recapo report: the default cells at the spine corners", "",
+           "Generated by `python -m recapo.report` from reports/*.json. Capacitances in fF unless stated; "
+           "Liberty values in pF, times in ns; deck hashes are the first 12 hex of the deck's sha256.", ""]
+    _section_cells(out)
     _section_device(out)
     _section_ratio(out)
     _section_pincap(out)
     _section_liberty(out)
-    hist = histograms()
-    out += ["## Histograms", ""] + [f"![{p.stem}]({p.name})" for p in hist] + [""]
+    h = histogram()
+    out += ["## Histograms", "", f"![{h.stem}]({h.name})", "![hist_shipped](hist_shipped.png)", ""]
     rows = unmet.rows()
     out += ["## Not yet met (UNMET.md)", ""]
     out += [f"- {k}: goal {v[1]}; measured {v[2]}" for k, v in rows.items()] or ["- none"]
-    out += ["", "A cached rerun of `make` starts no ngspice run (tests/test_make_cached.py).", ""]
+    out += ["", "A cached rerun of `make frags` starts no ngspice run (tests/test_ci_sample.py).", ""]
     return "\n".join(out)
 
 
 def main(argv: list[str] | None = None) -> int:
     text = build()
-    atomic.write_text(REPORTS / "spine.md", text)
-    print(f"wrote {REPORTS / 'spine.md'}; ngspice runs recorded on this machine: {runs_count()}")
+    atomic.write_text(reports_dir() / "recapo.md", text)
+    print(f"wrote {reports_dir() / 'recapo.md'}; ngspice runs recorded on this machine: {runs_count()}")
     return 0
 
 
