@@ -14,7 +14,7 @@ Ed dx 0 d 0 ${sgn}
 Xm1 dx gx 0 b sky130_fd_pr__${device} w=${w} l=${l}
 .control
 save @m.xm1.msky130_fd_pr__${device}[cgg] @m.xm1.msky130_fd_pr__${device}[cgs] @m.xm1.msky130_fd_pr__${device}[cgd] @m.xm1.msky130_fd_pr__${device}[cgb] @m.xm1.msky130_fd_pr__${device}[cgso] @m.xm1.msky130_fd_pr__${device}[cgdo] @m.xm1.msky130_fd_pr__${device}[cgbo] v(g) v(d)
-dc Vg 0 ${vmax} ${step} Vd 0 ${vmax} ${step}
+dc Vg ${vgmin} ${vgmax} ${step} Vd 0 ${vdmax} ${step}
 wrdata cv.dat @m.xm1.msky130_fd_pr__${device}[cgg] @m.xm1.msky130_fd_pr__${device}[cgs] @m.xm1.msky130_fd_pr__${device}[cgd] @m.xm1.msky130_fd_pr__${device}[cgb] @m.xm1.msky130_fd_pr__${device}[cgso] @m.xm1.msky130_fd_pr__${device}[cgdo] @m.xm1.msky130_fd_pr__${device}[cgbo] v(g) v(d)
 .endc
 .end

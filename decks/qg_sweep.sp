@@ -14,7 +14,7 @@ Ed dx 0 d 0 ${sgn}
 Xm1 dx gx 0 b sky130_fd_pr__${device} w=${w} l=${l}
 .control
 save @m.xm1.msky130_fd_pr__${device}[qg] v(g) v(d)
-dc Vg 0 ${vmax} ${step} Vd 0 ${vmax} ${dstep}
+dc Vg ${vgmin} ${vgmax} ${step} Vd 0 ${vdmax} ${dstep}
 wrdata qg.dat @m.xm1.msky130_fd_pr__${device}[qg] v(g) v(d)
 .endc
 .end

@@ -4,8 +4,9 @@ import dataclasses
 import numpy as np
 import pytest
 
-from recapo import charge_check as cc
-from recapo import cv_lut, unmet
+from recapo import unmet
+from recapo.device import charge_check as cc
+from recapo.device import cv_lut
 
 
 @pytest.fixture(scope="module")
@@ -16,6 +17,7 @@ def out():
 def test_report_fields(out):
     cc.write_report(out)
     assert out["corner"] == "tt_025C_1v80"
+    assert sorted(out["devices"]) == sorted(f"{d}_w{w:g}_l{l:g}" for d, w, l in cv_lut.cell_devices())
     for name, d in out["devices"].items():
         assert all(len(h) == 12 for h in d["deck"].values())
         assert d["sweep"]["points"] == 71 * 73
@@ -47,7 +49,7 @@ def test_transient_gate_current_matches_op_lut(out):
 
 
 def test_check_catches_injected_faults():
-    lut = cv_lut.load_lut("nfet_01v8", 0.65, 0.15)
+    lut = cv_lut.load_lut("nfet_01v8", 0.65, 0.15, rng="square")
     # Below threshold and at Vds = 0 the op-point and charge slopes agree: the bound holds there.
     s = cc.sweep_compare(lut, lut.qg)
     assert s["points"] > 0
@@ -68,7 +70,7 @@ def test_check_catches_injected_faults():
 def test_agreement_where_no_current_flows():
     # Vds = 0 column and |Vgs| <= 0.5 V (below threshold): the derivative and cgg agree within bound.
     for dev, w, l in cv_lut.SPINE:
-        lut = cv_lut.load_lut(dev, w, l)
+        lut = cv_lut.load_lut(dev, w, l, rng="square")
         cq = (lut.qg[2:] - lut.qg[:-2]) / (2 * cv_lut.STEP)
         dev_ = np.abs(cq - lut.cgg_i[1:-1])
         assert np.max(dev_[:, 0]) < 1e-3 * np.max(lut.cgg_i) + 1e-19

@@ -1,4 +1,5 @@
-"""Layout extraction of a221oi_1 (Magic + Netgen + ngspice smoke) and the QA rule (d) fault netlist."""
+"""Layout extraction of a221oi_1 (Magic + Netgen + the extracted netlist's own truth table) and the QA
+rule (d) fault netlist."""
 import json
 import shutil
 from collections import Counter
@@ -6,8 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from recapo import extract
+from recapo.cell import truth
+from recapo.cell.model import cell
+from recapo.cell.netlist import parse, subckt_text
 from recapo.kit import Kit, KitError, check_wl, kit
+from recapo.pincap import extract
+from recapo.sim import runner
 
 CELL = "sky130_fd_sc_hd__a221oi_1"
 CASES = Path(__file__).parent / "cases"
@@ -23,7 +28,7 @@ def extracted():
 
 def test_extracted_interface_matches_schematic(extracted):
     p, _ = extracted
-    first = extract.subckt_text(p.read_text(), CELL).splitlines()[0].split()
+    first = subckt_text(p.read_text(), CELL).splitlines()[0].split()
     assert first[:2] == [".subckt", CELL]
     assert first[2:] == PORTS
 
@@ -59,18 +64,26 @@ def test_netgen_lvs_matches(extracted):
     assert "Circuits match uniquely" in out.read_text()
 
 
-def test_smoke_dc_levels(extracted):
+def test_truth_table_of_extracted_equals_the_cell_model(extracted):
+    """The extracted netlist runs the same truth-table deck as the schematic: functional at
+    tt_025C_1v80, and every code gives the cell model's level."""
     _, s = extracted
-    sm = s["smoke"]
-    assert sm["corner"] == "tt_025C_1v80" and len(sm["deck"]) == 12
-    vdd = sm["vdd"]
-    assert len(sm["outputs"]) == 5
-    for node, o in sm["outputs"].items():
-        assert abs(o["V"] - o["expect"] * vdd) < 0.05 * vdd, (node, o)
+    t = s["truth"]
+    assert t["corner"] == "tt_025C_1v80" and len(t["deck"]) == 12 and t["functional"]
+    c = cell(CELL)
+    r = truth.status(c, "tt_025C_1v80", "extracted")
+    assert r["functional"] and r["deck"] == t["deck"]
+    assert r["bits"] == {o: list(b) for o, b in c.table().bits.items()}
+    assert r["deck"] != truth.status(c, "tt_025C_1v80", "schematic")["deck"]   # its own netlist
+
+
+def test_extracted_is_read_by_the_cell_model(extracted):
+    p, s = extracted
+    n = cell(CELL).netlist("extracted")
+    assert n.ports == PORTS and len(n.devices) == 10 and len(n.caps) == s["n_caps"]
 
 
 def test_rerun_is_cached(extracted):
-    from recapo import runner
     n0 = runner.runs_count()
     mtime = extract.run_dir(CELL).joinpath("magic.log").stat().st_mtime_ns
     extract.extract_cell(CELL)
@@ -79,12 +92,12 @@ def test_rerun_is_cached(extracted):
 
 
 def _kit_schematic():
-    return extract.parse_subckt(kit().cell_spice.read_text(), CELL)
+    return parse(kit().cell_spice.read_text(), CELL)
 
 
 def test_fault_differs_in_exactly_one_l():
     ref = _kit_schematic()
-    bad = extract.parse_subckt(FAULT.read_text(), CELL)
+    bad = parse(FAULT.read_text(), CELL)
     assert bad.ports == ref.ports == PORTS
     assert len(bad.devices) == len(ref.devices) == 10
     diffs = []
@@ -102,7 +115,7 @@ def test_fault_differs_in_exactly_one_l():
 def test_netgen_catches_fault(tmp_path):
     k = kit()
     shutil.copy(FAULT, tmp_path / "fault.spice")
-    (tmp_path / "schematic.spice").write_text("* kit\n" + extract.subckt_text(k.cell_spice.read_text(), CELL))
+    (tmp_path / "schematic.spice").write_text("* kit\n" + subckt_text(k.cell_spice.read_text(), CELL))
     with pytest.raises(extract.ExtractError, match="LVS"):
         extract._run_netgen(CELL, k, tmp_path, tmp_path / "fault.spice", tmp_path / "schematic.spice")
 
@@ -115,7 +128,7 @@ def test_nokit_is_an_error():
 def test_capacitor_order_is_canonical():
     """Magic's capacitor order varies between runs; the written netlist (and so every deck hash
     built on it) must not."""
-    from recapo.extract import canonical_caps
+    from recapo.pincap.extract import canonical_caps
 
     a = ".subckt c A B Y\nX0 Y A 0 0 n w=1 l=0.15\nC0 A B 0.1f\nC1 B Y 0.2f\nC2 A Y 0\n.ends\n"
     b = ".subckt c A B Y\nX0 Y A 0 0 n w=1 l=0.15\nC7 A Y 0\nC3 B Y 0.2f\nC9 A B 0.1f\n.ends\n"

@@ -1,1 +1,1 @@
-  alter vho_${out} dc = $$&yf_${out}
+  alter vnho_${out} dc = $$&yf_${out}

@@ -1,1 +1,1 @@
-  let ${var}_${out} = v(fo_${out})
+  let ${var}_${out} = v(nfo_${out})

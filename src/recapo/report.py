@@ -115,10 +115,9 @@ def _section_pincap(out: list[str]) -> None:
             "|---|---|---|---|---|---|---|---|"]
     for res in pc["results"]:
         for pin, d in res["pins"].items():
-            r, f = d["rise"], d["fall"]
+            (r0, r1, rg, rm), (f0, f1, _, _) = d["rise"], d["fall"]   # min, max, gate, Miller (worst state)
             out.append(f"| {_short(res['cell'])} | {res['corner']} | {pin} | {d['states']} | "
-                       f"{r['min_fF']:.3f}..{r['max_fF']:.3f} | {f['min_fF']:.3f}..{f['max_fF']:.3f} | "
-                       f"{r['gate_fF']:.3f} / {r['miller_fF']:+.3f} | {res['deck']} |")
+                       f"{r0:.3f}..{r1:.3f} | {f0:.3f}..{f1:.3f} | {rg:.3f} / {rm:+.3f} | {res['deck']} |")
     out += ["", f"Prediction of the gate part from the device fit ({pr['method']}); {pr['bound']}.", "",
             "| cell | corner | worst error | worst / bound | deck |", "|---|---|---|---|---|"]
     for cell, ks in pr["cells"].items():

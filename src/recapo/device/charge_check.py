@@ -33,6 +33,10 @@ Check 2 (independent, includes overlap charge): gate current of a slow transient
     0.025 V grid are each < 0.05 % where the C-V curve is steepest; the rest covers the linear
     interpolation of the sampled current onto the grid voltage.
 
+Devices: every (device, W, L) the default cells use (recapo.device.cv_lut.cell_devices), each on
+the LUT's "square" range (|Vgs|, |Vds| 0 .. 1.8 V), whose decks for the spine pair are the spine's,
+byte for byte (the hashes UNMET.md names).
+
 What this found (ngspice-45, sky130A, tt 25 C): the charge-consistent quantities agree with each
 other (cgg_q vs transient: 0.05 % nfet_01v8, 0.07 % pfet_01v8_hvt), but the op-point cgg exceeds
 dqg/dVg wherever drain current flows (at |Vgs| above threshold and |Vds| > 0), by up to 0.017 fF
@@ -52,7 +56,7 @@ import numpy as np
 
 from .. import atomic
 from .. import kit as _kit
-from .cv_lut import SPINE, STEP, VMAX, build_luts, _validate
+from .cv_lut import STEP, VMAX, build_luts, cell_devices, _validate
 from ..sim.runner import REPO, Deck, make_deck, run_all
 
 PROCESS, TEMP, CORNER = "tt", 25.0, "tt_025C_1v80"
@@ -139,8 +143,9 @@ def ramp_compare(lut, deck: Deck, arr: np.ndarray) -> dict:
                                       **(worst["vs_charge"][1] or {})}}
 
 
-def run_checks(specs=SPINE) -> dict:
-    luts = build_luts(list(specs), PROCESS, TEMP)
+def run_checks(specs=None) -> dict:
+    specs = specs or cell_devices()
+    luts = build_luts(list(specs), PROCESS, TEMP, rng="square")
     rdecks = [ramp_deck(d, w, l) for d, w, l in specs]
     res = run_all(rdecks)
     out = {"corner": CORNER, "process": PROCESS, "temp_C": TEMP, "units": {"C": "fF", "rel": "%", "V": "V"},

@@ -7,6 +7,9 @@ What is fitted (farads, pfet in |V| axes, Vbs = 0):
     transient gate current follows those to < 0.1 % while the op-point cgg + overlaps overstates
     them by up to 2 % (nfet_01v8) / 3.5 % (pfet_01v8_hvt) where current flows
     (reports/charge_check.json). source="op" fits the op-point totals cgg / cgd instead.
+    cgb: Cgb_total = -dQg_total/dVb (>= 0, incl. overlap), the op-point array cgb for both sources
+    (the charge sweep has no body axis). The pin-charge prediction needs it for a stacked device
+    whose source moves while its body stays at the rail (recapo.pincap.predict).
 
 Method: scipy RBFInterpolator, thin-plate spline kernel, no smoothing, linear polynomial tail, on
 ln(C / fF) (positive quantities, relative bound, near-exponential Cgd decay along Vds at Vds ~ 0).
@@ -16,20 +19,21 @@ ln(C / fF) (positive quantities, relative bound, near-exponential Cgd decay alon
       polyharmonic spline has no length-scale hyperparameter to tune (a GP or a net would), is
       deterministic, and its minimal-bending property keeps overshoot at the knees small.
     * Both axes are in volts on the same scale, so no input scaling is needed.
-    Outside 0 .. 1.8 V the fit refuses (ValueError) rather than extrapolate.
+    Outside the LUT rectangle (|Vgs| -1.8 .. 2.4 V, |Vds| 0 .. 2.4 V) the fit refuses (ValueError)
+    rather than extrapolate.
 
-Sample: seed SEED, stratified, drawn without replacement from the 73 x 73 grid: 60 % of the points
-with |Vds| <= 0.1 V and 25 % of the rest (1460 of 5329 points, 27 %); the held-out set is every
-other grid point (3869). Why the band: at |Vds| < Vdsat, which is a few kT/q in weak inversion, Cgd
+Sample: seed SEED, stratified, drawn without replacement from the 169 x 97 grid (|Vgs| -1.8 .. 2.4 V,
+|Vds| 0 .. 2.4 V; see recapo.device.cv_lut): 60 % of the points with |Vds| <= 0.1 V and 25 % of the
+rest (4394 of 16393 points, 27 %); the held-out set is every other grid point (11999). Why the band: at |Vds| < Vdsat, which is a few kT/q in weak inversion, Cgd
 falls from its Vds = 0 value to its saturation value within ~0.05 V, i.e. on the scale of the grid
 step, while elsewhere the surface changes over 0.1..0.3 V; a uniform 25 % sample leaves that edge
 unresolved (held-out Cgd misses by up to 0.056 fF), the band sample resolves it. Stored in work/results/fit/<lut name>.npz (seed, flat indices
-i_vgs * n + i_vds of training and held-out points, and the points themselves); reports/cv_fit.json
+i_vgs * n_vds + i_vds of training and held-out points, and the points themselves); reports/cv_fit.json
 gets the seed, sizes, a sha256 of the training indices and the held-out errors.
 
-Bound (test and main): every held-out point within max(2 % of the local value, 0.02 fF). The
-pin-charge prediction this feeds must land within max(5 %, 0.1 fF) of the bench; a pin sees about
-two such devices, so 2 x 0.02 fF and 2 % leave more than half the budget for the bench itself.
+Bound (test and main): every held-out point within max(2 % of the local value, 0.02 fF), for Cgg,
+Cgd and Cgb. The pin-charge prediction this feeds must land within max(5 %, 0.1 fF) of the bench; a
+pin sees about two such devices, so 2 x 0.02 fF and 2 % leave more than half the budget for the bench itself.
 """
 from __future__ import annotations
 
@@ -44,7 +48,7 @@ import numpy as np
 from scipy.interpolate import RBFInterpolator
 
 from .. import atomic
-from .cv_lut import SPINE, VMAX, Lut, build_luts, load_lut, lut_path
+from .cv_lut import LUT_VMAX, VGS_MIN, Lut, build_luts, cell_devices, load_lut, lut_path
 from ..sim.runner import REPO, work_dir
 
 SEED = 20250101
@@ -55,7 +59,8 @@ BOUND_REL = 0.02
 BOUND_ABS = 0.02e-15      # F
 GRID_TOL = 1e-9           # V, exact grid match for is_training_point
 REPORT = REPO / "reports" / "cv_fit.json"
-_SOURCES = {"charge": ("cgg_q", "cgd_q"), "op": ("cgg", "cgd")}
+_SOURCES = {"charge": ("cgg_q", "cgd_q", "cgb"), "op": ("cgg", "cgd", "cgb")}
+QUANTITIES = ("cgg", "cgd", "cgb")
 
 
 def fit_path(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
@@ -64,13 +69,13 @@ def fit_path(device: str, w: float, l: float, process: str = "tt", temp: float =
     return work_dir() / "results" / "fit" / f"{name}_{source}.npz"
 
 
-def sample(n_grid: int, seed: int = SEED, fraction: float = TRAIN_FRACTION,
+def sample(n_vgs: int, n_vds: int, seed: int = SEED, fraction: float = TRAIN_FRACTION,
            band_cols: int = BAND_COLS, band_fraction: float = BAND_FRACTION) -> tuple[np.ndarray, np.ndarray]:
-    """Flat indices (i_vgs * n + i_vds) of the training sample and of the held-out rest.
+    """Flat indices (i_vgs * n_vds + i_vds) of the training sample and of the held-out rest.
 
     Stratified: band_fraction of the points with i_vds < band_cols, fraction of the others."""
-    idx = np.arange(n_grid * n_grid)
-    band = idx % n_grid < band_cols
+    idx = np.arange(n_vgs * n_vds)
+    band = idx % n_vds < band_cols
     rng = np.random.default_rng(seed)
     a = rng.choice(idx[band], size=int(round(band_fraction * band.sum())), replace=False)
     b = rng.choice(idx[~band], size=int(round(fraction * (~band).sum())), replace=False)
@@ -97,24 +102,29 @@ class Fit:
     heldout_points: np.ndarray      # (M, 2)
     lut_hash: str                   # cv_sweep deck (12 hex)
     qg_hash: str                    # qg_sweep deck (12 hex)
-    _cgg: RBFInterpolator = field(repr=False, default=None)
-    _cgd: RBFInterpolator = field(repr=False, default=None)
+    _f: RBFInterpolator = field(repr=False, default=None)   # columns: ln(C/fF) of QUANTITIES
 
-    def _eval(self, f: RBFInterpolator, vgs, vds) -> np.ndarray:
+    def caps(self, vgs, vds) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """(Cgg, Cgd, Cgb) in F at (|Vgs|, |Vds|) V in one evaluation; arrays broadcast."""
         vgs, vds = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float))
-        if np.any(vgs < -GRID_TOL) or np.any(vgs > VMAX + GRID_TOL) or \
-           np.any(vds < -GRID_TOL) or np.any(vds > VMAX + GRID_TOL):
-            raise ValueError(f"{self.device}: bias outside the fitted 0..{VMAX} V (|Vgs|, |Vds|) square")
-        x = np.column_stack([vgs.ravel(), vds.ravel()])
-        return (np.exp(f(x)) * 1e-15).reshape(vgs.shape)
+        if np.any(vgs < VGS_MIN - GRID_TOL) or np.any(vgs > LUT_VMAX + GRID_TOL) or \
+           np.any(vds < -GRID_TOL) or np.any(vds > LUT_VMAX + GRID_TOL):
+            raise ValueError(f"{self.device}: bias outside the fitted {VGS_MIN}..{LUT_VMAX} V x 0..{LUT_VMAX} V "
+                             "(|Vgs|, |Vds|) rectangle")
+        y = np.exp(self._f(np.column_stack([vgs.ravel(), vds.ravel()]))) * 1e-15
+        return tuple(y[:, k].reshape(vgs.shape) for k in range(len(QUANTITIES)))
 
     def cgg(self, vgs, vds) -> np.ndarray:
         """Cgg_total in F at (|Vgs|, |Vds|) V; arrays broadcast."""
-        return self._eval(self._cgg, vgs, vds)
+        return self.caps(vgs, vds)[0]
 
     def cgd(self, vgs, vds) -> np.ndarray:
         """Cgd_total = -dQg_total/dVd (>= 0, incl. overlap) in F."""
-        return self._eval(self._cgd, vgs, vds)
+        return self.caps(vgs, vds)[1]
+
+    def cgb(self, vgs, vds) -> np.ndarray:
+        """Cgb_total = -dQg_total/dVb (>= 0, incl. overlap) in F, op-point (see module docstring)."""
+        return self.caps(vgs, vds)[2]
 
     def is_training_point(self, vgs, vds) -> np.ndarray:
         """True where (vgs, vds) matches a training point within 1e-9 V on both axes."""
@@ -129,6 +139,11 @@ class Fit:
         return out.reshape(vgs.shape)
 
 
+def heldout_ok(pred: np.ndarray, ref: np.ndarray) -> np.ndarray:
+    """The held-out bound per point: |pred - ref| <= max(BOUND_REL * |ref|, BOUND_ABS)."""
+    return np.abs(pred - ref) <= np.maximum(BOUND_REL * np.abs(ref), BOUND_ABS)
+
+
 def _rbf(points: np.ndarray, values_F: np.ndarray) -> RBFInterpolator:
     # ln(C / fF): the capacitances are positive, the bound is relative, and Cgd decays roughly
     # exponentially with Vds at the Vds = 0 edge.
@@ -140,16 +155,16 @@ def _rbf(points: np.ndarray, values_F: np.ndarray) -> RBFInterpolator:
 def train(lut: Lut, source: str = "charge", seed: int = SEED) -> tuple[Fit, dict]:
     if source not in _SOURCES:
         raise ValueError(f"source must be one of {sorted(_SOURCES)}")
-    n = len(lut.vgs)
-    tr, held = sample(n, seed)
+    tr, held = sample(len(lut.vgs), len(lut.vds), seed)
     ptr, phe = _points(lut, tr), _points(lut, held)
-    fits, stats = {}, {}
-    for name, arr in zip(("cgg", "cgd"), _SOURCES[source]):
-        z = getattr(lut, arr).ravel()
-        f = _rbf(ptr, z[tr])
-        fits[name] = f
-        pred = np.exp(f(phe)) * 1e-15
-        ref = z[held]
+    # One interpolator for the three quantities: same centres, kernel and (exact) interpolation
+    # condition, so it equals three separate fits, at a third of the evaluation cost.
+    z = np.column_stack([getattr(lut, arr).ravel() for arr in _SOURCES[source]])
+    f = _rbf(ptr, z[tr])
+    pred_all = np.exp(f(phe)) * 1e-15
+    stats = {}
+    for c, (name, arr) in enumerate(zip(QUANTITIES, _SOURCES[source])):
+        pred, ref = pred_all[:, c], z[held, c]
         err = pred - ref
         rel = np.abs(err) / np.abs(ref)
         bound = np.maximum(BOUND_REL * np.abs(ref), BOUND_ABS)
@@ -163,10 +178,10 @@ def train(lut: Lut, source: str = "charge", seed: int = SEED) -> tuple[Fit, dict
             "worst_ratio_to_bound": float(np.abs(err[k]) / bound[k]),
             "worst_ratio_at": {"vgs_V": float(phe[k, 0]), "vds_V": float(phe[k, 1]),
                                "err_fF": float(err[k] * 1e15), "value_fF": float(ref[k] * 1e15)},
-            "pass": bool(np.all(np.abs(err) <= bound)),
+            "pass": bool(np.all(heldout_ok(pred, ref))),
         }
     fit = Fit(lut.device, lut.w, lut.l, lut.process, lut.temp, source, seed, ptr, phe,
-              lut.hash12, lut.qg_deck_hash[:12], fits["cgg"], fits["cgd"])
+              lut.hash12, lut.qg_deck_hash[:12], f)
     return fit, stats
 
 
@@ -175,15 +190,15 @@ def sample_hash(train_idx: np.ndarray) -> str:
 
 
 def save(fit: Fit, stats: dict, lut: Lut) -> Path:
-    n = len(lut.vgs)
-    tr, held = sample(n, fit.seed)
+    n = len(lut.vds)
+    tr, held = sample(len(lut.vgs), n, fit.seed)
     p = fit_path(fit.device, fit.w, fit.l, fit.process, fit.temp, fit.source)
     atomic.savez(p, {"seed": np.array(fit.seed), "train_idx": tr, "heldout_idx": held,
                       "training_points": fit.training_points, "heldout_points": fit.heldout_points,
                       "stats": np.array(json.dumps(stats)),
                       "meta": np.array(json.dumps({"lut_deck": lut.deck_hash, "qg_deck": lut.qg_deck_hash,
                                                    "source": fit.source, "units": "V, F",
-                                                   "index": "i_vgs * n + i_vds, n = %d" % n}))})
+                                                   "index": "i_vgs * n_vds + i_vds, n_vds = %d" % n}))})
     return p
 
 
@@ -209,7 +224,7 @@ def load_fit(device: str, w: float, l: float, process: str = "tt", temp: float =
 
 
 def main(argv: list[str] | None = None) -> int:
-    luts = build_luts(list(SPINE))
+    luts = build_luts(cell_devices())
     out = {"corner": "tt_025C_1v80", "process": "tt", "temp_C": 25.0,
            "units": {"V": "V", "abs": "fF", "rel": "%"},
            "method": "scipy RBFInterpolator thin_plate_spline on ln(C/fF), smoothing 0, degree 1",
@@ -219,10 +234,9 @@ def main(argv: list[str] | None = None) -> int:
            "devices": {}}
     ok = True
     for lut in luts:
-        n = len(lut.vgs)
-        tr, held = sample(n)
+        tr, held = sample(len(lut.vgs), len(lut.vds))
         dev = {"deck": {"cv_sweep": lut.hash12, "qg_sweep": lut.qg_deck_hash[:12]},
-               "grid_points": n * n, "train_size": int(len(tr)), "heldout_size": int(len(held)),
+               "grid_points": int(lut.vgs.size * lut.vds.size), "train_size": int(len(tr)), "heldout_size": int(len(held)),
                "sample_sha256_16": sample_hash(tr),
                "sample_file": str(fit_path(lut.device, lut.w, lut.l).relative_to(work_dir().parent))
                if work_dir().parent in fit_path(lut.device, lut.w, lut.l).parents else

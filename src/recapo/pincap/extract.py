@@ -1,12 +1,13 @@
 """Layout-extracted netlist of a standard cell: Magic extraction with parasitic capacitances,
-checked against the kit's schematic netlist (device types, W/L, Netgen LVS) and smoke-simulated.
+checked against the kit's schematic netlist (device types, W/L, Netgen LVS) and by its own truth
+table (recapo.cell.truth on the extracted netlist: functional and equal to the cell model's table).
 
 Output: work/results/extract/<cell>.spice, a `.subckt <cell>` with the SAME port order as the
 kit's schematic subckt (so any bench can swap one netlist for the other), devices as
 sky130_fd_pr__* X-instances with w/l in um (the combined sky130 lib sets `.option scale=1.0u`),
 and every parasitic capacitor Magic reports (values in fF). Alongside it
 work/results/extract/<cell>.json: devices, LVS verdict, per-pin parasitic capacitance (fF), the
-smoke deck hash; and reports/extract.json, its small committed summary.
+truth deck hash; and reports/extract.json, its small committed summary.
 
 Magic and Netgen run only in work/run/extract/<cell>/ on a copy of the .mag (never in the kit).
 The extraction is keyed by a hash of the .mag, the magicrc, our Tcl scripts, this module and the
@@ -23,18 +24,20 @@ import shutil
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import atomic
-from ..sim import runner
+from ..cell import truth
+from ..cell.model import cell as cell_model
+from ..cell.netlist import Netlist, parse, subckt_text
 from ..kit import REPO, Kit, KitError, check_wl, kit
+from ..sim import runner
 
 HERE = Path(__file__).resolve().parent
 MAGIC_TCL = HERE / "magic" / "extract.tcl"
 NETGEN_TCL = HERE / "magic" / "netgen_setup.tcl"
 DEFAULT_CELL = "sky130_fd_sc_hd__a221oi_1"
-SMOKE_CORNER = "tt_025C_1v80"
+TRUTH_CORNER = "tt_025C_1v80"
 
 # Bounds the result must sit in, else it is an error: a per-input-net parasitic total outside
 # this range means the extraction lost the wiring (too low) or merged nets (too high).
@@ -44,106 +47,14 @@ PIN_CAP_BOUNDS_FF = (0.05, 2.0)
 # substrate VSUBS when a cell does not label it). Anything else unknown is an error.
 PORT_ALIASES = {"VSUBS": "VNB"}
 
-# Input states for the dc smoke test and the expected Y level (1 = VDD, 0 = ground).
-# a221oi: Y = !((A1&A2) | (B1&B2) | C1).
-SMOKE_STATES = {
-    "sky130_fd_sc_hd__a221oi_1": [
-        ({"A1": 0, "A2": 0, "B1": 0, "B2": 0, "C1": 0}, {"Y": 1}),
-        ({"A1": 1, "A2": 1, "B1": 0, "B2": 0, "C1": 0}, {"Y": 0}),
-        ({"A1": 0, "A2": 1, "B1": 1, "B2": 1, "C1": 0}, {"Y": 0}),
-        ({"A1": 1, "A2": 0, "B1": 1, "B2": 0, "C1": 1}, {"Y": 0}),
-        ({"A1": 1, "A2": 0, "B1": 0, "B2": 1, "C1": 0}, {"Y": 1}),
-    ],
-}
-SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
-# A logic level within this fraction of VDD of its rail counts as that level.
-LEVEL_FRAC = 0.05
-
 
 class ExtractError(RuntimeError):
     pass
 
 
-# --- SPICE text ---------------------------------------------------------------------------------
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUM_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
-
-
-def spice_value(s: str) -> float:
-    m = _NUM_RE.match(s.strip())
-    if not m:
-        raise ValueError(f"not a SPICE number: {s!r}")
-    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
-
-
-def _join_continuations(text: str) -> list[str]:
-    lines: list[str] = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:].strip()
-        else:
-            lines.append(ln)
-    return lines
-
-
-def subckt_text(text: str, cell: str) -> str:
-    """The `.subckt cell ... .ends` block from a SPICE library text."""
-    out, inside = [], False
-    for ln in _join_continuations(text):
-        words = ln.split()
-        if not inside and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            inside = True
-        if inside:
-            out.append(ln)
-            if words and words[0].lower() == ".ends":
-                return "\n".join(out) + "\n"
-    raise KitError(f"no .subckt {cell} found")
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    w: float  # um (SPICE value, which the kit's .option scale=1.0u turns into um)
-    l: float  # um
-
-
-@dataclass
-class Netlist:
-    cell: str
-    ports: list[str]
-    devices: list[Device]
-    caps: list[tuple[str, str, str, float]]  # (name, n1, n2, fF)
-
-
-def parse_subckt(text: str, cell: str) -> Netlist:
-    block = subckt_text(text, cell)
-    lines = block.splitlines()
-    ports = lines[0].split()[2:]
-    devs, caps = [], []
-    for ln in lines[1:]:
-        w = ln.split()
-        if not w or w[0].startswith("*") or w[0].lower() == ".ends":
-            continue
-        kind = w[0][0].upper()
-        if kind == "X":
-            params = dict(p.split("=", 1) for p in w[6:] if "=" in p)
-            try:
-                devs.append(Device(w[0], w[1], w[2], w[3], w[4], w[5],
-                                   spice_value(params["w"]), spice_value(params["l"])))
-            except KeyError as e:
-                raise ExtractError(f"{cell}: device {w[0]} has no {e} parameter") from None
-        elif kind == "C":
-            caps.append((w[0], w[1], w[2], spice_value(w[3]) * 1e15))
-        else:
-            raise ExtractError(f"{cell}: unexpected element {w[0]!r} in the netlist")
-    return Netlist(cell, ports, devs, caps)
+def parse_subckt(text: str, cell: str, where: str = "netlist") -> Netlist:
+    """The cell model's one reader (recapo.cell.netlist.parse); W/L in um."""
+    return parse(text, cell, where, "extracted")
 
 
 def device_signature(n: Netlist) -> Counter:
@@ -284,45 +195,21 @@ def pin_caps(n: Netlist, pins: list[str]) -> dict[str, float]:
     return out
 
 
-def input_pins(cell: str) -> list[str]:
-    if cell not in SMOKE_STATES:
-        raise ExtractError(f"no input states known for {cell} (known: {', '.join(SMOKE_STATES)})")
-    return list(SMOKE_STATES[cell][0][0])
-
-
-def smoke_deck(cell: str, netlist_text: str, ports: list[str]) -> tuple[runner.Deck, list]:
-    instances, expect = [], []
-    for i, (inputs, outs) in enumerate(SMOKE_STATES[cell]):
-        nodes = []
-        for p in ports:
-            if p in inputs:
-                nodes.append("hi" if inputs[p] else "0")
-            elif p in SUPPLY_NODES:
-                nodes.append(SUPPLY_NODES[p])
-            elif p in outs:
-                nodes.append(f"{p.lower()}{i}")
-                expect.append((f"{p.lower()}{i}", outs[p], inputs))
-            else:
-                raise ExtractError(f"{cell}: smoke test does not know how to drive port {p}")
-        instances.append(f"X{i} {' '.join(nodes)} {cell}")
-    deck = runner.make_deck(f"extract_smoke/{cell}", "extract_smoke", SMOKE_CORNER,
-                            netlist=netlist_text.strip(), instances="\n".join(instances),
-                            outputs=" ".join(e[0] for e in expect))
-    return deck, expect
-
-
-def smoke(cell: str, netlist_text: str, ports: list[str]) -> dict:
-    deck, expect = smoke_deck(cell, netlist_text, ports)
-    res = runner.run(deck)
-    vdd = runner.corner_params(SMOKE_CORNER)["vdd"]
-    levels = {}
-    for node, level, inputs in expect:
-        v = res["meas"][node][0]
-        if abs(v - level * vdd) > LEVEL_FRAC * vdd:
-            raise ExtractError(f"deck extract_smoke [{deck.hash[:12]}] {SMOKE_CORNER}: {node} = {v:.4g} V "
-                               f"with inputs {inputs}, expected {'VDD' if level else '0'}")
-        levels[node] = {"inputs": inputs, "expect": level, "V": v}
-    return {"deck": deck.hash[:12], "corner": SMOKE_CORNER, "units": "V", "vdd": vdd, "outputs": levels}
+def truth_check(cell: str) -> dict:
+    """The extracted netlist's own truth table (recapo.cell.truth, deck truth_table) at TRUTH_CORNER:
+    it must be functional and equal the cell model's table (the schematic's, checked against the
+    kit Verilog). A difference is an error naming the truth deck."""
+    c = cell_model(cell)
+    r = truth.status(c, TRUTH_CORNER, "extracted")
+    where = f"truth_table [{r['deck']}] {TRUTH_CORNER} extracted"
+    if not r["functional"]:
+        raise ExtractError(f"{cell}: {where}: not functional: {r['finding']}")
+    want = {o: list(b) for o, b in c.table().bits.items()}
+    if r["bits"] != want:
+        raise ExtractError(f"{cell}: {where}: truth table {r['bits']} differs from the schematic's {want}")
+    return {"deck": r["deck"], "corner": TRUTH_CORNER, "units": "V", "functional": True,
+            "function": r["function"], "worst_rail_distance_pct": r["worst_rail_distance_pct"],
+            "equals_schematic_table": True}
 
 
 # --- top level ----------------------------------------------------------------------------------
@@ -355,7 +242,7 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
                   f"* (ext2spice lvs, cthresh 0: devices plus every parasitic capacitor, in fF).\n"
                   f"* w/l in um: the sky130 model library sets .option scale=1.0u.\n"
                   f"* Interface = the kit schematic subckt ({note}).\n")
-        # No source hash in the text: the smoke deck's hash must change only with the netlist.
+        # No source hash in the text: the truth deck's hash must change only with the netlist.
         text = header + body
         (rd / "extracted.spice").write_text(text)
         (rd / "schematic.spice").write_text(f"* kit schematic subckt of {cell}\n" + sch_text)
@@ -367,13 +254,13 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
     top_ports = subckt_text(text, cell).split("\n", 1)[0].split()[2:]
     if top_ports != sch.ports:
         raise ExtractError(f"{cell}: interface {top_ports} is not the schematic's {sch.ports}")
-    pins = input_pins(cell)
+    pins = cell_model(cell).inputs
     caps = pin_caps(ext, pins)
     lo, hi = PIN_CAP_BOUNDS_FF
     for p, c in caps.items():
         if not lo <= c <= hi:
             raise ExtractError(f"{cell}: parasitic capacitance on {p} is {c:.4g} fF, outside [{lo}, {hi}] fF")
-    sm = smoke(cell, text, sch.ports)
+    tt = truth_check(cell)
     summary = {
         "cell": cell, "source_hash": key, "spice": str(out_spice.relative_to(runner.work_dir())),
         "ports": sch.ports, "interface": note, "lvs": lvs,
@@ -381,7 +268,7 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
                      "w_um": d.w, "l_um": d.l} for d in ext.devices],
         "n_caps": len(ext.caps), "n_caps_nonzero": sum(1 for c in ext.caps if c[3] != 0),
         "units": "fF", "total_cap_fF": sum(c[3] for c in ext.caps),
-        "pin_cap_fF": caps, "smoke": sm,
+        "pin_cap_fF": caps, "truth": tt,
     }
     atomic.write_json(out_json, summary)
     return out_spice
@@ -396,9 +283,8 @@ def main(argv: list[str] | None = None) -> int:
         report[cell] = {"ports": s["ports"], "lvs": s["lvs"], "n_devices": len(s["devices"]),
                         "units": "fF", "pin_cap_fF": {k: round(v, 5) for k, v in s["pin_cap_fF"].items()},
                         "total_cap_fF": round(s["total_cap_fF"], 5), "source_hash": s["source_hash"][:12],
-                        "smoke": {"deck": s["smoke"]["deck"], "corner": s["smoke"]["corner"],
-                                  "units": "V",
-                                  "outputs": {n: round(o["V"], 5) for n, o in s["smoke"]["outputs"].items()}}}
+                        "truth": {x: s["truth"][x] for x in ("deck", "corner", "functional", "function",
+                                                             "equals_schematic_table")}}
         print(f"{cell}: {p}  LVS: {s['lvs']}  pin parasitics (fF): "
               + ", ".join(f"{k}={v:.4f}" for k, v in s["pin_cap_fF"].items()))
     rep = REPO / "reports" / "extract.json"
