@@ -61,12 +61,12 @@ nldm: cells
 # One fragment per (cell, corner) in work/frag/<corner>/, merged per corner into samples/.
 frags: pincap nldm
 	@set -e; for k in $(RECAPO_CORNERS); do for c in $(RECAPO_CELLS); do \
-	  $(PY) -m recapo.liberty.writer frag sky130_fd_sc_hd__$$c $$k; done; done
+	  $(PY) -m recapo.liberty.writer frag sky130_fd_sc_hd__$${c#sky130_fd_sc_hd__} $$k; done; done
 
 liberty: frags
 	@set -e; for k in $(RECAPO_CORNERS); do \
 	  $(PY) -m recapo.liberty.writer merge $$k samples/recapo_hd__$$k.lib \
-	    $$(for c in $(RECAPO_CELLS); do echo work/frag/$$k/sky130_fd_sc_hd__$$c.lib; done); done
+	    $$(for c in $(RECAPO_CELLS); do echo work/frag/$$k/sky130_fd_sc_hd__$${c#sky130_fd_sc_hd__}.lib; done); done
 
 signoff: liberty
 	$(PY) -m recapo.liberty.shipped

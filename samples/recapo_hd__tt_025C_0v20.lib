@@ -1,4 +1,4 @@
-/* Recapo recapo_hd__tt_025C_0v20: written by python -m recapo.liberty from the project's own
+/* Recapo recapo_hd__tt_025C_0v20: written by python -m recapo.liberty.writer from the project's own
    ngspice runs (pin charge, truth table, NLDM; deck hashes in reports/liberty__tt_025C_0v20.json).
    Units, thresholds and the operating_conditions form follow the shipped sky130_fd_sc_hd header. */
 library ("recapo_hd__tt_025C_0v20") {
@@ -36,42 +36,219 @@ library ("recapo_hd__tt_025C_0v20") {
         index_2 ("1, 2");
     }
     cell ("sky130_fd_sc_hd__a221oi_1") {
-        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [2484fb2bd54b] code 00000 (A1,A2,B1,B2,C1)
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [c6b8b9272fc8] code 00000 (A1,A2,B1,B2,C1)
            gives Y = 0.07319 V = 36.6 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
-           over the 32 codes Y spans 0.80 .. 36.60 % of Vdd. Hence dont_use, no function and no timing on Y;
+           over the 32 codes: Y 0.80 .. 36.60 % of Vdd. Hence dont_use, no function and no timing on Y;
            the input pin capacitances are measured at this corner.
-           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.325 V [truth_vmin 9f82ae2692a9]. */
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.325 V [truth_vmin 28dd55c8d1fd]. */
         dont_use : true;
         area : 8.7584;
         pin ("A1") {
             direction : input;
-            capacitance : 0.001194;
-            rise_capacitance : 0.00119102;
-            fall_capacitance : 0.00119699;
+            capacitance : 0.00119064;
+            rise_capacitance : 0.00118709;
+            fall_capacitance : 0.00119419;
         }
         pin ("A2") {
             direction : input;
-            capacitance : 0.00118671;
-            rise_capacitance : 0.00118745;
-            fall_capacitance : 0.00118597;
+            capacitance : 0.0011843;
+            rise_capacitance : 0.00118545;
+            fall_capacitance : 0.00118315;
         }
         pin ("B1") {
             direction : input;
-            capacitance : 0.00119374;
-            rise_capacitance : 0.00119135;
-            fall_capacitance : 0.00119614;
+            capacitance : 0.00119396;
+            rise_capacitance : 0.00119791;
+            fall_capacitance : 0.00119001;
         }
         pin ("B2") {
             direction : input;
-            capacitance : 0.00118622;
-            rise_capacitance : 0.0011878;
-            fall_capacitance : 0.00118463;
+            capacitance : 0.00118644;
+            rise_capacitance : 0.00119166;
+            fall_capacitance : 0.00118122;
         }
         pin ("C1") {
             direction : input;
-            capacitance : 0.00121698;
-            rise_capacitance : 0.00121645;
-            fall_capacitance : 0.00121751;
+            capacitance : 0.00121241;
+            rise_capacitance : 0.00121214;
+            fall_capacitance : 0.00121268;
+        }
+        pin ("Y") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__clkbuf_8") {
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [06bd6832dded] code 1 (A)
+           gives X = 0.1567 V = 78.4 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
+           over the 2 codes: X 13.05 .. 78.36 % of Vdd. Hence dont_use, no function and no timing on X;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.225 V [truth_vmin 1119e733a93c]. */
+        dont_use : true;
+        area : 13.7632;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.002172;
+            rise_capacitance : 0.00218686;
+            fall_capacitance : 0.00215715;
+        }
+        pin ("X") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__fa_1") {
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [3e3728d3d522] code 110 (A,B,CIN)
+           gives COUT = 0.1015 V = 50.8 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
+           over the 8 codes: COUT 5.47 .. 71.67 %; SUM 13.85 .. 45.44 % of Vdd. Hence dont_use, no function and no timing on COUT, SUM;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.275 V [truth_vmin 54fc1664f519]. */
+        dont_use : true;
+        area : 20.0192;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00246518;
+            rise_capacitance : 0.00246541;
+            fall_capacitance : 0.00246495;
+        }
+        pin ("B") {
+            direction : input;
+            capacitance : 0.00249565;
+            rise_capacitance : 0.0024954;
+            fall_capacitance : 0.0024959;
+        }
+        pin ("CIN") {
+            direction : input;
+            capacitance : 0.00187312;
+            rise_capacitance : 0.0018729;
+            fall_capacitance : 0.00187334;
+        }
+        pin ("COUT") {
+            direction : output;
+        }
+        pin ("SUM") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__inv_1") {
+        area : 3.7536;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00130985;
+            rise_capacitance : 0.0013092;
+            fall_capacitance : 0.00131049;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "(!A)";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise (recapo_del_2x2) {
+                    index_1 ("1e+06, 8.4e+06");
+                    index_2 ("0.002, 0.02");
+                    values ("1.21118e+06, 6.67607e+06", \
+                        "4.41774e+06, 9.28662e+06");
+                }
+                rise_transition (recapo_del_2x2) {
+                    index_1 ("1e+06, 8.4e+06");
+                    index_2 ("0.002, 0.02");
+                    values ("2.50423e+06, 1.86542e+07", \
+                        "7.70021e+06, 2.0215e+07");
+                }
+                cell_fall (recapo_del_2x2) {
+                    index_1 ("1e+06, 8.4e+06");
+                    index_2 ("0.002, 0.02");
+                    values ("317700, 1.03999e+06", \
+                        "-1.97211e+06, 2.20303e+06");
+                }
+                fall_transition (recapo_del_2x2) {
+                    index_1 ("1e+06, 8.4e+06");
+                    index_2 ("0.002, 0.02");
+                    values ("1.11944e+06, 1.64091e+06", \
+                        "7.56906e+06, 9.58798e+06");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__mux2i_2") {
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [d6108ab4ab4c] code 010 (A0,A1,S)
+           gives Y = 0.09065 V = 45.3 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
+           over the 8 codes: Y 6.07 .. 68.20 % of Vdd. Hence dont_use, no function and no timing on Y;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.275 V [truth_vmin d1eecabe2489]. */
+        dont_use : true;
+        area : 13.7632;
+        pin ("A0") {
+            direction : input;
+            capacitance : 0.00247354;
+            rise_capacitance : 0.0024688;
+            fall_capacitance : 0.00247828;
+        }
+        pin ("A1") {
+            direction : input;
+            capacitance : 0.00250413;
+            rise_capacitance : 0.00248898;
+            fall_capacitance : 0.00251928;
+        }
+        pin ("S") {
+            direction : input;
+            capacitance : 0.00370659;
+            rise_capacitance : 0.00373506;
+            fall_capacitance : 0.00367812;
+        }
+        pin ("Y") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [85eadc77ffc4] code 10 (A,B)
+           gives Y = 0.1407 V = 70.3 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
+           over the 4 codes: Y 6.99 .. 92.51 % of Vdd. Hence dont_use, no function and no timing on Y;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.225 V [truth_vmin 62504bb06c32]. */
+        dont_use : true;
+        area : 3.7536;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.0012864;
+            rise_capacitance : 0.00129075;
+            fall_capacitance : 0.00128204;
+        }
+        pin ("B") {
+            direction : input;
+            capacitance : 0.00123419;
+            rise_capacitance : 0.00123916;
+            fall_capacitance : 0.00122921;
+        }
+        pin ("Y") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__nor3_4") {
+        /* NOT FUNCTIONAL at tt_025C_0v20: truth table [765a42616d1d] code 000 (A,B,C)
+           gives Y = 0.06614 V = 33.1 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
+           over the 8 codes: Y 0.54 .. 33.07 % of Vdd. Hence dont_use, no function and no timing on Y;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.3 V [truth_vmin 2b3609750f4d]. */
+        dont_use : true;
+        area : 16.2656;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00479334;
+            rise_capacitance : 0.00479606;
+            fall_capacitance : 0.00479061;
+        }
+        pin ("B") {
+            direction : input;
+            capacitance : 0.00478498;
+            rise_capacitance : 0.00478481;
+            fall_capacitance : 0.00478515;
+        }
+        pin ("C") {
+            direction : input;
+            capacitance : 0.00482847;
+            rise_capacitance : 0.00482453;
+            fall_capacitance : 0.0048324;
         }
         pin ("Y") {
             direction : output;

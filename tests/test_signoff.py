@@ -139,10 +139,11 @@ def test_yosys_maps_and_opensta_times_the_design(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_yosys_reads_each_function_as_the_measured_table(corner):
+    """-ignore_miss_func: a dont_use cell there has outputs without a function, on purpose."""
     lib = sample(corner)
     for name in sorted(functional_cells(corner)):
         c = cell(name)
-        p = _yosys(f"read_liberty {lib}; hierarchy -top {name}; proc; eval -table {','.join(c.inputs)}")
+        p = _yosys(f"read_liberty -ignore_miss_func {lib}; hierarchy -top {name}; proc; eval -table {','.join(c.inputs)}")
         head = re.search(r"^\s*((?:\\\w+\s+)+)\|((?:\s+\\\w+)+)\s*$", p.stdout, re.M)
         assert head, p.stdout[-2000:]
         names_in, names_out = (re.findall(r"\\(\w+)", head.group(k)) for k in (1, 2))

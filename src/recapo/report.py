@@ -150,9 +150,10 @@ def _section_liberty(out: list[str]) -> None:
         out.append(f"| {_short(cell)} | {cls} | " + " | ".join(
             (f"{ks[k]['median_abs_error_pct']:.1f} % (max {ks[k]['max_abs_error_pct']:.1f} %)"
              + ("" if ks[k]["met"] else " MISS")) if k in ks else "-" for k in SHIPPED_CORNERS) + " |")
-    ex = sh.get("extracted")
-    if ex and "median_abs_error_pct" in ex:
-        out.append(f"\nExtracted (Magic) {_short(ex['cell'])} at {ex['corner']}: median {ex['median_abs_error_pct']:.1f} %.")
+    for name, ex in sh.get("extracted", {}).items():
+        if "median_abs_error_pct" in ex:
+            out.append(f"\nMagic-extracted {_short(name)} at {ex['corner']}: median {ex['median_abs_error_pct']:.1f} % "
+                       f"(max {ex['max_abs_error_pct']:.1f} %) [pincap {ex['pincap_deck']}].")
     out.append("")
 
 

@@ -168,8 +168,8 @@ def run_checks(specs=None) -> dict:
     return out
 
 
-def write_report(out: dict, path: Path = REPORT) -> None:
-    atomic.write_json(path, out)
+def write_report(out: dict, path: Path | None = None) -> None:
+    atomic.write_json(path or _kit.reports_dir() / REPORT.name, out)
 
 
 # Figures whose miss is recorded in UNMET.md (recapo.unmet); every other miss raises.

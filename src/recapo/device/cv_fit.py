@@ -48,6 +48,7 @@ import numpy as np
 from scipy.interpolate import RBFInterpolator
 
 from .. import atomic
+from ..kit import reports_dir
 from .cv_lut import LUT_VMAX, VGS_MIN, Lut, build_luts, cell_devices, load_lut, lut_path
 from ..sim.runner import REPO, work_dir
 
@@ -254,7 +255,7 @@ def main(argv: list[str] | None = None) -> int:
                       f"{s['heldout_median_abs_fF']:.6f} fF, {s['worst_ratio_to_bound']:.2f} of bound")
         out["devices"][f"{lut.device}_w{lut.w:g}_l{lut.l:g}"] = dev
     out["pass"] = bool(ok)
-    atomic.write_json(REPORT, out)
+    atomic.write_json(reports_dir() / REPORT.name, out)
     if not ok:
         print("cv_fit: held-out error above the bound (source=charge)", file=sys.stderr)
         return 1

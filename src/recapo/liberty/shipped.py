@@ -30,7 +30,6 @@ from .header import header, read_header
 
 ATTRS = writer.CAP_ATTRS
 BOUND_PCT = 25.0          # sign-off: median |error| per cell at every shipped corner (schematic netlist)
-EXTRACTED = ("sky130_fd_sc_hd__a221oi_1", "tt_025C_1v80")
 # Cell classes of the histogram, by the kit's cell family name (the part before _<drive>).
 CLASSES = (("AOI/complex", r"^(a\d+oi|o\d+ai|a\d+o|o\d+a|mux\d+i?|fa|ha|xor\d+|xnor\d+|maj\d+)$"),
            ("NOR/NAND/INV", r"^(nor\d+b?|nand\d+b?|inv|and\d+b?|or\d+b?)$"),
@@ -177,15 +176,17 @@ def main(argv=None) -> int:
             print(f"{_cell(name).short:9s} {k}: median |error| {r['median_abs_error_pct']} % over {r['n']} values "
                   f"(max {r['max_abs_error_pct']} %) {'<=' if r['met'] else '>'} {BOUND_PCT} % "
                   f"[pincap {r['pincap_deck']}]")
-    c, k = EXTRACTED
-    ext = writer.pincap_path(c, k, "extracted")
-    try:
-        r = compare(c, k, netlist="extracted")
-        out["extracted"] = r
-        print(f"{_cell(c).short} {k} extracted: median |error| {r['median_abs_error_pct']} % over {r['n']} values")
-    except writer.LibertyError as e:
-        out["extracted"] = {"missing": shown(ext), "error": str(e)}
-        print(f"{_cell(c).short} {k} extracted: no result ({e})")
+    from ..pincap.extract import CELLS as EXTRACTED_CELLS, TRUTH_CORNER as k
+    out["extracted"] = {}
+    for c in EXTRACTED_CELLS:
+        ext = writer.pincap_path(c, k, "extracted")
+        try:
+            r = compare(c, k, netlist="extracted")
+            out["extracted"][c] = r
+            print(f"{_cell(c).short} {k} extracted: median |error| {r['median_abs_error_pct']} % over {r['n']} values")
+        except writer.LibertyError as e:
+            out["extracted"][c] = {"missing": shown(ext), "error": str(e)}
+            print(f"{_cell(c).short} {k} extracted: no result ({e})")
     atomic.write_json(reports_dir() / "shipped.json", out)
     histogram(out)
     for b in bad:

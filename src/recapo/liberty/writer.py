@@ -154,8 +154,7 @@ def pin_caps(pc: dict, h: Header) -> dict[str, dict]:
             sp = d.get("spread", {}).get(edge)
             if sp:
                 rec[f"{edge}_min"], rec[f"{edge}_max"] = sp["min"] / h.cap_F, sp["max"] / h.cap_F
-        if "states" in d:
-            rec["states"] = d["states"]
+        # per-state values (with their bias points) stay in the pin-charge result and reports/pincap.json
         out[pin] = rec
     return out
 

@@ -30,18 +30,23 @@ from .. import atomic
 from ..cell import truth
 from ..cell.model import cell as cell_model
 from ..cell.netlist import Netlist, parse, subckt_text
-from ..kit import REPO, Kit, KitError, check_wl, kit
+from ..kit import REPO, Kit, KitError, check_wl, kit, reports_dir
 from ..sim import runner
 
 HERE = Path(__file__).resolve().parent
 MAGIC_TCL = HERE / "magic" / "extract.tcl"
 NETGEN_TCL = HERE / "magic" / "netgen_setup.tcl"
 DEFAULT_CELL = "sky130_fd_sc_hd__a221oi_1"
+# Extracted and characterised at TRUTH_CORNER beside the schematic: a221oi_1 (the spine cell) and
+# fa_1, whose schematic pin caps sit ~40 % under shipped (its inputs are routed across the cell).
+CELLS = (DEFAULT_CELL, "sky130_fd_sc_hd__fa_1")
 TRUTH_CORNER = "tt_025C_1v80"
 
 # Bounds the result must sit in, else it is an error: a per-input-net parasitic total outside
-# this range means the extraction lost the wiring (too low) or merged nets (too high).
-PIN_CAP_BOUNDS_FF = (0.05, 2.0)
+# this range means the extraction lost the wiring (too low) or merged nets (too high). The top is
+# 5 fF, not the spine's 2 fF: fa_1 routes its inputs to 8 gates each across a 20 um wide cell,
+# measured 3.07 (A), 2.66 (B), 2.17 (CIN) fF; a merged net would carry a rail's tens of fF.
+PIN_CAP_BOUNDS_FF = (0.05, 5.0)
 
 # Ports Magic may add, mapped to the schematic port they are electrically (Magic names the
 # substrate VSUBS when a cell does not label it). Anything else unknown is an error.
@@ -139,8 +144,9 @@ def _interface(cell: str, magic: Netlist, schematic_ports: list[str], magic_text
         raise ExtractError(f"{cell}: Magic netlist lacks ports {sorted(missing)}")
     inner = f"{cell}__magic"
     renamed = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{inner}", body, count=1, flags=re.I | re.M)
-    wrapper = (f".subckt {cell} {' '.join(schematic_ports)}\n"
-               f"Xmagic {' '.join(conn)} {inner}\n.ends\n")
+    # the wrapper card lives in decks/parts/ like every other piece of SPICE
+    wrapper = runner.cards("subckt_wrapper", [{"cell": cell, "ports": " ".join(schematic_ports),
+                                               "conn": " ".join(conn), "inner": inner}]) + "\n"
     return renamed + wrapper, f"wrapped: Magic order {' '.join(magic.ports)}"
 
 
@@ -275,7 +281,7 @@ def extract_cell(cell: str = DEFAULT_CELL, k: Kit | None = None) -> Path:
 
 
 def main(argv: list[str] | None = None) -> int:
-    cells = (argv if argv is not None else sys.argv[1:]) or [DEFAULT_CELL]
+    cells = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
     report = {}
     for cell in cells:
         p = extract_cell(cell)
@@ -287,7 +293,7 @@ def main(argv: list[str] | None = None) -> int:
                                                              "equals_schematic_table")}}
         print(f"{cell}: {p}  LVS: {s['lvs']}  pin parasitics (fF): "
               + ", ".join(f"{k}={v:.4f}" for k, v in s["pin_cap_fF"].items()))
-    rep = REPO / "reports" / "extract.json"
+    rep = reports_dir() / "extract.json"
     rep.parent.mkdir(exist_ok=True)
     atomic.write_json(rep, report)
     return 0

@@ -58,7 +58,7 @@ from pathlib import Path
 from .. import atomic
 from ..cell import netlist as _netlist
 from ..cell import speed
-from ..kit import REPO, SPINE_CORNERS, corner
+from ..kit import REPO, SPINE_CORNERS, corner, reports_dir
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
 
 LOAD_F = speed.LOAD_F
@@ -66,7 +66,6 @@ T80 = 0.8
 SW_FRAC = speed.SW_FRAC
 DONE_FRAC = speed.DONE_FRAC
 TMAX_DIV = 5
-EXTRACTED_CELL = "sky130_fd_sc_hd__a221oi_1"
 EXTRACTED_CORNER = "tt_025C_1v80"
 REPORT = REPO / "reports" / "pincap.json"
 fF = 1e15
@@ -268,23 +267,27 @@ def summary(results: list[dict]) -> dict:
 
 
 def main(argv=None) -> int:
-    from ..cell.model import DEFAULT_CELLS, cell
+    from ..cell.model import cell, selected_cells
+    from ..kit import selected_corners
     ap = argparse.ArgumentParser(description="pin charge of every input pin, side state and edge")
     ap.add_argument("cells", nargs="*", help="cells (default: the default cells)")
-    ap.add_argument("--corners", nargs="+", default=list(SPINE_CORNERS))
+    ap.add_argument("--corners", nargs="+", default=None)
     a = ap.parse_args(argv)
-    cells = [cell(x) for x in (a.cells or DEFAULT_CELLS)]
+    cells = [cell(x) for x in a.cells] or selected_cells()
+    a.corners = a.corners or selected_corners()
     pairs = [(c, k) for c in cells for k in a.corners]
     t0 = time.monotonic()
     results = measure_all(pairs)
-    if any(c.name == EXTRACTED_CELL for c in cells) and EXTRACTED_CORNER in a.corners:
-        if not _netlist.extracted_path(EXTRACTED_CELL).is_file():
-            from .extract import extract_cell
-            extract_cell(EXTRACTED_CELL)
-        results += measure_all([(cell(EXTRACTED_CELL), EXTRACTED_CORNER)], "extracted")
+    from .extract import CELLS as EXTRACTED_CELLS, extract_cell
+    ext = [c for c in cells if c.name in EXTRACTED_CELLS] if EXTRACTED_CORNER in a.corners else []
+    for c in ext:
+        if not _netlist.extracted_path(c.name).is_file():
+            extract_cell(c.name)
+    if ext:
+        results += measure_all([(c, EXTRACTED_CORNER) for c in ext], "extracted")
     for r in results:
         write(r)
-    atomic.write_json(REPORT, summary(results))
+    atomic.write_json(reports_dir() / REPORT.name, summary(results))
     for r in results:
         for p, v in r["pins"].items():
             s = v["spread"]

@@ -53,7 +53,7 @@ import numpy as np
 from .. import atomic
 from ..cell.model import POWER
 from ..device import cv_lut
-from ..kit import REPO, corner
+from ..kit import REPO, corner, reports_dir
 from . import pin_charge
 
 CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
@@ -286,7 +286,7 @@ def main(argv=None) -> int:
                                              abs(s[e]["held_F"] - s[e]["pred_F"]) / s[e]["bound_F"]
                                              for s in r["states"] for e in ("rise", "fall")), 3)}
                                      for p, r in q.items()}}
-    atomic.write_json(REPORT, rep)
+    atomic.write_json(reports_dir() / REPORT.name, rep)
     for cell, cr in rep["cells"].items():
         for k, v in cr.items():
             worst = ", ".join(f"{p} {x['worst_err_pct']:+.2f} %" for p, x in v["pins"].items())

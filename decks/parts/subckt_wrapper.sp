@@ -1,0 +1,3 @@
+.subckt ${cell} ${ports}
+Xmagic ${conn} ${inner}
+.ends
