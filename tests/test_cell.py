@@ -133,6 +133,10 @@ def test_vmin_scan_brackets_the_finding():
     assert v["vmin_V"] is not None and 0.2 < v["vmin_V"] < 1.6
     assert v["bits_at_vmin"] == {"Y": list(cell("a221oi_1").verilog_table().bits["Y"])}
     assert v["scan"][0]["vdd_V"] == pytest.approx(0.2) and v["scan"][0]["functional"] is False
+    # the finding, checked by another deck: the scan's 0.2 V row gives the truth deck's worst level
+    t = truth.status(cell("a221oi_1"), LOW_V)
+    assert v["scan"][0]["worst_level_pct"] == pytest.approx(t["worst_level_pct"], abs=0.01)
+    assert v["deck"] != t["deck"]
 
 
 @pytest.fixture(scope="module")

@@ -227,15 +227,24 @@ def test_make_cases_each_fault_found(built, tmp_path):
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_clean_sample_passes_qa(corner):
+    """Every committed cell passes the rules that need no bulk results ((b) pin-cap and load range,
+    (c), (t)); the fixed CI sample's cells pass every rule, against their regenerated results."""
     lib = REPO / "samples" / f"recapo_hd__{corner}.lib"
     assert lib.is_file(), f"sample missing: {lib}"
-    p = subprocess.run([sys.executable, "-m", "recapo.liberty.qa", str(lib)], capture_output=True, text=True, cwd=REPO)
-    assert p.returncode == 0, p.stdout + p.stderr
+    measured = set(SAMPLE_CELLS) if corner in (TT, LOW) else set()
+    from recapo.pincap import pin_charge
+    for r in pin_charge.measure_all([(cell(c), corner) for c in measured]):   # cached decks
+        pin_charge.write(r)
+    notes: list[str] = []
+    fs = qa.check(lib, notes=notes, measured=measured)
+    assert not fs, [str(f) for f in fs]
     text = lib.read_text()
     for c in qa.lib_cells(text):
         if not cell(c).functional(corner):
             # rule (c) has no arc to check there: QA says so instead of passing silently
-            assert f"{c}: timing_sense has nothing to check" in p.stdout, p.stdout
+            assert any(f"{c}: timing_sense has nothing to check" in n for n in notes), notes
+        if c not in measured:
+            assert any(f"QA (a) recapo_hd__{corner}.lib {c}: not checked" in n for n in notes), notes
 
 
 def test_committed_a_swapped_rise_fall_fails():

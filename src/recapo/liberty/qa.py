@@ -115,8 +115,17 @@ def _t_p(cname: str, corner_name: str, cache: dict) -> dict:
     return cache[(cname, corner_name)]
 
 
-def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | None = None) -> list[Finding]:
-    """Findings of every rule; `notes` (if given) collects what a rule had nothing to check."""
+class _NoBulk(Exception):
+    pass
+
+
+def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | None = None,
+          measured: set[str] | None = None) -> list[Finding]:
+    """Findings of every rule; `notes` (if given) collects what a rule had nothing to check.
+
+    measured: the cells whose bulk results (pin charge, speed probe) this run has; rule (a) and
+    the transition check of rule (b) run only for them (None: every cell). CI checks every
+    committed cell with the rules that need no bulk results, and all rules on its fixed sample."""
     notes = notes if notes is not None else []
     lib = parse_liberty(Path(lib_path).read_text())
     name = Path(lib_path).name
@@ -130,9 +139,16 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
         templates[_s(t.args[0])] = (len(_index(t, "index_1")), len(_index(t, "index_2")))
     for cg in lib.get_groups("cell"):
         cname = _s(cg.args[0])
+        bulk = measured is None or cname in measured
+        if not bulk:
+            notes.append(f"QA (a) {name} {cname}: not checked in this run (no pin-charge or speed results of it)")
         try:
+            if not bulk:
+                raise _NoBulk
             pc = writer.load_pincap(cname, corner_name, "schematic",
                                     pincap_dir / f"{cname}__{corner_name}__schematic.json" if pincap_dir else None)
+        except _NoBulk:
+            pc = None
         except writer.LibertyError as e:
             pc = None
             out.append(Finding("a", f"{name} {cname}", f"no measured pin capacitances to compare: {e}"))
@@ -201,7 +217,7 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
                         vals = [float(x) for x in tab.get_array("values").ravel()]
                         if len(vals) != len(i1) * len(i2):
                             out.append(Finding("t", tw, f"{len(vals)} values for {len(i1)}x{len(i2)} indices"))
-                        if tname.endswith("transition"):
+                        if tname.endswith("transition") and bulk:
                             tp = _t_p(cname, corner_name, tp_cache)
                             for x in vals:
                                 q = x * time_s / tp["t_p_s"]

@@ -74,6 +74,40 @@ has the cell at the DC steady state of its pre-edge code: no edge follows anothe
 transient. Why: a221oi_1's cell_rise moved by 7 % with how long Y had sat low before the edge
 (floating internal pull-up nodes), so a pulse would leak history into the tables.
 
+## Pin charge (`recapo.pincap.pin_charge`, decks/pin_charge.sp)
+One deck per (cell, corner, netlist) runs every input pin x side state (`c.pin_states`) x input
+edge as its own job. Each job does an op at the post-edge code (the free outputs' target levels),
+then an op at the pre-edge code (their start levels, which also set the held copy's output
+sources), then one `tran` whose initial operating point is the DC steady state of the pre-edge
+code. The pin ramps linearly in Tr (the speed probe's slowest delay50) from t0 = Tr; the run lasts
+2 (Tr + H). A free copy (4 fF on every output) and a held copy (every output an ideal source at
+its pre-edge DC level) sit in the same circuit with their own input sources; both are integrated
+over [t0, max(t0 + Tr, t80)], t80 being when the latest moving free output covers 80 % of its own
+DC swing. gate = held, Miller = free - held (signs kept). Liberty takes the largest free value
+per edge over the states; `capacitance` is the mean of the two. Where the cell is not functional
+a job that moves no output is measured over the ramp alone.
+
+Prediction (`recapo.pincap.predict`): the gate part again, as a line integral of the device fit
+(Cgg, Cgd, Cgb; one RBF fit per device and width, tt 25 C) over the pin's own transistors between
+the held run's window start and end states; bound max(5 %, 0.1 fF) for every pin, state and edge.
+
+## NLDM (`recapo.liberty.nldm`, decks/nldm_table.sp)
+One deck per (cell, corner): every arc x state x input edge x (input transition, load) is its
+own `tran` from DC steady state. The arc's output gets the point's load, other outputs the
+smallest index_2 load. Delay: input threshold to the output's last threshold crossing; transition:
+slew thresholds / slew_derate_from_library. index_1 = round2(f x t_p), f = 0.5, 4 (t_p from the
+speed probe), index_2 = 0.002, 0.02 pF. Every point must start and end within 5 % of its own DC
+swing (the truth run's levels). The table per arc is the max over its states at each point.
+An independent deck (decks/nldm_check.sp, plain .tran/.meas, 5x finer step) re-measures points.
+
+## QA (`recapo.liberty.qa`)
+(a) pin caps equal the measured worst case (print precision); (b) units: pin caps 0.1..100 fF,
+loads 0.1 fF..100 pF, transitions 0.01..100 x the cell's t_p; (c) per output one timing group per
+sense of every (related pin, output) of the truth table, function equal to the table, dont_use and
+no arcs where not functional; (t) index lengths equal the template. In CI, rules (a) and the
+transition check run on the fixed sample only (they need its bulk results); every committed cell
+gets (b) ranges, (c) and (t).
+
 ## Stages and their outputs
 
 | stage (make) | module | results (work/, never committed) | committed report |
