@@ -112,7 +112,7 @@ def test_b_transition_ratio_gate(tmp_path, built, bound):
     c = "sky130_fd_sc_hd__mux2i_2"
     lib = built["libs"][TT].read_text()
     tp = speed.probe(c, TT)["t_p_s"]
-    a, b = qa.cell_span(lib, c)
+    a, b = writer.cell_span(lib, c)
     body = lib[a:b]
     m = re.search(r"rise_transition \(\w+\) \{.*?values \(\"([0-9.eE+-]+),", body, re.S)
     edge = qa.TR_RATIO[bound]
@@ -129,7 +129,7 @@ def test_b_transition_ratio_gate(tmp_path, built, bound):
 
 def _edit(built, tmp_path, name, c, fn):
     text = built["libs"][TT].read_text()
-    a, b = qa.cell_span(text, c)
+    a, b = writer.cell_span(text, c)
     body = fn(text[a:b])
     assert body != text[a:b]
     f = tmp_path / f"{name}.lib"

@@ -242,26 +242,6 @@ SENSE_CELL = "sky130_fd_sc_hd__mux2i_2"
 SENSE_ARC = ("A0", "Y")
 
 
-def cell_span(text: str, cell: str) -> tuple[int, int]:
-    """Start and end offsets of `cell ("<cell>") { ... }` in Liberty text, braces matched."""
-    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-    if not m:
-        raise KeyError(f"no cell {cell}")
-    depth, i = 0, m.end() - 1
-    while i < len(text):
-        ch = text[i]
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-            if depth == 0:
-                return m.start(), i + 1
-        elif ch == '"':
-            i = text.index('"', i + 1)
-        i += 1
-    raise ValueError(f"unbalanced braces in cell {cell}")
-
-
 def lib_cells(text: str) -> list[str]:
     return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.M)
 
@@ -291,7 +271,7 @@ def make_cases(src: Path = SAMPLES, dest: Path = CASES, pincap_dir: Path | None 
     out = []
     text = (src / f"{writer.library_name(SWAP_CORNER)}.lib").read_text()
     cname, pin, diff = swap_pin(text, SWAP_CORNER, pincap_dir)
-    a, b = cell_span(text, cname)
+    a, b = writer.cell_span(text, cname)
     body = text[a:b]
     m = re.search(rf'pin \("{pin}"\) \{{\s*direction : input;\s*capacitance : [^;]+;\s*'
                   r"rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);", body)
@@ -314,7 +294,7 @@ def make_cases(src: Path = SAMPLES, dest: Path = CASES, pincap_dir: Path | None 
                          "capacitive_load_unit (1, pf). */\n" + fF)
     out.append(p)
     # (c): timing_sense of the mux2i_2 A0 -> Y arc negated.
-    a, b = cell_span(text, SENSE_CELL)
+    a, b = writer.cell_span(text, SENSE_CELL)
     body = text[a:b]
     o = re.search(rf'pin \("{SENSE_ARC[1]}"\) \{{\s*direction : output;', body)
     m = re.compile(rf'related_pin : "{SENSE_ARC[0]}";\s*timing_sense : (\w+);').search(body, o.end()) if o else None

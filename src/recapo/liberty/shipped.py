@@ -51,22 +51,11 @@ def figure(cell: str, corner_name: str) -> str:
 def cell_group_text(path: Path, cell: str) -> str:
     """The text of `cell ("<cell>") { ... }` in a Liberty file, braces matched."""
     text = path.read_text()
-    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-    if not m:
-        raise KeyError(f"no cell {cell} in {path}")
-    depth, i = 0, m.end() - 1
-    while i < len(text):
-        ch = text[i]
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-            if depth == 0:
-                return text[m.start():i + 1]
-        elif ch == '"':
-            i = text.index('"', i + 1)
-        i += 1
-    raise ValueError(f"unbalanced braces in cell {cell} of {path}")
+    try:
+        a, b = writer.cell_span(text, cell)
+    except (KeyError, ValueError) as e:
+        raise type(e)(f"{e} in {path}") from None
+    return text[a:b]
 
 
 @functools.lru_cache(maxsize=None)

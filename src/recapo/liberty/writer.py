@@ -303,6 +303,26 @@ def write_fragment(cell: str, corner_name: str, netlist: str = "schematic", pinc
     return out
 
 
+def cell_span(text: str, cell: str) -> tuple[int, int]:
+    """Start and end offsets of `cell ("<cell>") { ... }` in Liberty text, braces matched."""
+    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+    if not m:
+        raise KeyError(f"no cell {cell}")
+    depth, i = 0, m.end() - 1
+    while i < len(text):
+        ch = text[i]
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return m.start(), i + 1
+        elif ch == '"':
+            i = text.index('"', i + 1)
+        i += 1
+    raise ValueError(f"unbalanced braces in cell {cell}")
+
+
 def _frag_cell(text: str, f: Path) -> str:
     m = re.match(r'\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', text)
     if not m:
