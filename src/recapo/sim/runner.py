@@ -255,7 +255,9 @@ def _run_one(deck: Deck) -> dict:
 
 
 def jobs() -> int:
-    return max(1, int(os.environ.get("RECAPO_JOBS", os.cpu_count() or 1)))
+    # the cores this process may use (taskset, cgroups), not the machine's count
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return max(1, int(os.environ.get("RECAPO_JOBS", cores)))
 
 
 def run(deck: Deck) -> dict:
