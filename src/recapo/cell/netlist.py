@@ -62,6 +62,9 @@ class Netlist:
     devices: list[Device]
     caps: list[tuple[str, str, str, float]] = field(default_factory=list)   # (name, n1, n2, fF)
     source: str = "schematic"
+    # instance path from the cell's subckt to its transistors: "xmagic." where the extracted
+    # netlist wraps Magic's subckt behind the kit's port order, else ""
+    inner: str = ""
 
     @property
     def deck_text(self) -> str:
@@ -152,7 +155,7 @@ def load(cell: str, source: str | Path = "schematic") -> Netlist:
         # the extracted file wraps Magic's subckt (renamed <cell>__magic) behind the kit's ports
         inner = parse(text, f"{cell}__magic", str(path), "extracted")
         n = Netlist(cell, subckt_text(text, f"{cell}__magic", str(path)) + n.raw, n.ports, inner.devices,
-                    inner.caps, "extracted")
+                    inner.caps, "extracted", "xmagic.")
     if not n.devices:
         raise KitError(f"{cell} ({path}): subckt has no transistors")
     return n

@@ -90,7 +90,7 @@ def timing_from_probe(p: dict) -> dict:
 def _inner_prefix(c, nl: _netlist.Netlist) -> str:
     """Instance path from the cell's subckt to its transistors' nodes: the extracted netlist may
     wrap Magic's subckt (<cell>__magic) behind the kit's ports."""
-    return "xmagic." if f".subckt {c.name}__magic" in nl.raw else ""
+    return nl.inner
 
 
 def bias_nodes(c, nl: _netlist.Netlist) -> list[tuple[str, str, str]]:
