@@ -19,7 +19,6 @@ benches see the same cell speed:
 """
 from __future__ import annotations
 
-from pathlib import Path
 
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all
 from . import logic, netlist as _netlist

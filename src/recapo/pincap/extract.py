@@ -30,7 +30,7 @@ from .. import atomic
 from ..cell import truth
 from ..cell.model import cell as cell_model
 from ..cell.netlist import Netlist, parse, subckt_text
-from ..kit import REPO, Kit, KitError, check_wl, kit, reports_dir
+from ..kit import Kit, KitError, check_wl, kit, reports_dir
 from ..sim import runner
 
 HERE = Path(__file__).resolve().parent

@@ -58,7 +58,7 @@ from pathlib import Path
 from .. import atomic
 from ..cell import netlist as _netlist
 from ..cell import speed
-from ..kit import REPO, SPINE_CORNERS, corner, reports_dir
+from ..kit import REPO, corner, reports_dir
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
 
 LOAD_F = speed.LOAD_F

@@ -79,7 +79,7 @@ from pathlib import Path
 
 from .. import atomic
 from ..sim import runner
-from ..kit import REPO, bins, check_wl, corner, pdk_root, reports_dir
+from ..kit import bins, check_wl, corner, pdk_root, reports_dir
 from ..liberty.header import header
 
 CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
