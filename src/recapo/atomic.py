@@ -27,8 +27,20 @@ def write_text(path: Path, text: str) -> None:
     _write(path, "w", lambda f: f.write(text))
 
 
-def write_json(path: Path, obj) -> None:
-    write_text(path, json.dumps(obj, indent=1) + "\n")
+def rounded(obj, sig: int):
+    """Floats to `sig` significant digits: a report of a least-squares solve then reads the same on
+    every machine (BLAS thread counts change the last bits of such a solve)."""
+    if isinstance(obj, float):
+        return float(f"{obj:.{sig}g}")
+    if isinstance(obj, dict):
+        return {k: rounded(v, sig) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [rounded(v, sig) for v in obj]
+    return obj
+
+
+def write_json(path: Path, obj, sig: int | None = None) -> None:
+    write_text(path, json.dumps(obj if sig is None else rounded(obj, sig), indent=1) + "\n")
 
 
 def savez(path: Path, arrays: dict) -> None:

@@ -255,7 +255,7 @@ def main(argv: list[str] | None = None) -> int:
                       f"{s['heldout_median_abs_fF']:.6f} fF, {s['worst_ratio_to_bound']:.2f} of bound")
         out["devices"][f"{lut.device}_w{lut.w:g}_l{lut.l:g}"] = dev
     out["pass"] = bool(ok)
-    atomic.write_json(reports_dir() / REPORT.name, out)
+    atomic.write_json(reports_dir() / REPORT.name, out, sig=6)
     if not ok:
         print("cv_fit: held-out error above the bound (source=charge)", file=sys.stderr)
         return 1

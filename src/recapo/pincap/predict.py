@@ -286,7 +286,7 @@ def main(argv=None) -> int:
                                              abs(s[e]["held_F"] - s[e]["pred_F"]) / s[e]["bound_F"]
                                              for s in r["states"] for e in ("rise", "fall")), 3)}
                                      for p, r in q.items()}}
-    atomic.write_json(reports_dir() / REPORT.name, rep)
+    atomic.write_json(reports_dir() / REPORT.name, rep, sig=6)
     for cell, cr in rep["cells"].items():
         for k, v in cr.items():
             worst = ", ".join(f"{p} {x['worst_err_pct']:+.2f} %" for p, x in v["pins"].items())
