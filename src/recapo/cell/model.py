@@ -122,8 +122,13 @@ def selected_cells() -> list[Cell]:
     return [cell(n) for n in selected("RECAPO_CELLS", DEFAULT_CELLS)]
 
 
+def cell(name: "str | Cell") -> Cell:
+    """The cell model of a kit cell: a short or full name, or a Cell (returned as it is)."""
+    return name if isinstance(name, Cell) else _cell(name)
+
+
 @functools.lru_cache(maxsize=None)
-def cell(name: str) -> Cell:
+def _cell(name: str) -> Cell:
     full = name if name.startswith(PREFIX) else PREFIX + name
     c = Cell(full)
     c.ports      # an unknown cell or a port mismatch fails here, not later inside a bench

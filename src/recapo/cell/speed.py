@@ -22,6 +22,7 @@ from __future__ import annotations
 
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all
 from . import logic, netlist as _netlist
+from .model import cell
 
 LOAD_F = 4e-15          # about one small gate input plus local wire (the spine's pin-charge load)
 H0 = 10e-9
@@ -31,11 +32,6 @@ RAMP_DIV = 1000
 STEPS_PER_WINDOW = 500
 SW_FRAC = 0.1
 DONE_FRAC = 0.05
-
-
-def _cell(c):
-    from .model import Cell, cell
-    return c if isinstance(c, Cell) else cell(c)
 
 
 def jobs(c) -> list[dict]:
@@ -50,13 +46,18 @@ def jobs(c) -> list[dict]:
     return out
 
 
+def level_tables(c, js: list[dict]) -> list[dict]:
+    """`compose` rows of the per-job input levels (lo_<pin>: pre-edge, hi_<pin>: post-edge, 0/1)."""
+    return [{"name": f"{t}_{p.lower()}", "values": " ".join(str(j[t][p]) for j in js)}
+            for t in ("lo", "hi") for p in c.inputs]
+
+
 def probe_deck(c, corner_name: str, source="schematic") -> tuple[Deck, list[dict]]:
-    c = _cell(c)
+    c = cell(c)
     js = jobs(c)
     ins = [{"pin": p.lower(), "node": f"in_{p.lower()}"} for p in c.inputs]
     outs = [{"out": o.lower(), "node": f"out_{o.lower()}"} for o in c.outputs]
-    tables = [{"name": f"{t}_{p.lower()}", "values": " ".join(str(j[t][p]) for j in js)}
-              for t in ("lo", "hi") for p in c.inputs]
+    tables = level_tables(c, js)
     d = make_deck(
         f"speed_probe/{c.name}/{corner_name}/{_netlist.source_name(source)}", "speed_probe", corner_name,
         cell=c.name, netlist_name=_netlist.source_name(source), netlist=c.netlist(source).deck_text,
@@ -70,10 +71,10 @@ def probe_deck(c, corner_name: str, source="schematic") -> tuple[Deck, list[dict
         out_init=cards("let", [{"name": f"{v}_{o['out']}", "value": 0} for o in outs
                                for v in ("yf", "yt", "sw", "d", "s")]),
         set_post=cards("speed_level", [dict(i, table="hi") for i in ins]),
-        read_post=cards("speed_read", [dict(o, var="yt") for o in outs]),
+        read_post=cards("out_read", [dict(o, var="yt") for o in outs]),
         set_pre=cards("speed_level", [dict(i, table="lo") for i in ins]),
-        read_pre=cards("speed_read", [dict(o, var="yf") for o in outs]),
-        count_moved=cards("speed_moved", [dict(o, sw_frac=SW_FRAC) for o in outs]),
+        read_pre=cards("out_read", [dict(o, var="yf") for o in outs]),
+        count_moved=cards("out_moved", [dict(o, sw_frac=SW_FRAC) for o in outs]),
         set_edge=cards("speed_edge", ins),
         check_done=cards("speed_done", [dict(o, done_frac=DONE_FRAC) for o in outs]),
         measure=cards("speed_measure", outs),
@@ -117,13 +118,13 @@ def parse(c, deck: Deck, res: dict, js: list[dict], corner_name: str, source) ->
 
 def probe_all(pairs, source="schematic") -> dict:
     """{(cell name, corner): probe} for many (cell, corner) pairs, their decks run in parallel."""
-    built = [(_cell(c), k, *probe_deck(c, k, source)) for c, k in pairs]
+    built = [(cell(c), k, *probe_deck(c, k, source)) for c, k in pairs]
     results = run_all([b[2] for b in built])
     return {(c.name, k): parse(c, d, r, js, k, source) for (c, k, d, js), r in zip(built, results)}
 
 
 def probe(c, corner_name: str, source="schematic") -> dict:
-    c = _cell(c)
+    c = cell(c)
     return probe_all([(c, corner_name)], source)[(c.name, corner_name)]
 
 

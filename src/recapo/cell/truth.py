@@ -28,6 +28,7 @@ from ..kit import REPO, SPINE_CORNERS, KitError, corner
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
 from . import logic
 from . import netlist as _netlist
+from .model import cell
 
 LOW, HIGH = 0.2, 0.8   # fraction of Vdd: outside [LOW, HIGH] is a logic level
 REPORT = REPO / "reports" / "truth.json"
@@ -38,11 +39,6 @@ VMIN_CONDITIONS = ("tt_025C", "ss_100C", "ff_n40C")
 
 class NotFunctional(SimError):
     """The run is complete but some output is no logic level: a finding about the cell."""
-
-
-def _cell(c):
-    from .model import Cell, cell
-    return c if isinstance(c, Cell) else cell(c)
 
 
 def _label(out: str) -> str:
@@ -64,7 +60,7 @@ def _deck_params(c, source) -> dict:
 
 
 def truth_deck(c, corner_name: str, source="schematic") -> Deck:
-    c = _cell(c)
+    c = cell(c)
     return make_deck(f"truth_table/{c.name}/{corner_name}/{_netlist.source_name(source)}", "truth_table",
                      corner_name, **_deck_params(c, source))
 
@@ -112,7 +108,7 @@ def cross_check(c, deck: Deck, bits: dict[str, list[int]]) -> None:
 
 
 def result_path(c, corner_name: str, source="schematic") -> Path:
-    c = _cell(c)
+    c = cell(c)
     return work_dir() / "results" / "truth" / f"{c.name}__{corner_name}__{_netlist.source_name(source)}.json"
 
 
@@ -121,7 +117,7 @@ def compute(c, corners=tuple(SPINE_CORNERS), source="schematic") -> dict[str, di
     "functional": false and its levels (a finding, not raised here). A failed run, a table that
     differs from the Verilog or from another functional corner's, is an error naming its deck;
     the corners that passed are still written."""
-    c = _cell(c)
+    c = cell(c)
     decks = [truth_deck(c, k, source) for k in corners]
     results = run_all(decks)
     out, errors = {}, {}
@@ -178,7 +174,7 @@ def compute(c, corners=tuple(SPINE_CORNERS), source="schematic") -> dict[str, di
 def status(c, corner_name: str = "tt_025C_1v80", source="schematic") -> dict:
     """The record of one corner, functional or not ("functional": bool); a failed run raises.
     The stored record is used if it belongs to today's deck, else the (cached) deck is rerun."""
-    c = _cell(c)
+    c = cell(c)
     p = result_path(c, corner_name, source)
     if p.is_file():
         r = json.loads(p.read_text())
@@ -189,7 +185,7 @@ def status(c, corner_name: str = "tt_025C_1v80", source="schematic") -> dict:
 
 def load(c, corner_name: str = "tt_025C_1v80", source="schematic") -> dict:
     """The table of a functional corner; NotFunctional (naming the deck) where the cell has none."""
-    c = _cell(c)
+    c = cell(c)
     r = status(c, corner_name, source)
     if not r["functional"]:
         raise NotFunctional(truth_deck(c, corner_name, source), r["finding"])
@@ -201,7 +197,7 @@ def load(c, corner_name: str = "tt_025C_1v80", source="schematic") -> dict:
 def vmin_deck(c, condition: str, source="schematic", start: float = VMIN_START,
               stop: float = VMIN_STOP, step: float = VMIN_STEP) -> Deck:
     """condition: process and temperature as in a corner name, e.g. tt_025C."""
-    c = _cell(c)
+    c = cell(c)
     nsteps = int(round((stop - start) / step))
     if abs(start + nsteps * step - stop) > 1e-9 or nsteps < 1:
         raise ValueError(f"Vmin grid {start}..{stop} V is not a whole number of {step} V steps")
@@ -236,7 +232,7 @@ def vmin(c, conditions=VMIN_CONDITIONS, source="schematic") -> dict:
     """Vmin per process/temperature: the lowest grid supply from which every grid supply up to the
     top classifies every code; None (a finding) if the top of the grid does not. The grid's tables
     must agree with each other where they classify (one function at every functional supply)."""
-    c = _cell(c)
+    c = cell(c)
     decks = [vmin_deck(c, k, source) for k in conditions]
     results = run_all(decks)
     out = {}

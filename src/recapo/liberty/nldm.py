@@ -59,11 +59,6 @@ def round2(x: float) -> float:
     return float(f"{round(x / 10 ** e) * 10 ** e:.3g}")
 
 
-def _c(c):
-    from ..cell.model import Cell
-    return c if isinstance(c, Cell) else _cell(c)
-
-
 def rows(c) -> list[dict]:
     """(arc, state, input edge) in arc order, state order, rise before fall: the deck's rows."""
     out = []
@@ -96,7 +91,7 @@ def axes(probe: dict, h: Header) -> dict:
 
 
 def nldm_deck(c, corner_name: str, probe: dict, source="schematic") -> tuple[Deck, list[dict], dict]:
-    c = _c(c)
+    c = _cell(c)
     h = header()
     vdd = corner(corner_name).vdd
     rs = rows(c)
@@ -167,7 +162,7 @@ def check_swing(deck: Deck, res: dict, rs: list[dict], n_pts: int, st: dict) -> 
 
 
 def result_path(c, corner_name: str, source="schematic") -> Path:
-    return work_dir() / "results" / "nldm" / f"{_c(c).name}__{corner_name}__{_netlist.source_name(source)}.json"
+    return work_dir() / "results" / "nldm" / f"{_cell(c).name}__{corner_name}__{_netlist.source_name(source)}.json"
 
 
 def _grid(vals, n1, n2):
@@ -188,7 +183,7 @@ def spread(lo, hi) -> float | None:
 def compute_all(pairs, source="schematic", probes: dict | None = None) -> dict:
     """{(cell name, corner): result} for functional (cell, corner) pairs, their decks run in
     parallel (RECAPO_JOBS); a not-functional pair raises NotFunctional naming its truth deck."""
-    cs = [(_c(c), k) for c, k in pairs]
+    cs = [(_cell(c), k) for c, k in pairs]
     for c, k in cs:
         st = c.status(k, source)
         if not st["functional"]:
@@ -203,7 +198,7 @@ def compute_all(pairs, source="schematic", probes: dict | None = None) -> dict:
 
 def compute(c, corner_name: str, source="schematic", probe: dict | None = None) -> dict:
     """Tables of every arc at one corner; NotFunctional where the truth run finds no logic levels."""
-    c = _c(c)
+    c = _cell(c)
     probes = None if probe is None else {(c.name, corner_name): probe}
     return compute_all([(c, corner_name)], source, probes)[(c.name, corner_name)]
 
@@ -255,7 +250,7 @@ def parse(c, corner_name: str, source, probe: dict, d: Deck, rs: list[dict], ax:
 
 def load(c, corner_name: str, source="schematic") -> dict:
     """The stored result if it belongs to today's deck (same probe, same netlist), else computed."""
-    c = _c(c)
+    c = _cell(c)
     p = result_path(c, corner_name, source)
     if p.is_file():
         r = json.loads(p.read_text())
@@ -285,7 +280,7 @@ def write_report(cells=None, corners=None, source="schematic") -> dict:
            "rule": "Liberty value per point = max over the arc's side states; min and max shown here",
            "cells": {}}
     for c in cells or selected_cells():
-        c = _c(c)
+        c = _cell(c)
         for k in corners or selected_corners():
             p = result_path(c, k, source)
             if p.is_file() and "n_tran" in json.loads(p.read_text()):    # (older layouts are stale)
@@ -299,11 +294,11 @@ def write_report(cells=None, corners=None, source="schematic") -> dict:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_", "sf_", "fs_"))]
-    cells = [_c(a) for a in named] or selected_cells()
+    cells = [_cell(a) for a in named] or selected_cells()
     corners = [a for a in argv if a not in named] or selected_corners()
     pairs = []
     for n in cells:
-        c = _c(n)
+        c = _cell(n)
         for k in corners:
             if c.functional(k):
                 pairs.append((c, k))
@@ -316,7 +311,7 @@ def main(argv=None) -> int:
         return 1
     for (name, k), r in res.items():
         s = summary(r)
-        print(f"{_c(name).short:9s} {k} [{r['deck']}] {r['n_tran']} tran; t_p {r['probe']['t_p_s']:.3g} s "
+        print(f"{_cell(name).short:9s} {k} [{r['deck']}] {r['n_tran']} tran; t_p {r['probe']['t_p_s']:.3g} s "
               f"[{r['probe']['deck']}]; index_1 {r['index_1']} {r['units']['time']}")
         for an, a in s["arcs"].items():
             print(f"    {an:24s} " + "  ".join(

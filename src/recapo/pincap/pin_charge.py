@@ -58,6 +58,7 @@ from pathlib import Path
 from .. import atomic
 from ..cell import netlist as _netlist
 from ..cell import speed
+from ..cell.model import cell
 from ..kit import REPO, corner, reports_dir
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
 
@@ -71,11 +72,6 @@ REPORT = REPO / "reports" / "pincap.json"
 fF = 1e15
 
 
-def _cell(c):
-    from ..cell.model import Cell, cell
-    return c if isinstance(c, Cell) else cell(c)
-
-
 # --- time scale --------------------------------------------------------------------------------
 
 def timing_from_probe(p: dict) -> dict:
@@ -87,15 +83,9 @@ def timing_from_probe(p: dict) -> dict:
 
 # --- deck --------------------------------------------------------------------------------------
 
-def _inner_prefix(c, nl: _netlist.Netlist) -> str:
-    """Instance path from the cell's subckt to its transistors' nodes: the extracted netlist may
-    wrap Magic's subckt (<cell>__magic) behind the kit's ports."""
-    return nl.inner
-
-
 def bias_nodes(c, nl: _netlist.Netlist) -> list[tuple[str, str, str]]:
     """(key, free-copy vector, held-copy vector) of every output and internal node."""
-    pre = _inner_prefix(c, nl)
+    pre = nl.inner          # "xmagic." inside a wrapped extracted netlist
     out = [(o, f"nfo_{o.lower()}", f"nho_{o.lower()}") for o in c.outputs]
     out += [(n, f"xf.{pre}{n}".lower(), f"xh.{pre}{n}".lower()) for n in nl.internal_nodes()]
     return out
@@ -108,16 +98,14 @@ def _label(key: str) -> str:
 def pin_charge_deck(c, corner_name: str, source="schematic", timing: dict | None = None) -> tuple[Deck, list[dict]]:
     """The one pin-charge deck of (cell, corner, netlist) and its jobs. timing: {"tr_s",
     "phase_s"} (default: from the speed probe of the same cell, corner and netlist)."""
-    c = _cell(c)
+    c = cell(c)
     timing = timing or timing_from_probe(speed.probe(c, corner_name, source))
     nl = c.netlist(source)
     js = speed.jobs(c)
     tr, phase = timing["tr_s"], timing["phase_s"]
     ins = [p.lower() for p in c.inputs]
     outs = [o.lower() for o in c.outputs]
-    tables = [{"name": f"{t}_{p.lower()}", "values": " ".join(str(j[t][p]) for j in js)}
-              for t in ("lo", "hi") for p in c.inputs]
-    tables += [{"name": f"sel_{p.lower()}", "values": " ".join(str(int(j["pin"] == p)) for j in js)}
+    tables = speed.level_tables(c, js) + [{"name": f"sel_{p.lower()}", "values": " ".join(str(int(j["pin"] == p)) for j in js)}
                for p in c.inputs]
     nodes = bias_nodes(c, nl)
     bias = [{"path": path, "label": f"b{copy}_{_label(k)}"} for k, fp, hp in nodes
@@ -137,11 +125,11 @@ def pin_charge_deck(c, corner_name: str, source="schematic", timing: dict | None
         job_tables=cards("compose", tables),
         out_init=cards("let", [{"name": f"{v}_{o}", "value": 0} for o in outs for v in ("yf", "yt", "sw")]),
         set_post=cards("pincap_level", [{"pin": p, "table": "hi"} for p in ins]),
-        read_post=cards("pincap_read", [{"out": o, "var": "yt"} for o in outs]),
+        read_post=cards("out_read", [{"out": o, "var": "yt", "node": f"nfo_{o}"} for o in outs]),
         set_pre=cards("pincap_level", [{"pin": p, "table": "lo"} for p in ins]),
-        read_pre=cards("pincap_read", [{"out": o, "var": "yf"} for o in outs]),
+        read_pre=cards("out_read", [{"out": o, "var": "yf", "node": f"nfo_{o}"} for o in outs]),
         hold_outputs=cards("pincap_hold", [{"out": o} for o in outs]),
-        count_moved=cards("pincap_moved", [{"out": o, "sw_frac": SW_FRAC} for o in outs]),
+        count_moved=cards("out_moved", [{"out": o, "sw_frac": SW_FRAC} for o in outs]),
         set_edge=cards("pincap_edge", [{"pin": p} for p in ins]),
         window=cards("pincap_window", [{"out": o, "t80_frac": T80, "done_frac": DONE_FRAC} for o in outs]),
         select_pin=cards("pincap_select", [{"pin": p} for p in ins]),
@@ -153,7 +141,7 @@ def pin_charge_deck(c, corner_name: str, source="schematic", timing: dict | None
 # --- result ------------------------------------------------------------------------------------
 
 def parse(c, deck: Deck, res: dict, js: list[dict], corner_name: str, source, timing: dict) -> dict:
-    c = _cell(c)
+    c = cell(c)
     m = res["meas"]
     n = len(js)
     if [int(round(x)) for x in m["job"]] != list(range(n)):
@@ -197,7 +185,7 @@ def parse(c, deck: Deck, res: dict, js: list[dict], corner_name: str, source, ti
 def measure_all(pairs, source="schematic", timing: dict | None = None) -> list[dict]:
     """Results for many (cell, corner) pairs: the probes in one run_all, then every pin-charge
     deck in one run_all. timing: one {"tr_s", "phase_s"} for every pair instead of the probe."""
-    pairs = [(_cell(c), k) for c, k in pairs]
+    pairs = [(cell(c), k) for c, k in pairs]
     if timing is None:
         probes = speed.probe_all(pairs, source)
         tims = [timing_from_probe(probes[(c.name, k)]) for c, k in pairs]
@@ -213,7 +201,7 @@ def measure(c, corner_name: str = "tt_025C_1v80", source="schematic", timing: di
 
 
 def result_path(c, corner_name: str, netlist: str = "schematic") -> Path:
-    return work_dir() / "results" / "pincap" / f"{_cell(c).name}__{corner_name}__{netlist}.json"
+    return work_dir() / "results" / "pincap" / f"{cell(c).name}__{corner_name}__{netlist}.json"
 
 
 def write(res: dict) -> Path:
@@ -231,7 +219,7 @@ def load(c, corner_name: str, netlist: str = "schematic") -> dict:
 
 def ensure(c, corner_name: str, source="schematic") -> dict:
     """The stored result if it belongs to today's deck (same netlist, probe and bench), else a run."""
-    c = _cell(c)
+    c = cell(c)
     p = result_path(c, corner_name, _netlist.source_name(source))
     if p.is_file():
         r = json.loads(p.read_text())
@@ -282,7 +270,7 @@ def main(argv=None) -> int:
     ext = [c for c in cells if c.name in EXTRACTED_CELLS] if EXTRACTED_CORNER in a.corners else []
     for c in ext:
         if not _netlist.extracted_path(c.name).is_file():
-            extract_cell(c.name)
+            extractcell(c.name)
     if ext:
         results += measure_all([(c, EXTRACTED_CORNER) for c in ext], "extracted")
     for r in results:

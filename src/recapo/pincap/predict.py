@@ -51,7 +51,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import atomic
-from ..cell.model import POWER
+from ..cell.model import POWER, cell as cell_model, selected_cells
 from ..device import cv_lut
 from ..kit import REPO, corner, reports_dir
 from . import pin_charge
@@ -187,7 +187,7 @@ def predict_result(meas: dict, devices) -> dict:
 def predict(c, corner_name: str, netlist: str = "schematic") -> dict:
     """Prediction for every pin, state and edge of the stored (or freshly run) pin-charge result
     of (cell, corner, netlist), with the kit schematic's devices (the design intent)."""
-    c = pin_charge._cell(c)
+    c = cell_model(c)
     meas = pin_charge.ensure(c, corner_name, netlist)
     return {"meas": meas, "pins": predict_result(meas, c.netlist("schematic").devices)}
 
@@ -198,7 +198,7 @@ def qa_fit_bound(source_path, corner_name: str = "tt_025C_1v80", cell: str = QA_
     The bench runs on the given netlist; the bound is the design's prediction (schematic devices at
     the schematic's held-run bias) +- max(5 %, 0.1 fF). A pin is flagged if its held (gate)
     capacitance lies outside it in any side state or edge."""
-    c = pin_charge._cell(cell)
+    c = cell_model(cell)
     ref = predict(c, corner_name)
     got = pin_charge.measure(c, corner_name, Path(source_path))
     out = {}
@@ -232,8 +232,7 @@ def _fit_stats(devices) -> list[dict]:
 
 
 def report(cells=None, corners=CORNERS) -> dict:
-    from ..cell.model import DEFAULT_CELLS
-    cells = [pin_charge._cell(x) for x in (cells or DEFAULT_CELLS)]
+    cells = [cell_model(x) for x in cells] if cells else selected_cells()
     rep = {"units": {"C": "fF", "err": "fF and % of held"},
            "bound": f"gate part: |pred - held| <= max({BOUND_REL * 100:g} %, {BOUND_ABS * fF:g} fF), "
                     "every pin, side state and edge",

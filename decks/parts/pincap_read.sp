@@ -1,1 +1,0 @@
-  let ${var}_${out} = v(nfo_${out})
