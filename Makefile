@@ -18,11 +18,11 @@ export TMPDIR := /tmp
 export RECAPO_CELLS ?= $(CELLS)
 export RECAPO_CORNERS ?= $(CORNERS)
 
-.PHONY: all setup device ratio extract cells pincap predict nldm frags liberty signoff report test clean
+.PHONY: all setup device ratio extract cells pincap predict nldm steps frags liberty signoff verify path report test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: setup device ratio extract cells pincap predict nldm liberty signoff report
+all: setup device ratio extract cells pincap predict nldm steps liberty signoff verify path report
 
 setup: $(VENV)/ok
 
@@ -55,8 +55,14 @@ pincap: cells extract
 predict: device pincap
 	$(PY) -m recapo.pincap.predict
 
-nldm: cells
+# NLDM: the drive ladder sets the axes and limits (docs/NLDM.md), then one deck per cell, corner
+# and related pin; `steps` re-runs every table with the time step and reltol halved.
+nldm: cells pincap
+	$(PY) -m recapo.liberty.drive
 	$(PY) -m recapo.liberty.nldm
+
+steps: nldm
+	$(PY) -m recapo.liberty.nldm --steps
 
 # One fragment per (cell, corner) in work/frag/<corner>/, merged per corner into samples/.
 frags: pincap nldm
@@ -70,7 +76,16 @@ liberty: frags
 
 signoff: liberty
 	$(PY) -m recapo.liberty.shipped
+	$(PY) -m recapo.liberty.shipped_tables
 	$(PY) -m recapo.liberty.qa $(SAMPLES)
+
+# Independent simulation of every arc and state at points the tables never saw (reports/verify.json).
+verify: liberty
+	$(PY) -m recapo.liberty.verify $(SAMPLES)
+
+# OpenSTA (sample, SDC, SPEF wires) against ngspice on a >= 6-stage chain per corner; SDF round trip.
+path: liberty
+	$(PY) -m recapo.liberty.path_timing
 
 report: signoff predict ratio device
 	$(PY) -m recapo.report

@@ -15,5 +15,5 @@ Xdut ${ports} ${cell}
 .tran ${tmax} ${tstop} 0 ${tmax}
 .meas tran dly trig v(${arc_node}) val=${vin} ${in_dir}=1 targ v(${out_node}) val=${vout} ${out_dir}=1
 .meas tran slew trig v(${out_node}) val=${vfrom} ${out_dir}=1 targ v(${out_node}) val=${vto} ${out_dir}=1
-.meas tran y_end find v(${out_node}) at=${tstop}
+.meas tran y_end find v(${out_node}) at=${tend}
 .end

@@ -11,11 +11,15 @@
 *   ny0  output at t0 (pre-edge level), ny1 output at the end (swing completion check)
 * Row tables (compose, one value per row): lv0_<pin>/lv1_<pin> input levels before/after the
 * edge, si_<pin>/so_<out> selectors of the arc's input and output, vin/vout/vlo/vhi threshold
-* voltages, rs ramp scale (0..100 % time per library transition). tmax is the largest time step.
+* voltages, rs ramp scale (0..100 % time per library transition). Time scales from the drive ladder
+* (recapo.liberty.drive), per row and load q = k x ${ncl} + il: slow[q] = |delay| + transition,
+* fast[q] = transition, both at the fastest input edge. The largest time step is
+* max(fast[q], ${ramp_share} x ramp) / ${step_div}; the quiet time before the ramp ${t0_steps} steps; the
+* window after the ramp ${settle} x slow[q], rounded up to whole steps.
 *@meas nd ns ny0 ny1
 .lib ${model_lib} ${process}
 .temp ${temp}
-.option nomod
+.option nomod reltol=${reltol}
 ${netlist}
 Vpwr vdd 0 ${vdd}
 ${input_sources}
@@ -25,9 +29,11 @@ ${load_caps}
 ${row_tables}
 compose tr values ${transitions}
 compose cl values ${loads}
-compose settle values ${settles}
-let t0 = ${t0}
-let tmax = ${tmax}
+compose slow values ${slow}
+compose fast values ${fast}
+let t0 = 0
+let tmax = 0
+let q = 0
 let cmin = ${cmin}
 let k = 0
 let ir = 0
@@ -52,9 +58,18 @@ while k < ${nrows}
   while ir < ${ntr}
     let il = 0
     while il < ${ncl}
+      let q = k * ${ncl} + il
       let ramp = const.tr[ir] * const.rs[k]
+      let tmax = const.fast[q] / ${step_div}
+      if ${ramp_share} * ramp / ${step_div} > tmax
+        let tmax = ${ramp_share} * ramp / ${step_div}
+      end
+      let t0 = ${t0_steps} * tmax
       let t1 = t0 + ramp
-      let tstop = t1 + const.settle[il]
+      let tstop = t1 + ${settle} * const.slow[q]
+*     a whole number of largest steps after the ramp: an end a sliver past the last step stopped
+*     one tran with 'timestep too small' at its final time (a221oi_1 ff, measured)
+      let tstop = t1 + ceil((tstop - t1) / tmax) * tmax
       let tend = tstop - 2 * tmax
 ${set_inputs}
 ${set_loads}

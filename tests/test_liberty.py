@@ -17,7 +17,7 @@ from recapo import unmet
 from recapo.cell import truth
 from recapo.cell.model import cell
 from recapo.kit import corner
-from recapo.liberty import header as lh, nldm, shipped, writer
+from recapo.liberty import drive, header as lh, nldm, shipped, writer
 from recapo.sim.runner import Deck, SimError, cards, make_deck, run
 
 REPO = Path(__file__).resolve().parents[1]
@@ -66,12 +66,17 @@ def tables():
 def test_nldm_every_arc_and_state(tables, name):
     c = cell(name)
     r = tables[(c.name, TT)]
+    n1, n2 = drive.N_INDEX_1, drive.N_INDEX_2
     assert re.fullmatch(r"[0-9a-f]{12}", r["deck"]) and re.fullmatch(r"[0-9a-f]{12}", r["probe"]["deck"])
-    assert r["index_2"] == list(nldm.LOADS_PF)
-    tp_ns = r["probe"]["t_p_s"] / 1e-9
-    assert r["index_1"] == [nldm.round2(f * tp_ns) for f in nldm.SLEW_FACTORS]
-    # one deck per (cell, corner): every arc x state x input edge x (transition, load) is a tran in it
-    assert r["n_tran"] == sum(len(a.states) for a in c.arcs()) * 2 * 4
+    # the axes follow the drive rule (docs/NLDM.md): fastest edge .. max_transition, c_min .. max_capacitance
+    dr = r["drive"]
+    assert r["index_1"] == drive.spread(dr["fastest_edge"]["value"], dr["max_transition"]["value"], n1, drive.SPREAD_1)
+    assert r["index_2"] == drive.geometric(dr["c_min"]["value"], max(dr["max_capacitance"].values()), n2)
+    assert r["index_1"][-1] == 1.5 and 0.005 < r["index_1"][0] < 0.03          # ns at tt 1.8 V
+    assert 0.001 < r["index_2"][0] < 0.005 and 0.02 < r["index_2"][-1] < 0.5   # pF
+    # one deck per related pin: every arc x state x input edge x (transition, load) is a tran in one of them
+    assert sorted(r["decks"]) == sorted(c.inputs)
+    assert r["n_tran"] == sum(len(a.states) for a in c.arcs()) * 2 * n1 * n2
     assert sorted(r["arcs"]) == sorted(a.name for a in c.arcs())
     for a in c.arcs():
         rec = r["arcs"][a.name]
@@ -79,19 +84,26 @@ def test_nldm_every_arc_and_state(tables, name):
         assert rec["states"] == [dict(s) for s in a.states] and len(rec["per_state"]) == len(a.states)
         for t in nldm.TABLES:
             v = rec[t]
-            assert len(v) == 2 and all(len(row) == 2 for row in v)
-            for i in range(2):
-                for j in range(2):
+            assert len(v) == n1 and all(len(row) == n2 for row in v)
+            for i in range(n1):
+                for j in range(n2):
                     per = [s[t][i][j] for s in rec["per_state"]]
                     # the unconditional value is the worst state's; the minimum is kept beside it
                     assert v[i][j] == max(per) and rec[f"{t}_min"][i][j] == min(per)
                     assert per[rec[f"{t}_worst_state"][i][j]] == v[i][j]
-                    # Bounds at 1.8 V on 2-20 fF: 5 ps .. 5 ns. A delay may be negative when the
-                    # input ramp is much slower than the output, never by more than the ramp.
-                    lo = -r["index_1"][i] if t.startswith("cell_") else 0.005
+                    # Bounds at 1.8 V: 2 ps .. 5 ns. A delay may be negative when the input ramp
+                    # is much slower than the output, never by more than the ramp.
+                    lo = -r["index_1"][i] if t.startswith("cell_") else 0.002
                     assert lo < v[i][j] < 5.0, (a.name, t, v)
             # More load, slower output (each row over index_2)
-            assert all(row[1] > row[0] for row in v), (a.name, t, v)
+            assert all(x < y for row in v for x, y in zip(row, row[1:])), (a.name, t, v)
+        # the heaviest load sits at max_capacitance: the slowest transition of the output at the
+        # fastest input reaches max_transition there (linear interpolation on a 4x ladder: 3 %)
+    for o in c.outputs:
+        worst = max(r["arcs"][a.name][f"{e}_transition"][0][-1] for a in c.arcs() if a.pin == o
+                    for e in ("rise", "fall"))
+        if r["drive"]["max_capacitance"][o] == r["index_2"][-1]:
+            assert worst == pytest.approx(dr["max_transition"]["value"], rel=0.03), (o, worst)
 
 
 def test_nldm_non_unate_pin_has_both_senses(tables):
@@ -109,7 +121,8 @@ def test_nldm_side_states_differ_and_worst_is_kept(tables):
     c1 = rep["arcs"]["C1->Y:negative_unate"]
     assert c1["n_states"] == 9
     assert c1["cell_rise"]["spread_max_over_min"] > 1.5
-    assert c1["cell_rise"]["max"][0][0] > 1.5 * c1["cell_rise"]["min"][0][0]
+    a = tables[("sky130_fd_sc_hd__a221oi_1", TT)]["arcs"]["C1->Y:negative_unate"]
+    assert a["cell_rise"][0][0] > 1.5 * a["cell_rise_min"][0][0]
 
 
 def test_nldm_not_functional_raises():
@@ -141,7 +154,7 @@ def _check_point(c, corner_name, rec, k_state, in_edge, i, j, r):
                   loads=cards("nldm_load", [{"name": f"l_{o.lower()}", "node": f"out_{o.lower()}",
                                              "value": (r["index_2"][j] if o == rec["pin"] else r["index_2"][0]) * 1e-12}
                                             for o in c.outputs]),
-                  tmax=ramp / 50, tstop=tp + ramp + 100 * tp, out_node=f"out_{rec['pin'].lower()}",
+                  tmax=ramp / 50, tstop=tp + ramp + 100 * tp, tend=tp + ramp + 99 * tp, out_node=f"out_{rec['pin'].lower()}",
                   vin=vdd * pct[f"input_threshold_pct_{in_edge}"] / 100, in_dir=in_edge,
                   vout=vdd * pct[f"output_threshold_pct_{out_edge}"] / 100, out_dir=out_edge,
                   vfrom=lo_v if out_edge == "rise" else hi_v, vto=hi_v if out_edge == "rise" else lo_v)
@@ -150,7 +163,8 @@ def _check_point(c, corner_name, rec, k_state, in_edge, i, j, r):
 
 
 @pytest.mark.parametrize("arc,in_edge,i,j", [("C1->Y:negative_unate", "fall", 0, 0),
-                                             ("C1->Y:negative_unate", "rise", 1, 1)])
+                                             ("C1->Y:negative_unate", "rise", 5, 6),
+                                             ("C1->Y:negative_unate", "fall", 11, 9)])
 def test_nldm_point_independent_deck(tables, arc, in_edge, i, j):
     """The worst state's table point against a plain .tran/.meas deck at 5x finer time steps:
     delay and transition within 1 %."""
@@ -165,6 +179,9 @@ def test_nldm_point_independent_deck(tables, arc, in_edge, i, j):
     assert slew == pytest.approx(rec["per_state"][k][f"{out_edge}_transition"][i][j], rel=0.01)
 
 
+NPTS = 4     # points per row of a synthetic result (the swing check does not care how many)
+
+
 def _synthetic(c, corner_name, frac_start=0.0, frac_end=0.0, row=0):
     """A perfect result for every point of a cell's deck (the truth run's DC levels), with one
     point moved by the given fractions of its swing at the start and at the end."""
@@ -173,7 +190,7 @@ def _synthetic(c, corner_name, frac_start=0.0, frac_end=0.0, row=0):
     m = {k: [] for k in ("nd", "ns", "ny0", "ny1")}
     for n, r in enumerate(rs):
         y0, y1 = nldm.dc_levels(st, r)
-        for p in range(4):
+        for p in range(NPTS):
             m["nd"].append(1e-10)
             m["ns"].append(1e-10)
             hit = n == row and p == 0
@@ -229,6 +246,7 @@ def test_fragment_and_merge_tt(tmp_path, tables):
             assert b.index("capacitance :") < b.index("rise_capacitance") < b.index("fall_capacitance")
     lib = parse_liberty(text)
     assert str(lib.args[0]).strip('"') == "recapo_hd__tt_025C_1v80"
+    assert float(lib["default_max_transition"]) == 1.5
     rep = json.loads((tmp_path / "rep.json").read_text())
     for cg in lib.get_groups("cell"):
         c = cell(str(cg.args[0]).strip('"'))
@@ -240,8 +258,12 @@ def test_fragment_and_merge_tt(tmp_path, tables):
                 assert float(pins[p][a]) == pytest.approx(hm[p][a] / 1e-12, rel=1e-5)
         st = c.status(TT)
         r = tables[(c.name, TT)]
+        for p in c.inputs:
+            assert float(pins[p]["max_transition"]) == r["drive"]["max_transition"]["value"]
         for o in c.outputs:
             assert str(pins[o]["function"]).strip('"') == st["function"][o]
+            assert float(pins[o]["max_transition"]) == r["drive"]["max_transition"]["value"]
+            assert float(pins[o]["max_capacitance"]) == pytest.approx(r["drive"]["max_capacitance"][o], rel=1e-6)
             groups = pins[o].get_groups("timing")
             want = [a for a in c.arcs() if a.pin == o]
             assert [(str(g["related_pin"]).strip('"'), str(g["timing_sense"])) for g in groups] == \
@@ -388,3 +410,32 @@ def test_shipped_median_error(name):
     r = shipped.compare(name, TT)
     unmet.check(shipped.figure(name, TT), r["met"],
                 f"median |error| {r['median_abs_error_pct']} % over {r['n']} values [pincap {r['pincap_deck']}]")
+
+
+# --- step and tolerance study -------------------------------------------------------------------
+
+def test_step_study_mux2i_2():
+    """Halving the largest time step and reltol moves no table value of mux2i_2 at tt by more than
+    STEP_BOUND_PCT (the full set: make steps, reports/nldm_steps.json)."""
+    rep = nldm.step_study([("mux2i_2", TT)])
+    r = rep["cells"]["sky130_fd_sc_hd__mux2i_2"][TT]
+    assert r["deck"] != r["fine_deck"]
+    for t, x in r["tables"].items():
+        assert x["n"] == sum(len(a.states) for a in cell("mux2i_2").arcs()) * drive.N_INDEX_1 * drive.N_INDEX_2
+        assert x["max_change_pct"] <= nldm.STEP_BOUND_PCT, (t, x)
+
+
+def _one_value_result(t: str, v: float) -> dict:
+    return {"arcs": {"X": {"states": [{}], "per_state": [{k: [[v if k == t else 1.0]] for k in nldm.TABLES}]}}}
+
+
+@pytest.mark.parametrize("t", nldm.TABLES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_change_gate(t, sign):
+    """The study's figure is the change in % of the fine value: just past the bound fails, just
+    inside passes, for each table kind and either direction."""
+    b = nldm.STEP_BOUND_PCT / 100
+    for frac, ok in ((b * 0.999, True), (b * 1.001, False)):
+        base = _one_value_result(t, 1.0 + sign * frac)
+        got = nldm.step_change(base, _one_value_result(t, 1.0))[t]["max_change_pct"]
+        assert (got <= nldm.STEP_BOUND_PCT) is ok, (frac, got)

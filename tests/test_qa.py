@@ -198,7 +198,9 @@ def test_c_function_claimed_where_not_functional_fails(built, tmp_path):
 
 def test_t_template_length_mismatch_fails(built, tmp_path):
     clean = built["libs"][TT].read_text()
-    bad = clean.replace('index_1 ("1, 2");', 'index_1 ("1, 2, 3");', 1)
+    n1 = writer.TABLE_LEN[0]
+    tmpl = 'index_1 ("' + ", ".join(str(k + 1) for k in range(n1)) + '");'
+    bad = clean.replace(tmpl, tmpl.replace(f'{n1}");', f'{n1}, {n1 + 1}");'), 1)
     assert bad != clean
     f = tmp_path / "t.lib"
     f.write_text(bad)

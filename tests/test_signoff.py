@@ -186,12 +186,66 @@ def test_sta_spec_check_catches_a_drift(delta, ok):
     assert (written == pytest.approx(spec["input_transition"], rel=1e-12)) is ok
 
 
-def test_samples_carry_no_limits_yet():
-    """sta/spec.json states that no max_transition / max_capacitance is written yet: the samples
-    must agree (the limits come with the measured 7x7 tables)."""
+def _limits_of(text: str) -> dict:
+    """default_max_transition and, per functional cell, every pin's max_transition and each output's
+    max_capacitance, read with liberty-parser."""
+    lib = parse_liberty(text)
+    out = {"default_max_transition": float(lib["default_max_transition"]), "cells": {}}
+    for name, g in {_s(c.args[0]): c for c in lib.get_groups("cell")}.items():
+        if _s(g.get("dont_use")).lower() == "true":
+            continue
+        pins = {_s(p.args[0]): p for p in g.get_groups("pin")}
+        out["cells"][name] = {p: {a: float(v[a]) for a in ("max_transition", "max_capacitance") if v.get(a) is not None}
+                              for p, v in pins.items()}
+    return out
+
+
+def check_limits(text: str, want_max_transition: float) -> None:
+    """The library limit is the spec's, on the header and on every pin of every functional cell;
+    every output carries a positive max_capacitance no larger than its table's heaviest load."""
+    lim = _limits_of(text)
+    assert lim["default_max_transition"] == pytest.approx(want_max_transition, rel=1e-12)
+    lib = parse_liberty(text)
+    groups = {_s(c.args[0]): c for c in lib.get_groups("cell")}
+    for name, pins in lim["cells"].items():
+        c = cell(name)
+        for p in c.inputs + c.outputs:
+            assert pins[p]["max_transition"] == pytest.approx(want_max_transition, rel=1e-12), (name, p)
+        for o in c.outputs:
+            pg = {_s(p.args[0]): p for p in groups[name].get_groups("pin")}[o]
+            heaviest = max(float(t.get_groups("cell_rise")[0].get_array("index_2").ravel()[-1])
+                           for t in pg.get_groups("timing"))
+            assert 0 < pins[o]["max_capacitance"] <= heaviest * (1 + 1e-6), (name, o)
+
+
+def test_liberty_limits_are_the_spec():
+    """max_transition per corner (sta/spec.json liberty_limits, rule in docs/NLDM.md) stands in every
+    sample's header and on every pin; max_capacitance is measured per output (drive ladder)."""
+    spec = json.loads((REPO / "sta" / "spec.json").read_text())["liberty_limits"]["default_max_transition"]
+    assert set(spec) == set(SPINE_CORNERS)
     for corner in SPINE_CORNERS:
-        text = sample(corner).read_text()
-        assert "max_transition" not in text and "max_capacitance" not in text
+        check_limits(sample(corner).read_text(), spec[corner])
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (1 + 1e-9, False), (1 - 1e-9, False)])
+def test_limits_check_catches_a_drift(factor, ok):
+    """A header limit off by one part in 1e9 either way is a mismatch."""
+    spec = json.loads((REPO / "sta" / "spec.json").read_text())["liberty_limits"]["default_max_transition"]
+    text = sample("tt_025C_1v80").read_text()
+    if ok:
+        check_limits(text, spec["tt_025C_1v80"] * factor)
+    else:
+        with pytest.raises(AssertionError):
+            check_limits(text, spec["tt_025C_1v80"] * factor)
+
+
+def test_low_supply_max_transition_follows_the_rule():
+    """At the corner the kit does not ship the limit is the shipped tt value scaled by the measured
+    slowdown of inv_1 (speed probes), 2 significant digits; elsewhere it is the shipped header's."""
+    from recapo.liberty import drive
+    spec = json.loads((REPO / "sta" / "spec.json").read_text())["liberty_limits"]["default_max_transition"]
+    for corner in ("tt_025C_1v80", "tt_025C_0v20"):
+        assert drive.max_transition(corner)["value"] == pytest.approx(spec[corner], rel=1e-12), corner
 
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])

@@ -157,6 +157,32 @@ def _section_liberty(out: list[str]) -> None:
     out.append("")
 
 
+def _section_tables(out: list[str]) -> None:
+    dr, st = _load("drive"), _load("nldm_steps")
+    u = dr["units"]
+    out += ["## 5a. NLDM axes and limits (docs/NLDM.md)", "",
+            f"index_1 = {len(next(iter(next(iter(dr['cells'].values())).values()))['index_1'])} input transitions from the "
+            "library's fastest edge to max_transition; index_2 = "
+            f"{len(next(iter(next(iter(dr['cells'].values())).values()))['index_2'])} loads from the cell's smallest "
+            f"input pin to max_capacitance ({u['time']}, {u['capacitance']}; drive ladder deck).", "",
+            "| cell | corner | max_transition | fastest edge | c_min | max_capacitance | deck |", "|---|---|---|---|---|---|---|"]
+    for cell, ks in dr["cells"].items():
+        for k, d in ks.items():
+            out.append(f"| {_short(cell)} | {k} | {d['max_transition']['value']:g} | {d['fastest_edge']['value']:g} "
+                       f"({_short(d['fastest_edge']['cell'])}) | {d['c_min']['value']:g} ({d['c_min']['pin']}) | "
+                       + ", ".join(f"{o} {v:g}" for o, v in d["max_capacitance"].items()) + f" | {d['deck']} |")
+    out += ["", f"Step and tolerance study ({st['rule']}): largest change of any table value "
+            f"{st['worst_pct']} % (bound {st['bound_pct']} %).", "",
+            "| cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | deck / fine |",
+            "|---|---|---|---|---|---|---|"]
+    for cell, ks in st["cells"].items():
+        for k, d in ks.items():
+            out.append(f"| {_short(cell)} | {k} | " + " | ".join(f"{d['tables'][t]['max_change_pct']:.3g} %" for t in
+                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")) +
+                       f" | {d['deck']} / {d['fine_deck']} |")
+    out.append("")
+
+
 def histogram() -> Path:
     import matplotlib
     matplotlib.use("Agg")
@@ -189,6 +215,7 @@ def build() -> str:
     _section_ratio(out)
     _section_pincap(out)
     _section_liberty(out)
+    _section_tables(out)
     h = histogram()
     out += ["## Histograms", "", f"![{h.stem}]({h.name})", "![hist_shipped](hist_shipped.png)", ""]
     rows = unmet.rows()

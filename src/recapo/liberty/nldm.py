@@ -1,4 +1,4 @@
-"""NLDM tables (2 x 2) of every combinational arc of a cell, from the project's own transient runs.
+"""NLDM tables (7 x 7) of every combinational arc of a cell, from the project's own transient runs.
 
 One deck per (cell, corner, netlist) (decks/nldm_table.sp) runs, in one model load, every arc
 (recapo.cell.model: one per related pin, output and sense) x every sensitising side state of it x
@@ -6,14 +6,14 @@ both input edges x every (input transition, output load) point; each point is it
 the DC steady state of its pre-edge code. The arc's output carries the point's load, the other
 outputs the smallest index_2 load.
 
-Time scale: recapo.cell.speed.probe gives the cell's output time t_p at the corner (slowest of
-50 % delay and 20-80 % transition over all arcs, states and edges, near-step input, LOAD_F on every
-output). index_1 (input transitions) is round2(f x t_p) for f in SLEW_FACTORS; index_2 (loads) is
-the same at every corner: capacitance is a property of the fanout, not of the corner's speed. The
-window after the ramp is SETTLE_FACTOR x t_p, stretched by load / probe load for loads above the
-probe's. Every point must start within SWING of its swing from the pre-edge DC level and end
-within SWING of the post-edge one (the truth run's levels: the rails at nominal supply), else
-SimError naming the deck.
+Axes and limits: recapo.liberty.drive (index_1 from the library's fastest edge to max_transition,
+index_2 from the cell's smallest input pin to max_capacitance, geometric). Windows and steps per
+point from the same drive ladder: the window after the ramp is SETTLE_FACTOR x the slowest
+|delay| + transition at that load; the largest time step is max(the fastest transition at that
+load, RAMP_SHARE x the ramp) / STEP_DIV. `fine=True` halves the step and reltol (the step study,
+reports/nldm_steps.json). Every point must start within SWING of its swing from the pre-edge DC
+level and end within SWING of the post-edge one (the truth run's levels: the rails at nominal
+supply), else SimError naming the deck.
 
 Thresholds and units come from the shipped header (recapo.liberty.header): delays between the
 input and output thresholds, transitions between the slew thresholds divided by
@@ -30,6 +30,7 @@ $RECAPO_CELLS x $RECAPO_CORNERS) writes <reports>/nldm.json (recapo.kit.reports_
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import sys
@@ -41,128 +42,72 @@ from ..cell.model import cell as _cell, selected_cells
 from ..cell.truth import NotFunctional, truth_deck
 from ..kit import KitError, corner, reports_dir, selected_corners
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
+from . import drive
 from .header import Header, header
 
-SLEW_FACTORS = (0.5, 4.0)      # index_1 = factor x t_p (rounded to 2 significant digits)
-LOADS_PF = (0.002, 0.02)       # index_2, pF: about one and ten input pins of a small hd cell
-SETTLE_FACTOR = 20.0           # window after the ramp = SETTLE_FACTOR x t_p x max(1, load / probe load)
-T0_FACTOR = 1.0                # quiet time before the ramp, x t_p (the state is already DC steady)
-TMAX_DIV = 10                  # largest time step = shortest ramp / TMAX_DIV
-SWING = 0.05                   # output must start and end within 5 % of its swing of its DC levels
+SETTLE_FACTOR = 4.0            # window after the ramp = SETTLE_FACTOR x the row's |delay| + transition at the load
+T0_STEPS = 10                  # quiet time before the ramp, in largest steps (the state is already DC steady)
+STEP_DIV = 40                  # largest time step = max(the row's transition, RAMP_SHARE x ramp) / STEP_DIV
+RAMP_SHARE = 0.02              # no output switches faster than 1/50 of a slow input ramp (clkbuf_8: ~1/54)
+RELTOL = 5e-4                  # half ngspice's default: at 1e-3 and STEP_DIV 20 the step study moved values by 2 %
+FINE = {"step_div": 2 * STEP_DIV, "reltol": RELTOL / 2}    # the step and tolerance study
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SWING = drive.SWING
+rows, dc_levels, check_swing, round2 = drive.rows, drive.dc_levels, drive.check_swing, drive.round2
 
 
-def round2(x: float) -> float:
-    if x <= 0 or not math.isfinite(x):
-        raise ValueError(f"cannot round {x}")
-    e = math.floor(math.log10(x)) - 1
-    return float(f"{round(x / 10 ** e) * 10 ** e:.3g}")
+def axes(dr: dict, h: Header, keep: list[int] | None = None) -> dict:
+    """index_1/index_2 (library units) from the drive record (recapo.liberty.drive), loads (F),
+    and per kept row and load q = k x len(index_2) + il the row's time scales (s) at that load."""
+    index_1, index_2 = dr["index_1"], dr["index_2"]
+    w = drive.windows(dr, index_2)
+    keep = range(len(w["slow"])) if keep is None else keep
+    return {"index_1": index_1, "index_2": index_2, "loads_F": [x * h.cap_F for x in index_2],
+            "slow_s": [x * h.time_s for k in keep for x in w["slow"][k]],
+            "fast_s": [x * h.time_s for k in keep for x in w["fast"][k]]}
 
 
-def rows(c) -> list[dict]:
-    """(arc, state, input edge) in arc order, state order, rise before fall: the deck's rows."""
+def nldm_decks(c, corner_name: str, dr: dict, source="schematic", fine: bool = False
+               ) -> list[tuple[Deck, list[dict], dict]]:
+    """The table decks, one per related pin (so a cell's arcs run on several cores); `fine` halves
+    the largest time step and reltol (the step study)."""
+    c = _cell(c)
+    h = header()
+    every = rows(c)
+    io = drive.io_cards(c)
     out = []
-    for a in c.arcs():
-        for k, st in enumerate(a.states):
-            side = dict(st)
-            for e in ("rise", "fall"):
-                out.append({"arc": a, "k": k, "side": side, "in_edge": e, "out_edge": a.out_edge(e),
-                            "lo": {**side, a.related_pin: 0 if e == "rise" else 1},
-                            "hi": {**side, a.related_pin: 1 if e == "rise" else 0}})
+    for pin in dict.fromkeys(r["arc"].related_pin for r in every):
+        keep = [k for k, r in enumerate(every) if r["arc"].related_pin == pin]
+        rs = [every[k] for k in keep]
+        ax = axes(dr, h, keep)
+        name = f"nldm_table/{c.name}/{corner_name}/{_netlist.source_name(source)}/{pin}" + ("/fine" if fine else "")
+        d = make_deck(
+            name, "nldm_table", corner_name,
+            cell=c.name, netlist_name=_netlist.source_name(source), netlist=c.netlist(source).deck_text,
+            ports=c.instance_nodes(), nrows=len(rs), ntr=len(ax["index_1"]), ncl=len(ax["index_2"]),
+            reltol=f"{FINE['reltol'] if fine else RELTOL:g}",
+            input_sources=io["input_sources"],
+            load_caps=cards("nldm_load", [dict(o, value=f"{ax['loads_F'][0]:.6g}") for o in io["_outs"]]),
+            row_tables=cards("nldm_row", drive.row_tables(c, rs, corner(corner_name).vdd, h)),
+            transitions=" ".join(f"{x * h.time_s:.6g}" for x in ax["index_1"]),
+            loads=" ".join(f"{x:.6g}" for x in ax["loads_F"]),
+            slow=" ".join(f"{x:.4g}" for x in ax["slow_s"]), fast=" ".join(f"{x:.4g}" for x in ax["fast_s"]),
+            step_div=FINE["step_div"] if fine else STEP_DIV, ramp_share=RAMP_SHARE, t0_steps=T0_STEPS,
+            settle=SETTLE_FACTOR, cmin=f"{min(ax['loads_F']):.6g}",
+            set_inputs=io["set_inputs"], set_loads=io["set_loads"],
+            sum_inputs=io["sum_inputs"], sum_outputs=io["sum_outputs"])
+        out.append((d, rs, ax))
     return out
 
 
-def _span(h: Header, edge: str) -> float:
-    t = h.thresholds
-    return (t[f"slew_upper_threshold_pct_{edge}"] - t[f"slew_lower_threshold_pct_{edge}"]) / 100.0
+def deck_id(decks: list[Deck]) -> str:
+    """One 12-hex name for a (cell, corner)'s table decks: the hash of their hashes in order."""
+    return hashlib.sha256(" ".join(d.hash for d in decks).encode()).hexdigest()[:12]
 
 
-def axes(probe: dict, h: Header) -> dict:
-    """index_1/index_2 (library units), loads (F) and windows (s) from the speed probe."""
-    tp = probe["t_p_s"]
-    index_1 = [round2(f * tp / h.time_s) for f in SLEW_FACTORS]
-    index_2 = list(LOADS_PF)
-    loads_F = [x * h.cap_F for x in index_2]
-    settles = [SETTLE_FACTOR * tp * max(1.0, cl / probe["load_F"]) for cl in loads_F]
-    ramps_min = min(index_1) * h.time_s * h.thresholds["slew_derate_from_library"] / \
-        max(_span(h, "rise"), _span(h, "fall"))
-    return {"index_1": index_1, "index_2": index_2, "loads_F": loads_F, "settles_s": settles,
-            "t0_s": T0_FACTOR * tp, "tmax_s": ramps_min / TMAX_DIV}
-
-
-def nldm_deck(c, corner_name: str, probe: dict, source="schematic") -> tuple[Deck, list[dict], dict]:
-    c = _cell(c)
-    h = header()
-    vdd = corner(corner_name).vdd
-    rs = rows(c)
-    ax = axes(probe, h)
-    t = h.thresholds
-    v = lambda pct: f"{vdd * pct / 100.0:.6g}"
-    lvl = lambda x: f"{x * vdd:.6g}"
-    tables = []
-    for p in c.inputs:
-        q = p.lower()
-        tables += [{"name": f"lv0_{q}", "values": " ".join(lvl(r["lo"][p]) for r in rs)},
-                   {"name": f"lv1_{q}", "values": " ".join(lvl(r["hi"][p]) for r in rs)},
-                   {"name": f"si_{q}", "values": " ".join(str(int(r["arc"].related_pin == p)) for r in rs)}]
-    for o in c.outputs:
-        tables.append({"name": f"so_{o.lower()}", "values": " ".join(str(int(r["arc"].pin == o)) for r in rs)})
-    tables += [{"name": "vin", "values": " ".join(v(t[f"input_threshold_pct_{r['in_edge']}"]) for r in rs)},
-               {"name": "vout", "values": " ".join(v(t[f"output_threshold_pct_{r['out_edge']}"]) for r in rs)},
-               {"name": "vlo", "values": " ".join(v(t[f"slew_lower_threshold_pct_{r['out_edge']}"]) for r in rs)},
-               {"name": "vhi", "values": " ".join(v(t[f"slew_upper_threshold_pct_{r['out_edge']}"]) for r in rs)},
-               {"name": "rs", "values": " ".join(
-                   f"{t['slew_derate_from_library'] / _span(h, r['in_edge']):.9g}" for r in rs)}]
-    ins = [{"name": f"in_{p.lower()}", "node": f"in_{p.lower()}", "pin": p.lower()} for p in c.inputs]
-    outs = [{"name": f"l_{o.lower()}", "node": f"out_{o.lower()}", "pin": o.lower()} for o in c.outputs]
-    d = make_deck(
-        f"nldm_table/{c.name}/{corner_name}/{_netlist.source_name(source)}", "nldm_table", corner_name,
-        cell=c.name, netlist_name=_netlist.source_name(source), netlist=c.netlist(source).deck_text,
-        ports=c.instance_nodes(), nrows=len(rs), ntr=len(ax["index_1"]), ncl=len(ax["index_2"]),
-        input_sources=cards("nldm_pwl", ins),
-        load_caps=cards("nldm_load", [dict(o, value=f"{ax['loads_F'][0]:.6g}") for o in outs]),
-        row_tables=cards("nldm_row", tables),
-        transitions=" ".join(f"{x * h.time_s:.6g}" for x in ax["index_1"]),
-        loads=" ".join(f"{x:.6g}" for x in ax["loads_F"]),
-        settles=" ".join(f"{x:.6g}" for x in ax["settles_s"]),
-        t0=f"{ax['t0_s']:.6g}", tmax=f"{ax['tmax_s']:.6g}", cmin=f"{min(ax['loads_F']):.6g}",
-        set_inputs=cards("nldm_set_input", ins), set_loads=cards("nldm_set_load", outs),
-        sum_inputs=cards("nldm_sum", [{"vec": "xin", "sel": f"si_{i['pin']}", "node": i["node"]} for i in ins]),
-        sum_outputs=cards("nldm_sum", [{"vec": "yout", "sel": f"so_{o['pin']}", "node": o["node"]} for o in outs]))
-    return d, rs, ax
-
-
-def dc_levels(st: dict, r: dict) -> tuple[float, float]:
-    """The arc output's DC levels (V) before and after the edge, from the corner's truth run."""
-    from ..cell import logic
-    o = r["arc"].pin
-    return (st["y_V"][o][logic.code_of(r["lo"], st["inputs"])], st["y_V"][o][logic.code_of(r["hi"], st["inputs"])])
-
-
-def check_swing(deck: Deck, res: dict, rs: list[dict], n_pts: int, st: dict) -> None:
-    """Every point starts within SWING of its output swing from the pre-edge DC level and ends
-    within SWING of the post-edge one (DC levels of the truth run at this corner: the rails at
-    nominal supply, not quite the rails at 0.2 V), moving the way the arc says."""
-    m = res["meas"]
-    n = len(rs) * n_pts
-    if any(len(m[k]) != n for k in ("nd", "ns", "ny0", "ny1")):
-        raise SimError(deck, f"expected {n} points per measurement, got "
-                             + ", ".join(f"{k} {len(m[k])}" for k in ("nd", "ns", "ny0", "ny1")))
-    for i in range(n):
-        r = rs[i // n_pts]
-        y0, y1 = dc_levels(st, r)
-        where = f"{r['arc'].name} state {r['side']} input {r['in_edge']} point {i % n_pts}"
-        if (y1 > y0) != (r["out_edge"] == "rise"):
-            raise SimError(deck, f"{where}: the truth run's DC levels {y0:.4g} V -> {y1:.4g} V do not {r['out_edge']}")
-        tol = SWING * abs(y1 - y0)
-        for what, y, w in (("at the ramp start", m["ny0"][i], y0), ("at the end", m["ny1"][i], y1)):
-            if abs(y - w) > tol:
-                raise SimError(deck, f"{where}: {r['arc'].pin} = {y:.4g} V {what}, not within {SWING:.0%} of its "
-                                     f"swing ({tol:.3g} V) of the DC level {w:.4g} V: the output does not complete its swing")
-
-
-def result_path(c, corner_name: str, source="schematic") -> Path:
-    return work_dir() / "results" / "nldm" / f"{_cell(c).name}__{corner_name}__{_netlist.source_name(source)}.json"
+def result_path(c, corner_name: str, source="schematic", fine: bool = False) -> Path:
+    return work_dir() / "results" / "nldm" / \
+        f"{_cell(c).name}__{corner_name}__{_netlist.source_name(source)}{'__fine' if fine else ''}.json"
 
 
 def _grid(vals, n1, n2):
@@ -180,48 +125,54 @@ def spread(lo, hi) -> float | None:
     return round(max(r), 4) if r else None
 
 
-def compute_all(pairs, source="schematic", probes: dict | None = None) -> dict:
+def compute_all(pairs, source="schematic", fine: bool = False) -> dict:
     """{(cell name, corner): result} for functional (cell, corner) pairs, their decks run in
     parallel (RECAPO_JOBS); a not-functional pair raises NotFunctional naming its truth deck."""
+    from ..cell import speed
     cs = [(_cell(c), k) for c, k in pairs]
     for c, k in cs:
         st = c.status(k, source)
         if not st["functional"]:
             raise NotFunctional(truth_deck(c, k, source), st["finding"])
-    if probes is None:
-        from ..cell import speed
-        probes = speed.probe_all([(c, k) for c, k in cs], source)
-    built = [(c, k, probes[(c.name, k)], *nldm_deck(c, k, probes[(c.name, k)], source)) for c, k in cs]
-    results = run_all([b[3] for b in built])
-    return {(c.name, k): parse(c, k, source, pr, d, rs, ax, res) for (c, k, pr, d, rs, ax), res in zip(built, results)}
+    drives = drive.measure_all(cs, source)
+    probes = speed.probe_all(cs, source)
+    built = [(c, k, nldm_decks(c, k, drives[(c.name, k)], source, fine)) for c, k in cs]
+    results = iter(run_all([d for _, _, ds in built for d, _, _ in ds]))
+    out = {}
+    for c, k, ds in built:
+        res = [next(results) for _ in ds]
+        out[(c.name, k)] = parse(c, k, source, probes[(c.name, k)], drives[(c.name, k)], ds, res, fine)
+    return out
 
 
-def compute(c, corner_name: str, source="schematic", probe: dict | None = None) -> dict:
+def compute(c, corner_name: str, source="schematic", fine: bool = False) -> dict:
     """Tables of every arc at one corner; NotFunctional where the truth run finds no logic levels."""
     c = _cell(c)
-    probes = None if probe is None else {(c.name, corner_name): probe}
-    return compute_all([(c, corner_name)], source, probes)[(c.name, corner_name)]
+    return compute_all([(c, corner_name)], source, fine)[(c.name, corner_name)]
 
 
 def _r(x: float) -> float:
     return float(f"{x:.7g}")
 
 
-def parse(c, corner_name: str, source, probe: dict, d: Deck, rs: list[dict], ax: dict, res: dict) -> dict:
+def parse(c, corner_name: str, source, probe: dict, dr: dict, ds: list, results: list[dict],
+          fine: bool = False) -> dict:
     h = header()
     st = c.status(corner_name, source)
+    ax = ds[0][2]
     n1, n2 = len(ax["index_1"]), len(ax["index_2"])
-    check_swing(d, res, rs, n1 * n2, st)
-    m = res["meas"]
     derate = h.thresholds["slew_derate_from_library"]
     to_t = 1.0 / h.time_s
     per = {}      # arc name -> state index -> table -> grid
-    for k, r in enumerate(rs):
-        sl = slice(k * n1 * n2, (k + 1) * n1 * n2)
-        oe = r["out_edge"]
-        tabs = per.setdefault(r["arc"].name, {}).setdefault(r["k"], {})
-        tabs[f"cell_{oe}"] = _grid([_r(x * to_t) for x in m["nd"][sl]], n1, n2)
-        tabs[f"{oe}_transition"] = _grid([_r(abs(x) / derate * to_t) for x in m["ns"][sl]], n1, n2)
+    for (d, rs, _), res in zip(ds, results):
+        check_swing(d, res, rs, n1 * n2, st)
+        m = res["meas"]
+        for k, r in enumerate(rs):
+            sl = slice(k * n1 * n2, (k + 1) * n1 * n2)
+            oe = r["out_edge"]
+            tabs = per.setdefault(r["arc"].name, {}).setdefault(r["k"], {})
+            tabs[f"cell_{oe}"] = _grid([_r(x * to_t) for x in m["nd"][sl]], n1, n2)
+            tabs[f"{oe}_transition"] = _grid([_r(abs(x) / derate * to_t) for x in m["ns"][sl]], n1, n2)
     arcs = {}
     for a in c.arcs():
         states = [per[a.name][k] for k in range(len(a.states))]
@@ -237,14 +188,19 @@ def parse(c, corner_name: str, source, probe: dict, d: Deck, rs: list[dict], ax:
         rec["per_state"] = [{t: s[t] for t in TABLES} for s in states]
         arcs[a.name] = rec
     out = {"cell": c.name, "corner": corner_name, "netlist": _netlist.source_name(source),
-           "deck": d.hash[:12], "units": {"time": h.units["time_unit"],
+           "deck": deck_id([d for d, _, _ in ds]), "decks": {rs[0]["arc"].related_pin: d.hash[:12] for d, rs, _ in ds},
+           "units": {"time": h.units["time_unit"],
                                           "capacitance": f"{h.capacitive_load_unit[0]:g}{h.cap_unit_name}"},
            "truth_deck": st["deck"], "probe": {"deck": probe["deck"], "t_p_s": probe["t_p_s"],
                                                "load_F": probe["load_F"]},
            "index_1": ax["index_1"], "index_2": ax["index_2"],
            "variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
-           "settle_s": ax["settles_s"], "tmax_s": _r(ax["tmax_s"]), "n_tran": len(rs) * n1 * n2, "arcs": arcs}
-    atomic.write_json(result_path(c, corner_name, source), out)
+           "drive": {"deck": dr["deck"], "max_transition": dr["max_transition"], "fastest_edge": dr["fastest_edge"],
+                     "c_min": dr["c_min"], "max_capacitance": {o: v["max_capacitance"] for o, v in dr["outputs"].items()}},
+           "step": {"step_div": FINE["step_div"] if fine else STEP_DIV, "reltol": FINE["reltol"] if fine else RELTOL,
+                    "settle_factor": SETTLE_FACTOR, "ramp_share": RAMP_SHARE, "t0_steps": T0_STEPS},
+           "n_tran": sum(len(rs) for _, rs, _ in ds) * n1 * n2, "arcs": arcs}
+    atomic.write_json(result_path(c, corner_name, source, fine), out)
     return out
 
 
@@ -254,24 +210,24 @@ def load(c, corner_name: str, source="schematic") -> dict:
     p = result_path(c, corner_name, source)
     if p.is_file():
         r = json.loads(p.read_text())
-        from ..cell import speed
-        pr = speed.probe(c, corner_name, source)
-        if r.get("deck") == nldm_deck(c, corner_name, pr, source)[0].hash[:12]:
+        dr = drive.measure(c, corner_name, source)
+        if r.get("deck") == deck_id([d for d, _, _ in nldm_decks(c, corner_name, dr, source)]):
             return r
-        return compute(c, corner_name, source, pr)
     return compute(c, corner_name, source)
 
 
 def summary(r: dict) -> dict:
-    """Short form for reports: per arc min and max over the states of cell_rise/cell_fall."""
+    """Short form for reports: per arc the spread over the side states (largest max/min over the
+    points) and which states are the worst anywhere in the table; the limits and the axes."""
     arcs = {}
     for name, a in r["arcs"].items():
         e = {"n_states": len(a["states"])}
-        for t in ("cell_rise", "cell_fall"):
-            e[t] = {"min": a[f"{t}_min"], "max": a[t], "spread_max_over_min": spread(a[f"{t}_min"], a[t])}
+        for t in TABLES:
+            worst = sorted({k for row in a[f"{t}_worst_state"] for k in row})
+            e[t] = {"spread_max_over_min": spread(a[f"{t}_min"], a[t]), "worst_states": [a["states"][k] for k in worst]}
         arcs[name] = e
-    return {"deck": r["deck"], "probe_deck": r["probe"]["deck"], "t_p_s": r["probe"]["t_p_s"],
-            "units": r["units"], "index_1": r["index_1"], "index_2": r["index_2"], "arcs": arcs}
+    return {"deck": r["deck"], "decks": r.get("decks"), "probe_deck": r["probe"]["deck"], "t_p_s": r["probe"]["t_p_s"],
+            "units": r["units"], "index_1": r["index_1"], "index_2": r["index_2"], "drive": r["drive"], "arcs": arcs}
 
 
 def write_report(cells=None, corners=None, source="schematic") -> dict:
@@ -291,8 +247,56 @@ def write_report(cells=None, corners=None, source="schematic") -> dict:
     return rep
 
 
+STEP_BOUND_PCT = 0.5            # the step study's bound on any table value's change
+
+
+def step_change(base: dict, fine: dict) -> dict:
+    """Per table kind: the largest change of any per-state table value (fine - base) in % of the
+    fine value, where it is, and the largest absolute change (library time unit)."""
+    out = {}
+    for t in TABLES:
+        worst = {"max_change_pct": 0.0, "max_abs_change": 0.0, "where": None, "n": 0}
+        for an, a in base["arcs"].items():
+            for k, (sb, sf) in enumerate(zip(a["per_state"], fine["arcs"][an]["per_state"])):
+                for i, (rb, rf) in enumerate(zip(sb[t], sf[t])):
+                    for j, (vb, vf) in enumerate(zip(rb, rf)):
+                        worst["n"] += 1
+                        d = vf - vb
+                        pct = 100.0 * abs(d) / abs(vf) if vf else math.inf
+                        if abs(d) > worst["max_abs_change"]:
+                            worst["max_abs_change"] = abs(d)
+                        if pct > worst["max_change_pct"]:
+                            worst.update(max_change_pct=pct, where={"arc": an, "state": a["states"][k], "i": i, "j": j,
+                                                                    "base": vb, "fine": vf})
+        worst["max_change_pct"] = round(worst["max_change_pct"], 4)
+        worst["max_abs_change"] = float(f"{worst['max_abs_change']:.4g}")
+        out[t] = worst
+    return out
+
+
+def step_study(pairs, source="schematic") -> dict:
+    """Every table of the pairs with the largest time step and reltol halved (FINE) against the
+    tables as written; <reports>/nldm_steps.json."""
+    base = compute_all(pairs, source)
+    fine = compute_all(pairs, source, fine=True)
+    rep = {"stage": "nldm_steps", "bound_pct": STEP_BOUND_PCT,
+           "rule": f"largest step max(transition, {RAMP_SHARE} x ramp) / {STEP_DIV} and reltol {RELTOL:g} (as written) "
+                   f"against / {FINE['step_div']} and reltol {FINE['reltol']:g}; change in % of the fine value",
+           "cells": {}}
+    for key in base:
+        ch = step_change(base[key], fine[key])
+        rep["cells"].setdefault(key[0], {})[key[1]] = {"deck": base[key]["deck"], "fine_deck": fine[key]["deck"],
+                                                       "units": base[key]["units"], "tables": ch}
+    rep["worst_pct"] = max((v["tables"][t]["max_change_pct"] for c in rep["cells"].values() for v in c.values()
+                            for t in TABLES), default=None)
+    atomic.write_json(reports_dir() / "nldm_steps.json", rep)
+    return rep
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    steps = "--steps" in argv
+    argv = [a for a in argv if a != "--steps"]
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_", "sf_", "fs_"))]
     cells = [_cell(a) for a in named] or selected_cells()
     corners = [a for a in argv if a not in named] or selected_corners()
@@ -305,6 +309,14 @@ def main(argv=None) -> int:
             else:
                 print(f"{c.short:9s} {k}: not functional [truth {c.status(k)['deck']}]: no arcs")
     try:
+        if steps:
+            rep = step_study(pairs)
+            for name, ks in rep["cells"].items():
+                for k, v in ks.items():
+                    print(f"{_cell(name).short:9s} {k} [{v['deck']} / fine {v['fine_deck']}] " + "  ".join(
+                        f"{t} {x['max_change_pct']:.3g} %" for t, x in v["tables"].items()))
+            print(f"worst change {rep['worst_pct']} % (bound {STEP_BOUND_PCT} %)")
+            return 0
         res = compute_all(pairs)
     except (SimError, KitError) as e:
         print(f"FAILED {e}", file=sys.stderr)
@@ -315,8 +327,7 @@ def main(argv=None) -> int:
               f"[{r['probe']['deck']}]; index_1 {r['index_1']} {r['units']['time']}")
         for an, a in s["arcs"].items():
             print(f"    {an:24s} " + "  ".join(
-                f"{t} {a[t]['min'][0][0]:.4g}..{a[t]['max'][0][0]:.4g} (x{a[t]['spread_max_over_min']})"
-                for t in ("cell_rise", "cell_fall")))
+                f"{t} x{a[t]['spread_max_over_min']}" for t in ("cell_rise", "cell_fall")))
     write_report(cells, corners)
     return 0
 

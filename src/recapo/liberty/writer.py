@@ -32,11 +32,12 @@ from ..cell import truth
 from ..cell.model import cell as _cell
 from ..kit import corner, kit, reports_dir, shown
 from ..sim.runner import work_dir
-from . import nldm
+from . import drive, nldm
 from .header import Header, header, header_text as shipped_header_text
 
-TEMPLATE = "recapo_del_2x2"
-TABLE_LEN = 2            # index length of TEMPLATE; every table must match it (Yosys abc asserts)
+# Index lengths of TEMPLATE; every table must match them (Yosys abc asserts).
+TABLE_LEN = (drive.N_INDEX_1, drive.N_INDEX_2)
+TEMPLATE = f"recapo_del_{TABLE_LEN[0]}x{TABLE_LEN[1]}"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
@@ -103,14 +104,15 @@ def header_text(corner_name: str, h: Header | None = None) -> str:
     lines += [f"    {a} : {_q(v)};" for a, v in h.units.items()]
     lines.append(f"    capacitive_load_unit ({fmt(mult)}, {unit});")
     lines += [f"    {a} : {fmt(v)};" for a, v in h.thresholds.items()]
+    lines.append(f"    default_max_transition : {fmt(drive.max_transition(corner_name)['value'])};")
     lines += [f"    nom_process : 1;", f"    nom_voltage : {fmt(c.vdd)};", f"    nom_temperature : {fmt(c.temp)};",
               f"    operating_conditions ({_q(corner_name)}) {{", *oc_lines, "    }",
               f"    default_operating_conditions : {_q(corner_name)};",
               f"    lu_table_template ({TEMPLATE}) {{",
               "        variable_1 : input_net_transition;",
               "        variable_2 : total_output_net_capacitance;",
-              '        index_1 ("' + ", ".join(str(k + 1) for k in range(TABLE_LEN)) + '");',
-              '        index_2 ("' + ", ".join(str(k + 1) for k in range(TABLE_LEN)) + '");',
+              '        index_1 ("' + ", ".join(str(k + 1) for k in range(TABLE_LEN[0])) + '");',
+              '        index_2 ("' + ", ".join(str(k + 1) for k in range(TABLE_LEN[1])) + '");',
               "    }"]
     return "\n".join(lines) + "\n"
 
@@ -159,7 +161,7 @@ def pin_caps(pc: dict, h: Header) -> dict[str, dict]:
     return out
 
 
-def _input_pins(inputs, caps) -> list[str]:
+def _input_pins(inputs, caps, max_transition: float | None = None) -> list[str]:
     lines = []
     for p in inputs:
         c = caps[p]
@@ -167,7 +169,10 @@ def _input_pins(inputs, caps) -> list[str]:
         lines += [f"        pin ({_q(p)}) {{", "            direction : input;",
                   f"            capacitance : {fmt(c['capacitance'])};",
                   f"            rise_capacitance : {fmt(c['rise_capacitance'])};",
-                  f"            fall_capacitance : {fmt(c['fall_capacitance'])};", "        }"]
+                  f"            fall_capacitance : {fmt(c['fall_capacitance'])};"]
+        if max_transition is not None:
+            lines.append(f"            max_transition : {fmt(max_transition)};")
+        lines.append("        }")
     return lines
 
 
@@ -188,9 +193,9 @@ def _caps_for(c, corner_name, netlist, pincap, h) -> tuple[dict, dict]:
 # --- fragment ----------------------------------------------------------------------------------
 
 def _table(name: str, idx1, idx2, values) -> list[str]:
-    if len(idx1) != TABLE_LEN or len(idx2) != TABLE_LEN or len(values) != TABLE_LEN \
-            or any(len(r) != TABLE_LEN for r in values):
-        raise LibertyError(f"{name}: table is not {TABLE_LEN} x {TABLE_LEN} like {TEMPLATE}")
+    n1, n2 = TABLE_LEN
+    if len(idx1) != n1 or len(idx2) != n2 or len(values) != n1 or any(len(r) != n2 for r in values):
+        raise LibertyError(f"{name}: table is not {n1} x {n2} like {TEMPLATE}")
     rows = ", \\\n                        ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in values)
     return [f"            {name} ({TEMPLATE}) {{",
             '                index_1 ("' + ", ".join(fmt(v) for v in idx1) + '");',
@@ -217,10 +222,14 @@ def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pa
                            f"the cell model {sorted(names)}")
     area = lef_area(c.name)
     lines = [f"    cell ({_q(c.name)}) {{", f"        area : {fmt(area)};"]
-    lines += _input_pins(c.inputs, caps)
+    limits = nl["drive"]
+    mt = limits["max_transition"]["value"]
+    lines += _input_pins(c.inputs, caps, mt)
     for o in c.outputs:
         lines += [f"        pin ({_q(o)}) {{", "            direction : output;",
-                  f"            function : {_q(st['function'][o])};"]
+                  f"            function : {_q(st['function'][o])};",
+                  f"            max_transition : {fmt(mt)};",
+                  f"            max_capacitance : {fmt(limits['max_capacitance'][o])};"]
         for a in arcs:
             if a.pin != o:
                 continue
@@ -240,8 +249,7 @@ def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pa
               "units": _report_units(h), "area": area, "functional": True, "function": st["function"],
               "truth_deck": st["deck"], "pincap_source": pc["_path"], "pincap_deck": pc.get("deck"),
               "pincap_load_F": pc.get("load_F"), "pins": caps,
-              "nldm": {"source": shown(nldm.result_path(c, corner_name, netlist)), **nldm.summary(nl),
-                       "worst_state": {n: {t: a[f"{t}_worst_state"] for t in nldm.TABLES} for n, a in nl["arcs"].items()}}}
+              "nldm": {"source": shown(nldm.result_path(c, corner_name, netlist)), **nldm.summary(nl)}}
     return "\n".join(lines) + "\n", report
 
 

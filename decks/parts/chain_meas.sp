@@ -1,0 +1,2 @@
+  let vth = const.vt_${label}[k]
+  meas tran t_${label} when v(${node})=$$&vth cross=LAST

@@ -21,13 +21,22 @@ thread in its own folder under `work/run/`). Results are cached by deck hash in 
 so a second `make` runs no ngspice. `make <stage>` builds one stage on the default set (device,
 ratio, extract, cells, pincap, predict, nldm, frags, liberty, signoff, report); `RECAPO_CELLS` and
 `RECAPO_CORNERS` narrow it (e.g. `make frags RECAPO_CELLS="inv_1" RECAPO_CORNERS="tt_025C_1v80"`).
+Further stages: `make steps` (NLDM step and tolerance study), `make verify` (every arc and side
+state against an independent simulation at points the tables never saw, reports/verify.json),
+`make path` (OpenSTA with SPEF against ngspice on a 6+ stage chain, SDF round trip).
+
+NLDM tables are 12 x 10 per arc (input transition x load), axes and the limits max_transition and
+max_capacitance from each cell's measured drive: docs/NLDM.md.
 
 ## CI
 
 `.ci/run` runs `make test` and prints `UNMET.md`. The fixed CI sample is
 **sky130_fd_sc_hd__a221oi_1 and sky130_fd_sc_hd__mux2i_2 at tt_025C_1v80 and tt_025C_0v20**:
-CI builds their truth tables, speed probes, pin charge and NLDM afresh and checks that each
-regenerated Liberty fragment stands byte for byte in the committed `samples/`. Every committed
+CI builds their truth tables, speed probes, drive ladders, pin charge and NLDM afresh and checks
+that each regenerated Liberty fragment stands byte for byte in the committed `samples/` (the
+library's fastest edge needs the speed probes of all seven cells at those corners). CI also runs
+the NLDM step study on mux2i_2 at tt_025C_1v80, the verification on its fixed subset (VERIFY_CI),
+and the timed paths at tt_025C_1v80 and tt_025C_0v20. Every committed
 sample (all cells, four corners) is read by liberty-parser, Yosys (maps `tests/cases/map_top.v`)
 and OpenSTA (with `sta/<corner>.sdc`), and passes the QA rules that need no bulk results.
 `tests/stages.sh` prints the time of each part.

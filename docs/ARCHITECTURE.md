@@ -91,14 +91,47 @@ Prediction (`recapo.pincap.predict`): the gate part again, as a line integral of
 (Cgg, Cgd, Cgb; one RBF fit per device and width, tt 25 C) over the pin's own transistors between
 the held run's window start and end states; bound max(5 %, 0.1 fF) for every pin, state and edge.
 
-## NLDM (`recapo.liberty.nldm`, decks/nldm_table.sp)
-One deck per (cell, corner): every arc x state x input edge x (input transition, load) is its
-own `tran` from DC steady state. The arc's output gets the point's load, other outputs the
-smallest index_2 load. Delay: input threshold to the output's last threshold crossing; transition:
-slew thresholds / slew_derate_from_library. index_1 = round2(f x t_p), f = 0.5, 4 (t_p from the
-speed probe), index_2 = 0.002, 0.02 pF. Every point must start and end within 5 % of its own DC
-swing (the truth run's levels). The table per arc is the max over its states at each point.
-An independent deck (decks/nldm_check.sp, plain .tran/.meas, 5x finer step) re-measures points.
+## NLDM (`recapo.liberty.drive`, `recapo.liberty.nldm`; docs/NLDM.md)
+The drive ladder (decks/drive_ladder.sp, one deck per cell and corner: every arc, state and edge
+on loads 4 fF x 4^k, input at the library's fastest edge) gives max_capacitance per output and
+the time scales of every row. index_1: 12 values from the library's fastest edge to max_transition
+(between geometric and linear); index_2: 10 geometric values from the cell's smallest input pin
+to max_capacitance. Then one deck per (cell, corner, related pin): every arc x state x input edge
+x (input transition, load) is its own `tran` from DC steady state. The arc's output gets the
+point's load, other outputs the smallest index_2 load. Delay: input threshold to the output's last
+threshold crossing; transition: slew thresholds / slew_derate_from_library. Every point must start
+and end within 5 % of its own DC swing (the truth run's levels). The table per arc is the max over
+its states at each point. `--steps` re-runs every table with the step and reltol halved
+(reports/nldm_steps.json). An independent one-point deck (decks/nldm_check.sp, plain .tran/.meas)
+re-measures points in tests/test_liberty.py.
+
+## Verification (`recapo.liberty.verify`, decks/nldm_verify.sp)
+Its own deck template and code: it reads the Liberty file under test (thresholds, functions,
+timing groups, tables), derives the sensitising side states from each `function`, simulates every
+timing group and state at the index points, the geometric midpoints between them and random
+points inside the grid (fixed seed), and compares the worst state with the table interpolated
+bilinearly as OpenSTA does. Bound per arc class and corner: max(5 %, 2 ps); reports/verify.json,
+reports/hist_verify.png.
+
+## Tables against the kit's (`recapo.liberty.shipped_tables`)
+Each timing group of the committed samples is matched to the shipped group with the same output
+pin, related_pin and timing_type (the same sense if there is one, else non_unate; the unconditional
+groups if any, else the largest over the `when` groups at each point). The shipped table is
+interpolated at our index points as OpenSTA does (bilinear, linear extrapolation outside its grid),
+with units read from both headers. Figure per cell, shipped corner and table kind: the median
+|ours - shipped| / shipped over every arc and point, bound 25 %, with the worst point. A point
+whose shipped value is <= 0 has no relative error and counts as infinitely far.
+
+## Paths, SPEF and SDF (`recapo.liberty.path_timing`, decks/chain_path.sp)
+A chain in gate-level Verilog (tests/cases/chain_*.v, side inputs tied 1'b0/1'b1) is timed at each
+corner: chain_mixed7 at tt/ss/ff, chain_inv6 at 0.2 V (only inv_1 works there). Every
+stage-to-stage net is one R from the driver pin to the load pin with C/2 at each end, the corner's
+pair from sta/spec.json "corner_rc", written as SPEF (14 header keywords in order, fixed *DATE)
+and put in the deck unchanged. OpenSTA (sta/path.tcl) reads the sample, the SDC and the SPEF,
+reports the path for an input rise and an input fall and writes SDF; a fresh session
+(sta/sdf_read.tcl) reads the SDF back and must list nothing unannotated; no session may print a
+Warning or Error line. ngspice runs both edges in one deck, each from DC steady state. Bound:
+|STA - SPICE| / SPICE <= 10 % per edge; reports/path.json.
 
 ## QA (`recapo.liberty.qa`)
 (a) pin caps equal the measured worst case (print precision); (b) units: pin caps 0.1..100 fF,
@@ -118,9 +151,12 @@ gets (b) ranges, (c) and (t).
 | cells | `cell.truth`, `cell.speed` | `results/truth/<cell>__<corner>__<netlist>.json` | `reports/truth.json`, `speed.json` |
 | pincap | `pincap.pin_charge` | `results/pincap/<cell>__<corner>__<netlist>.json` | `reports/pincap.json` |
 | predict | `pincap.predict` | | `reports/predict.json` |
-| nldm | `liberty.nldm` | `results/nldm/<cell>__<corner>__<netlist>.json` | `reports/nldm.json` |
+| nldm | `liberty.drive`, `liberty.nldm` | `results/drive/`, `results/nldm/<cell>__<corner>__<netlist>.json` | `reports/drive.json`, `nldm.json` |
+| steps | `liberty.nldm --steps` | `results/nldm/*__fine.json` | `reports/nldm_steps.json` |
 | frags / liberty | `liberty.writer` | `frag/<corner>/<cell>.lib` (+ .json) | `samples/recapo_hd__<corner>.lib`, `reports/liberty__<corner>.json` |
-| signoff | `liberty.shipped`, `liberty.qa` | | `reports/shipped.json`, `hist_shipped.png` |
+| signoff | `liberty.shipped`, `liberty.shipped_tables`, `liberty.qa` | | `reports/shipped.json`, `hist_shipped.png`, `shipped_tables.json`, `hist_shipped_tables.png` |
+| verify | `liberty.verify` | `verify/` | `reports/verify.json`, `hist_verify.png` |
+| path | `liberty.path_timing` | `path/<corner>/` (SPEF, SDF) | `reports/path.json` |
 | report | `report` | | `reports/recapo.md` |
 
 Capacitances in results are in farads; Liberty writes pF (the shipped header's
@@ -134,5 +170,6 @@ operation), all in farads.
 
 ## STA constraints
 `sta/spec.json` is the one spec of the constraints (clock, input transition, load, I/O delays,
-derates per corner); `sta/<corner>.sdc` carry them and `tests/test_signoff.py` compares the two.
-No Liberty limits and no SPEF/RC corners are written yet.
+derates per corner), of the Liberty limit max_transition per corner, and of the RC pair each
+corner's wires take; `sta/<corner>.sdc` carry the constraints, the samples the limits, the SPEF
+of the timed paths the RC pairs: tests/test_signoff.py and tests/test_path.py compare them.
