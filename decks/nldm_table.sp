@@ -14,7 +14,7 @@
 * voltages, rs ramp scale (0..100 % time per library transition). Time scales from the drive ladder
 * (recapo.liberty.drive), per row and load q = k x ${ncl} + il: slow[q] = |delay| + transition,
 * fast[q] = transition, both at the fastest input edge. The largest time step is
-* max(fast[q], ${ramp_share} x ramp) / ${step_div}; the quiet time before the ramp ${t0_steps} steps; the
+* max(fast[q], ${ramp_share} x ramp) / ${step_div}, and at most ramp / ${ramp_steps}; the quiet time before the ramp ${t0_steps} steps; the
 * window after the ramp ${settle} x slow[q], rounded up to whole steps.
 *@meas nd ns ny0 ny1
 .lib ${model_lib} ${process}
@@ -63,6 +63,9 @@ while k < ${nrows}
       let tmax = const.fast[q] / ${step_div}
       if ${ramp_share} * ramp / ${step_div} > tmax
         let tmax = ${ramp_share} * ramp / ${step_div}
+      end
+      if ramp / ${ramp_steps} < tmax
+        let tmax = ramp / ${ramp_steps}
       end
       let t0 = ${t0_steps} * tmax
       let t1 = t0 + ramp

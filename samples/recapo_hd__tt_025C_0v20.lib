@@ -150,12 +150,12 @@ library ("recapo_hd__tt_025C_0v20") {
                 cell_rise (recapo_del_12x10) {
                     index_1 ("230000, 1.04e+06, 2.141e+06, 3.638e+06, 5.673e+06, 8.44e+06, 1.22e+07, 1.731e+07, 2.426e+07, 3.371e+07, 4.655e+07, 6.4e+07");
                     index_2 ("0.0013, 0.002025, 0.003154, 0.004913, 0.007653, 0.01192, 0.01857, 0.02892, 0.04505, 0.07017");
-                    values ("723045, 947761, 1.29933e+06, 1.84968e+06, 2.7041e+06, 4.0257e+06, 6.11596e+06, 9.35164e+06, 1.43942e+07, 2.2254e+07", \
-                        "1.04665e+06, 1.23432e+06, 1.54822e+06, 2.05935e+06, 2.87945e+06, 4.18052e+06, 6.23096e+06, 9.41959e+06, 1.44534e+07, 2.22872e+07", \
-                        "1.60755e+06, 1.78678e+06, 2.04454e+06, 2.4981e+06, 3.25584e+06, 4.49578e+06, 6.49457e+06, 9.65337e+06, 1.46078e+07, 2.24066e+07", \
-                        "2.25788e+06, 2.49349e+06, 2.80875e+06, 3.21586e+06, 3.89649e+06, 5.05322e+06, 6.96521e+06, 1.00454e+07, 1.49542e+07, 2.26907e+07", \
-                        "3.07339e+06, 3.34589e+06, 3.73021e+06, 4.2445e+06, 4.89638e+06, 5.94327e+06, 7.73295e+06, 1.07023e+07, 1.54999e+07, 2.31387e+07", \
-                        "4.14874e+06, 4.4424e+06, 4.8738e+06, 5.48099e+06, 6.288e+06, 7.30382e+06, 8.94479e+06, 1.1749e+07, 1.6386e+07, 2.38734e+07", \
+                    values ("725429, 950772, 1.30295e+06, 1.85243e+06, 2.70906e+06, 4.0429e+06, 6.1219e+06, 9.35765e+06, 1.44001e+07, 2.2252e+07", \
+                        "1.04665e+06, 1.23432e+06, 1.54822e+06, 2.05935e+06, 2.88e+06, 4.18488e+06, 6.23973e+06, 9.45694e+06, 1.44859e+07, 2.23307e+07", \
+                        "1.60755e+06, 1.78678e+06, 2.04454e+06, 2.4981e+06, 3.25584e+06, 4.49578e+06, 6.49694e+06, 9.66743e+06, 1.46591e+07, 2.24744e+07", \
+                        "2.25788e+06, 2.49349e+06, 2.80875e+06, 3.21586e+06, 3.89649e+06, 5.05322e+06, 6.96521e+06, 1.00478e+07, 1.4972e+07, 2.27282e+07", \
+                        "3.07339e+06, 3.34589e+06, 3.73021e+06, 4.2445e+06, 4.89638e+06, 5.94327e+06, 7.73295e+06, 1.07023e+07, 1.55027e+07, 2.31636e+07", \
+                        "4.14874e+06, 4.4424e+06, 4.8738e+06, 5.48099e+06, 6.288e+06, 7.30382e+06, 8.94479e+06, 1.1749e+07, 1.6386e+07, 2.38904e+07", \
                         "5.5948e+06, 5.89923e+06, 6.35902e+06, 7.03244e+06, 7.97338e+06, 9.20921e+06, 1.07708e+07, 1.3373e+07, 1.77762e+07, 2.50546e+07", \
                         "7.55358e+06, 7.86295e+06, 8.33775e+06, 9.05317e+06, 1.00936e+07, 1.15307e+07, 1.3392e+07, 1.5803e+07, 1.99375e+07, 2.68974e+07", \
                         "1.02147e+07, 1.05264e+07, 1.10084e+07, 1.17472e+07, 1.28544e+07, 1.44486e+07, 1.66211e+07, 1.9385e+07, 2.31609e+07, 2.97414e+07", \
@@ -166,12 +166,12 @@ library ("recapo_hd__tt_025C_0v20") {
                 rise_transition (recapo_del_12x10) {
                     index_1 ("230000, 1.04e+06, 2.141e+06, 3.638e+06, 5.673e+06, 8.44e+06, 1.22e+07, 1.731e+07, 2.426e+07, 3.371e+07, 4.655e+07, 6.4e+07");
                     index_2 ("0.0013, 0.002025, 0.003154, 0.004913, 0.007653, 0.01192, 0.01857, 0.02892, 0.04505, 0.07017");
-                    values ("1.72938e+06, 2.38742e+06, 3.41151e+06, 5.00329e+06, 7.48129e+06, 1.13363e+07, 1.73521e+07, 2.67093e+07, 4.12936e+07, 6.40096e+07", \
-                        "1.97153e+06, 2.54346e+06, 3.47725e+06, 5.00934e+06, 7.4802e+06, 1.13361e+07, 1.73505e+07, 2.67094e+07, 4.12974e+07, 6.40102e+07", \
-                        "2.63571e+06, 3.13401e+06, 3.9703e+06, 5.34987e+06, 7.61857e+06, 1.1352e+07, 1.7353e+07, 2.67091e+07, 4.12912e+07, 6.40107e+07", \
-                        "3.68358e+06, 4.10234e+06, 4.84065e+06, 6.10374e+06, 8.21623e+06, 1.16869e+07, 1.74188e+07, 2.67081e+07, 4.12911e+07, 6.40067e+07", \
-                        "5.25365e+06, 5.57697e+06, 6.19805e+06, 7.32174e+06, 9.26823e+06, 1.25434e+07, 1.79329e+07, 2.68304e+07, 4.12919e+07, 6.4008e+07", \
-                        "7.51457e+06, 7.74461e+06, 8.23079e+06, 9.18318e+06, 1.09289e+07, 1.39748e+07, 1.90952e+07, 2.7526e+07, 4.14325e+07, 6.40158e+07", \
+                    values ("1.73596e+06, 2.39229e+06, 3.41377e+06, 5.00544e+06, 7.48458e+06, 1.13453e+07, 1.7362e+07, 2.67264e+07, 4.13203e+07, 6.4048e+07", \
+                        "1.97153e+06, 2.54346e+06, 3.47725e+06, 5.00934e+06, 7.48116e+06, 1.13418e+07, 1.73603e+07, 2.67255e+07, 4.13194e+07, 6.40475e+07", \
+                        "2.63571e+06, 3.13401e+06, 3.9703e+06, 5.34987e+06, 7.61857e+06, 1.1352e+07, 1.73561e+07, 2.67211e+07, 4.13168e+07, 6.40457e+07", \
+                        "3.68358e+06, 4.10234e+06, 4.84065e+06, 6.10374e+06, 8.21623e+06, 1.16869e+07, 1.74188e+07, 2.6716e+07, 4.13118e+07, 6.40436e+07", \
+                        "5.25365e+06, 5.57697e+06, 6.19805e+06, 7.32174e+06, 9.26823e+06, 1.25434e+07, 1.79329e+07, 2.68304e+07, 4.13015e+07, 6.40313e+07", \
+                        "7.51457e+06, 7.74461e+06, 8.23079e+06, 9.18318e+06, 1.09289e+07, 1.39748e+07, 1.90952e+07, 2.7526e+07, 4.14325e+07, 6.402e+07", \
                         "1.07069e+07, 1.08398e+07, 1.11843e+07, 1.19425e+07, 1.34448e+07, 1.62043e+07, 2.1001e+07, 2.90539e+07, 4.22866e+07, 6.41319e+07", \
                         "1.51355e+07, 1.51894e+07, 1.53911e+07, 1.59416e+07, 1.71584e+07, 1.95686e+07, 2.39676e+07, 3.15604e+07, 4.4236e+07, 6.51104e+07", \
                         "2.11731e+07, 2.1215e+07, 2.13021e+07, 2.16373e+07, 2.25481e+07, 2.45407e+07, 2.84393e+07, 3.54669e+07, 4.75158e+07, 6.75207e+07", \
@@ -182,7 +182,7 @@ library ("recapo_hd__tt_025C_0v20") {
                 cell_fall (recapo_del_12x10) {
                     index_1 ("230000, 1.04e+06, 2.141e+06, 3.638e+06, 5.673e+06, 8.44e+06, 1.22e+07, 1.731e+07, 2.426e+07, 3.371e+07, 4.655e+07, 6.4e+07");
                     index_2 ("0.0013, 0.002025, 0.003154, 0.004913, 0.007653, 0.01192, 0.01857, 0.02892, 0.04505, 0.07017");
-                    values ("177247, 197939, 226987, 272722, 344474, 456483, 630598, 899968, 1.31964e+06, 1.97153e+06", \
+                    values ("177247, 197939, 226987, 272722, 344474, 456483, 630598, 901675, 1.32324e+06, 1.98194e+06", \
                         "230863, 330326, 445855, 573789, 709990, 851095, 1.02233e+06, 1.2915e+06, 1.71382e+06, 2.37402e+06", \
                         "-14560, 162711, 381666, 636742, 918304, 1.21595e+06, 1.52148e+06, 1.83053e+06, 2.24653e+06, 2.90142e+06", \
                         "-499910, -260709, 53614.8, 442536, 894832, 1.39201e+06, 1.91504e+06, 2.44792e+06, 2.98188e+06, 3.62888e+06", \
@@ -198,7 +198,7 @@ library ("recapo_hd__tt_025C_0v20") {
                 fall_transition (recapo_del_12x10) {
                     index_1 ("230000, 1.04e+06, 2.141e+06, 3.638e+06, 5.673e+06, 8.44e+06, 1.22e+07, 1.731e+07, 2.426e+07, 3.371e+07, 4.655e+07, 6.4e+07");
                     index_2 ("0.0013, 0.002025, 0.003154, 0.004913, 0.007653, 0.01192, 0.01857, 0.02892, 0.04505, 0.07017");
-                    values ("213100, 240487, 288730, 371168, 508367, 733447, 1.09559e+06, 1.67472e+06, 2.58772e+06, 4.01105e+06", \
+                    values ("213100, 240487, 288730, 371168, 508367, 733447, 1.09559e+06, 1.67423e+06, 2.58788e+06, 4.01148e+06", \
                         "1.09545e+06, 1.13881e+06, 1.18247e+06, 1.21953e+06, 1.26898e+06, 1.38535e+06, 1.62096e+06, 2.06053e+06, 2.83517e+06, 4.14036e+06", \
                         "2.10682e+06, 2.19553e+06, 2.30274e+06, 2.41835e+06, 2.52721e+06, 2.61256e+06, 2.74946e+06, 3.05326e+06, 3.65151e+06, 4.75316e+06", \
                         "3.39837e+06, 3.51299e+06, 3.67115e+06, 3.86699e+06, 4.08224e+06, 4.28974e+06, 4.45855e+06, 4.65193e+06, 5.09443e+06, 5.98064e+06", \

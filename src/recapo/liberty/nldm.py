@@ -49,6 +49,7 @@ SETTLE_FACTOR = 4.0            # window after the ramp = SETTLE_FACTOR x the row
 T0_STEPS = 10                  # quiet time before the ramp, in largest steps (the state is already DC steady)
 STEP_DIV = 40                  # largest time step = max(the row's transition, RAMP_SHARE x ramp) / STEP_DIV
 RAMP_SHARE = 0.02              # no output switches faster than 1/50 of a slow input ramp (clkbuf_8: ~1/54)
+RAMP_STEPS = 10                # and at least this many steps across the input ramp (a221oi_1 ff: 0.7 % at a 6 ps input)
 RELTOL = 5e-4                  # half ngspice's default: at 1e-3 and STEP_DIV 20 the step study moved values by 2 %
 FINE = {"step_div": 2 * STEP_DIV, "reltol": RELTOL / 2}    # the step and tolerance study
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -93,6 +94,7 @@ def nldm_decks(c, corner_name: str, dr: dict, source="schematic", fine: bool = F
             loads=" ".join(f"{x:.6g}" for x in ax["loads_F"]),
             slow=" ".join(f"{x:.4g}" for x in ax["slow_s"]), fast=" ".join(f"{x:.4g}" for x in ax["fast_s"]),
             step_div=FINE["step_div"] if fine else STEP_DIV, ramp_share=RAMP_SHARE, t0_steps=T0_STEPS,
+            ramp_steps=2 * RAMP_STEPS if fine else RAMP_STEPS,
             settle=SETTLE_FACTOR, cmin=f"{min(ax['loads_F']):.6g}",
             set_inputs=io["set_inputs"], set_loads=io["set_loads"],
             sum_inputs=io["sum_inputs"], sum_outputs=io["sum_outputs"])
