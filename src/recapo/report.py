@@ -183,6 +183,38 @@ def _section_tables(out: list[str]) -> None:
     out.append("")
 
 
+def _section_checks(out: list[str]) -> None:
+    vf, pa, st = _load("verify"), _load("path"), _load("shipped_tables")
+    cls = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    out += ["## 5b. Tables against an independent simulation (recapo.liberty.verify)", "",
+            "Worst error per arc class and corner over index points, geometric midpoints and random points "
+            "(table - simulation, worst side state; % of max(|sim|, 40 ps), so +-5 % is the bound "
+            "max(5 %, 2 ps)) [deck of the worst point].", "",
+            "| corner | " + " | ".join(cls) + " |", "|---|" + "---|" * len(cls)]
+    for k, v in vf["corners"].items():
+        out.append(f"| {k} | " + " | ".join(
+            f"{v['classes'][c]['worst_scaled_pct']:+.2f} % ({v['classes'][c]['n_over']}/{v['classes'][c]['n_points']} over) "
+            f"[{v['classes'][c]['worst_at']['deck']}]" for c in cls) + " |")
+    out += ["", "## 5c. Timed paths: OpenSTA with SPEF against ngspice (recapo.liberty.path_timing)", "",
+            "| corner | chain | input edge | STA ns | SPICE ns | error | deck | SDF annotated |", "|---|---|---|---|---|---|---|---|"]
+    for k, v in pa["corners"].items():
+        for e, x in v["edges"].items():
+            sd = v["sdf_readback"]
+            out.append(f"| {k} | {v['top']} | {e} | {x['sta_ns']:.6g} | {x['spice_ns']:.6g} | {x['error_pct']:+.2f} % | "
+                       f"{v['deck']} | {sd['annotated']}/{sd['total']} |")
+    out += ["", "## 5d. Tables against the kit's (median |error| per table kind, our index points; bound "
+            f"{st['bound_median_abs_error_pct']} %)", "",
+            "| cell | corner | " + " | ".join(cls) + " |", "|---|---|" + "---|" * len(cls)]
+    for cell, ks in st["cells"].items():
+        for k, d in ks.items():
+            if "tables" not in d:
+                continue
+            out.append(f"| {_short(cell)} | {k} | " + " | ".join(
+                f"{d['tables'][c]['median_abs_error_pct']:.1f} %" + ("" if d["tables"][c]["met"] else " MISS")
+                for c in cls) + " |")
+    out.append("")
+
+
 def histogram() -> Path:
     import matplotlib
     matplotlib.use("Agg")
@@ -216,8 +248,10 @@ def build() -> str:
     _section_pincap(out)
     _section_liberty(out)
     _section_tables(out)
+    _section_checks(out)
     h = histogram()
-    out += ["## Histograms", "", f"![{h.stem}]({h.name})", "![hist_shipped](hist_shipped.png)", ""]
+    out += ["## Histograms", "", f"![{h.stem}]({h.name})", "![hist_shipped](hist_shipped.png)",
+            "![hist_verify](hist_verify.png)", "![hist_shipped_tables](hist_shipped_tables.png)", ""]
     rows = unmet.rows()
     out += ["## Not yet met (UNMET.md)", ""]
     out += [f"- {k}: goal {v[1]}; measured {v[2]}" for k, v in rows.items()] or ["- none"]

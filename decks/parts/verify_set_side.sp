@@ -1,0 +1,2 @@
+  let lv = const.sd_${pin}[k]
+  alter @V${name}[pwl] = [ 0 $$&lv 1 $$&lv ]

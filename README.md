@@ -35,8 +35,12 @@ max_capacitance from each cell's measured drive: docs/NLDM.md.
 CI builds their truth tables, speed probes, drive ladders, pin charge and NLDM afresh and checks
 that each regenerated Liberty fragment stands byte for byte in the committed `samples/` (the
 library's fastest edge needs the speed probes of all seven cells at those corners). CI also runs
-the NLDM step study on mux2i_2 at tt_025C_1v80, the verification on its fixed subset (VERIFY_CI),
-and the timed paths at tt_025C_1v80 and tt_025C_0v20. Every committed
+the NLDM step study on mux2i_2 at tt_025C_1v80, the verification on its fixed subset
+(recapo.liberty.verify.CI_SUBSET: a221oi_1 and mux2i_2 at tt_025C_1v80, every arc and side state,
+4 index values per axis, the midpoints of the grid cells starting at them, 4 random points, seed
+6; plus planted faults on copies of a sample), and the timed paths with SPEF and SDF at
+tt_025C_1v80 and tt_025C_0v20 (ss and ff take their SPICE delays from reports/path.json, whose
+deck hashes must match today's decks). Every committed
 sample (all cells, four corners) is read by liberty-parser, Yosys (maps `tests/cases/map_top.v`)
 and OpenSTA (with `sta/<corner>.sdc`), and passes the QA rules that need no bulk results.
 `tests/stages.sh` prints the time of each part.

@@ -28,3 +28,5 @@ One row each. CI prints this file. No release is cut while it has a row.
 | shipped_tables.median.inv_1.cell_rise.ff_n40C_1v95 | median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist) | 27.633 % over 120 points (signed median 27.633 %), worst 59.232 % at A->Y:negative_unate 0.0062 ns 0.1544 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.0885 [samples/recapo_hd__ff_n40C_1v95.lib, nldm d95a74b9da94, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's | 6 |
 | shipped_tables.median.inv_1.rise_transition.ff_n40C_1v95 | median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist) | 34.13 % over 120 points (signed median 34.13 %), worst 57.703 % at A->Y:negative_unate 0.2958 ns 0.1544 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.1744 [samples/recapo_hd__ff_n40C_1v95.lib, nldm d95a74b9da94, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's | 6 |
 | shipped_tables.median.nand2_1.rise_transition.ff_n40C_1v95 | median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist) | 27.254 % over 240 points (signed median 27.254 %), worst 47.039 % at B->Y:negative_unate 0.02631 ns 0.1534 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.1663 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 4ba70478c980, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's | 6 |
+| verify.cell_fall.tt_025C_0v20 | every point within max(5 %, 2 ps) of the worst side state (index points, geometric midpoints, 8 random points; recapo.liberty.verify, independent deck) | 32 of 227 over, all between index points (30 midpoints, 2 random); the index points agree within 0.29 %. inv_1's 12x10 cell_fall changes sign across the grid (-23.5 ms .. +7.66 ms for 0.23-64 ms input transitions: the output falls long before the input reaches 50 %, the pull-down is ~10x stronger than the hvt pull-up at 0.2 V), and bilinear interpolation misses near the zero crossing: worst at (4.543e6 ns, 0.003936 pF), table -23.9 us vs simulated +7.4 us; largest -326 us at (5.458e7 ns, 0.05622 pF) [nldm_verify 8b7a7c4d5dde] | 6 |
+| verify.fall_transition.tt_025C_0v20 | every point within max(5 %, 2 ps) of the worst side state (recapo.liberty.verify) | 5 of 227 over, all between index points (4 midpoints, 1 random); worst +8.30 % at (489081 ns, 0.006132 pF), table 691 us vs simulated 638 us [nldm_verify 8b7a7c4d5dde]; the index points agree within 0.08 % | 6 |

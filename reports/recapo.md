@@ -175,54 +175,54 @@ Liberty value per point = max over the arc's side states; min and max shown here
 
 | cell | corner | arc | states | cell_rise spread | cell_fall spread | deck |
 |---|---|---|---|---|---|---|
-| a221oi_1 | tt_025C_1v80 | A1->Y:negative_unate | 3 | 1.22x | 1.11x | 86f0fd38c73f |
-| a221oi_1 | tt_025C_1v80 | A2->Y:negative_unate | 3 | 1.22x | 1.09x | 86f0fd38c73f |
-| a221oi_1 | tt_025C_1v80 | B1->Y:negative_unate | 3 | 1.34x | 1.03x | 86f0fd38c73f |
-| a221oi_1 | tt_025C_1v80 | B2->Y:negative_unate | 3 | 1.32x | 1.03x | 86f0fd38c73f |
-| a221oi_1 | tt_025C_1v80 | C1->Y:negative_unate | 9 | 1.76x | 1.17x | 86f0fd38c73f |
-| a221oi_1 | ss_100C_1v60 | A1->Y:negative_unate | 3 | 1.22x | 1.07x | e5a3f0453b41 |
-| a221oi_1 | ss_100C_1v60 | A2->Y:negative_unate | 3 | 1.22x | 1.06x | e5a3f0453b41 |
-| a221oi_1 | ss_100C_1v60 | B1->Y:negative_unate | 3 | 1.32x | 1.03x | e5a3f0453b41 |
-| a221oi_1 | ss_100C_1v60 | B2->Y:negative_unate | 3 | 1.31x | 1.02x | e5a3f0453b41 |
-| a221oi_1 | ss_100C_1v60 | C1->Y:negative_unate | 9 | 1.72x | 1.04x | e5a3f0453b41 |
-| a221oi_1 | ff_n40C_1v95 | A1->Y:negative_unate | 3 | 1.22x | 1.20x | 5401693a17a6 |
-| a221oi_1 | ff_n40C_1v95 | A2->Y:negative_unate | 3 | 1.22x | 1.16x | 5401693a17a6 |
-| a221oi_1 | ff_n40C_1v95 | B1->Y:negative_unate | 3 | 1.34x | 1.14x | 5401693a17a6 |
-| a221oi_1 | ff_n40C_1v95 | B2->Y:negative_unate | 3 | 1.32x | 1.08x | 5401693a17a6 |
-| a221oi_1 | ff_n40C_1v95 | C1->Y:negative_unate | 9 | 1.78x | 1.10x | 5401693a17a6 |
-| mux2i_2 | tt_025C_1v80 | A0->Y:negative_unate | 2 | 1.28x | 1.54x | 63843dc9e97f |
-| mux2i_2 | tt_025C_1v80 | A1->Y:negative_unate | 2 | 1.28x | 1.54x | 63843dc9e97f |
-| mux2i_2 | ss_100C_1v60 | A0->Y:negative_unate | 2 | 1.26x | 1.37x | f3f447e9c2a1 |
-| mux2i_2 | ss_100C_1v60 | A1->Y:negative_unate | 2 | 1.26x | 1.37x | f3f447e9c2a1 |
-| mux2i_2 | ff_n40C_1v95 | A0->Y:negative_unate | 2 | 1.30x | 2.22x | f822569f60c0 |
-| mux2i_2 | ff_n40C_1v95 | A1->Y:negative_unate | 2 | 1.30x | 2.22x | f822569f60c0 |
-| fa_1 | tt_025C_1v80 | A->COUT:positive_unate | 2 | 1.01x | 1.01x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | A->SUM:positive_unate | 2 | 1.09x | 1.27x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | A->SUM:negative_unate | 2 | 1.01x | 1.11x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | B->COUT:positive_unate | 2 | 1.14x | 1.20x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | B->SUM:positive_unate | 2 | 1.22x | 1.40x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | B->SUM:negative_unate | 2 | 1.16x | 1.12x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | CIN->COUT:positive_unate | 2 | 1.03x | 1.11x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | CIN->SUM:positive_unate | 2 | 1.38x | 1.48x | 7f526ae22168 |
-| fa_1 | tt_025C_1v80 | CIN->SUM:negative_unate | 2 | 1.05x | 1.09x | 7f526ae22168 |
-| fa_1 | ss_100C_1v60 | A->COUT:positive_unate | 2 | 1.01x | 1.01x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | A->SUM:positive_unate | 2 | 1.10x | 1.29x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | A->SUM:negative_unate | 2 | 1.01x | 1.10x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | B->COUT:positive_unate | 2 | 1.06x | 1.16x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | B->SUM:positive_unate | 2 | 1.16x | 1.39x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | B->SUM:negative_unate | 2 | 1.12x | 1.13x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | CIN->COUT:positive_unate | 2 | 1.02x | 1.10x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | CIN->SUM:positive_unate | 2 | 1.19x | 1.47x | 9beefd4d4ffe |
-| fa_1 | ss_100C_1v60 | CIN->SUM:negative_unate | 2 | 1.04x | 1.08x | 9beefd4d4ffe |
-| fa_1 | ff_n40C_1v95 | A->COUT:positive_unate | 2 | 1.00x | 1.01x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | A->SUM:positive_unate | 2 | 1.07x | 1.25x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | A->SUM:negative_unate | 2 | 1.01x | 1.12x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | B->COUT:positive_unate | 2 | 1.25x | 1.23x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | B->SUM:positive_unate | 2 | 1.43x | 1.35x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | B->SUM:negative_unate | 2 | 1.18x | 1.13x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | CIN->COUT:positive_unate | 2 | 1.04x | 1.11x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | CIN->SUM:positive_unate | 2 | 1.79x | 1.48x | 611609c15917 |
-| fa_1 | ff_n40C_1v95 | CIN->SUM:negative_unate | 2 | 1.05x | 1.09x | 611609c15917 |
+| a221oi_1 | tt_025C_1v80 | A1->Y:negative_unate | 3 | 1.33x | 1.15x | 9b2558907a2b |
+| a221oi_1 | tt_025C_1v80 | A2->Y:negative_unate | 3 | 1.31x | 1.12x | 9b2558907a2b |
+| a221oi_1 | tt_025C_1v80 | B1->Y:negative_unate | 3 | 1.51x | 1.04x | 9b2558907a2b |
+| a221oi_1 | tt_025C_1v80 | B2->Y:negative_unate | 3 | 1.46x | 1.03x | 9b2558907a2b |
+| a221oi_1 | tt_025C_1v80 | C1->Y:negative_unate | 9 | 2.50x | 1.96x | 9b2558907a2b |
+| a221oi_1 | ss_100C_1v60 | A1->Y:negative_unate | 3 | 1.33x | 1.08x | 929324f49686 |
+| a221oi_1 | ss_100C_1v60 | A2->Y:negative_unate | 3 | 1.31x | 1.06x | 929324f49686 |
+| a221oi_1 | ss_100C_1v60 | B1->Y:negative_unate | 3 | 1.51x | 1.02x | 929324f49686 |
+| a221oi_1 | ss_100C_1v60 | B2->Y:negative_unate | 3 | 1.46x | 1.01x | 929324f49686 |
+| a221oi_1 | ss_100C_1v60 | C1->Y:negative_unate | 9 | 2.49x | 1.04x | 929324f49686 |
+| a221oi_1 | ff_n40C_1v95 | A1->Y:negative_unate | 3 | 1.33x | 5.11x | 435705e97430 |
+| a221oi_1 | ff_n40C_1v95 | A2->Y:negative_unate | 3 | 1.30x | 2.19x | 435705e97430 |
+| a221oi_1 | ff_n40C_1v95 | B1->Y:negative_unate | 3 | 1.50x | 1.70x | 435705e97430 |
+| a221oi_1 | ff_n40C_1v95 | B2->Y:negative_unate | 3 | 1.45x | 2.90x | 435705e97430 |
+| a221oi_1 | ff_n40C_1v95 | C1->Y:negative_unate | 9 | 2.48x | 1.49x | 435705e97430 |
+| mux2i_2 | tt_025C_1v80 | A0->Y:negative_unate | 2 | 1.29x | 2.04x | 616247cdaa97 |
+| mux2i_2 | tt_025C_1v80 | A1->Y:negative_unate | 2 | 1.29x | 2.04x | 616247cdaa97 |
+| mux2i_2 | ss_100C_1v60 | A0->Y:negative_unate | 2 | 1.27x | 1.34x | 2db6a1613b2e |
+| mux2i_2 | ss_100C_1v60 | A1->Y:negative_unate | 2 | 1.27x | 1.34x | 2db6a1613b2e |
+| mux2i_2 | ff_n40C_1v95 | A0->Y:negative_unate | 2 | 1.30x | 11.18x | f79aba4ac256 |
+| mux2i_2 | ff_n40C_1v95 | A1->Y:negative_unate | 2 | 1.30x | 11.19x | f79aba4ac256 |
+| fa_1 | tt_025C_1v80 | A->COUT:positive_unate | 2 | 1.01x | 1.02x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | A->SUM:positive_unate | 2 | 1.25x | 1.39x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | A->SUM:negative_unate | 2 | 1.01x | 1.13x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | B->COUT:positive_unate | 2 | 1.14x | 1.20x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | B->SUM:positive_unate | 2 | 1.27x | 1.53x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | B->SUM:negative_unate | 2 | 1.16x | 1.23x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | CIN->COUT:positive_unate | 2 | 1.02x | 1.14x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | CIN->SUM:positive_unate | 2 | 1.37x | 1.74x | 21a240b65be3 |
+| fa_1 | tt_025C_1v80 | CIN->SUM:negative_unate | 2 | 1.06x | 1.10x | 21a240b65be3 |
+| fa_1 | ss_100C_1v60 | A->COUT:positive_unate | 2 | 1.01x | 1.02x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | A->SUM:positive_unate | 2 | 1.29x | 1.42x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | A->SUM:negative_unate | 2 | 1.01x | 1.12x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | B->COUT:positive_unate | 2 | 1.07x | 1.18x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | B->SUM:positive_unate | 2 | 1.33x | 1.56x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | B->SUM:negative_unate | 2 | 1.11x | 1.20x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | CIN->COUT:positive_unate | 2 | 1.01x | 1.13x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | CIN->SUM:positive_unate | 2 | 1.27x | 1.76x | 4ab546842e10 |
+| fa_1 | ss_100C_1v60 | CIN->SUM:negative_unate | 2 | 1.05x | 1.09x | 4ab546842e10 |
+| fa_1 | ff_n40C_1v95 | A->COUT:positive_unate | 2 | 1.01x | 1.02x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | A->SUM:positive_unate | 2 | 1.21x | 1.36x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | A->SUM:negative_unate | 2 | 1.01x | 1.14x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | B->COUT:positive_unate | 2 | 1.38x | 1.23x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | B->SUM:positive_unate | 2 | 1.78x | 1.46x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | B->SUM:negative_unate | 2 | 1.18x | 1.25x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | CIN->COUT:positive_unate | 2 | 1.04x | 1.14x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | CIN->SUM:positive_unate | 2 | 2.78x | 1.72x | 4d0e088281c4 |
+| fa_1 | ff_n40C_1v95 | CIN->SUM:negative_unate | 2 | 1.06x | 1.11x | 4d0e088281c4 |
 
 Arcs with one sensitising state (nor3_4, clkbuf_8, inv_1, nand2_1, mux2i_2 S) have no spread.
 
@@ -242,10 +242,118 @@ Magic-extracted a221oi_1 at tt_025C_1v80: median 3.3 % (max 9.2 %) [pincap 41d27
 
 Magic-extracted fa_1 at tt_025C_1v80: median 10.2 % (max 13.2 %) [pincap aa42b9816d3b].
 
+## 5a. NLDM axes and limits (docs/NLDM.md)
+
+index_1 = 12 input transitions from the library's fastest edge to max_transition; index_2 = 10 loads from the cell's smallest input pin to max_capacitance (1ns, pf; drive ladder deck).
+
+| cell | corner | max_transition | fastest edge | c_min | max_capacitance | deck |
+|---|---|---|---|---|---|---|
+| a221oi_1 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.002 (B2) | Y 0.05566 | 34de36ed10bc |
+| a221oi_1 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0018 (B1) | Y 0.0304 | 3b7a95781081 |
+| a221oi_1 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0019 (B1) | Y 0.04503 | 0b9f2a8eed8b |
+| clkbuf_8 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.0033 (A) | X 1.235 | bbd857b62ee0 |
+| clkbuf_8 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0031 (A) | X 0.833 | 70daefb70bfc |
+| clkbuf_8 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0032 (A) | X 1.138 | a79b63823074 |
+| fa_1 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.0028 (CIN) | COUT 0.1543, SUM 0.1542 | 200ad3c46528 |
+| fa_1 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0026 (CIN) | COUT 0.1039, SUM 0.1039 | 7b1e579df796 |
+| fa_1 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0027 (CIN) | COUT 0.1421, SUM 0.1421 | 246288ae13b3 |
+| inv_1 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.002 (A) | Y 0.1544 | 133363892387 |
+| inv_1 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0019 (A) | Y 0.1045 | dd7c1fa90b33 |
+| inv_1 | tt_025C_0v20 | 6.4e+07 | 230000 (inv_1) | 0.0013 (A) | Y 0.07017 | ef4b3205d05f |
+| inv_1 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0019 (A) | Y 0.1424 | d3850df03fe6 |
+| mux2i_2 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.0038 (A1) | Y 0.1663 | 50d523f76876 |
+| mux2i_2 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0037 (A1) | Y 0.09649 | ea592623e8b2 |
+| mux2i_2 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0038 (A1) | Y 0.1393 | 07a2893d6f93 |
+| nand2_1 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.0019 (A) | Y 0.1534 | c3d3f0f371ab |
+| nand2_1 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0019 (A) | Y 0.1035 | 22b0c40c2e79 |
+| nand2_1 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0019 (A) | Y 0.1414 | fe961b07211a |
+| nor3_4 | ff_n40C_1v95 | 1.5 | 0.0062 (nor3_4) | 0.0079 (C) | Y 0.2289 | fece88de2d94 |
+| nor3_4 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0075 (B) | Y 0.1273 | 692ae49f1ce7 |
+| nor3_4 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0077 (B) | Y 0.1862 | c410649ddabe |
+
+Step and tolerance study (largest step max(transition, 0.02 x ramp) / 40 and reltol 0.0005 (as written) against / 80 and reltol 0.00025; change in % of the fine value): largest change of any table value 0.2624 % (bound 0.5 %).
+
+| cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | deck / fine |
+|---|---|---|---|---|---|---|
+| a221oi_1 | tt_025C_1v80 | 0.0525 % | 0.0332 % | 0.0496 % | 0.0507 % | 9b2558907a2b / 2bf438aca955 |
+| a221oi_1 | ss_100C_1v60 | 0.0696 % | 0.054 % | 0.0557 % | 0.0528 % | 929324f49686 / 4c3267567b9c |
+| a221oi_1 | ff_n40C_1v95 | 0.0372 % | 0.0618 % | 0.0474 % | 0.0487 % | 435705e97430 / 8918737c643b |
+| nor3_4 | tt_025C_1v80 | 0.0346 % | 0.0311 % | 0.0216 % | 0.0249 % | 1630b1130209 / f70950710063 |
+| nor3_4 | ss_100C_1v60 | 0.0381 % | 0.0372 % | 0.0225 % | 0.0272 % | 64d2cb7bed6f / f05e747e8b50 |
+| nor3_4 | ff_n40C_1v95 | 0.0279 % | 0.0288 % | 0.0215 % | 0.0224 % | f8f20737b449 / 59a82af9dda7 |
+| clkbuf_8 | tt_025C_1v80 | 0.0647 % | 0.0272 % | 0.031 % | 0.0242 % | 9b75fc78fdd8 / df27e4138ddf |
+| clkbuf_8 | ss_100C_1v60 | 0.0414 % | 0.0306 % | 0.029 % | 0.0232 % | 3fb6ce59941e / 0b8f9d5de2c2 |
+| clkbuf_8 | ff_n40C_1v95 | 0.0468 % | 0.0197 % | 0.0293 % | 0.0235 % | 708a25dadccd / 2c40f6f5a1da |
+| mux2i_2 | tt_025C_1v80 | 0.171 % | 0.035 % | 0.0228 % | 0.0252 % | 616247cdaa97 / caf6f8d11570 |
+| mux2i_2 | ss_100C_1v60 | 0.188 % | 0.0381 % | 0.0233 % | 0.0237 % | 2db6a1613b2e / 60a07720de98 |
+| mux2i_2 | ff_n40C_1v95 | 0.186 % | 0.161 % | 0.0219 % | 0.0267 % | f79aba4ac256 / d05a40fd0bb0 |
+| fa_1 | tt_025C_1v80 | 0.106 % | 0.023 % | 0.0441 % | 0.0266 % | 21a240b65be3 / 9e4b34b30128 |
+| fa_1 | ss_100C_1v60 | 0.0432 % | 0.0208 % | 0.0474 % | 0.0304 % | 4ab546842e10 / ec5f1e3728f0 |
+| fa_1 | ff_n40C_1v95 | 0.162 % | 0.0427 % | 0.0426 % | 0.0309 % | 4d0e088281c4 / 9ad1178e3215 |
+| inv_1 | tt_025C_1v80 | 0.0398 % | 0.0311 % | 0.0365 % | 0.0437 % | 8dbfdd40db51 / f28e3ffb1747 |
+| inv_1 | ss_100C_1v60 | 0.0476 % | 0.0376 % | 0.044 % | 0.0444 % | b08dcbd54493 / 2643e72ff155 |
+| inv_1 | ff_n40C_1v95 | 0.0298 % | 0.164 % | 0.0352 % | 0.0283 % | d95a74b9da94 / 200bb60ec15b |
+| inv_1 | tt_025C_0v20 | 0.176 % | 0.262 % | 0.107 % | 0.0836 % | 208a3148409a / 6679b061464d |
+| nand2_1 | tt_025C_1v80 | 0.045 % | 0.0295 % | 0.0506 % | 0.0457 % | a6dfb3cbd769 / 309d22013b70 |
+| nand2_1 | ss_100C_1v60 | 0.0521 % | 0.0356 % | 0.057 % | 0.0463 % | 44800b281526 / 2777740ad396 |
+| nand2_1 | ff_n40C_1v95 | 0.0333 % | 0.0519 % | 0.0473 % | 0.0505 % | 4ba70478c980 / b039c51aaf25 |
+
+## 5b. Tables against an independent simulation (recapo.liberty.verify)
+
+Worst error per arc class and corner over index points, geometric midpoints and random points (table - simulation, worst side state; % of max(|sim|, 40 ps), so +-5 % is the bound max(5 %, 2 ps)) [deck of the worst point].
+
+| corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| tt_025C_1v80 | -1.03 % (0/5675 over) [fc0c06bce756] | -3.39 % (0/5675 over) [94277c544477] | +1.66 % (0/5675 over) [22fdfbd866d9] | +2.08 % (0/5675 over) [94277c544477] |
+| ss_100C_1v60 | -0.77 % (0/5675 over) [9acc0a50052b] | -1.52 % (0/5675 over) [27a99fd05b32] | +1.80 % (0/5675 over) [9acc0a50052b] | +1.79 % (0/5675 over) [85f4f4d8a718] |
+| ff_n40C_1v95 | -1.20 % (0/5675 over) [476a72627f5e] | -4.50 % (0/5675 over) [086a8c49382e] | +1.53 % (0/5675 over) [af7ae8d7eebb] | +1.85 % (0/5675 over) [086a8c49382e] |
+| tt_025C_0v20 | +2.30 % (0/227 over) [ef0be6e294ab] | -421.63 % (32/227 over) [8b7a7c4d5dde] | +3.06 % (0/227 over) [ef0be6e294ab] | +8.30 % (5/227 over) [8b7a7c4d5dde] |
+
+## 5c. Timed paths: OpenSTA with SPEF against ngspice (recapo.liberty.path_timing)
+
+| corner | chain | input edge | STA ns | SPICE ns | error | deck | SDF annotated |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | recapo_chain_mixed7 | rise | 1.1628 | 1.19103 | -2.37 % | eaabb9888f79 | 33/33 |
+| tt_025C_1v80 | recapo_chain_mixed7 | fall | 1.48273 | 1.50364 | -1.39 % | eaabb9888f79 | 33/33 |
+| ss_100C_1v60 | recapo_chain_mixed7 | rise | 1.90515 | 1.97269 | -3.42 % | e1f1d7bcbd08 | 33/33 |
+| ss_100C_1v60 | recapo_chain_mixed7 | fall | 2.40117 | 2.4457 | -1.82 % | e1f1d7bcbd08 | 33/33 |
+| ff_n40C_1v95 | recapo_chain_mixed7 | rise | 0.816594 | 0.825306 | -1.06 % | 147d5b822e0b | 33/33 |
+| ff_n40C_1v95 | recapo_chain_mixed7 | fall | 1.0709 | 1.08344 | -1.16 % | 147d5b822e0b | 33/33 |
+| tt_025C_0v20 | recapo_chain_inv6 | rise | 2.01158e+07 | 1.88161e+07 | +6.91 % | 785b6421bf99 | 13/13 |
+| tt_025C_0v20 | recapo_chain_inv6 | fall | 1.74142e+07 | 1.75586e+07 | -0.82 % | 785b6421bf99 | 13/13 |
+
+## 5d. Tables against the kit's (median |error| per table kind, our index points; bound 25.0 %)
+
+| cell | corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| a221oi_1 | tt_025C_1v80 | 4.9 % | 9.8 % | 8.3 % | 7.2 % |
+| a221oi_1 | ss_100C_1v60 | 16.3 % | 30.8 % MISS | 21.3 % | 27.4 % MISS |
+| a221oi_1 | ff_n40C_1v95 | 25.7 % MISS | 12.1 % | 31.0 % MISS | 3.7 % |
+| nor3_4 | tt_025C_1v80 | 14.9 % | 6.3 % | 17.0 % | 12.6 % |
+| nor3_4 | ss_100C_1v60 | 25.1 % MISS | 22.5 % | 27.7 % MISS | 16.9 % |
+| nor3_4 | ff_n40C_1v95 | 6.5 % | 15.3 % | 6.0 % | 13.9 % |
+| clkbuf_8 | tt_025C_1v80 | 18.3 % | 8.6 % | 21.7 % | 15.9 % |
+| clkbuf_8 | ss_100C_1v60 | 25.4 % MISS | 15.8 % | 29.9 % MISS | 19.6 % |
+| clkbuf_8 | ff_n40C_1v95 | 6.4 % | 2.8 % | 8.1 % | 14.5 % |
+| mux2i_2 | tt_025C_1v80 | 19.4 % | 11.8 % | 20.7 % | 14.3 % |
+| mux2i_2 | ss_100C_1v60 | 27.3 % MISS | 28.7 % MISS | 28.4 % MISS | 31.0 % MISS |
+| mux2i_2 | ff_n40C_1v95 | 7.5 % | 9.0 % | 13.2 % | 15.7 % |
+| fa_1 | tt_025C_1v80 | 12.6 % | 21.3 % | 8.8 % | 13.7 % |
+| fa_1 | ss_100C_1v60 | 24.7 % | 38.2 % MISS | 9.7 % | 32.4 % MISS |
+| fa_1 | ff_n40C_1v95 | 13.4 % | 10.7 % | 27.5 % MISS | 8.2 % |
+| inv_1 | tt_025C_1v80 | 21.3 % | 6.0 % | 12.5 % | 5.3 % |
+| inv_1 | ss_100C_1v60 | 14.2 % | 22.5 % | 9.1 % | 19.8 % |
+| inv_1 | ff_n40C_1v95 | 27.6 % MISS | 8.3 % | 34.1 % MISS | 3.1 % |
+| nand2_1 | tt_025C_1v80 | 12.1 % | 4.1 % | 7.2 % | 3.0 % |
+| nand2_1 | ss_100C_1v60 | 3.0 % | 24.4 % | 5.3 % | 23.8 % |
+| nand2_1 | ff_n40C_1v95 | 20.1 % | 16.0 % | 27.3 % MISS | 6.1 % |
+
 ## Histograms
 
 ![hist_predict](hist_predict.png)
 ![hist_shipped](hist_shipped.png)
+![hist_verify](hist_verify.png)
+![hist_shipped_tables](hist_shipped_tables.png)
 
 ## Not yet met (UNMET.md)
 
@@ -255,5 +363,25 @@ Magic-extracted fa_1 at tt_025C_1v80: median 10.2 % (max 13.2 %) [pincap aa42b98
 - shipped.median.fa_1.tt_025C_1v80: goal median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist); measured 39.46 % over 9 values, max 43.21 %, ours low on every pin (capacitance A -42 %, B -39 %, CIN -39 %) [pincap da928edf5fe5]. Cause measured: the schematic has no wiring, and fa_1 routes each input to 8 gates across the cell; Magic finds 3.07 / 2.66 / 2.17 fF on A / B / CIN, and the same bench on the extracted netlist gives 10.2 % at tt_025C_1v80 [pincap aa42b9816d3b]
 - shipped.median.fa_1.ss_100C_1v60: goal median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist); measured 39.85 % over 9 values, max 43.53 %, ours low on every pin (capacitance A -43 %, B -39 %, CIN -40 %) [pincap 84dcfcedc026]. Cause measured: the schematic has no wiring, and fa_1 routes each input to 8 gates across the cell; Magic finds 3.07 / 2.66 / 2.17 fF on A / B / CIN, and the same bench on the extracted netlist gives 10.2 % at tt_025C_1v80 [pincap aa42b9816d3b]
 - shipped.median.fa_1.ff_n40C_1v95: goal median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist); measured 39.87 % over 9 values, max 43.45 %, ours low on every pin (capacitance A -42 %, B -39 %, CIN -39 %) [pincap eb1235f4d42a]. Cause measured: the schematic has no wiring, and fa_1 routes each input to 8 gates across the cell; Magic finds 3.07 / 2.66 / 2.17 fF on A / B / CIN, and the same bench on the extracted netlist gives 10.2 % at tt_025C_1v80 [pincap aa42b9816d3b]
+- shipped_tables.median.a221oi_1.cell_fall.ss_100C_1v60: goal median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 30.763 % over 600 points (signed median -30.763 %), worst -57.893 % at C1->Y:negative_unate 1.5 ns 0.0018 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7931 [samples/recapo_hd__ss_100C_1v60.lib, nldm 929324f49686, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.a221oi_1.fall_transition.ss_100C_1v60: goal median abs error of fall_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.366 % over 600 points (signed median -27.366 %), worst -48.795 % at B1->Y:negative_unate 0.04356 ns 0.0018 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7881 [samples/recapo_hd__ss_100C_1v60.lib, nldm 929324f49686, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.a221oi_1.cell_rise.ff_n40C_1v95: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 25.678 % over 600 points (signed median 25.678 %), worst 101.287 % at C1->Y:negative_unate 0.0062 ns 0.002 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.3256 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 435705e97430, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.a221oi_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 31.009 % over 600 points (signed median 31.009 %), worst 74.752 % at C1->Y:negative_unate 0.0062 ns 0.05566 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.3889 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 435705e97430, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.nor3_4.cell_rise.ss_100C_1v60: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 25.081 % over 360 points (signed median -25.081 %), worst -40.265 % at B->Y:negative_unate 0.015 ns 0.0075 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8826 [samples/recapo_hd__ss_100C_1v60.lib, nldm 64d2cb7bed6f, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.nor3_4.rise_transition.ss_100C_1v60: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.689 % over 360 points (signed median -27.689 %), worst -39.182 % at C->Y:negative_unate 0.1275 ns 0.0075 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8804 [samples/recapo_hd__ss_100C_1v60.lib, nldm 64d2cb7bed6f, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.clkbuf_8.cell_rise.ss_100C_1v60: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 25.389 % over 120 points (signed median -25.389 %), worst -32.863 % at A->X:positive_unate 0.015 ns 0.0031 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.9035 [samples/recapo_hd__ss_100C_1v60.lib, nldm 3fb6ce59941e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.clkbuf_8.rise_transition.ss_100C_1v60: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 29.917 % over 120 points (signed median -29.917 %), worst -41.554 % at A->X:positive_unate 0.015 ns 0.0031 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8925 [samples/recapo_hd__ss_100C_1v60.lib, nldm 3fb6ce59941e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.mux2i_2.cell_rise.ss_100C_1v60: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.29 % over 480 points (signed median -27.29 %), worst -44.761 % at S->Y:negative_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.9077 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.mux2i_2.cell_fall.ss_100C_1v60: goal median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 28.653 % over 480 points (signed median -28.653 %), worst -45.285 % at A0->Y:negative_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8061 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.mux2i_2.rise_transition.ss_100C_1v60: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 28.431 % over 480 points (signed median -28.431 %), worst -47.147 % at S->Y:negative_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.9152 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.mux2i_2.fall_transition.ss_100C_1v60: goal median abs error of fall_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 31.047 % over 480 points (signed median -31.047 %), worst -49.46 % at S->Y:positive_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8166 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.fa_1.cell_fall.ss_100C_1v60: goal median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 38.235 % over 1080 points (signed median -38.235 %), worst -52.906 % at A->COUT:positive_unate 0.015 ns 0.0026 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7854 [samples/recapo_hd__ss_100C_1v60.lib, nldm 4ab546842e10, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.fa_1.fall_transition.ss_100C_1v60: goal median abs error of fall_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 32.372 % over 1080 points (signed median -32.372 %), worst -44.695 % at A->COUT:positive_unate 0.2661 ns 0.0026 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7961 [samples/recapo_hd__ss_100C_1v60.lib, nldm 4ab546842e10, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.fa_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.528 % over 1080 points (signed median 27.528 %), worst 33.197 % at CIN->COUT:positive_unate 0.8011 ns 0.1543 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.2072 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 4d0e088281c4, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.inv_1.cell_rise.ff_n40C_1v95: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.633 % over 120 points (signed median 27.633 %), worst 59.232 % at A->Y:negative_unate 0.0062 ns 0.1544 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.0885 [samples/recapo_hd__ff_n40C_1v95.lib, nldm d95a74b9da94, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.inv_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 34.13 % over 120 points (signed median 34.13 %), worst 57.703 % at A->Y:negative_unate 0.2958 ns 0.1544 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.1744 [samples/recapo_hd__ff_n40C_1v95.lib, nldm d95a74b9da94, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
+- shipped_tables.median.nand2_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.254 % over 240 points (signed median 27.254 %), worst 47.039 % at B->Y:negative_unate 0.02631 ns 0.1534 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.1663 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 4ba70478c980, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
+- verify.cell_fall.tt_025C_0v20: goal every point within max(5 %, 2 ps) of the worst side state (index points, geometric midpoints, 8 random points; recapo.liberty.verify, independent deck); measured 32 of 227 over, all between index points (30 midpoints, 2 random); the index points agree within 0.29 %. inv_1's 12x10 cell_fall changes sign across the grid (-23.5 ms .. +7.66 ms for 0.23-64 ms input transitions: the output falls long before the input reaches 50 %, the pull-down is ~10x stronger than the hvt pull-up at 0.2 V), and bilinear interpolation misses near the zero crossing: worst at (4.543e6 ns, 0.003936 pF), table -23.9 us vs simulated +7.4 us; largest -326 us at (5.458e7 ns, 0.05622 pF) [nldm_verify 8b7a7c4d5dde]
+- verify.fall_transition.tt_025C_0v20: goal every point within max(5 %, 2 ps) of the worst side state (recapo.liberty.verify); measured 5 of 227 over, all between index points (4 midpoints, 1 random); worst +8.30 % at (489081 ns, 0.006132 pF), table 691 us vs simulated 638 us [nldm_verify 8b7a7c4d5dde]; the index points agree within 0.08 %
 
 A cached rerun of `make frags` starts no ngspice run (tests/test_ci_sample.py).
