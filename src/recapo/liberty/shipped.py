@@ -110,34 +110,39 @@ def compare(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pat
             "shipped_source": ship["source"], **summarise(errs), "pins": rows}
 
 
-def histogram(rep: dict, path: Path | None = None) -> Path:
-    """Signed errors per cell class over the shipped corners (schematic netlist)."""
+def error_panels(panels: list[tuple[str, list[float]]], lim: int, step: int, ylabel: str, path: Path) -> Path:
+    """One histogram panel per (title, signed errors in %), the +-BOUND_PCT lines, a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, max(1, len(panels)), figsize=(2.3 * max(1, len(panels)), 2.4), dpi=80, squeeze=False)
+    for ax, (title, e) in zip(axes[0], panels):
+        ax.hist(e, bins=range(-lim, lim + 1, step), color="0.4")
+        ax.set_xlim(-lim, lim)
+        for x in (-BOUND_PCT, BOUND_PCT):
+            ax.axvline(x, color="k", ls=":", lw=0.8)
+        ax.set_title(title, fontsize=8)
+        ax.set_xlabel("ours - shipped, % of shipped", fontsize=7)
+        ax.tick_params(labelsize=6)
+    axes[0][0].set_ylabel(ylabel, fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+    return path
+
+
+def histogram(rep: dict, path: Path | None = None) -> Path:
+    """Signed errors per cell class over the shipped corners (schematic netlist)."""
     by = {name: [] for name, _ in CLASSES}
     for cname, corners in rep["cells"].items():
         for k, r in corners.items():
             if "pins" in r:
                 by[r["class"]] += [v["error_pct"] for pin in r["pins"].values() for v in pin.values()]
     used = [(n, e) for n, e in by.items() if e]
-    fig, axes = plt.subplots(1, max(1, len(used)), figsize=(2.3 * max(1, len(used)), 2.4), dpi=80, squeeze=False)
     lim = 5 * (int(max([BOUND_PCT] + [abs(x) for _, e in used for x in e]) / 5) + 2)
-    for ax, (n, e) in zip(axes[0], used):
-        ax.hist(e, bins=range(-lim, lim + 1, 2), color="0.4")
-        ax.set_xlim(-lim, lim)
-        for x in (-BOUND_PCT, BOUND_PCT):
-            ax.axvline(x, color="k", ls=":", lw=0.8)
-        ax.set_title(f"{n} ({len(e)})", fontsize=8)
-        ax.set_xlabel("ours - shipped, % of shipped", fontsize=7)
-        ax.tick_params(labelsize=6)
-    axes[0][0].set_ylabel("pin attributes", fontsize=7)
-    fig.tight_layout()
-    path = path or reports_dir() / "hist_shipped.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, metadata={"Software": None})
-    plt.close(fig)
-    return path
+    return error_panels([(f"{n} ({len(e)})", e) for n, e in used], lim, 2, "pin attributes",
+                        path or reports_dir() / "hist_shipped.png")
 
 
 def main(argv=None) -> int:

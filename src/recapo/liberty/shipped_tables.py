@@ -47,6 +47,7 @@ from .. import atomic, unmet
 from ..cell.model import cell as _cell, selected_cells
 from ..kit import REPO, SHIPPED_CORNERS, KitError, kit, reports_dir, selected_corners, shown
 from .header import REFERENCE_CORNER, THRESHOLD_ATTRS, header_text, read_header
+from . import shipped
 from .shipped import cell_class, cell_group_text, summarise
 
 BOUND_PCT = 25.0          # sign-off: median |error| per (cell, corner, table kind), schematic netlist
@@ -463,31 +464,14 @@ def report_text(obj, indent: int = 0) -> str:
 
 def histogram(errors: dict, path: Path | None = None) -> Path:
     """Signed errors per table kind over every cell and shipped corner."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, len(TABLES), figsize=(2.3 * len(TABLES), 2.4), dpi=80, squeeze=False)
     n_inf = {k: sum(1 for x in errors.get(k, []) if not math.isfinite(x)) for k in TABLES}
     errors = {k: [x for x in errors.get(k, []) if math.isfinite(x)] for k in TABLES}
     allv = [abs(x) for k in TABLES for x in errors[k]]
     lim = 10 * (int(max([BOUND_PCT] + allv) / 10) + 1)
     step = max(2, 2 * round(lim / 60))
-    for ax, k in zip(axes[0], TABLES):
-        e = errors.get(k, [])
-        ax.hist(e, bins=range(-lim, lim + 1, step), color="0.4")
-        ax.set_xlim(-lim, lim)
-        for x in (-BOUND_PCT, BOUND_PCT):
-            ax.axvline(x, color="k", ls=":", lw=0.8)
-        ax.set_title(f"{k} ({len(e)}" + (f"; {n_inf[k]} shipped <= 0" if n_inf[k] else "") + ")", fontsize=8)
-        ax.set_xlabel("ours - shipped, % of shipped", fontsize=7)
-        ax.tick_params(labelsize=6)
-    axes[0][0].set_ylabel("table points", fontsize=7)
-    fig.tight_layout()
-    path = path or reports_dir() / "hist_shipped_tables.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, metadata={"Software": None})
-    plt.close(fig)
-    return path
+    panels = [(f"{k} ({len(errors[k])}" + (f"; {n_inf[k]} shipped <= 0" if n_inf[k] else "") + ")", errors[k])
+              for k in TABLES]
+    return shipped.error_panels(panels, lim, step, "table points", path or reports_dir() / "hist_shipped_tables.png")
 
 
 def main(argv=None) -> int:
