@@ -45,11 +45,18 @@ the geometric midpoints between its index points, bound max(5 %, 2 ps)):
 Each table point is its own `tran` from the DC steady state of its pre-edge code
 (decks/nldm_table.sp, one deck per cell, corner and related pin). Time scales come from the drive
 ladder, per row (arc, state, edge) and load, interpolated log-log: the window after the ramp is
-4 x (|delay| + transition) at the fastest input; the largest time step is
-max(transition, ramp / 50) / 40; reltol 5e-4; 10 steps of quiet time before the ramp.
+4 x (|delay| + transition) at the fastest input, rounded up to whole steps; the largest time step
+is max(transition, ramp / 50) / 40 and at most ramp / 10; reltol 5e-4; 10 steps of quiet time
+before the ramp.
 
 **Step and tolerance study** (`python -m recapo.liberty.nldm --steps`, reports/nldm_steps.json):
 every per-state table value against a run with the largest step and reltol halved; bound 0.5 %
 of the value. At STEP_DIV 20, ramp / 10 and reltol 1e-3 the study moved clkbuf_8's transitions
 at slow inputs and light loads by 1.5 % (only ~4 steps across its edge), so the written settings
-are the tighter ones above.
+are the tighter ones above; the cap of ramp / 10 came when a221oi_1 C1 cell_rise at ff moved by
+0.70 % at the 6.2 ps input (too few steps across the ramp). Now the worst change over every table
+value of the seven cells at the four corners is 0.26 % (reports/nldm_steps.json).
+
+An ngspice 45 tran stopped once in ~10^4 with "timestep too small" exactly at its final time when
+the end fell a sliver past a whole number of largest steps; the window after the ramp is therefore
+a whole number of steps (decks/nldm_table.sp), and input PWLs end at the ramp.
