@@ -87,7 +87,7 @@ verify: liberty
 path: liberty
 	$(PY) -m recapo.liberty.path_timing
 
-report: signoff predict ratio device
+report: signoff predict ratio device steps verify path
 	$(PY) -m recapo.report
 
 # Tests by part, each stage timed (CI prints the times); the fixed sample is built by the tests.
