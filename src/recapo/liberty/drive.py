@@ -326,7 +326,7 @@ def measure_all(pairs, source="schematic") -> dict:
         # every output's limit inside its tables (fa_1 shares index_2 between SUM and COUT)
         cmax = max(v["max_capacitance"] for v in r["outputs"].values())
         r.update({"max_transition": lib[k]["max_transition"], "fastest_edge": fe, "c_min": cm,
-                  "probe": {"deck": probes[(c.name, k)]["deck"], "t_p_s": probes[(c.name, k)]["t_p_s"]},
+                  "probe": {x: probes[(c.name, k)][x] for x in ("deck", "t_p_s", "load_F")},
                   "index_1": spread(fe["value"], lib[k]["max_transition"]["value"], N_INDEX_1, SPREAD_1),
                   "index_2": geometric(cm["value"], cmax, N_INDEX_2)})
         atomic.write_json(result_path(c, k, source), r)

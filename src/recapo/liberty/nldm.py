@@ -130,20 +130,18 @@ def spread(lo, hi) -> float | None:
 def compute_all(pairs, source="schematic", fine: bool = False) -> dict:
     """{(cell name, corner): result} for functional (cell, corner) pairs, their decks run in
     parallel (RECAPO_JOBS); a not-functional pair raises NotFunctional naming its truth deck."""
-    from ..cell import speed
     cs = [(_cell(c), k) for c, k in pairs]
     for c, k in cs:
         st = c.status(k, source)
         if not st["functional"]:
             raise NotFunctional(truth_deck(c, k, source), st["finding"])
     drives = drive.measure_all(cs, source)
-    probes = speed.probe_all(cs, source)
     built = [(c, k, nldm_decks(c, k, drives[(c.name, k)], source, fine)) for c, k in cs]
     results = iter(run_all([d for _, _, ds in built for d, _, _ in ds]))
     out = {}
     for c, k, ds in built:
         res = [next(results) for _ in ds]
-        out[(c.name, k)] = parse(c, k, source, probes[(c.name, k)], drives[(c.name, k)], ds, res, fine)
+        out[(c.name, k)] = parse(c, k, source, drives[(c.name, k)], ds, res, fine)
     return out
 
 
@@ -157,7 +155,7 @@ def _r(x: float) -> float:
     return float(f"{x:.7g}")
 
 
-def parse(c, corner_name: str, source, probe: dict, dr: dict, ds: list, results: list[dict],
+def parse(c, corner_name: str, source, dr: dict, ds: list, results: list[dict],
           fine: bool = False) -> dict:
     h = header()
     st = c.status(corner_name, source)
@@ -193,8 +191,7 @@ def parse(c, corner_name: str, source, probe: dict, dr: dict, ds: list, results:
            "deck": deck_id([d for d, _, _ in ds]), "decks": {rs[0]["arc"].related_pin: d.hash[:12] for d, rs, _ in ds},
            "units": {"time": h.units["time_unit"],
                                           "capacitance": f"{h.capacitive_load_unit[0]:g}{h.cap_unit_name}"},
-           "truth_deck": st["deck"], "probe": {"deck": probe["deck"], "t_p_s": probe["t_p_s"],
-                                               "load_F": probe["load_F"]},
+           "truth_deck": st["deck"], "probe": dr["probe"],
            "index_1": ax["index_1"], "index_2": ax["index_2"],
            "variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
            "drive": {"deck": dr["deck"], "max_transition": dr["max_transition"], "fastest_edge": dr["fastest_edge"],
@@ -207,7 +204,7 @@ def parse(c, corner_name: str, source, probe: dict, dr: dict, ds: list, results:
 
 
 def load(c, corner_name: str, source="schematic") -> dict:
-    """The stored result if it belongs to today's deck (same probe, same netlist), else computed."""
+    """The stored result if it belongs to today's decks (same drive, same netlist), else computed."""
     c = _cell(c)
     p = result_path(c, corner_name, source)
     if p.is_file():
