@@ -129,15 +129,20 @@ def row_tables(c, rs: list[dict], vdd: float, h: Header) -> list[dict]:
     return tables
 
 
-def io_cards(c) -> dict:
-    """Input sources, load caps and the per-row input/load/sum cards shared by the row decks."""
+def row_deck_params(c, corner_name: str, rs: list[dict], cmin_F: float, source="schematic") -> dict:
+    """The template parameters every row deck (drive ladder, NLDM table) shares: the cell, one PWL
+    source per input, every output loaded with the lightest load cmin_F, the rows' `compose`
+    tables and the per-row input, load and sum cards."""
     ins = [{"name": f"in_{p.lower()}", "node": f"in_{p.lower()}", "pin": p.lower()} for p in c.inputs]
     outs = [{"name": f"l_{o.lower()}", "node": f"out_{o.lower()}", "pin": o.lower()} for o in c.outputs]
-    return {"input_sources": cards("nldm_pwl", ins),
+    return {"cell": c.name, "netlist_name": _netlist.source_name(source), "netlist": c.netlist(source).deck_text,
+            "ports": c.instance_nodes(), "nrows": len(rs), "cmin": f"{cmin_F:.6g}",
+            "input_sources": cards("nldm_pwl", ins),
+            "load_caps": cards("nldm_load", [dict(o, value=f"{cmin_F:.6g}") for o in outs]),
+            "row_tables": cards("nldm_row", row_tables(c, rs, corner(corner_name).vdd, header())),
             "set_inputs": cards("nldm_set_input", ins), "set_loads": cards("nldm_set_load", outs),
             "sum_inputs": cards("nldm_sum", [{"vec": "xin", "sel": f"si_{i['pin']}", "node": i["node"]} for i in ins]),
-            "sum_outputs": cards("nldm_sum", [{"vec": "yout", "sel": f"so_{o['pin']}", "node": o["node"]} for o in outs]),
-            "_outs": outs}
+            "sum_outputs": cards("nldm_sum", [{"vec": "yout", "sel": f"so_{o['pin']}", "node": o["node"]} for o in outs])}
 
 
 def dc_levels(st: dict, r: dict) -> tuple[float, float]:
@@ -247,19 +252,12 @@ def ladder_deck(c, corner_name: str, edge: float, probe: dict, source="schematic
     c = _cell(c)
     h = header()
     rs = rows(c)
-    io = io_cards(c)
     loads = ladder_loads_F()
     d = make_deck(
         f"drive_ladder/{c.name}/{corner_name}/{_netlist.source_name(source)}", "drive_ladder", corner_name,
-        cell=c.name, netlist_name=_netlist.source_name(source), netlist=c.netlist(source).deck_text,
-        ports=c.instance_nodes(), nrows=len(rs), ncl=len(loads),
-        input_sources=io["input_sources"],
-        load_caps=cards("nldm_load", [dict(o, value=f"{loads[0]:.6g}") for o in io["_outs"]]),
-        row_tables=cards("nldm_row", row_tables(c, rs, corner(corner_name).vdd, h)),
+        **row_deck_params(c, corner_name, rs, loads[0], source), ncl=len(loads),
         loads=" ".join(f"{x:.6g}" for x in loads), ramp=f"{edge * h.time_s:.6g}",
-        t0=f"{probe['t_p_s']:.6g}", cmin=f"{loads[0]:.6g}", w0=f"{W0_FACTOR * probe['t_p_s']:.6g}",
-        grow=GROW, steps=STEPS, set_inputs=io["set_inputs"], set_loads=io["set_loads"],
-        sum_inputs=io["sum_inputs"], sum_outputs=io["sum_outputs"])
+        t0=f"{probe['t_p_s']:.6g}", w0=f"{W0_FACTOR * probe['t_p_s']:.6g}", grow=GROW, steps=STEPS)
     return d, rs
 
 

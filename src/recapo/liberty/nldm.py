@@ -1,19 +1,20 @@
-"""NLDM tables (7 x 7) of every combinational arc of a cell, from the project's own transient runs.
+"""NLDM tables (12 x 10) of every combinational arc of a cell, from the project's own transient runs.
 
-One deck per (cell, corner, netlist) (decks/nldm_table.sp) runs, in one model load, every arc
-(recapo.cell.model: one per related pin, output and sense) x every sensitising side state of it x
-both input edges x every (input transition, output load) point; each point is its own tran from
-the DC steady state of its pre-edge code. The arc's output carries the point's load, the other
-outputs the smallest index_2 load.
+One deck per (cell, corner, netlist, related pin) (decks/nldm_table.sp), so a cell's arcs run on
+several cores, each in one model load: every arc of that pin (recapo.cell.model: one per related
+pin, output and sense) x every sensitising side state of it x both input edges x every (input
+transition, output load) point; each point is its own tran from the DC steady state of its
+pre-edge code. The arc's output carries the point's load, the other outputs the smallest index_2
+load.
 
-Axes and limits: recapo.liberty.drive (index_1 from the library's fastest edge to max_transition,
-index_2 from the cell's smallest input pin to max_capacitance, geometric). Windows and steps per
-point from the same drive ladder: the window after the ramp is SETTLE_FACTOR x the slowest
-|delay| + transition at that load; the largest time step is max(the fastest transition at that
-load, RAMP_SHARE x the ramp) / STEP_DIV. `fine=True` halves the step and reltol (the step study,
-reports/nldm_steps.json). Every point must start within SWING of its swing from the pre-edge DC
-level and end within SWING of the post-edge one (the truth run's levels: the rails at nominal
-supply), else SimError naming the deck.
+Axes and limits: recapo.liberty.drive (docs/NLDM.md: index_1 from the library's fastest edge to
+max_transition, index_2 from the cell's smallest input pin to max_capacitance). Windows and steps
+per row and load from the same drive ladder: the window after the ramp is SETTLE_FACTOR x the
+row's |delay| + transition at that load, rounded up to whole steps; the largest time step is
+max(the row's transition, RAMP_SHARE x ramp) / STEP_DIV and at most ramp / RAMP_STEPS. `fine=True`
+halves the step and reltol (the step study, reports/nldm_steps.json). Every point must start
+within SWING of its swing from the pre-edge DC level and end within SWING of the post-edge one
+(the truth run's levels: the rails at nominal supply), else SimError naming the deck.
 
 Thresholds and units come from the shipped header (recapo.liberty.header): delays between the
 input and output thresholds, transitions between the slew thresholds divided by
@@ -40,8 +41,8 @@ from .. import atomic
 from ..cell import netlist as _netlist
 from ..cell.model import cell as _cell, selected_cells
 from ..cell.truth import NotFunctional, truth_deck
-from ..kit import KitError, corner, reports_dir, selected_corners
-from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
+from ..kit import KitError, reports_dir, selected_corners
+from ..sim.runner import Deck, SimError, make_deck, run_all, work_dir
 from . import drive
 from .header import Header, header
 
@@ -75,7 +76,6 @@ def nldm_decks(c, corner_name: str, dr: dict, source="schematic", fine: bool = F
     c = _cell(c)
     h = header()
     every = rows(c)
-    io = drive.io_cards(c)
     out = []
     for pin in dict.fromkeys(r["arc"].related_pin for r in every):
         keep = [k for k, r in enumerate(every) if r["arc"].related_pin == pin]
@@ -83,21 +83,13 @@ def nldm_decks(c, corner_name: str, dr: dict, source="schematic", fine: bool = F
         ax = axes(dr, h, keep)
         name = f"nldm_table/{c.name}/{corner_name}/{_netlist.source_name(source)}/{pin}" + ("/fine" if fine else "")
         d = make_deck(
-            name, "nldm_table", corner_name,
-            cell=c.name, netlist_name=_netlist.source_name(source), netlist=c.netlist(source).deck_text,
-            ports=c.instance_nodes(), nrows=len(rs), ntr=len(ax["index_1"]), ncl=len(ax["index_2"]),
-            reltol=f"{FINE['reltol'] if fine else RELTOL:g}",
-            input_sources=io["input_sources"],
-            load_caps=cards("nldm_load", [dict(o, value=f"{ax['loads_F'][0]:.6g}") for o in io["_outs"]]),
-            row_tables=cards("nldm_row", drive.row_tables(c, rs, corner(corner_name).vdd, h)),
+            name, "nldm_table", corner_name, **drive.row_deck_params(c, corner_name, rs, ax["loads_F"][0], source),
+            ntr=len(ax["index_1"]), ncl=len(ax["index_2"]), reltol=f"{FINE['reltol'] if fine else RELTOL:g}",
             transitions=" ".join(f"{x * h.time_s:.6g}" for x in ax["index_1"]),
             loads=" ".join(f"{x:.6g}" for x in ax["loads_F"]),
             slow=" ".join(f"{x:.4g}" for x in ax["slow_s"]), fast=" ".join(f"{x:.4g}" for x in ax["fast_s"]),
             step_div=FINE["step_div"] if fine else STEP_DIV, ramp_share=RAMP_SHARE, t0_steps=T0_STEPS,
-            ramp_steps=2 * RAMP_STEPS if fine else RAMP_STEPS,
-            settle=SETTLE_FACTOR, cmin=f"{min(ax['loads_F']):.6g}",
-            set_inputs=io["set_inputs"], set_loads=io["set_loads"],
-            sum_inputs=io["sum_inputs"], sum_outputs=io["sum_outputs"])
+            ramp_steps=2 * RAMP_STEPS if fine else RAMP_STEPS, settle=SETTLE_FACTOR)
         out.append((d, rs, ax))
     return out
 
