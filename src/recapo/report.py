@@ -160,10 +160,11 @@ def _section_liberty(out: list[str]) -> None:
 def _section_tables(out: list[str]) -> None:
     dr, st = _load("drive"), _load("nldm_steps")
     u = dr["units"]
+    first = next(iter(next(iter(dr["cells"].values())).values()))
     out += ["## 5a. NLDM axes and limits (docs/NLDM.md)", "",
-            f"index_1 = {len(next(iter(next(iter(dr['cells'].values())).values()))['index_1'])} input transitions from the "
+            f"index_1 = {len(first['index_1'])} input transitions from the "
             "library's fastest edge to max_transition; index_2 = "
-            f"{len(next(iter(next(iter(dr['cells'].values())).values()))['index_2'])} loads from the cell's smallest "
+            f"{len(first['index_2'])} loads from the cell's smallest "
             f"input pin to max_capacitance ({u['time']}, {u['capacitance']}; drive ladder deck).", "",
             "| cell | corner | max_transition | fastest edge | c_min | max_capacitance | deck |", "|---|---|---|---|---|---|---|"]
     for cell, ks in dr["cells"].items():
