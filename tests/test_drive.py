@@ -90,6 +90,17 @@ def test_drive_limits_and_axes(drives, name):
         assert r["index_2"][-1] == pytest.approx(max(x["max_capacitance"] for x in r["outputs"].values()))
 
 
+def within_factor_2(ours: float, theirs: float) -> bool:
+    return 0.5 < ours / theirs < 2.0
+
+
+@pytest.mark.parametrize("ratio,ok", [(2.0 * 0.999, True), (2.0 * 1.001, False), (0.5 * 1.001, True), (0.5 * 0.999, False)])
+def test_factor_2_gate(ratio, ok):
+    """The shipped comparison of max_capacitance: just inside a factor of 2 either way passes,
+    just past it fails (over and under)."""
+    assert within_factor_2(0.1 * ratio, 0.1) is ok
+
+
 @pytest.mark.parametrize("name", SAMPLE_CELLS)
 def test_max_capacitance_against_shipped(drives, name):
     """Comparison only: the kit's max_capacitance of the same pin at the same corner is within a
@@ -102,7 +113,7 @@ def test_max_capacitance_against_shipped(drives, name):
         o = str(p.args[0]).strip('"')
         if o in r["outputs"]:
             ours, theirs = r["outputs"][o]["max_capacitance"], float(p["max_capacitance"])
-            assert 0.5 < ours / theirs < 2.0, (o, ours, theirs)
+            assert within_factor_2(ours, theirs), (o, ours, theirs)
 
 
 def test_ladder_windows_cover_the_rows(drives):

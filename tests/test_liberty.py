@@ -62,6 +62,21 @@ def tables():
     return nldm.compute_all([(c, TT) for c in SAMPLE_CELLS])
 
 
+MAX_CAP_TOL = 0.03     # linear interpolation between 4x rungs of the drive ladder
+
+
+def reaches_limit(worst_transition: float, max_transition: float) -> bool:
+    """The slowest transition at (fastest input, max_capacitance) is max_transition within MAX_CAP_TOL."""
+    return abs(worst_transition / max_transition - 1) <= MAX_CAP_TOL
+
+
+@pytest.mark.parametrize("f,ok", [(1 + 0.999 * MAX_CAP_TOL, True), (1 + 1.001 * MAX_CAP_TOL, False),
+                                  (1 - 0.999 * MAX_CAP_TOL, True), (1 - 1.001 * MAX_CAP_TOL, False)])
+def test_max_capacitance_gate(f, ok):
+    """Just inside the tolerance either way passes, just past it fails (over and under)."""
+    assert reaches_limit(1.5 * f, 1.5) is ok
+
+
 @pytest.mark.parametrize("name", SAMPLE_CELLS)
 def test_nldm_every_arc_and_state(tables, name):
     c = cell(name)
@@ -103,7 +118,7 @@ def test_nldm_every_arc_and_state(tables, name):
         worst = max(r["arcs"][a.name][f"{e}_transition"][0][-1] for a in c.arcs() if a.pin == o
                     for e in ("rise", "fall"))
         if r["drive"]["max_capacitance"][o] == r["index_2"][-1]:
-            assert worst == pytest.approx(dr["max_transition"]["value"], rel=0.03), (o, worst)
+            assert reaches_limit(worst, dr["max_transition"]["value"]), (o, worst)
 
 
 def test_nldm_non_unate_pin_has_both_senses(tables):
