@@ -6,10 +6,10 @@ SHELL := /bin/bash
 PYTHON3 ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := a221oi_1 nor3_4 clkbuf_8 mux2i_2 fa_1 inv_1 nand2_1
+CELLS := a221oi_1 nor3_4 clkbuf_8 mux2i_2 fa_1 inv_1 nand2_1 ebufn_4 dlxtp_1 sdfxtp_1 dfxtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v20
 # The fixed sample CI regenerates afresh and compares byte for byte with samples/ (README).
-CI_CELLS := a221oi_1 mux2i_2
+CI_CELLS := a221oi_1 mux2i_2 dfxtp_1
 CI_CORNERS := tt_025C_1v80 tt_025C_0v20
 SAMPLES := $(CORNERS:%=samples/recapo_hd__%.lib)
 export PDK_ROOT ?= /opt/pdk
@@ -18,11 +18,11 @@ export TMPDIR := /tmp
 export RECAPO_CELLS ?= $(CELLS)
 export RECAPO_CORNERS ?= $(CORNERS)
 
-.PHONY: all setup device ratio extract cells pincap predict nldm steps frags liberty signoff verify path report test clean
+.PHONY: all setup device ratio extract cells pincap predict nldm seq steps frags liberty signoff verify path report test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: setup device ratio extract cells pincap predict nldm steps liberty signoff verify path report
+all: setup device ratio extract cells pincap predict nldm seq steps liberty signoff verify path report
 
 setup: $(VENV)/ok
 
@@ -51,6 +51,7 @@ cells: setup
 
 pincap: cells extract
 	$(PY) -m recapo.pincap.pin_charge
+	$(PY) -m recapo.pincap.pin_charge_seq
 
 predict: device pincap
 	$(PY) -m recapo.pincap.predict
@@ -61,11 +62,17 @@ nldm: cells pincap
 	$(PY) -m recapo.liberty.drive
 	$(PY) -m recapo.liberty.nldm
 
+# Tri-state, latch and flop cells (docs/SEQUENTIAL.md): delay tables of every arc (their own
+# ladder sets max_capacitance), then setup / hold / min_pulse_width by bisection.
+seq: cells pincap
+	$(PY) -m recapo.liberty.seq_table
+	$(PY) -m recapo.liberty.constraint
+
 steps: nldm
 	$(PY) -m recapo.liberty.nldm --steps
 
 # One fragment per (cell, corner) in work/frag/<corner>/, merged per corner into samples/.
-frags: pincap nldm
+frags: pincap nldm seq
 	@set -e; for k in $(RECAPO_CORNERS); do for c in $(RECAPO_CELLS); do \
 	  $(PY) -m recapo.liberty.writer frag sky130_fd_sc_hd__$${c#sky130_fd_sc_hd__} $$k; done; done
 
@@ -78,10 +85,12 @@ signoff: liberty
 	$(PY) -m recapo.liberty.shipped
 	$(PY) -m recapo.liberty.shipped_tables
 	$(PY) -m recapo.liberty.qa $(SAMPLES)
+	$(PY) -m recapo.liberty.seq_signoff
 
 # Independent simulation of every arc and state at points the tables never saw (reports/verify.json).
 verify: liberty
 	$(PY) -m recapo.liberty.verify $(SAMPLES)
+	$(PY) -m recapo.liberty.verify_seq $(SAMPLES)
 
 # OpenSTA (sample, SDC, SPEF wires) against ngspice on a >= 6-stage chain per corner; SDF round trip.
 path: liberty

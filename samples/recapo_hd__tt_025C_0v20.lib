@@ -36,6 +36,16 @@ library ("recapo_hd__tt_025C_0v20") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     }
+    lu_table_template (recapo_con_4x4) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3, 4");
+    }
+    lu_table_template (recapo_mpw_4) {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3, 4");
+    }
     cell ("sky130_fd_sc_hd__a221oi_1") {
         /* NOT FUNCTIONAL at tt_025C_0v20: truth table [c6b8b9272fc8] code 00000 (A1,A2,B1,B2,C1)
            gives Y = 0.07319 V = 36.6 % of Vdd (0.2 V), between the 20 % / 80 % logic thresholds;
@@ -93,6 +103,75 @@ library ("recapo_hd__tt_025C_0v20") {
             fall_capacitance : 0.00215715;
         }
         pin ("X") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        /* NOT FUNCTIONAL at tt_025C_0v20 (flop): truth run [dd81f74c4f3a]: job 0 (data {'D': 0}, stored 0), sample 1 after steps [{'CLK': 0, 'D': 0}, {'CLK': 1}]: Q = 0.1003 V is 50.2 % of Vdd, not a logic level (24 of 24 samples wrong)
+           (0.2 V). Hence dont_use, no function, state or timing on Q;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.275 V [truth_vmin f22ee3e4ab7e]. */
+        dont_use : true;
+        area : 20.0192;
+        pin ("CLK") {
+            direction : input;
+            capacitance : 0.000869787;
+            rise_capacitance : 0.000871275;
+            fall_capacitance : 0.0008683;
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.000695235;
+            rise_capacitance : 0.00069596;
+            fall_capacitance : 0.00069451;
+        }
+        pin ("Q") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__dlxtp_1") {
+        /* NOT FUNCTIONAL at tt_025C_0v20 (latch): truth run [1c4bb6b44e87]: job 0 (data {'D': 0}, stored 0), sample 0 after steps [{'GATE': 1, 'D': 0}]: Q = 0.06015 V is 30.1 % of Vdd, not a logic level (28 of 28 samples wrong)
+           (0.2 V). Hence dont_use, no function, state or timing on Q;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.25 V [truth_vmin a89760219811]. */
+        dont_use : true;
+        area : 15.0144;
+        pin ("D") {
+            direction : input;
+            capacitance : 0.000871935;
+            rise_capacitance : 0.000871885;
+            fall_capacitance : 0.000871985;
+        }
+        pin ("GATE") {
+            direction : input;
+            capacitance : 0.000870845;
+            rise_capacitance : 0.000871995;
+            fall_capacitance : 0.000869695;
+        }
+        pin ("Q") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        /* NOT FUNCTIONAL at tt_025C_0v20 (tristate): truth run [91907970fca6]: code 11 (A,TE_B): Z = 0.1221 V pulled to 0 and 0.1271 V pulled to Vdd (61.0 / 63.5 % of Vdd): neither driven nor high-Z
+           (0.2 V). Hence dont_use, no function, state or timing on Z;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.4 V [truth_vmin 8d0921734e10]. */
+        dont_use : true;
+        area : 16.2656;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00133399;
+            rise_capacitance : 0.00135038;
+            fall_capacitance : 0.00131761;
+        }
+        pin ("TE_B") {
+            direction : input;
+            capacitance : 0.00359576;
+            rise_capacitance : 0.00360869;
+            fall_capacitance : 0.00358283;
+        }
+        pin ("Z") {
             direction : output;
         }
     }
@@ -295,6 +374,41 @@ library ("recapo_hd__tt_025C_0v20") {
             fall_capacitance : 0.0048324;
         }
         pin ("Y") {
+            direction : output;
+        }
+    }
+    cell ("sky130_fd_sc_hd__sdfxtp_1") {
+        /* NOT FUNCTIONAL at tt_025C_0v20 (flop): truth run [4e359f882a24]: job 0 (data {'D': 0, 'SCD': 0, 'SCE': 0}, stored 0), sample 1 after steps [{'CLK': 0, 'D': 0, 'SCD': 0, 'SCE': 0}, {'CLK': 1}]: Q = 0.1003 V is 50.2 % of Vdd, not a logic level (96 of 96 samples wrong)
+           (0.2 V). Hence dont_use, no function, state or timing on Q;
+           the input pin capacitances are measured at this corner.
+           Lowest functional supply on the 0.2..0.6 V grid (step 0.025 V) at tt 25 C: 0.275 V [truth_vmin 5913c90d9d14]. */
+        dont_use : true;
+        area : 26.2752;
+        pin ("CLK") {
+            direction : input;
+            capacitance : 0.000869907;
+            rise_capacitance : 0.000871285;
+            fall_capacitance : 0.00086853;
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.00077603;
+            rise_capacitance : 0.00077611;
+            fall_capacitance : 0.00077595;
+        }
+        pin ("SCD") {
+            direction : input;
+            capacitance : 0.00076137;
+            rise_capacitance : 0.00076139;
+            fall_capacitance : 0.00076135;
+        }
+        pin ("SCE") {
+            direction : input;
+            capacitance : 0.00163558;
+            rise_capacitance : 0.0016358;
+            fall_capacitance : 0.00163536;
+        }
+        pin ("Q") {
             direction : output;
         }
     }

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from recapo.cell import logic, speed, truth, verilog
-from recapo.cell.model import DEFAULT_CELLS, cell
+from recapo.cell.model import COMBINATIONAL_CELLS, cell
 from recapo.kit import Kit, KitError
 from recapo.sim.runner import Deck, SimError
 
@@ -42,7 +42,7 @@ def test_verilog_model_evaluates_gates_and_udps():
         verilog.module("sky130_fd_sc_hd__dfxtp_1").evaluate({"CLK": 0, "D": 1})
 
 
-@pytest.mark.parametrize("name", DEFAULT_CELLS)
+@pytest.mark.parametrize("name", COMBINATIONAL_CELLS)
 def test_truth_table_measured_equals_verilog(name):
     """Our DC table at nominal is functional and equal to the kit's Verilog (compute raises on a
     mismatch, naming the code); every level sits within 1 % of Vdd from its rail."""

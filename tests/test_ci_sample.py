@@ -11,7 +11,7 @@ from recapo.sim import runner
 
 REPO = Path(__file__).resolve().parents[1]
 # The README names this sample; the Makefile's CI_CELLS / CI_CORNERS say the same.
-CI_CELLS = ["sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__mux2i_2"]
+CI_CELLS = ["sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__dfxtp_1"]
 CI_CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
 
 

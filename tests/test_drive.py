@@ -9,7 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from recapo.cell import speed
-from recapo.cell.model import DEFAULT_CELLS, cell
+from recapo.cell.model import COMBINATIONAL_CELLS, SEQUENTIAL_CELLS, cell
 from recapo.kit import kit
 from recapo.liberty import drive, header as lh, shipped
 from recapo.sim.runner import Deck
@@ -67,12 +67,21 @@ def test_crossing_gate(edge):
 
 def test_fastest_edge_is_the_library_fastest():
     fe = drive.fastest_edge(TT)
-    assert fe["cell"] in DEFAULT_CELLS and cell(fe["cell"]).functional(TT)
+    assert fe["cell"] in COMBINATIONAL_CELLS and cell(fe["cell"]).functional(TT)
     assert 0.005 < fe["value"] < 0.03                       # ns at 1.8 V: a few gate delays of ps
     h = lh.header()
-    probes = speed.probe_all([(c, TT) for c in DEFAULT_CELLS if cell(c).functional(TT)])
+    probes = speed.probe_all([(c, TT) for c in COMBINATIONAL_CELLS if cell(c).functional(TT)])
     fastest = min(j["transition_s"] for p in probes.values() for j in p["jobs"]) / h.time_s
     assert fe["value"] == drive.round2(fastest)
+
+
+def test_sequential_cells_drive_no_faster_edge():
+    """The tri-state, latch and flop cells' fastest output transition at 4 fF (their own ladders)
+    is slower than the library's fastest edge, so index_1 from it covers what they drive too."""
+    from recapo.liberty import seq_table
+    fe = drive.fastest_edge(TT)["value"]
+    for name in SEQUENTIAL_CELLS:
+        assert seq_table.ladder(name, TT)["fastest_transition"] > fe, name
 
 
 @pytest.mark.parametrize("name", SAMPLE_CELLS)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from recapo.cell.model import DEFAULT_CELLS, cell
+from recapo.cell.model import COMBINATIONAL_CELLS, cell
 from recapo.device.cv_fit import load_fit
 from recapo.pincap import pin_charge, predict
 
@@ -17,11 +17,11 @@ A221 = "sky130_fd_sc_hd__a221oi_1"
 @pytest.fixture(scope="module")
 def measured():
     # every (cell, corner) pin-charge deck in one parallel run
-    for r in pin_charge.measure_all([(c, k) for c in DEFAULT_CELLS for k in predict.CORNERS]):
+    for r in pin_charge.measure_all([(c, k) for c in COMBINATIONAL_CELLS for k in predict.CORNERS]):
         pin_charge.write(r)
 
 
-@pytest.fixture(scope="module", params=[(c, k) for c in DEFAULT_CELLS for k in predict.CORNERS],
+@pytest.fixture(scope="module", params=[(c, k) for c in COMBINATIONAL_CELLS for k in predict.CORNERS],
                 ids=lambda p: f"{p[0].removeprefix('sky130_fd_sc_hd__')}-{p[1]}")
 def prediction(request, measured):
     c, k = request.param

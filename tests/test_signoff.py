@@ -67,8 +67,11 @@ def test_liberty_parser_reads_every_cell(corner):
         if c.functional(corner):
             assert _s(g.get("dont_use")).lower() != "true"
             for o in c.outputs:
-                got = sorted((_s(t.get("related_pin")), _s(t.get("timing_sense"))) for t in pins[o].get_groups("timing"))
-                want = sorted((a.related_pin, a.sense) for a in c.arcs() if a.pin == o)
+                got = sorted((_s(t.get("related_pin")), _s(t.get("timing_sense")), _s(t.get("timing_type")))
+                             for t in pins[o].get_groups("timing"))
+                # combinational arcs, and a tri-state / latch / flop output's other delay arcs
+                want = sorted((a.related_pin, a.sense, a.kind) for a in c.arcs() + c.seq_arcs()
+                              if a.pin == o and a.pin in c.outputs)
                 assert got == want, (name, o)
         else:
             assert _s(g.get("dont_use")).lower() == "true"

@@ -102,7 +102,11 @@ DEVICES = {
     "nfet_01v8": ("n", "nshort_model"),
     "pfet_01v8": ("p", "pshort_model"),
     "pfet_01v8_hvt": ("p", "phighvt_model"),
+    # the latch's and flops' pass gates; its bins are in its own model file (MODEL_FILES)
+    "special_nfet_01v8": ("n", "sky130_fd_pr__special_nfet_01v8__model"),
 }
+# devices whose bins are not in models_fet.spice: their model file under libs.ref/sky130_fd_pr/spice
+MODEL_FILES = {"special_nfet_01v8": "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"}
 
 
 @dataclass(frozen=True)
@@ -126,7 +130,8 @@ def _bins(models_fet: str, base: str) -> tuple[Bin, ...]:
     text = Path(models_fet).read_text()
     out = []
     num = r"([-+0-9.eE]+)"
-    for m in re.finditer(rf"^\.model\s+({re.escape(base)}\.\d+)\s+\w+\s*\n((?:\+.*\n)+)", text, re.M):
+    # continuation lines, with comment lines between them in the per-device model files
+    for m in re.finditer(rf"^\.model\s+({re.escape(base)}\.\d+)\s+\w+\s*\n((?:[+*].*\n)+)", text, re.M):
         body = m.group(2)
         vals = {}
         for key in ("lmin", "lmax", "wmin", "wmax"):
@@ -143,6 +148,9 @@ def _bins(models_fet: str, base: str) -> tuple[Bin, ...]:
 def bins(dev: str, k: Kit | None = None) -> tuple[Bin, ...]:
     _, base = device(dev)
     k = k or kit()
+    name = dev.removeprefix("sky130_fd_pr__")
+    if name in MODEL_FILES:
+        return _bins(str(k.root / "libs.ref" / "sky130_fd_pr" / "spice" / MODEL_FILES[name]), base)
     return _bins(str(k.models_fet), base)
 
 

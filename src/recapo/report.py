@@ -205,14 +205,75 @@ def _section_checks(out: list[str]) -> None:
                        f"{v['deck']} | {sd['annotated']}/{sd['total']} |")
     out += ["", "## 5d. Tables against the kit's (median |error| per table kind, our index points; bound "
             f"{st['bound_median_abs_error_pct']} %)", "",
-            "| cell | corner | " + " | ".join(cls) + " |", "|---|---|" + "---|" * len(cls)]
+            "| cell | corner | " + " | ".join(cls + ("rise_constraint", "fall_constraint")) + " |",
+            "|---|---|" + "---|" * (len(cls) + 2)]
     for cell, ks in st["cells"].items():
         for k, d in ks.items():
             if "tables" not in d:
                 continue
             out.append(f"| {_short(cell)} | {k} | " + " | ".join(
                 f"{d['tables'][c]['median_abs_error_pct']:.1f} %" + ("" if d["tables"][c]["met"] else " MISS")
-                for c in cls) + " |")
+                if c in d["tables"] else "-" for c in cls + ("rise_constraint", "fall_constraint")) + " |")
+    out.append("")
+
+
+def _section_seq(out: list[str]) -> None:
+    """Tri-state, latch and flop cells (docs/SEQUENTIAL.md): limits, a few table values, constraints."""
+    tb, cs = _load("seq_table"), _load("constraint")
+    out += ["## 6. Tri-state, latch and flop cells (docs/SEQUENTIAL.md)", "",
+            "Delay tables 12 x 10 (recapo.liberty.seq_table, ns, pF): max_capacitance from the cell's own ladder, and the "
+            "value at the fastest input and lightest load per arc (worst state) [deck id of the cell's table decks].", "",
+            "| cell | corner | max_capacitance | c_min | arcs (cell_rise / cell_fall at index (1, 1)) | deck |",
+            "|---|---|---|---|---|---|"]
+    for cell, ks in tb["cells"].items():
+        for k, d in ks.items():
+            arcs = "; ".join(f"{a}: {v['cell_rise_11']} / {v['cell_fall_11']}" for a, v in d.get("first", {}).items())
+            out.append(f"| {_short(cell)} | {k} | " + ", ".join(f"{o} {v:g}" for o, v in d["drive"]["max_capacitance"].items())
+                       + f" | {d['drive']['c_min']['value']:g} ({d['drive']['c_min']['pin']}) | {arcs} | {d['deck']} |")
+    out += ["", "Setup, hold, min_pulse_width (recapo.liberty.constraint; bisection, "
+            f"{next(iter(next(iter(cs['cells'].values())).values()))['rule']}; ns): the value at the fastest clock and data "
+            "edges, and at the slowest, per check (rise_constraint / fall_constraint).", "",
+            "| cell | corner | check | fastest | slowest | deck |", "|---|---|---|---|---|---|"]
+    for cell, ks in cs["cells"].items():
+        for k, d in ks.items():
+            for a, v in d["arcs"].items():
+                def ends(t):
+                    x = v.get(t)
+                    if x is None:
+                        return None
+                    return (x[0], x[-1]) if not isinstance(x[0], list) else (x[0][0], x[-1][-1])
+                e = {t: ends(t) for t in ("rise_constraint", "fall_constraint")}
+                f = " / ".join(f"{e[t][0]:.4g}" for t in e if e[t])
+                sl = " / ".join(f"{e[t][1]:.4g}" for t in e if e[t])
+                out.append(f"| {_short(cell)} | {k} | {a} | {f} | {sl} | {d['deck']} |")
+    pc = _load("pincap_seq")
+    out += ["", f"Pin charge ({pc['capacitance']}; fF): per pin the free value's range over the states, rise / fall "
+            "[deck].", "", "| cell | corner | pins |", "|---|---|---|"]
+    for r in pc["results"]:
+        pins = "; ".join(f"{p} {v['rise'][0]:.3f}..{v['rise'][1]:.3f} / {v['fall'][0]:.3f}..{v['fall'][1]:.3f}"
+                         for p, v in r["pins"].items())
+        out.append(f"| {_short(r['cell'])} | {r['corner']}{'' if r['functional'] else ' (not functional)'} | "
+                   f"{pins} [{r['deck']}] |")
+    vs = _load("verify_seq")
+    out += ["", "Independent simulation of these tables (recapo.liberty.verify_seq, its own decks and criteria): worst "
+            "error per class, % of max(|sim|, 40 ps), so +-5 % is the bound max(5 %, 2 ps); points over / checked.", "",
+            "| corner | class | worst | over / points |", "|---|---|---|---|"]
+    for k, v in vs["corners"].items():
+        for cls, x in v["classes"].items():
+            if x.get("n_points"):
+                out.append(f"| {k} | {cls} | {x['worst_scaled_pct']:+.2f} % [{x['worst_at']['deck']}] | "
+                           f"{x['n_over']} / {x['n_points']} |")
+    so = _load("seq_signoff")
+    out += ["", f"Sign-off of {so['design']} (Yosys tribuf, dfflibmap, abc; OpenSTA checks; SDF round trip), ns:", "",
+            "| corner | flop setup | flop hold | latch borrow | latch hold | min_pulse_width | SDF delays / checks |",
+            "|---|---|---|---|---|---|---|"]
+    for k, v in so["corners"].items():
+        if not v.get("mapped"):
+            out.append(f"| {k} | not mapped: cells working {', '.join(_short(c) for c in v['working_cells'])} | | | | | |")
+            continue
+        out.append(f"| {k} | {v['flop_setup_ns']:.4g} | {v['flop_hold_ns']:.4g} | {v['latch_borrow_ns']:.4g} | "
+                   f"{v['latch_hold_ns']:.4g} | " + ", ".join(f"{a} {b:.4g}" for a, b in v["mpw_ns"].items()) +
+                   f" | {v['sdf_delays']} / {v['sdf_checks']} |")
     out.append("")
 
 
@@ -250,6 +311,7 @@ def build() -> str:
     _section_liberty(out)
     _section_tables(out)
     _section_checks(out)
+    _section_seq(out)
     h = histogram()
     out += ["## Histograms", "", f"![{h.stem}]({h.name})", "![hist_shipped](hist_shipped.png)",
             "![hist_verify](hist_verify.png)", "![hist_shipped_tables](hist_shipped_tables.png)", ""]

@@ -1,7 +1,9 @@
 """Logic of a cell from its truth table: functions, timing senses, arcs and their side states.
 
 A truth table here is the measured output level of every input code (recapo.cell.truth), input 0
-being the most significant bit of the code. Everything downstream (Liberty `function`,
+being the most significant bit of the code. A level is None where the code does not set the output
+(a tri-state output at high-Z, a latch's output while it holds): such codes are don't-cares of the
+function and move no combinational arc. Everything downstream (Liberty `function`,
 `timing_sense`, which side states each bench runs) is derived from it in this one place.
 
 Arcs: one per (related pin, output, sense). A pin that moves an output both ways over its side
@@ -71,7 +73,7 @@ class Table:
                 b = self.bits[o]
                 by_sense = {s: [] for s in SENSES}
                 for c in range(2 ** len(ins)):
-                    if c & bit or b[c] == b[c | bit]:
+                    if c & bit or b[c] is None or b[c | bit] is None or b[c] == b[c | bit]:
                         continue
                     s = "positive_unate" if b[c | bit] > b[c] else "negative_unate"
                     side = tuple((q, v) for q, v in code_values(c, ins).items() if q != p)
@@ -130,16 +132,21 @@ def _cover(ones: set[int], primes: list[tuple[int, int]]) -> list[tuple[int, int
     raise AssertionError("no cover")  # primes always cover the on-set
 
 
-def function_of(bits: list[int], pins: list[str]) -> str:
-    """Liberty boolean expression (minimal sum of products) of a table; pin 0 = MSB."""
+def function_of(bits: list, pins: list[str]) -> str:
+    """Liberty boolean expression (minimal sum of products) of a table; pin 0 = MSB; a None
+    level is a don't-care."""
     n = len(pins)
-    ones = {c for c, b in enumerate(bits) if b}
+    ones = {c for c, b in enumerate(bits) if b == 1}
+    care = {c for c, b in enumerate(bits) if b is not None}
     if not ones:
         return "0"
-    if len(ones) == 2 ** n:
+    if ones == care and len(care) == 2 ** n:
+        return "1"
+    cover = _cover(ones, _primes(ones | (set(range(2 ** n)) - care), n))
+    if any(m == 0 for _, m in cover):
         return "1"
     terms = []
-    for v, m in _cover(ones, _primes(ones, n)):
+    for v, m in cover:
         lits = []
         for k, p in enumerate(pins):
             bit = 1 << (n - 1 - k)
@@ -159,8 +166,10 @@ def evaluate(expr: str, values: dict[str, int]) -> int:
     return int(bool(eval(py, {"__builtins__": {}})))
 
 
-def check_function(expr: str, bits: list[int], pins: list[str]) -> None:
+def check_function(expr: str, bits: list, pins: list[str]) -> None:
     for c, b in enumerate(bits):
+        if b is None:
+            continue
         vals = code_values(c, pins)
         if evaluate(expr, vals) != b:
             raise AssertionError(f"function {expr!r} disagrees with the table at {vals}: table {b}")

@@ -32,7 +32,10 @@ PREFIX = "sky130_fd_sc_hd__"
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 LOGIC_CORNER = "tt_025C_1v80"
 # The default set: the mission's combinational cells plus the helpers Yosys' abc needs.
-DEFAULT_CELLS = [PREFIX + c for c in ("a221oi_1", "nor3_4", "clkbuf_8", "mux2i_2", "fa_1", "inv_1", "nand2_1")]
+COMBINATIONAL_CELLS = [PREFIX + c for c in ("a221oi_1", "nor3_4", "clkbuf_8", "mux2i_2", "fa_1", "inv_1", "nand2_1")]
+# The tri-state, latch and scan flop of the mission, and dfxtp_1: Yosys' dfflibmap needs a plain D flop.
+SEQUENTIAL_CELLS = [PREFIX + c for c in ("ebufn_4", "dlxtp_1", "sdfxtp_1", "dfxtp_1")]
+DEFAULT_CELLS = COMBINATIONAL_CELLS + SEQUENTIAL_CELLS
 
 
 @dataclass(frozen=True)
@@ -72,6 +75,18 @@ class Cell:
     def sequential(self) -> bool:
         return self.verilog.sequential
 
+    @property
+    def kind(self) -> str:
+        """combinational, tristate, latch or flop (recapo.cell.sequential, docs/SEQUENTIAL.md)."""
+        from . import sequential
+        return sequential.kind(self)
+
+    def seq_arcs(self) -> list[logic.Arc]:
+        """The timing groups a code table cannot give: three_state_enable/disable, rising_edge,
+        setup/hold and min_pulse_width (recapo.cell.sequential.arcs); [] for a combinational cell."""
+        from . import sequential
+        return sequential.arcs(self)
+
     def instance_nodes(self, inp: str = "in_", out: str = "out_", ports: list[str] | None = None) -> str:
         """The node list of an `X... <nodes> <cell>` card, in the subckt's port order."""
         nodes = []
@@ -103,11 +118,15 @@ class Cell:
         return bool(self.status(corner, source)["functional"])
 
     def table(self) -> logic.Table:
+        """The measured code table at the logic corner; a level is None where the code sets none
+        (high-Z, a stored value), so only combinational arcs follow from it."""
         from . import truth
         r = truth.load(self, LOGIC_CORNER)
         return logic.Table(tuple(r["inputs"]), tuple(r["outputs"]), {o: tuple(b) for o, b in r["bits"].items()})
 
     def arcs(self) -> list[logic.Arc]:
+        """The combinational arcs (of a tri-state or latch cell: A->Z while enabled, D->Q while
+        transparent); the other kinds are seq_arcs()."""
         return self.table().arcs()
 
     def pin_states(self, pin: str) -> list[dict[str, int]]:

@@ -134,7 +134,8 @@ def main(argv=None) -> int:
     from .. import atomic
     from ..kit import reports_dir, selected_corners
     from .model import selected_cells
-    pairs = [(c, k) for c in selected_cells() for k in selected_corners()]
+    # the combinational cells; the others' time scales come from their own ladders (recapo.liberty.seq_table)
+    pairs = [(c, k) for c in selected_cells() if c.kind == "combinational" for k in selected_corners()]
     ps = probe_all(pairs)
     rep = {"stage": "speed", "units": "s", "load_F": LOAD_F, "ramp": f"window/{RAMP_DIV}",
            "rule": f"window x{GROW:g} from {H0:g} s until every moving output ends within "
@@ -150,3 +151,17 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
+REFERENCE_CORNER = "tt_025C_1v80"
+
+
+def slowdown(corner_name: str) -> dict:
+    """t_p(inv_1 at the corner) / t_p(inv_1 at tt_025C_1v80): the library's speed at a corner
+    relative to nominal, which scales the time and resistance rules of docs/SEQUENTIAL.md.
+    {"value", "t_p_s", "decks"} (value rounded to 4 significant digits)."""
+    ps = probe_all(list(dict.fromkeys([(REFERENCE_CELL, corner_name), (REFERENCE_CELL, REFERENCE_CORNER)])))
+    here, ref = ps[(REFERENCE_CELL, corner_name)], ps[(REFERENCE_CELL, REFERENCE_CORNER)]
+    return {"value": float(f"{here['t_p_s'] / ref['t_p_s']:.4g}"), "t_p_s": here["t_p_s"],
+            "decks": [here["deck"], ref["deck"]]}

@@ -61,6 +61,9 @@ def _deck_params(c, source) -> dict:
 
 def truth_deck(c, corner_name: str, source="schematic") -> Deck:
     c = cell(c)
+    if c.kind != "combinational":
+        from . import truth_seq
+        return truth_seq.truth_deck(c, corner_name, source)
     return make_deck(f"truth_table/{c.name}/{corner_name}/{_netlist.source_name(source)}", "truth_table",
                      corner_name, **_deck_params(c, source))
 
@@ -118,6 +121,12 @@ def compute(c, corners=tuple(SPINE_CORNERS), source="schematic") -> dict[str, di
     differs from the Verilog or from another functional corner's, is an error naming its deck;
     the corners that passed are still written."""
     c = cell(c)
+    if c.kind != "combinational":
+        from . import truth_seq
+        out = truth_seq.compute(c, corners, source)
+        for k, v in out.items():
+            atomic.write_json(result_path(c, k, source), v)
+        return out
     decks = [truth_deck(c, k, source) for k in corners]
     results = run_all(decks)
     out, errors = {}, {}
@@ -233,6 +242,9 @@ def vmin(c, conditions=VMIN_CONDITIONS, source="schematic") -> dict:
     top classifies every code; None (a finding) if the top of the grid does not. The grid's tables
     must agree with each other where they classify (one function at every functional supply)."""
     c = cell(c)
+    if c.kind != "combinational":
+        from . import truth_seq
+        return truth_seq.vmin(c, conditions, source)
     decks = [vmin_deck(c, k, source) for k in conditions]
     results = run_all(decks)
     out = {}
@@ -266,7 +278,8 @@ def main(argv=None) -> int:
     cells = [cell(a) for a in argv] or selected_cells()
     corners = tuple(selected_corners())
     # every deck of the set at once (parallel, cached); the per-cell loop below reads the cache
-    run_all([truth_deck(c, k) for c in cells for k in corners] + [vmin_deck(c, k) for c in cells for k in VMIN_CONDITIONS])
+    run_all([truth_deck(c, k) for c in cells for k in corners]
+            + [vmin_deck(c, k) for c in cells if c.kind == "combinational" for k in VMIN_CONDITIONS])
     rep = {"stage": "truth", "units": "V (level_pct: % of Vdd)", "thresholds_pct_of_vdd": [100 * LOW, 100 * HIGH],
            "cells": {}}
     for c in cells:

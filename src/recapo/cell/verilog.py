@@ -20,12 +20,60 @@ from ..kit import KitError, kit
 _GATES = {"and", "or", "nand", "nor", "xor", "xnor", "not", "buf", "bufif0", "bufif1", "notif0", "notif1"}
 
 
+_EDGES = {"r": ("01",), "f": ("10",), "p": ("01", "0x", "x1"), "n": ("10", "1x", "x0"), "*": None}
+
+
 @dataclass(frozen=True)
 class Udp:
     name: str
     inputs: tuple[str, ...]
     sequential: bool
-    rows: tuple[tuple[str, ...], ...]   # input columns then output (combinational only)
+    rows: tuple[tuple[str, ...], ...]   # input columns, [current state,] output
+
+    @property
+    def edge_sensitive(self) -> bool:
+        return self.sequential and any(_is_edge(e) for r in self.rows for e in r[:len(self.inputs)])
+
+
+def _is_edge(entry: str) -> bool:
+    return entry.startswith("(") or entry in _EDGES
+
+
+def _level_match(p: str, v: str) -> bool:
+    return p == "?" or p == v or (p == "b" and v in "01")
+
+
+def _edge_match(p: str, old: str, new: str) -> bool:
+    if p.startswith("("):
+        return _level_match(p[1], old) and _level_match(p[2], new)
+    allowed = _EDGES[p]
+    return old != new if allowed is None else old + new in allowed
+
+
+def udp_step(u: Udp, old: list[str], new: list[str], state: str) -> str:
+    """Next state of a sequential UDP when its inputs go from `old` to `new` (at most one input
+    changes; the caller orders simultaneous changes)."""
+    changed = [k for k, (a, b) in enumerate(zip(old, new)) if a != b]
+    if len(changed) > 1:
+        raise KitError(f"UDP {u.name}: inputs {changed} change at once")
+    n = len(u.inputs)
+    for row in u.rows:
+        ins, cur, nxt = row[:n], row[n], row[n + 1]
+        edges = [k for k, e in enumerate(ins) if _is_edge(e)]
+        if edges:
+            if not changed or edges != changed:
+                continue
+            k = edges[0]
+            if not _edge_match(ins[k], old[k], new[k]):
+                continue
+            if not all(_level_match(e, v) for j, (e, v) in enumerate(zip(ins, new)) if j != k):
+                continue
+        elif not all(_level_match(e, v) for e, v in zip(ins, new)):
+            continue
+        if not _level_match(cur, state):
+            continue
+        return state if nxt == "-" else nxt
+    return state if not changed else "x"
 
 
 @dataclass
@@ -44,11 +92,54 @@ class Module:
         """Output levels ('0', '1', 'x', 'z') for one input code of a combinational cell."""
         if self.sequential:
             raise KitError(f"{self.cell} is sequential: its outputs depend on state, not only on a code")
+        net = self._nets(values, {})
+        return {o: net[o] for o in self.outputs}
+
+    @property
+    def sequential_instances(self) -> list[tuple[str, list[str]]]:
+        return [(k, c) for k, c in self.instances if k in self.udps and self.udps[k].sequential]
+
+    def nets(self, values: dict[str, int], state: dict[str, str] | None = None) -> dict[str, str]:
+        """Every net's level for one input code, the sequential UDPs' outputs at `state` (net ->
+        level, 'x' where not given): the logic that feeds a flop's or latch's data input."""
+        held = {c[0]: (state or {}).get(c[0], "x") for _, c in self.sequential_instances}
+        return self._nets(values, held)
+
+    def simulate(self, steps: list[dict[str, int]]) -> list[dict[str, str]]:
+        """Outputs after each step of input values; within a step the inputs change one at a
+        time in the order given (a dict's order), as a clocked sequence does. State starts at x."""
+        state = {c[0]: "x" for _, c in self.sequential_instances}
+        cur: dict[str, int] | None = None
+        out = []
+        for step in steps:
+            if cur is None:
+                cur = {p: int(step[p]) for p in self.inputs}
+                state = self._settle(cur, cur, state)
+            for p, v in step.items():
+                if p not in self.inputs:
+                    raise KitError(f"{self.cell}: {p} is not an input")
+                if int(v) != cur[p]:
+                    new = dict(cur, **{p: int(v)})
+                    state = self._settle(cur, new, state)
+                    cur = new
+            net = self._nets(cur, state)
+            out.append({o: net[o] for o in self.outputs})
+        return out
+
+    def _settle(self, old: dict[str, int], new: dict[str, int], state: dict[str, str]) -> dict[str, str]:
+        a, b = self._nets(old, state), self._nets(new, state)
+        nxt = dict(state)
+        for kind, conn in self.sequential_instances:
+            nxt[conn[0]] = udp_step(self.udps[kind], [a[c] for c in conn[1:]], [b[c] for c in conn[1:]],
+                                    state[conn[0]])
+        return nxt
+
+    def _nets(self, values: dict[str, int], held: dict[str, str]) -> dict[str, str]:
         missing = set(self.inputs) - set(values)
         if missing:
             raise KitError(f"{self.cell}: no value for inputs {sorted(missing)}")
-        net = {k: str(int(v)) for k, v in values.items()}
-        todo = list(self.instances)
+        net = {k: str(int(v)) for k, v in values.items() if k in self.inputs} | held
+        todo = [(k, c) for k, c in self.instances if c[0] not in held]
         # The model is a DAG written in any order: evaluate each instance once its inputs are known.
         while todo:
             left = []
@@ -61,7 +152,7 @@ class Module:
                 raise KitError(f"{self.cell}: functional model has a loop or an undriven net "
                                f"({[c for _, c in left]})")
             todo = left
-        return {o: net[o] for o in self.outputs}
+        return net
 
     def _gate(self, kind: str, ins: list[str]) -> str:
         if kind in self.udps:
@@ -95,7 +186,7 @@ def _udp(u: Udp, ins: list[str]) -> str:
     if u.sequential:
         raise KitError(f"UDP {u.name} is sequential")
     for row in u.rows:
-        if all(p == "?" or p == v or (p == "b" and v in "01") for p, v in zip(row[:-1], ins)):
+        if all(_level_match(p, v) for p, v in zip(row[:-1], ins)):
             return row[-1]
     return "x"
 
@@ -120,8 +211,9 @@ def _udps(path: str) -> dict[str, Udp]:
                 continue
             parts = ln.split(":")
             seq |= len(parts) == 3
-            if len(parts) == 2:
-                rows.append(tuple(parts[0].split()) + (parts[1].strip(),))
+            # edge entries like "(01)" are one column; split the rest on blanks
+            cols = re.findall(r"\([01x?b]{2}\)|\S", parts[0])
+            rows.append(tuple(cols) + tuple(x.strip() for x in parts[1:]))
         out[name] = Udp(name, tuple(ins), seq, tuple(rows))
     return out
 

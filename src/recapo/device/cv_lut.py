@@ -291,11 +291,11 @@ def load_lut(device: str, w: float, l: float, process: str = "tt", temp: float =
 
 
 def cell_devices(cells=None) -> list[tuple[str, float, float]]:
-    """Every (device, W, L) the cells' schematic netlists use (default: the default cells), sorted:
-    the LUTs and fits the pin-charge prediction needs."""
-    from ..cell.model import DEFAULT_CELLS, cell
+    """Every (device, W, L) the cells' schematic netlists use (default: the combinational default
+    cells, whose pin charge the prediction covers), sorted: the LUTs and fits the prediction needs."""
+    from ..cell.model import COMBINATIONAL_CELLS, cell
     out = {(d.device, round(d.w, 6), round(d.l, 6))
-           for c in (cells or DEFAULT_CELLS) for d in cell(c).netlist().devices}
+           for c in (cells or COMBINATIONAL_CELLS) for d in cell(c).netlist().devices}
     return sorted(out)
 
 

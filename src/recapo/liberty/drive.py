@@ -8,7 +8,7 @@ The rule (docs/NLDM.md states it for people):
     reference value times t_p(inv_1 at the corner) / t_p(inv_1 at tt_025C_1v80), from the
     project's speed probes, rounded to 2 significant digits.
   * the fastest edge is the fastest output transition any functional cell of the library
-    (DEFAULT_CELLS) makes in its speed probe (near-step input, LOAD_F on every output): no cell
+    (the combinational cells) makes in its speed probe (near-step input, LOAD_F on every output): no cell
     of the library can drive an input faster. index_1 runs from it to max_transition (N_INDEX_1
     values, between geometric and linear: spread()).
   * c_min is the cell's own smallest input pin capacitance at the corner (the pin-charge result,
@@ -35,7 +35,7 @@ import numpy as np
 from .. import atomic
 from ..cell import netlist as _netlist
 from ..cell import speed
-from ..cell.model import DEFAULT_CELLS, cell as _cell, selected_cells
+from ..cell.model import COMBINATIONAL_CELLS, cell as _cell, selected_cells
 from ..cell.truth import NotFunctional, truth_deck
 from ..kit import SHIPPED_CORNERS, KitError, corner, kit, reports_dir, selected_corners
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
@@ -177,7 +177,10 @@ def check_swing(deck: Deck, res: dict, rs: list[dict], n_pts: int, st: dict) -> 
 # --- library-wide figures: max_transition and the fastest edge ----------------------------------
 
 def functional_library(corner_name: str) -> list:
-    return [c for c in map(_cell, DEFAULT_CELLS) if c.functional(corner_name)]
+    """The combinational cells that work at the corner: their speed probes give the library's
+    fastest edge. The tri-state, latch and flop cells drive through single-stage outputs of at
+    most 4x drive; their fastest edges (at 4 fF, in reports/seq_table.json) are checked slower."""
+    return [c for c in map(_cell, COMBINATIONAL_CELLS) if c.functional(corner_name)]
 
 
 @functools.lru_cache(maxsize=None)
@@ -351,7 +354,7 @@ def windows(dr: dict, index_2: list[float]) -> dict:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_", "sf_", "fs_"))]
-    cells = [_cell(a) for a in named] or selected_cells()
+    cells = [_cell(a) for a in named] or [c for c in selected_cells() if c.kind == "combinational"]
     corners = [a for a in argv if a not in named] or selected_corners()
     pairs = [(c, k) for c in cells for k in corners if c.functional(k)]
     try:

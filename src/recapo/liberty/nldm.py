@@ -226,7 +226,7 @@ def write_report(cells=None, corners=None, source="schematic") -> dict:
     rep = {"stage": "nldm", "netlist": _netlist.source_name(source),
            "rule": "Liberty value per point = max over the arc's side states; min and max shown here",
            "cells": {}}
-    for c in cells or selected_cells():
+    for c in cells or [c for c in selected_cells() if c.kind == "combinational"]:
         c = _cell(c)
         for k in corners or selected_corners():
             p = result_path(c, k, source)
@@ -289,7 +289,7 @@ def main(argv=None) -> int:
     steps = "--steps" in argv
     argv = [a for a in argv if a != "--steps"]
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_", "sf_", "fs_"))]
-    cells = [_cell(a) for a in named] or selected_cells()
+    cells = [_cell(a) for a in named] or [c for c in selected_cells() if c.kind == "combinational"]
     corners = [a for a in argv if a not in named] or selected_corners()
     pairs = []
     for n in cells:

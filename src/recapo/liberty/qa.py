@@ -23,6 +23,14 @@ Rules (each proven by an injected fault under tests/cases/):
       positive_unate and one negative_unate group (the kit's form; `non_unate` itself is not
       written), a pin that never moves the output no group;
   (t) every table's index lengths match its lu_table_template (Yosys abc asserts on a mismatch).
+Tri-state, latch and flop cells (docs/SEQUENTIAL.md): rule (c) also wants, per output, exactly
+the timing groups (timing_type, timing_sense) of the cell model's arcs (combinational from the
+code table, three_state_enable/disable, rising_edge), the state output's function "IQ" with an
+ff / latch group whose clock and next state are the truth record's, a tri-state output's
+three_state the record's, and on every input exactly the cell model's constraint groups
+(setup_* / hold_* with rise_constraint and fall_constraint, min_pulse_width with the pulses of
+recapo.cell.sequential.pulses); rule (b)'s time scale is the cell's own ladder
+(recapo.liberty.seq_table.time_scale), and rule (t) covers the constraint tables too.
 The corner is the library's default_operating_conditions.
 
 At a corner where the truth run classifies a cell as not functional (recapo.cell.truth), rule (c)
@@ -50,6 +58,7 @@ CAP_RANGE_F = (0.1e-15, 100e-15)
 LOAD_RANGE_F = (0.1e-15, 100e-12)
 TR_RATIO = (0.01, 100.0)         # table transition / t_p of the speed probe
 TABLES = writer.TABLES
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
 CAP_ATTRS = writer.CAP_ATTRS
 
 
@@ -74,11 +83,69 @@ def _index(group, name: str) -> list[float]:
 
 
 def _want_senses(st: dict) -> dict[tuple[str, str], list[str]]:
-    """{(related_pin, output): [sense, ...]} of the corner's measured truth table."""
+    """{(related_pin, output): [sense, ...]} of the corner's measured truth table; a tri-state,
+    latch or flop cell's other groups as "timing_type/sense" (recapo.cell.sequential)."""
     t = logic.Table(tuple(st["inputs"]), tuple(st["outputs"]), {o: tuple(b) for o, b in st["bits"].items()})
     out: dict[tuple[str, str], list[str]] = {}
     for a in t.arcs():
         out.setdefault((a.related_pin, a.pin), []).append(a.sense)
+    if st.get("kind", "combinational") != "combinational":
+        for a in _cell(st["cell"]).seq_arcs():
+            if not (a.kind.startswith(("setup_", "hold_")) or a.kind == "min_pulse_width"):
+                out.setdefault((a.related_pin, a.pin), []).append(f"{a.kind}/{a.sense}")
+    return out
+
+
+def _group_label(tg) -> str:
+    """A timing group as _want_senses names it: the sense of a combinational group, else
+    "timing_type/sense"."""
+    tt = _s(tg.get("timing_type") or "combinational")
+    sense = _s(tg.get("timing_sense"))
+    return sense if tt == "combinational" else f"{tt}/{sense}"
+
+
+def _want_checks(cname: str) -> dict[str, list[str]]:
+    """{input pin: ["timing_type related_pin rise_constraint,fall_constraint", ...]} of the cell model."""
+    from ..cell import sequential
+    c = _cell(cname)
+    out: dict[str, list[str]] = {}
+    for a in c.seq_arcs():
+        if a.kind.startswith(("setup_", "hold_")):
+            tabs = CONSTRAINTS
+        elif a.kind == "min_pulse_width":
+            tabs = tuple(f"{e}_constraint" for e in sequential.pulses(c))
+        else:
+            continue
+        out.setdefault(a.pin, []).append(f"{a.kind} {a.related_pin} {','.join(tabs)}")
+    return out
+
+
+def _state_findings(cg, st: dict, where: str) -> list[str]:
+    """The ff / latch group or three_state of a functional cell against its truth record."""
+    out = []
+    kind = st.get("kind", "combinational")
+    groups = {k: cg.get_groups(k) for k in ("ff", "latch")}
+    if kind in ("flop", "latch"):
+        g = groups["ff" if kind == "flop" else "latch"]
+        other = groups["latch" if kind == "flop" else "ff"]
+        if len(g) != 1 or other:
+            return [f"{kind}: {len(g)} {'ff' if kind == 'flop' else 'latch'} and {len(other)} other state groups"]
+        g = g[0]
+        clock = _s(g.get("clocked_on" if kind == "flop" else "enable"))
+        nxt = _s(g.get("next_state" if kind == "flop" else "data_in"))
+        if clock != st["clock"]:
+            out.append(f"clock {clock!r}, the truth record [{st['deck']}] {st['clock']!r}")
+        pins = st["inputs"]
+        ref = [logic.evaluate(st["next_state"], logic.code_values(k, pins)) for k in range(2 ** len(pins))]
+        try:
+            got = [logic.evaluate(nxt, logic.code_values(k, pins)) for k in range(2 ** len(pins))]
+        except KeyError as e:
+            got = None
+            out.append(f"next state {nxt!r} names {e}, not an input")
+        if got is not None and got != ref:
+            out.append(f"next state {nxt!r} is not the truth record's {st['next_state']!r} [{st['deck']}]")
+    elif groups["ff"] or groups["latch"]:
+        out.append(f"{kind} cell with a state group")
     return out
 
 
@@ -110,8 +177,12 @@ def _check_caps(out, where, pin, cap_F, clu, pc_pin):
 
 def _t_p(cname: str, corner_name: str, cache: dict) -> dict:
     if (cname, corner_name) not in cache:
-        from ..cell import speed
-        cache[(cname, corner_name)] = speed.probe(cname, corner_name)
+        if _cell(cname).kind == "combinational":
+            from ..cell import speed
+            cache[(cname, corner_name)] = speed.probe(cname, corner_name)
+        else:
+            from . import seq_table
+            cache[(cname, corner_name)] = seq_table.time_scale(cname, corner_name)
     return cache[(cname, corner_name)]
 
 
@@ -182,32 +253,52 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
                 if claims:
                     out.append(Finding("c", where, f"claims {' and '.join(claims)} but truth [{nf['deck']}] shows the "
                                                   f"cell not functional at {corner_name}"))
+            if st is not None and direction == "input":
+                got_checks = sorted(f"{_s(tg.get('timing_type'))} {_s(tg.get('related_pin'))} "
+                                    + ",".join(t for t in CONSTRAINTS if tg.get_groups(t))
+                                    for tg in pin.get_groups("timing"))
+                want_checks = sorted(_want_checks(cname).get(pname, []))
+                if got_checks != want_checks:
+                    out.append(Finding("c", where, f"constraint groups {got_checks or 'none'} but the cell model "
+                                                   f"gives {want_checks or 'none'}"))
             if st is not None and direction == "output":
                 fn = pin.get("function")
                 if fn is None:
                     out.append(Finding("c", where, "output without function"))
+                elif st["function"].get(pname) == "IQ":
+                    if _s(fn) != "IQ":
+                        out.append(Finding("c", where, f"function {_s(fn)!r}: the output shows the stored value IQ"))
+                    for f in _state_findings(cg, st, where):
+                        out.append(Finding("c", where, f))
                 else:
                     try:
                         logic.check_function(_s(fn), st["bits"][pname], st["inputs"])
                     except (AssertionError, KeyError) as e:
                         out.append(Finding("c", where, f"function {_s(fn)!r}: {e}"))
+                if st.get("three_state") != (_s(pin.get("three_state")) if pin.get("three_state") is not None else None):
+                    out.append(Finding("c", where, f"three_state {pin.get('three_state')!r}, the truth record "
+                                                   f"[{st['deck']}] {st.get('three_state')!r}"))
                 got: dict[str, list[str]] = {}
                 for tg in pin.get_groups("timing"):
-                    got.setdefault(_s(tg.get("related_pin")), []).append(_s(tg.get("timing_sense")))
+                    got.setdefault(_s(tg.get("related_pin")), []).append(_group_label(tg))
                 for rp in sorted(set(got) | {r for r, o in want if o == pname}):
                     w = sorted(want.get((rp, pname), []))
                     g = sorted(got.get(rp, []))
                     if g != w:
-                        kind = ("non_unate: one positive_unate and one negative_unate group" if len(w) == 2
-                                else f"one {w[0]} group" if w else "no timing group (the pin never moves it)")
+                        kind = ("non_unate: one positive_unate and one negative_unate group"
+                                if w == ["negative_unate", "positive_unate"]
+                                else " and ".join(f"one {x} group" for x in w) if w
+                                else "no timing group (the pin never moves it)")
                         out.append(Finding("c", f"{where} arc {rp}", f"timing_sense {g or 'none'} but the truth table "
                                                                     f"[{st['deck']}] gives {kind}"))
             for tg in pin.get_groups("timing"):
                 rp = _s(tg.get("related_pin"))
-                for tname in TABLES:
+                for tname in TABLES + CONSTRAINTS:
                     for tab in tg.get_groups(tname):
-                        tw = f"{where} arc {rp} {_s(tg.get('timing_sense'))} {tname}"
+                        tw = f"{where} arc {rp} {_group_label(tg)} {tname}"
                         tpl = _s(tab.args[0]) if tab.args else ""
+                        if tpl == "scalar":
+                            continue    # Liberty's one-value table (a disabled output's transition)
                         i1, i2 = _index(tab, "index_1"), _index(tab, "index_2")
                         if tpl not in templates:
                             out.append(Finding("t", tw, f"template {tpl!r} not defined"))
@@ -215,7 +306,7 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
                             out.append(Finding("t", tw, f"index lengths {len(i1)}x{len(i2)} != template {tpl} "
                                                         f"{templates[tpl][0]}x{templates[tpl][1]}"))
                         vals = [float(x) for x in tab.get_array("values").ravel()]
-                        if len(vals) != len(i1) * len(i2):
+                        if len(vals) != len(i1) * max(1, len(i2)):
                             out.append(Finding("t", tw, f"{len(vals)} values for {len(i1)}x{len(i2)} indices"))
                         if tname.endswith("transition") and bulk:
                             tp = _t_p(cname, corner_name, tp_cache)

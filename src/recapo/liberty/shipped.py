@@ -6,11 +6,16 @@ over capacitance, rise_capacitance and fall_capacitance of every input pin (e.g.
 a221oi_1), bound BOUND_PCT. Ours are exactly the values the Liberty writer prints
 (recapo.liberty.writer.pin_caps of the pin-charge result: the worst case over the side states).
 
-    python -m recapo.liberty.shipped [cell...]
+The tri-state, latch and flop cells (issue 7) follow the same rule over every input pin, the
+clock (CLK, GATE) and enable (TE_B) pins included.
+
+    python -m recapo.liberty.shipped [--unmet-rows] [cell...]
 
 (default $RECAPO_CELLS at the shipped corners among $RECAPO_CORNERS) writes <reports>/shipped.json
 and <reports>/hist_shipped.png (errors per cell class; recapo.kit.reports_dir). A cell/corner
-whose median misses the bound must have its row in UNMET.md (figure shipped.median.<cell>.<corner>).
+whose median misses the bound must have its row in UNMET.md (figure shipped.median.<cell>.<corner>);
+--unmet-rows prints the rows every missed figure needs (UNMET.md is edited by hand; a row's cause
+is added there).
 """
 from __future__ import annotations
 
@@ -23,7 +28,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import atomic, unmet
-from ..cell.model import cell as _cell, selected_cells
+from ..cell.model import SEQUENTIAL_CELLS, cell as _cell, selected_cells
 from ..kit import SHIPPED_CORNERS, kit, reports_dir, selected_corners, shown
 from . import writer
 from .header import header, read_header
@@ -33,7 +38,10 @@ BOUND_PCT = 25.0          # sign-off: median |error| per cell at every shipped c
 # Cell classes of the histogram, by the kit's cell family name (the part before _<drive>).
 CLASSES = (("AOI/complex", r"^(a\d+oi|o\d+ai|a\d+o|o\d+a|mux\d+i?|fa|ha|xor\d+|xnor\d+|maj\d+)$"),
            ("NOR/NAND/INV", r"^(nor\d+b?|nand\d+b?|inv|and\d+b?|or\d+b?)$"),
-           ("buffer", r"^(buf|clkbuf|clkinv|bufinv|dlygate\w*)$"))
+           ("buffer", r"^(buf|clkbuf|clkinv|bufinv|dlygate\w*)$"),
+           ("tri-state", r"^(ebufn|einvn|einvp)$"),
+           ("latch/flop", r"^(dlx\w+|dlr\w+|s?df\w+)$"))
+XLABEL = "ours - shipped, % of shipped"
 
 
 def cell_class(cell: str) -> str:
@@ -110,19 +118,37 @@ def compare(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pat
             "shipped_source": ship["source"], **summarise(errs), "pins": rows}
 
 
-def error_panels(panels: list[tuple[str, list[float]]], lim: int, step: int, ylabel: str, path: Path) -> Path:
-    """One histogram panel per (title, signed errors in %), the +-BOUND_PCT lines, a small PNG."""
+def measured_text(r: dict) -> str:
+    """The `measured` column of an UNMET.md row for one cell and corner."""
+    caps = {pin: a["capacitance"]["error_pct"] for pin, a in r["pins"].items()}
+    side = ("ours low on every pin " if all(e < 0 for e in caps.values()) else
+            "ours high on every pin " if all(e > 0 for e in caps.values()) else "")
+    return (f"{r['median_abs_error_pct']} % over {r['n']} values, max {r['max_abs_error_pct']} %, {side}(capacitance "
+            + ", ".join(f"{pin} {e:+.0f} %" for pin, e in caps.items()) + f") [pincap {r['pincap_deck']}]")
+
+
+def unmet_row(r: dict) -> str:
+    goal = ("median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the "
+            f"kit's shipped Liberty <= {BOUND_PCT:g} % (schematic netlist)")
+    issue = 7 if r["cell"] in SEQUENTIAL_CELLS else 5
+    return f"| {figure(r['cell'], r['corner'])} | {goal} | {measured_text(r)} | {issue} |"
+
+
+def error_panels(panels: list[tuple[str, list[float]]], lim: int, step: int, ylabel: str, path: Path,
+                 xlabels: list[str] | None = None) -> Path:
+    """One histogram panel per (title, signed errors in %), the +-BOUND_PCT lines, a small PNG; the
+    x label per panel (default XLABEL)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, axes = plt.subplots(1, max(1, len(panels)), figsize=(2.3 * max(1, len(panels)), 2.4), dpi=80, squeeze=False)
-    for ax, (title, e) in zip(axes[0], panels):
+    for ax, (title, e), xlabel in zip(axes[0], panels, xlabels or [XLABEL] * len(panels)):
         ax.hist(e, bins=range(-lim, lim + 1, step), color="0.4")
         ax.set_xlim(-lim, lim)
         for x in (-BOUND_PCT, BOUND_PCT):
             ax.axvline(x, color="k", ls=":", lw=0.8)
         ax.set_title(title, fontsize=8)
-        ax.set_xlabel("ours - shipped, % of shipped", fontsize=7)
+        ax.set_xlabel(xlabel, fontsize=7)
         ax.tick_params(labelsize=6)
     axes[0][0].set_ylabel(ylabel, fontsize=7)
     fig.tight_layout()
@@ -147,7 +173,9 @@ def histogram(rep: dict, path: Path | None = None) -> Path:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    cells = [_cell(a).name for a in argv] or [c.name for c in selected_cells()]
+    rows = "--unmet-rows" in argv
+    cells = [_cell(a).name for a in argv if a != "--unmet-rows"] or [c.name for c in selected_cells()]
+    proposed = []
     out = {"stage": "shipped", "units": "pF, error in % of shipped", "bound_median_abs_error_pct": BOUND_PCT,
            "rule": "median |error| over capacitance, rise_capacitance, fall_capacitance of every input pin",
            "cells": {}}
@@ -167,6 +195,8 @@ def main(argv=None) -> int:
             out["cells"].setdefault(name, {})[k] = r
             if r["met"] == r["unmet_listed"]:
                 bad.append(f"{fig}: {'met but listed in' if r['met'] else 'missed and not listed in'} UNMET.md")
+            if not r["met"]:
+                proposed.append(unmet_row(r))
             print(f"{_cell(name).short:9s} {k}: median |error| {r['median_abs_error_pct']} % over {r['n']} values "
                   f"(max {r['max_abs_error_pct']} %) {'<=' if r['met'] else '>'} {BOUND_PCT} % "
                   f"[pincap {r['pincap_deck']}]")
@@ -183,6 +213,8 @@ def main(argv=None) -> int:
             print(f"{_cell(c).short} {k} extracted: no result ({e})")
     atomic.write_json(reports_dir() / "shipped.json", out)
     histogram(out)
+    if rows:
+        print("\n".join(["proposed UNMET.md rows (every figure missed now):"] + proposed))
     for b in bad:
         print(b, file=sys.stderr)
     return 1 if bad else 0

@@ -1,32 +1,58 @@
-"""Comparison only: our NLDM tables against the shipped sky130_fd_sc_hd Liberty (issue 6).
+"""Comparison only: our NLDM and constraint tables against the shipped sky130_fd_sc_hd Liberty
+(issue 6; the tri-state, latch and flop cells of issue 7).
 
 Only the cell's group is read from the shipped library (its text is cut out first, as
 recapo.liberty.shipped does, then parsed), plus the header's units, thresholds and table templates;
 nothing from it enters our libraries. Ours are the committed samples/recapo_hd__<corner>.lib.
 
-Matching rule (MATCH_RULE): for each of our timing groups (output pin, related_pin, timing_sense,
-timing_type) the shipped groups of the same output pin whose related_pin lists our related pin and
-whose timing_type is ours (combinational when absent) are taken, of the same timing_sense, else
-the non_unate ones (a non_unate group covers both senses). Among those, the unconditional groups
-(no `when`; sdf_cond only labels SDF and is ignored) if any, else every conditional group, the
-shipped value at a point being the largest over the groups taken. Ours carry no `when` and are
-the worst case over the side states, so the largest over the shipped states is the like value.
+Matching rule (MATCH_RULE): for each of our timing groups (the pin that holds it, related_pin,
+timing_sense where there is one, timing_type) the shipped groups on the same pin whose related_pin
+lists our related pin and whose timing_type is ours (combinational when absent) are taken, of the
+same timing_sense, else the non_unate ones (a non_unate group covers both senses); a constraint
+group (setup_*, hold_*, min_pulse_width on an input pin) has no sense on either side, so pin,
+related_pin and timing_type alone choose it (related_output_pin, sim_opt and
+violation_delay_degrade_pct of the shipped group are ignored). Among those, the unconditional
+groups (no `when`; sdf_cond only labels SDF and is ignored) if any, else every conditional group,
+the shipped value at a point being the largest over the groups taken. Ours carry no `when` and
+are the worst case over the side states, so the largest over the shipped states is the like value.
+
+Table kinds (TABLES): cell_rise, cell_fall, rise_transition, fall_transition (DELAY_TABLES) and
+rise_constraint, fall_constraint (CONSTRAINT_TABLES). A scalar table (Liberty's built-in `scalar`
+template, e.g. the 0 transitions of a three_state_disable group) is skipped on both sides. Every
+non-scalar kind of our group must have a non-scalar table of that kind among the shipped groups
+taken and the other way round, else the comparison is an error (a figure would silently go).
 
 The shipped table is interpolated at OUR index points as OpenSTA's table model does: per axis the
 segment holding the point, the end segment outside the grid, and multilinear weights (bilinear
-inside the grid, linear extrapolation outside). Axes are matched by the template's variable names,
-units converted through each library's header (ns, pF in the report). error = (ours - shipped) /
-shipped in %. Figure per (cell, corner, table kind): median |error| over every arc and point of
-ours, bound BOUND_PCT; the worst point is reported with where it is.
+inside the grid, linear extrapolation outside; a 1-D table, e.g. min_pulse_width over
+related_pin_transition, along its one axis). Axes are matched by the template's variable names
+(input_net_transition, total_output_net_capacitance, related_pin_transition,
+constrained_pin_transition); both tables must have the same set of variables. Units are converted
+through each library's header (ns, pF in the report).
+
+Error (ERROR_RULE). Delay and transition tables: error = (ours - shipped) / shipped in %; a point
+whose shipped value is <= 0 has none and counts as infinitely far (relative_error_pct). Constraint
+tables are signed by nature (hold is mostly negative, setup crosses zero at slow data edges), so
+there: error = (ours - shipped) / max(|shipped|, floor) in %, floor = CONSTRAINT_FLOOR_FRAC (10 %)
+x the largest |value| on the grid of the shipped table (of the shipped tables taken, if several)
+(constraint_error_pct). Where |shipped| >= floor this is the plain relative error: a factor of 2
+either way is +100 % / -50 %, a sign error -200 %; only where |shipped| is within 10 % of the
+table's scale of zero is the error measured against that scale, where a ratio to a near-zero
+value says nothing. Within 25 % a point can then hide twice the shipped value only where
+|shipped| < floor / 4, half of it only where |shipped| < floor / 2, a sign error only where
+|shipped| < floor / 8. Figure per (cell, corner, table kind): median |error| over
+every arc and point of ours, bound BOUND_PCT; the worst point is reported with where it is.
 
     python -m recapo.liberty.shipped_tables [--unmet-rows] [cell...]
 
 (default $RECAPO_CELLS at the shipped corners among $RECAPO_CORNERS) writes
-<reports>/shipped_tables.json and <reports>/hist_shipped_tables.png (signed errors per table kind).
+<reports>/shipped_tables.json and <reports>/hist_shipped_tables.png (signed errors per table kind;
+the constraint panels only when there are constraint points).
 A figure missed must have its row in UNMET.md (shipped_tables.median.<cell>.<table>.<corner>), a
 figure met must not; otherwise the exit status is 1. --unmet-rows prints the rows every missed
 figure needs (UNMET.md is edited by hand). Beside each figure at ss/ff, corner_scaling compares how
-far our corner moves the tables from tt_025C_1v80 with how far the shipped corner does.
+far our corner moves the tables from tt_025C_1v80 with how far the shipped corner does (over the
+points where all four values are > 0).
 """
 from __future__ import annotations
 
@@ -44,14 +70,18 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from .. import atomic, unmet
-from ..cell.model import cell as _cell, selected_cells
+from ..cell.model import SEQUENTIAL_CELLS, cell as _cell, selected_cells
 from ..kit import REPO, SHIPPED_CORNERS, KitError, kit, reports_dir, selected_corners, shown
 from .header import REFERENCE_CORNER, THRESHOLD_ATTRS, header_text, read_header
 from . import shipped
 from .shipped import cell_class, cell_group_text, summarise
 
 BOUND_PCT = 25.0          # sign-off: median |error| per (cell, corner, table kind), schematic netlist
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TABLES = DELAY_TABLES + CONSTRAINT_TABLES     # report order
+CONSTRAINT_FLOOR_FRAC = 0.10  # constraint error scale: max(|shipped|, this x the shipped table's largest |value|)
+SCALAR = "scalar"         # Liberty's built-in template of a one-value table
 SAMPLES = REPO / "samples"
 # Report units: every time in ns, every capacitance in pF, whatever the libraries use.
 TIME_UNIT_S, CAP_UNIT_F = 1e-9, 1e-12
@@ -60,8 +90,14 @@ VARIABLE_KIND = {"input_net_transition": "time", "total_output_net_capacitance":
                  "related_pin_transition": "time", "constrained_pin_transition": "time"}
 SHOW_UNDEFINED = 3        # points with shipped <= 0 listed per table kind (all are counted in n_undefined)
 TRANS, LOAD = "input_net_transition", "total_output_net_capacitance"
-MATCH_RULE = ("same output pin, related_pin and timing_type; same timing_sense, else non_unate; the unconditional "
-              "groups (no when) if any, else the largest over every conditional group at each point")
+MATCH_RULE = ("same pin (output pin, or the constrained input pin), related_pin and timing_type; same "
+              "timing_sense (none on constraint groups), else non_unate; the unconditional groups (no when) if any, "
+              "else the largest over every conditional group at each point; scalar tables skipped")
+ERROR_RULE = {
+    "delay": "(ours - shipped) / shipped; a point with shipped <= 0 counts as infinitely far (n_undefined)",
+    "constraint": f"(ours - shipped) / max(|shipped|, floor), floor = {CONSTRAINT_FLOOR_FRAC:g} x the largest |value| "
+                  "on the grid of the shipped table(s) taken (floor_ns); a factor of 2 is +100 % / -50 % and a sign "
+                  "error -200 % wherever |shipped| >= floor"}
 INTERPOLATION = ("OpenSTA table model: per axis the grid segment holding the point (the end segment outside "
                  "the grid), multilinear weights: bilinear inside, linear extrapolation outside")
 
@@ -154,6 +190,12 @@ def read_lib(path: str) -> Lib:
     return Lib(Path(path), h.time_s / TIME_UNIT_S, h.cap_F / CAP_UNIT_F, templates, dict(h.thresholds))
 
 
+def is_scalar(g, lib: Lib) -> bool:
+    """A one-value table: Liberty's built-in `scalar` template, or a template with no variable."""
+    tmpl = _s(g.args[0]) if g.args else ""
+    return tmpl == SCALAR or lib.templates.get(tmpl, None) == ()
+
+
 def read_table(g, lib: Lib) -> Table:
     tmpl = _s(g.args[0]) if g.args else ""
     if tmpl not in lib.templates:
@@ -187,11 +229,19 @@ class Group:
     when: str
     sdf_cond: str
     tables: dict = field(default_factory=dict)
+    scalar: tuple = ()          # kinds present as scalar tables (skipped)
 
     @property
     def arc(self) -> str:
-        """Our arc name form, e.g. A1->Y:negative_unate (recapo.cell.logic.Arc.name)."""
-        return f"{' '.join(self.related)}->{self.pin}:{self.sense}" + (f" when {self.when}" if self.when else "")
+        """Our arc name form, e.g. A1->Y:negative_unate (recapo.cell.logic.Arc.name) for a combinational
+        group; else the timing_type follows: TE_B->Z:negative_unate three_state_enable,
+        CLK->Q:non_unate rising_edge, CLK->D:setup_rising (no sense), CLK->CLK:min_pulse_width."""
+        head = f"{' '.join(self.related)}->{self.pin}:"
+        if self.ttype == "combinational":
+            head += self.sense
+        else:
+            head += f"{self.sense} {self.ttype}" if self.sense else self.ttype
+        return head + (f" when {self.when}" if self.when else "")
 
 
 def cell_groups(path: Path, cell: str) -> list[Group]:
@@ -207,16 +257,19 @@ def _cell_groups(path: str, cell: str) -> tuple:
     out = []
     for p in cg.get_groups("pin"):
         for t in p.get_groups("timing"):
-            tabs = {}
+            tabs, scalar = {}, []
             for kind in TABLES:
                 gs = t.get_groups(kind)
                 if len(gs) > 1:
                     raise CompareError(f"{shown(lib.path)} {cell} pin {_s(p.args[0])}: two {kind} in one timing group")
-                if gs:
+                if gs and is_scalar(gs[0], lib):
+                    scalar.append(kind)
+                elif gs:
                     tabs[kind] = read_table(gs[0], lib)
             out.append(Group(pin=_s(p.args[0]), related=tuple(_s(t.get("related_pin")).split()),
                              sense=_s(t.get("timing_sense")), ttype=_s(t.get("timing_type")) or "combinational",
-                             when=_s(t.get("when")), sdf_cond=_s(t.get("sdf_cond")), tables=tabs))
+                             when=_s(t.get("when")), sdf_cond=_s(t.get("sdf_cond")), tables=tabs,
+                             scalar=tuple(scalar)))
     return tuple(out)
 
 
@@ -227,7 +280,7 @@ def match(ours: Group, shipped: list[Group]) -> tuple[list[Group], str]:
     same = [g for g in shipped if g.pin == ours.pin and len(ours.related) == 1 and ours.related[0] in g.related
             and g.ttype == ours.ttype]
     tier = [g for g in same if g.sense == ours.sense]
-    how = "same sense"
+    how = "same sense" if ours.sense else "no sense (constraint)"
     if not tier:
         tier = [g for g in same if g.sense in ("non_unate", "")]
         how = "non_unate"
@@ -242,12 +295,30 @@ def match(ours: Group, shipped: list[Group]) -> tuple[list[Group], str]:
     return tier, f"{how}, largest of {len(tier)} conditional groups"
 
 
-def shipped_value(groups: list[Group], kind: str, point: dict) -> tuple[float, bool]:
-    """Largest interpolated shipped value over `groups` and whether any lookup extrapolated."""
+def _shipped_tables(groups: list[Group], kind: str) -> list[Table]:
     ts = [g.tables[kind] for g in groups if kind in g.tables]
     if not ts:
-        raise CompareError(f"no shipped {kind} in {[g.arc for g in groups]}")
+        raise CompareError(f"no shipped {kind} in {[g.arc for g in groups]}"
+                           + (" (only a scalar one)" if any(kind in g.scalar for g in groups) else ""))
+    return ts
+
+
+def shipped_value(groups: list[Group], kind: str, point: dict) -> tuple[float, bool]:
+    """Largest interpolated shipped value over `groups` and whether any lookup extrapolated."""
+    ts = _shipped_tables(groups, kind)
     return max(lookup(t, point) for t in ts), any(outside(t, point) for t in ts)
+
+
+def constraint_floor(groups: list[Group], kind: str) -> float:
+    """CONSTRAINT_FLOOR_FRAC x the largest |value| on the grid of the shipped `kind` tables of `groups`."""
+    return CONSTRAINT_FLOOR_FRAC * max(float(np.max(np.abs(t.values))) for t in _shipped_tables(groups, kind))
+
+
+def same_variables(ours: Table, shipped: Table, what: str) -> None:
+    """Axes are matched by variable name: both tables must have the same variables."""
+    vo, vs = sorted(v for v, _ in ours.axes), sorted(v for v, _ in shipped.axes)
+    if vo != vs:
+        raise CompareError(f"{what}: ours is over {vo}, the shipped over {vs}")
 
 
 def relative_error_pct(ours: float, shipped: float) -> float:
@@ -260,6 +331,24 @@ def relative_error_pct(ours: float, shipped: float) -> float:
     return 0.0 if ours == shipped else math.copysign(math.inf, ours - shipped)
 
 
+def constraint_error_pct(ours: float, shipped: float, floor: float) -> float:
+    """(ours - shipped) / max(|shipped|, floor) in % (ERROR_RULE["constraint"]). A shipped table that is
+    0 everywhere has floor 0: a point there follows relative_error_pct's rule (0 or infinitely far)."""
+    scale = max(abs(shipped), floor)
+    if scale > 0:
+        return 100.0 * (ours - shipped) / scale
+    return 0.0 if ours == shipped else math.copysign(math.inf, ours - shipped)
+
+
+def error_pct(kind: str, ours: float, shipped: float, floor: float | None = None) -> float:
+    """The error of one point of a `kind` table (ERROR_RULE)."""
+    if kind in CONSTRAINT_TABLES:
+        if floor is None:
+            raise CompareError(f"{kind}: a constraint error needs the shipped table's floor")
+        return constraint_error_pct(ours, shipped, floor)
+    return relative_error_pct(ours, shipped)
+
+
 def judge(errors_pct: list[float], bound: float = BOUND_PCT) -> dict:
     """The gate: median |error| <= bound (recapo.liberty.shipped.summarise), plus the signed median
     and how many points had no relative error (shipped <= 0)."""
@@ -269,9 +358,41 @@ def judge(errors_pct: list[float], bound: float = BOUND_PCT) -> dict:
             "n_undefined": sum(1 for e in errors_pct if math.isinf(e))}
 
 
-def _where(arc: str, point: dict, o: float, s: float, e: float, ext: bool) -> dict:
-    return {"arc": arc, TRANS + "_ns": point.get(TRANS), LOAD + "_pF": point.get(LOAD), "ours_ns": round(o, 7),
-            "shipped_ns": round(s, 7), "error_pct": round(e, 3), "extrapolated": ext}
+def _unit(var: str) -> str:
+    return "ns" if VARIABLE_KIND[var] == "time" else "pF"
+
+
+def _where(arc: str, kind: str, point: dict, o: float, s: float, e: float, ext: bool,
+           floor: float | None = None) -> dict:
+    if kind in DELAY_TABLES:
+        at = {TRANS + "_ns": point.get(TRANS), LOAD + "_pF": point.get(LOAD)}
+    else:
+        at = {f"{v}_{_unit(v)}": x for v, x in point.items()}
+    w = {"arc": arc, **at, "ours_ns": round(o, 7), "shipped_ns": round(s, 7), "error_pct": round(e, 3),
+         "extrapolated": ext}
+    if floor is not None:
+        w["floor_ns"] = round(floor, 7)
+    return w
+
+
+def _point_values(w: dict) -> list:
+    """The index values of a _where record, in its order."""
+    return [v for k, v in w.items() if k.endswith(("_ns", "_pF")) and k not in ("ours_ns", "shipped_ns", "floor_ns")]
+
+
+def kinds_of(g: Group, chosen: list[Group]) -> list[str]:
+    """The table kinds of our group `g`, in TABLES order; the shipped groups taken must have the same
+    non-scalar kinds (a kind on one side only would drop a figure or compare nothing)."""
+    ko = [k for k in TABLES if k in g.tables]
+    ks = [k for k in TABLES if any(k in s.tables for s in chosen)]
+    if not ko:
+        raise CompareError(f"ours {g.arc} ({g.ttype}) has no non-scalar table")
+    if ko != ks:
+        scal = sorted({k for s in chosen for k in s.scalar})
+        raise CompareError(f"ours {g.arc} ({g.ttype}) has tables {ko}"
+                           + (f" (scalar {list(g.scalar)})" if g.scalar else "")
+                           + f", the shipped {[s.arc for s in chosen]} {ks}" + (f" (scalar {scal})" if scal else ""))
+    return ko
 
 
 def compare_groups(ours: list[Group], shipped: list[Group], bound: float = BOUND_PCT) -> dict:
@@ -282,21 +403,27 @@ def compare_groups(ours: list[Group], shipped: list[Group], bound: float = BOUND
     for g in ours:
         if g.when:
             raise CompareError(f"ours {g.arc}: a conditional group (ours are the worst over side states)")
+    names = [g.arc for g in ours]
+    if len(set(names)) != len(names):
+        twice = sorted(n for n in set(names) if names.count(n) > 1)
+        raise CompareError(f"ours has two timing groups of one arc: {twice}")
     errs = {k: [] for k in TABLES}
     worst, undefined, n_ext = {k: None for k in TABLES}, {k: [] for k in TABLES}, {k: 0 for k in TABLES}
     arcs = {}
     for g in ours:
         chosen, how = match(g, shipped)
+        kinds = kinds_of(g, chosen)
         a = {"matched": [s.arc for s in chosen], "rule": how}
-        per = {}
-        for kind in TABLES:
-            if kind not in g.tables:
-                raise CompareError(f"ours {g.arc} lacks {kind}")
+        per, floors = {}, {}
+        for kind in kinds:
+            floor = constraint_floor(chosen, kind) if kind in CONSTRAINT_TABLES else None
+            for t in _shipped_tables(chosen, kind):
+                same_variables(g.tables[kind], t, f"{g.arc} {kind}")
             e_arc = []
             for point, o in g.tables[kind].points():
                 s, ext = shipped_value(chosen, kind, point)
-                e = relative_error_pct(o, s)
-                here = _where(g.arc, point, o, s, e, ext)
+                e = error_pct(kind, o, s, floor)
+                here = _where(g.arc, kind, point, o, s, e, ext, floor)
                 n_ext[kind] += ext
                 if math.isinf(e):
                     undefined[kind].append(here)
@@ -305,19 +432,27 @@ def compare_groups(ours: list[Group], shipped: list[Group], bound: float = BOUND
                 e_arc.append(e)
             errs[kind] += e_arc
             per[kind] = judge(e_arc, bound)
+            if floor is not None:
+                floors[kind] = round(floor, 7)
         for f in ("median_abs_error_pct", "max_abs_error_pct"):
-            a[f] = {k: per[k][f] for k in TABLES}
-        if any(per[k]["n_undefined"] for k in TABLES):
-            a["n_undefined"] = {k: per[k]["n_undefined"] for k in TABLES}
+            a[f] = {k: per[k][f] for k in kinds}
+        if any(per[k]["n_undefined"] for k in kinds):
+            a["n_undefined"] = {k: per[k]["n_undefined"] for k in kinds}
+        if floors:
+            a["floor_ns"] = floors
+        if g.scalar:
+            a["scalar_skipped"] = list(g.scalar)
         arcs[g.arc] = a
     tables = {}
     for k in TABLES:
+        if not errs[k]:
+            continue
         tables[k] = {**judge(errs[k], bound), "extrapolated_points": n_ext[k], "worst": worst[k]}
         tables[k].pop("bound_pct")
         if undefined[k]:
-            tables[k]["undefined_first"] = [[u["arc"], u[TRANS + "_ns"], u[LOAD + "_pF"], u["ours_ns"], u["shipped_ns"]]
+            tables[k]["undefined_first"] = [[u["arc"], *_point_values(u), u["ours_ns"], u["shipped_ns"]]
                                             for u in undefined[k][:SHOW_UNDEFINED]]
-    return {"tables": tables, "arcs": arcs, "errors_pct": errs}
+    return {"tables": tables, "arcs": arcs, "errors_pct": {k: e for k, e in errs.items() if e}}
 
 
 def compare_files(ours_path: Path, shipped_path: Path, cell: str, bound: float = BOUND_PCT) -> dict:
@@ -340,25 +475,41 @@ def figure(cell: str, kind: str, corner_name: str) -> str:
     return f"shipped_tables.median.{_cell(cell).short}.{kind}.{corner_name}"
 
 
-def nldm_deck(cell: str, corner_name: str, groups: list[Group]) -> dict:
-    """The NLDM deck hash of `cell` from the sample's sidecar (reports/liberty__<corner>.json),
-    if it has one; a sidecar whose index values are not the sample's is stale and an error."""
+def _check_index(side: Path, cell: str, groups: list[Group], rec: dict, keys: tuple, kinds: tuple) -> None:
+    """Each (sidecar key, table variable) of `keys`: the sidecar's index equals the sample's axis."""
+    for g in groups:
+        for kind, t in g.tables.items():
+            if kind not in kinds:
+                continue
+            axes = dict(t.axes)
+            for key, var in keys:
+                if key in rec and var in axes and (len(rec[key]) != len(axes[var])
+                                                   or not np.allclose(rec[key], axes[var], rtol=1e-6, atol=0)):
+                    raise CompareError(f"{shown(side)}: {cell} {key} {rec[key]} is not the sample's "
+                                       f"{list(axes[var])} ({g.arc} {kind}): stale sidecar")
+
+
+def sidecar_decks(cell: str, corner_name: str, groups: list[Group]) -> dict:
+    """The deck hashes of `cell` from the sample's sidecar (reports/liberty__<corner>.json), if it has
+    them: the delay tables' (`nldm`, or `seq_table` for a tri-state, latch or flop cell) as
+    nldm_deck, the constraint tables' as constraint_deck. A sidecar whose index values are not the
+    sample's is stale and an error."""
     side = REPO / "reports" / f"liberty__{corner_name}.json"
     if not side.is_file():
         return {}
     r = json.loads(side.read_text())
-    nl = (r.get("cells", {}).get(cell) or {}).get("nldm")
-    if not nl or "deck" not in nl:
-        return {}
-    for g in groups:
-        for kind, t in g.tables.items():
-            axes = dict(t.axes)
-            for key, var in (("index_1", TRANS), ("index_2", LOAD)):
-                if key in nl and var in axes and (len(nl[key]) != len(axes[var])
-                                                  or not np.allclose(nl[key], axes[var], rtol=1e-6, atol=0)):
-                    raise CompareError(f"{shown(side)}: {cell} {key} {nl[key]} is not the sample's "
-                                       f"{list(axes[var])} ({g.arc} {kind}): stale sidecar")
-    return {"nldm_deck": nl["deck"], "nldm_sidecar": shown(side)}
+    rec = r.get("cells", {}).get(cell) or {}
+    out = {}
+    nl = rec.get("nldm") or rec.get("seq_table")
+    if nl and "deck" in nl:
+        _check_index(side, cell, groups, nl, (("index_1", TRANS), ("index_2", LOAD)), DELAY_TABLES)
+        out |= {"nldm_deck": nl["deck"], "nldm_sidecar": shown(side)}
+    con = rec.get("constraint")
+    if con and "deck" in con:
+        _check_index(side, cell, groups, con, (("index", "related_pin_transition"),
+                                               ("index", "constrained_pin_transition")), CONSTRAINT_TABLES)
+        out |= {"constraint_deck": con["deck"], "constraint_sidecar": shown(side)}
+    return out
 
 
 def compare(cell: str, corner_name: str, ours_path: Path | None = None) -> dict:
@@ -368,7 +519,7 @@ def compare(cell: str, corner_name: str, ours_path: Path | None = None) -> dict:
         raise CompareError(f"no sample library {shown(ours_path)}")
     r = compare_files(ours_path, kit().shipped_lib(corner_name), c.name)
     return {"cell": c.name, "class": cell_class(c.name), "corner": corner_name, "netlist": "schematic",
-            **nldm_deck(c.name, corner_name, cell_groups(ours_path, c.name)), **r,
+            **sidecar_decks(c.name, corner_name, cell_groups(ours_path, c.name)), **r,
             "corner_scaling": corner_scaling(c.name, corner_name) if ours_path == sample_path(corner_name) else None}
 
 
@@ -399,12 +550,16 @@ def corner_scaling(cell: str, corner_name: str, ref: str = REFERENCE_CORNER) -> 
     except (CompareError, KeyError, OSError, KitError) as e:
         return {"reference_corner": ref, "error": str(e)}
     by_arc = {g.arc: g for g in oref}
-    ratios = {k: [] for k in TABLES}
+    ratios = {k: [] for k in TABLES if any(k in g.tables for g in ok)}
     for g in ok:
         if g.arc not in by_arc:
             continue
         mk, mref = match(g, sk)[0], match(by_arc[g.arc], sref)[0]
         for kind in TABLES:
+            if kind not in g.tables or kind not in by_arc[g.arc].tables:
+                continue
+            if not any(kind in s.tables for s in mk) or not any(kind in s.tables for s in mref):
+                continue
             for p in _overlap_points(g.tables[kind], by_arc[g.arc].tables[kind]):
                 v = (lookup(g.tables[kind], p), lookup(by_arc[g.arc].tables[kind], p),
                      shipped_value(mk, kind, p)[0], shipped_value(mref, kind, p)[0])
@@ -419,17 +574,32 @@ def measured_text(r: dict, kind: str) -> str:
     t, w = r["tables"][kind], r["tables"][kind]["worst"]
     cs = r.get("corner_scaling") or {}
     scaling = f"; {r['corner']}/{cs['reference_corner']} scaling ours over shipped {cs[kind]}" if kind in cs else ""
-    return (f"{t['median_abs_error_pct']} % over {t['n']} points (signed median {t['median_error_pct']} %"
-            + (f", {t['n_undefined']} points with shipped <= 0" if t["n_undefined"] else "") + "), worst "
-            f"{w['error_pct']} % at {w['arc']} {w[TRANS + '_ns']} ns {w[LOAD + '_pF']} pF"
-            + scaling
-            + f" [{r['ours_source']}, nldm {r.get('nldm_deck', 'no sidecar')}, ns, pF]")
+    if kind in DELAY_TABLES:
+        return (f"{t['median_abs_error_pct']} % over {t['n']} points (signed median {t['median_error_pct']} %"
+                + (f", {t['n_undefined']} points with shipped <= 0" if t["n_undefined"] else "") + "), worst "
+                f"{w['error_pct']} % at {w['arc']} {w[TRANS + '_ns']} ns {w[LOAD + '_pF']} pF"
+                + scaling
+                + f" [{r['ours_source']}, nldm {r.get('nldm_deck', 'no sidecar')}, ns, pF]")
+    at = " ".join(f"{k.rsplit('_', 1)[0]} {v} {k.rsplit('_', 1)[1]}" for k, v in w.items()
+                  if k.endswith(("_ns", "_pF")) and k not in ("ours_ns", "shipped_ns", "floor_ns"))
+    return (f"{t['median_abs_error_pct']} % of max(|shipped|, floor) over {t['n']} points (signed median "
+            f"{t['median_error_pct']} %" + (f", {t['n_undefined']} points with a shipped table 0 everywhere"
+                                            if t["n_undefined"] else "") + "), worst "
+            f"{w['error_pct']} % at {w['arc']} {at} (ours {w['ours_ns']} ns, shipped {w['shipped_ns']} ns, "
+            f"floor {w.get('floor_ns')} ns)" + scaling
+            + f" [{r['ours_source']}, constraint {r.get('constraint_deck', 'no sidecar')}, ns]")
 
 
 def unmet_row(r: dict, kind: str) -> str:
-    goal = (f"median abs error of {kind} against the kit's shipped Liberty (interpolated at our index points) "
-            f"<= {BOUND_PCT:g} % over every arc and point (schematic netlist)")
-    return f"| {figure(r['cell'], kind, r['corner'])} | {goal} | {measured_text(r, kind)} | 6 |"
+    if kind in DELAY_TABLES:
+        goal = (f"median abs error of {kind} against the kit's shipped Liberty (interpolated at our index points) "
+                f"<= {BOUND_PCT:g} % over every arc and point (schematic netlist)")
+    else:
+        goal = (f"median abs error of {kind} against the kit's shipped Liberty (interpolated at our index points; "
+                f"error relative to max(|shipped|, {CONSTRAINT_FLOOR_FRAC:g} x the shipped table's largest |value|)) "
+                f"<= {BOUND_PCT:g} % over every setup, hold and min_pulse_width group and point (schematic netlist)")
+    issue = 7 if _cell(r["cell"]).name in SEQUENTIAL_CELLS else 6
+    return f"| {figure(r['cell'], kind, r['corner'])} | {goal} | {measured_text(r, kind)} | {issue} |"
 
 
 def _finite(obj):
@@ -463,15 +633,20 @@ def report_text(obj, indent: int = 0) -> str:
 
 
 def histogram(errors: dict, path: Path | None = None) -> Path:
-    """Signed errors per table kind over every cell and shipped corner."""
-    n_inf = {k: sum(1 for x in errors.get(k, []) if not math.isfinite(x)) for k in TABLES}
-    errors = {k: [x for x in errors.get(k, []) if math.isfinite(x)] for k in TABLES}
-    allv = [abs(x) for k in TABLES for x in errors[k]]
+    """Signed errors per table kind over every cell and shipped corner: the four delay kinds always,
+    a constraint kind when it has points (its errors are % of max(|shipped|, floor))."""
+    kinds = [k for k in TABLES if k in DELAY_TABLES or errors.get(k)]
+    n_inf = {k: sum(1 for x in errors.get(k, []) if not math.isfinite(x)) for k in kinds}
+    errors = {k: [x for x in errors.get(k, []) if math.isfinite(x)] for k in kinds}
+    allv = [abs(x) for k in kinds for x in errors[k]]
     lim = 10 * (int(max([BOUND_PCT] + allv) / 10) + 1)
     step = max(2, 2 * round(lim / 60))
-    panels = [(f"{k} ({len(errors[k])}" + (f"; {n_inf[k]} shipped <= 0" if n_inf[k] else "") + ")", errors[k])
-              for k in TABLES]
-    return shipped.error_panels(panels, lim, step, "table points", path or reports_dir() / "hist_shipped_tables.png")
+    why = {k: "shipped <= 0" if k in DELAY_TABLES else "undefined" for k in kinds}
+    panels = [(f"{k} ({len(errors[k])}" + (f"; {n_inf[k]} {why[k]}" if n_inf[k] else "") + ")", errors[k])
+              for k in kinds]
+    xlabels = [shipped.XLABEL if k in DELAY_TABLES else "ours - shipped,\n% of max(|shipped|, floor)" for k in kinds]
+    return shipped.error_panels(panels, lim, step, "table points", path or reports_dir() / "hist_shipped_tables.png",
+                                xlabels)
 
 
 def main(argv=None) -> int:
@@ -480,11 +655,16 @@ def main(argv=None) -> int:
     cells = [_cell(a).name for a in argv if a != "--unmet-rows"] or [c.name for c in selected_cells()]
     corners = [k for k in selected_corners() if k in SHIPPED_CORNERS]
     proposed = []
-    out = {"stage": "shipped_tables", "units": {"time": "ns", "capacitance": "pF", "error": "% of shipped"},
+    out = {"stage": "shipped_tables", "units": {"time": "ns", "capacitance": "pF",
+                                                 "error": "% of shipped; constraint kinds: % of max(|shipped|, floor)"},
            "bound_median_abs_error_pct": BOUND_PCT, "match_rule": MATCH_RULE, "interpolation": INTERPOLATION,
            "rule": "per (cell, corner, table kind): median |error| over every arc and index point of ours; a point "
-                   "where the shipped value is <= 0 has no relative error and counts as infinitely far (n_undefined)",
-           "undefined_first": "[arc, input_net_transition ns, total_output_net_capacitance pF, ours ns, shipped ns]",
+                   "where the shipped value is <= 0 has no relative error and counts as infinitely far (n_undefined); "
+                   "constraint tables: error_rule",
+           "error_rule": ERROR_RULE,
+           "undefined_first": "[arc, input_net_transition ns, total_output_net_capacitance pF, ours ns, shipped ns]; "
+                              "constraint kinds: [arc, related_pin_transition ns, constrained_pin_transition ns "
+                              "(not for min_pulse_width), ours ns, shipped ns]",
            "corner_scaling": "per table kind the median over arcs and points inside both of our grids of "
                              "(ours at corner / ours at reference_corner) / "
                              "(shipped at corner / shipped at reference_corner)",

@@ -273,6 +273,7 @@ class LibCell:
     max_transition: dict[str, float]           # input pin -> library time units
     max_capacitance: dict[str, float]          # output pin -> library cap units
     groups: list[Group] = field(default_factory=list)
+    stateful: bool = False                     # an ff / latch group or a three_state output
 
 
 @dataclass
@@ -356,6 +357,9 @@ def read_library(path) -> Library:
     for cg in lib.get_groups("cell"):
         name = _s(cg.args[0])
         dont = _s(cg.get("dont_use") or "false").lower() == "true"
+        # a latch, flop or tri-state cell is recapo.liberty.verify_seq's (its own sequences and criteria)
+        stateful = bool(cg.get_groups("ff") or cg.get_groups("latch")) or any(
+            pg.get("three_state") is not None for pg in cg.get_groups("pin"))
         inputs, functions, mt, mc, groups = [], {}, {}, {}, []
         for pg in cg.get_groups("pin"):
             pn = _s(pg.args[0])
@@ -368,7 +372,7 @@ def read_library(path) -> Library:
                 functions[pn] = _s(pg.get("function") or "")
                 if pg.get("max_capacitance") is not None:
                     mc[pn] = _opt(pg, "max_capacitance")
-                for tg in pg.get_groups("timing"):
+                for tg in ([] if stateful else pg.get_groups("timing")):
                     tabs = {}
                     for t in CLASSES:
                         g = tg.get_group(t)
@@ -376,7 +380,7 @@ def read_library(path) -> Library:
                             tabs[t] = _table(g, templates.get(_s(g.args[0]) if g.args else ""), f"{name} {pn} {t}")
                     groups.append(Group(_s(tg.get("related_pin")), pn, _s(tg.get("timing_sense") or ""),
                                         _s(tg.get("timing_type") or "combinational"), tabs))
-        cells[name] = LibCell(name, dont, inputs, functions, mt, mc, groups)
+        cells[name] = LibCell(name, dont, inputs, functions, mt, mc, groups, stateful)
     return Library(path=path, sha12=hashlib.sha256(text.encode()).hexdigest()[:12], name=_s(lib.args[0]),
                    corner=corner_name, vdd=k.vdd, time_s=unit_value(time_unit, "s"), cap_F=cap_F,
                    time_unit=time_unit, thr=thr,
@@ -768,6 +772,9 @@ def run(lib_path, cells=None, corner: str | None = None, points: tuple = POINT_K
     plan, skipped, struct = [], {}, []
     for lc in lib.cells.values():
         if want is not None and lc.name not in want:
+            continue
+        if lc.stateful:
+            skipped[lc.name] = "a latch, flop or tri-state cell: recapo.liberty.verify_seq verifies it"
             continue
         if lc.dont_use or not lc.groups:
             skipped[lc.name] = ("dont_use" if lc.dont_use else "no timing groups") + \

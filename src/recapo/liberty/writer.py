@@ -11,6 +11,10 @@ Sources, all the project's own results except the header form:
     (a non_unate pin gets one group per sense, as the kit's Liberty writes it); NLDM tables:
     recapo.liberty.nldm (per point the largest value over the arc's side states);
   * area: the kit's LEF SIZE (um2).
+Tri-state, latch and flop cells (docs/SEQUENTIAL.md): the ff / latch group and three_state from
+the cell model (recapo.cell.sequential), checked against the corner's truth record; delay tables of
+every arc from recapo.liberty.seq_table, setup / hold / min_pulse_width from
+recapo.liberty.constraint, pin capacitances from recapo.pincap.pin_charge_seq (same result layout).
 
     python -m recapo.liberty.writer frag <cell> <corner> [--netlist N] [--pincap FILE] [--out F]
     python -m recapo.liberty.writer merge <corner> <out.lib> <frag.lib>... [--report R]
@@ -39,6 +43,9 @@ from .header import Header, header, header_text as shipped_header_text
 TABLE_LEN = (drive.N_INDEX_1, drive.N_INDEX_2)
 TEMPLATE = f"recapo_del_{TABLE_LEN[0]}x{TABLE_LEN[1]}"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_LEN = 4           # recapo.liberty.constraint.N_CON
+CON_TEMPLATE = f"recapo_con_{CONSTRAINT_LEN}x{CONSTRAINT_LEN}"
+MPW_TEMPLATE = f"recapo_mpw_{CONSTRAINT_LEN}"
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
@@ -113,6 +120,16 @@ def header_text(corner_name: str, h: Header | None = None) -> str:
               "        variable_2 : total_output_net_capacitance;",
               '        index_1 ("' + ", ".join(str(k + 1) for k in range(TABLE_LEN[0])) + '");',
               '        index_2 ("' + ", ".join(str(k + 1) for k in range(TABLE_LEN[1])) + '");',
+              "    }",
+              f"    lu_table_template ({CON_TEMPLATE}) {{",
+              "        variable_1 : related_pin_transition;",
+              "        variable_2 : constrained_pin_transition;",
+              '        index_1 ("' + ", ".join(str(k + 1) for k in range(CONSTRAINT_LEN)) + '");',
+              '        index_2 ("' + ", ".join(str(k + 1) for k in range(CONSTRAINT_LEN)) + '");',
+              "    }",
+              f"    lu_table_template ({MPW_TEMPLATE}) {{",
+              "        variable_1 : related_pin_transition;",
+              '        index_1 ("' + ", ".join(str(k + 1) for k in range(CONSTRAINT_LEN)) + '");',
               "    }"]
     return "\n".join(lines) + "\n"
 
@@ -161,7 +178,8 @@ def pin_caps(pc: dict, h: Header) -> dict[str, dict]:
     return out
 
 
-def _input_pins(inputs, caps, max_transition: float | None = None) -> list[str]:
+def _input_pins(inputs, caps, max_transition: float | None = None, extra: dict | None = None) -> list[str]:
+    """Input pin groups; extra[pin]: lines after the capacitances (clock, nextstate_type, timing)."""
     lines = []
     for p in inputs:
         c = caps[p]
@@ -172,6 +190,7 @@ def _input_pins(inputs, caps, max_transition: float | None = None) -> list[str]:
                   f"            fall_capacitance : {fmt(c['fall_capacitance'])};"]
         if max_transition is not None:
             lines.append(f"            max_transition : {fmt(max_transition)};")
+        lines += (extra or {}).get(p, [])
         lines.append("        }")
     return lines
 
@@ -192,12 +211,12 @@ def _caps_for(c, corner_name, netlist, pincap, h) -> tuple[dict, dict]:
 
 # --- fragment ----------------------------------------------------------------------------------
 
-def _table(name: str, idx1, idx2, values) -> list[str]:
-    n1, n2 = TABLE_LEN
+def _table(name: str, idx1, idx2, values, template: str = TEMPLATE, shape=TABLE_LEN) -> list[str]:
+    n1, n2 = shape
     if len(idx1) != n1 or len(idx2) != n2 or len(values) != n1 or any(len(r) != n2 for r in values):
-        raise LibertyError(f"{name}: table is not {n1} x {n2} like {TEMPLATE}")
+        raise LibertyError(f"{name}: table is not {n1} x {n2} like {template}")
     rows = ", \\\n                        ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in values)
-    return [f"            {name} ({TEMPLATE}) {{",
+    return [f"            {name} ({template}) {{",
             '                index_1 ("' + ", ".join(fmt(v) for v in idx1) + '");',
             '                index_2 ("' + ", ".join(fmt(v) for v in idx2) + '");',
             f"                values ({rows});",
@@ -213,6 +232,8 @@ def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pa
     st = c.status(corner_name, netlist)
     if not st["functional"]:
         return fragment_not_functional(c.name, corner_name, st, netlist, pincap)
+    if c.kind != "combinational":
+        return fragment_sequential(c, corner_name, st, netlist, pincap, nl)
     nl = nl or nldm.load(c, corner_name, netlist)
     pc, caps = _caps_for(c, corner_name, netlist, pincap, h)
     arcs = c.arcs()
@@ -253,6 +274,127 @@ def fragment(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pa
     return "\n".join(lines) + "\n", report
 
 
+def _table1(name: str, template: str, idx: list[float], values: list[float]) -> list[str]:
+    return [f"            {name} ({template}) {{",
+            '                index_1 ("' + ", ".join(fmt(v) for v in idx) + '");',
+            '                values ("' + ", ".join(fmt(v) for v in values) + '");',
+            "            }"]
+
+
+def fragment_sequential(c, corner_name: str, st: dict, netlist: str = "schematic", pincap: Path | None = None,
+                        nl: dict | None = None) -> tuple[str, dict]:
+    """A functional tri-state, latch or flop cell: its state group (ff / latch, test_cell for a
+    scan flop) or three_state, every delay arc (recapo.liberty.seq_table) and, for a latch or a
+    flop, setup / hold on the data pins and min_pulse_width on the clock (recapo.liberty.constraint)."""
+    from ..cell import sequential
+    from . import constraint, seq_table
+    h = header()
+    kind = c.kind
+    nl = nl or seq_table.load(c, corner_name, netlist)
+    pc, caps = _caps_for(c, corner_name, netlist, pincap, h)
+    arcs = seq_table.delay_arcs(c)
+    want = sorted(seq_table.key(a) for a in arcs)
+    if sorted(nl["arcs"]) != want:
+        raise LibertyError(f"{c.name} {corner_name}: delay tables [{nl['deck']}] have arcs {sorted(nl['arcs'])}, "
+                           f"the cell model {want}")
+    limits = nl["drive"]
+    mt = limits["max_transition"]["value"]
+    area = lef_area(c.name)
+    lines = [f"    cell ({_q(c.name)}) {{", f"        area : {fmt(area)};"]
+    extra: dict[str, list[str]] = {p: [] for p in c.inputs}
+    con = None
+    if kind in ("latch", "flop"):
+        s = sequential.storage(c)
+        if st.get("next_state") != s.next_state or st.get("clock") != s.clock:
+            raise LibertyError(f"{c.name} {corner_name}: truth record [{st['deck']}] gives next state "
+                               f"{st.get('next_state')!r} on {st.get('clock')}, the cell model {s.next_state!r} on {s.clock}")
+        if kind == "flop":
+            lines += [f'        ff ("{sequential.STATE}", "{sequential.STATE}_N") {{',
+                      f"            clocked_on : {_q(s.clock)};", f"            next_state : {_q(s.next_state)};", "        }"]
+        else:
+            (d,) = s.data
+            lines += [f'        latch ("{sequential.STATE}", "{sequential.STATE}_N") {{',
+                      f"            enable : {_q(s.clock)};", f"            data_in : {_q(d)};", "        }"]
+        extra[s.clock].append("            clock : true;")
+        scan = s.scan
+        if scan:
+            for role, p in scan.items():
+                extra[p].append(f"            nextstate_type : {role};")
+        con = constraint.load(c, corner_name, netlist)
+        idx = con["index"]
+        for a in constraint.checks(c):
+            r = con["arcs"][constraint.key(a)]
+            g = ["            timing () {", f"                related_pin : {_q(a.related_pin)};",
+                 f"                timing_type : {a.kind};"]
+            for t in ("rise_constraint", "fall_constraint"):
+                if t not in r:
+                    continue
+                if a.kind == "min_pulse_width":
+                    g += ["    " + x for x in _table1(t, MPW_TEMPLATE, idx, r[t])]
+                else:
+                    g += ["    " + x for x in _table(t, idx, idx, r[t], CON_TEMPLATE, (CONSTRAINT_LEN,) * 2)]
+            g.append("            }")
+            extra[a.pin] += g
+    lines += _input_pins(c.inputs, caps, mt, extra)
+    for o in c.outputs:
+        lines += [f"        pin ({_q(o)}) {{", "            direction : output;",
+                  f"            function : {_q(st['function'][o])};"]
+        if kind == "tristate":
+            t3 = sequential.tristate(c)
+            if st.get("three_state") != t3.three_state:
+                raise LibertyError(f"{c.name} {corner_name}: truth record [{st['deck']}] gives three_state "
+                                   f"{st.get('three_state')!r}, the cell model {t3.three_state!r}")
+            lines.append(f"            three_state : {_q(t3.three_state)};")
+        lines += [f"            max_transition : {fmt(mt)};",
+                  f"            max_capacitance : {fmt(limits['max_capacitance'][o])};"]
+        for a in arcs:
+            if a.pin != o:
+                continue
+            r = nl["arcs"][seq_table.key(a)]
+            lines += ["            timing () {", f"                related_pin : {_q(a.related_pin)};",
+                      f"                timing_sense : {a.sense};", f"                timing_type : {a.kind};"]
+            for t in TABLES:
+                if t in r:
+                    lines += ["    " + x for x in _table(t, nl["index_1"], nl["index_2"], r[t])]
+                elif a.kind == "three_state_disable":
+                    # a disabled output drives no transition; OpenSTA warns when the table is missing
+                    lines += [f"                {t} (scalar) {{", '                    values ("0");', "                }"]
+                else:
+                    raise LibertyError(f"{c.name} {corner_name} {seq_table.key(a)}: no {t} table")
+            lines.append("            }")
+        lines.append("        }")
+    if kind == "flop" and sequential.storage(c).scan:
+        s = sequential.storage(c)
+        scan = s.scan
+        lines += ["        test_cell () {",
+                  f'            ff ("{sequential.STATE}", "{sequential.STATE}_N") {{',
+                  f"                clocked_on : {_q(s.clock)};", f"                next_state : {_q(scan['data'])};",
+                  "            }"]
+        signal = {scan["scan_in"]: "test_scan_in", scan["scan_enable"]: "test_scan_enable"}
+        for p in c.inputs:
+            lines += [f"            pin ({_q(p)}) {{", "                direction : input;"]
+            if p in signal:
+                lines.append(f"                signal_type : {signal[p]};")
+            lines.append("            }")
+        lines += [f"            pin ({_q(s.output)}) {{", "                direction : output;",
+                  f'                function : "{sequential.STATE}";', "                signal_type : test_scan_out;",
+                  "            }", "        }"]
+    lines.append("    }")
+    report = {"cell": c.name, "corner": corner_name, "netlist": _netlist.source_name(netlist), "kind": kind,
+              "units": _report_units(h), "area": area, "functional": True, "function": st["function"],
+              "truth_deck": st["deck"], "pincap_source": pc["_path"], "pincap_deck": pc.get("deck"),
+              "pincap_load_F": pc.get("load_F"), "pins": caps,
+              "seq_table": {"source": shown(seq_table.result_path(c, corner_name, netlist)), "deck": nl["deck"],
+                            "drive": nl["drive"], "index_1": nl["index_1"], "index_2": nl["index_2"],
+                            "arcs": {k: {"decks": v["decks"], "n_states": len(v["states"])}
+                                     for k, v in nl["arcs"].items()}},
+              "constraint": None if con is None else
+              {"source": shown(constraint.result_path(c, corner_name, netlist)), "deck": con["deck"],
+               "index": con["index"], "rule": con["rule"],
+               "arcs": {k: {"decks": v["decks"], "n_states": len(v["states"])} for k, v in con["arcs"].items()}}}
+    return "\n".join(lines) + "\n", report
+
+
 def fragment_not_functional(cell: str, corner_name: str, st: dict, netlist: str = "schematic",
                             pincap: Path | None = None) -> tuple[str, dict]:
     """The cell at a corner where its truth run shows no logic levels: dont_use, the measured input
@@ -268,20 +410,24 @@ def fragment_not_functional(cell: str, corner_name: str, st: dict, netlist: str 
     v = vm["conditions"][condition]
     k = corner(corner_name)
     wo = st["worst_output"]
-    lv = st["level_pct"]
-    span = "; ".join(f"{o} {min(x):.2f} .. {max(x):.2f} %" for o, x in lv.items())
+    lv = st.get("level_pct") or {}
+    span = "; ".join(f"{o} {min(x):.2f} .. {max(x):.2f} %" for o, x in lv.items() if None not in x)
     vmin_txt = (f"Lowest functional supply on the {vm['grid_V'][0]:g}..{vm['grid_V'][1]:g} V grid (step "
                 f"{vm['grid_V'][2]:g} V) at {k.process} {fmt(k.temp)} C: {v['vmin_V']} V [truth_vmin {v['deck']}]"
                 if v["vmin_V"] is not None else
                 f"No functional supply up to {vm['grid_V'][1]:g} V at {k.process} {fmt(k.temp)} C [truth_vmin {v['deck']}]")
     area = lef_area(c.name)
     outs = ", ".join(c.outputs)
-    lines = [f"    cell ({_q(c.name)}) {{",
-             f"        /* NOT FUNCTIONAL at {corner_name}: truth table [{st['deck']}] code {st['worst_code']} "
-             f"({','.join(c.inputs)})",
-             f"           gives {wo} = {st['worst_y_V']:.4g} V = {st['worst_level_pct']:.1f} % of Vdd "
-             f"({fmt(k.vdd)} V), between the {100 * truth.LOW:g} % / {100 * truth.HIGH:g} % logic thresholds;",
-             f"           over the {len(lv[wo])} codes: {span} of Vdd. Hence dont_use, no function and no timing on {outs};",
+    if c.kind == "combinational":
+        why = [f"        /* NOT FUNCTIONAL at {corner_name}: truth table [{st['deck']}] code {st['worst_code']} "
+               f"({','.join(c.inputs)})",
+               f"           gives {wo} = {st['worst_y_V']:.4g} V = {st['worst_level_pct']:.1f} % of Vdd "
+               f"({fmt(k.vdd)} V), between the {100 * truth.LOW:g} % / {100 * truth.HIGH:g} % logic thresholds;",
+               f"           over the {len(lv[wo])} codes: {span} of Vdd. Hence dont_use, no function and no timing on {outs};"]
+    else:
+        why = [f"        /* NOT FUNCTIONAL at {corner_name} ({c.kind}): truth run [{st['deck']}]: {st['finding']}",
+               f"           ({fmt(k.vdd)} V). Hence dont_use, no function, state or timing on {outs};"]
+    lines = [f"    cell ({_q(c.name)}) {{", *why,
              "           the input pin capacitances are measured at this corner.",
              f"           {vmin_txt}. */",
              "        dont_use : true;", f"        area : {fmt(area)};"]

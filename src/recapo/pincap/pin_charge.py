@@ -220,6 +220,9 @@ def load(c, corner_name: str, netlist: str = "schematic") -> dict:
 def ensure(c, corner_name: str, source="schematic") -> dict:
     """The stored result if it belongs to today's deck (same netlist, probe and bench), else a run."""
     c = cell(c)
+    if c.kind != "combinational":
+        from . import pin_charge_seq
+        return pin_charge_seq.ensure(c, corner_name, source)
     p = result_path(c, corner_name, _netlist.source_name(source))
     if p.is_file():
         r = json.loads(p.read_text())
@@ -258,10 +261,11 @@ def main(argv=None) -> int:
     from ..cell.model import cell, selected_cells
     from ..kit import selected_corners
     ap = argparse.ArgumentParser(description="pin charge of every input pin, side state and edge")
-    ap.add_argument("cells", nargs="*", help="cells (default: the default cells)")
+    ap.add_argument("cells", nargs="*", help="cells (default: the combinational cells of the selection)")
     ap.add_argument("--corners", nargs="+", default=None)
     a = ap.parse_args(argv)
-    cells = [cell(x) for x in a.cells] or selected_cells()
+    # tri-state, latch and flop cells: recapo.pincap.pin_charge_seq (their states need sequences)
+    cells = [cell(x) for x in a.cells] or [c for c in selected_cells() if c.kind == "combinational"]
     a.corners = a.corners or selected_corners()
     pairs = [(c, k) for c in cells for k in a.corners]
     t0 = time.monotonic()
@@ -270,7 +274,7 @@ def main(argv=None) -> int:
     ext = [c for c in cells if c.name in EXTRACTED_CELLS] if EXTRACTED_CORNER in a.corners else []
     for c in ext:
         if not _netlist.extracted_path(c.name).is_file():
-            extractcell(c.name)
+            extract_cell(c.name)
     if ext:
         results += measure_all([(c, EXTRACTED_CORNER) for c in ext], "extracted")
     for r in results:

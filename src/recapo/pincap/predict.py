@@ -232,7 +232,9 @@ def _fit_stats(devices) -> list[dict]:
 
 
 def report(cells=None, corners=CORNERS) -> dict:
-    cells = [cell_model(x) for x in cells] if cells else selected_cells()
+    # the combinational cells: the device fits cover their devices (the latch and flops also use
+    # special_nfet_01v8, which the device part does not fit yet)
+    cells = [cell_model(x) for x in cells] if cells else [c for c in selected_cells() if c.kind == "combinational"]
     rep = {"units": {"C": "fF", "err": "fF and % of held"},
            "bound": f"gate part: |pred - held| <= max({BOUND_REL * 100:g} %, {BOUND_ABS * fF:g} fF), "
                     "every pin, side state and edge",

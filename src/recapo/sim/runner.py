@@ -104,6 +104,17 @@ def cards(part: str, rows: list[dict]) -> str:
     return "\n".join(render(DECKS / "parts" / f"{part}.sp", **r).rstrip("\n") for r in rows)
 
 
+def compose_values(xs) -> str:
+    """Values for a `compose <name> values ...` line, one per job. ngspice reads that list as one
+    expression: "1 -2" is 1 - 2 (measured: "-1 -2 -3 -5 0" gave two values, -11 and 0), so a
+    negative value is parenthesised; and one value makes a scalar that cannot be indexed, so a
+    pad value ends the list."""
+    def one(x):
+        t = str(x) if isinstance(x, int) else f"{x:.9g}"
+        return f"({t})" if t.startswith("-") else t
+    return " ".join([one(x) for x in xs] + ["0"])
+
+
 def _fmt(v) -> str:
     if isinstance(v, float):
         return f"{v:.12g}"

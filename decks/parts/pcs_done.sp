@@ -1,0 +1,1 @@
+  let ${var} = time[length(time) - 1]

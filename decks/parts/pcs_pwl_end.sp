@@ -1,0 +1,2 @@
+  alter @vnfi_${pin}[pwl] = [ $$&pw ]
+  alter @vnhi_${pin}[pwl] = [ $$&pw ]

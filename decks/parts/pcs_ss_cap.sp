@@ -1,0 +1,2 @@
+    let x = @m.${dev}.m${model}[${q}]
+    echo "${label} = $$&x"

@@ -1,0 +1,3 @@
+  let pw = vector(${npw})
+  let pw[0] = 0
+  let pw[1] = const.l0_${pin}[k] * vsup

@@ -1,0 +1,1 @@
+  alter @v${node}[pwl] = [ $$&pw ]

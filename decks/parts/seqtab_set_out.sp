@@ -1,0 +1,2 @@
+  let c = const.cl_${out}[k]
+  alter Cl_${out} $$&c

@@ -1,0 +1,1 @@
+      alter Vpull_${name} dc = $$&v

@@ -1,0 +1,2 @@
+Rpull nload npull ${rpull}
+Vpull npull 0 0

@@ -1,0 +1,1 @@
+  alter @vs_${pin}[pwl] = [ $$&pw_${pin} ]

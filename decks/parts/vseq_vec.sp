@@ -1,0 +1,1 @@
+compose ${name} values ${values}

@@ -13,16 +13,20 @@ make test   # the tests, part by part and timed; they regenerate the fixed CI sa
 ```
 
 Default cells (sky130_fd_sc_hd): a221oi_1, nor3_4, clkbuf_8, mux2i_2, fa_1, and inv_1, nand2_1
-(Yosys' abc needs an inverter and a 2-input gate to map anything).
+(Yosys' abc needs an inverter and a 2-input gate to map anything); the tri-state buffer ebufn_4,
+the latch dlxtp_1, the scan flop sdfxtp_1, and dfxtp_1 (Yosys' dfflibmap needs a plain D flop):
+docs/SEQUENTIAL.md (their arcs, starts, criteria for three_state_enable/disable, setup, hold and
+min_pulse_width).
 
 Needs on PATH: ngspice 45, sta (OpenSTA), yosys, magic, netgen; Python 3.11.
 `RECAPO_JOBS` sets the number of parallel ngspice decks (default: all cores; each deck runs one
 thread in its own folder under `work/run/`). Results are cached by deck hash in `work/cache/`,
 so a second `make` runs no ngspice. `make <stage>` builds one stage on the default set (device,
-ratio, extract, cells, pincap, predict, nldm, frags, liberty, signoff, report); `RECAPO_CELLS` and
+ratio, extract, cells, pincap, predict, nldm, seq, frags, liberty, signoff, report); `RECAPO_CELLS` and
 `RECAPO_CORNERS` narrow it (e.g. `make frags RECAPO_CELLS="inv_1" RECAPO_CORNERS="tt_025C_1v80"`).
 Further stages: `make steps` (NLDM step and tolerance study), `make verify` (every arc and side
-state against an independent simulation at points the tables never saw, reports/verify.json),
+state against an independent simulation at points the tables never saw, reports/verify.json; the
+tri-state, latch and flop arcs in reports/verify_seq.json),
 `make path` (OpenSTA with SPEF against ngspice on a 6+ stage chain, SDF round trip).
 
 NLDM tables are 12 x 10 per arc (input transition x load), axes and the limits max_transition and
@@ -31,8 +35,9 @@ max_capacitance from each cell's measured drive: docs/NLDM.md.
 ## CI
 
 `.ci/run` runs `make test` and prints `UNMET.md`. The fixed CI sample is
-**sky130_fd_sc_hd__a221oi_1 and sky130_fd_sc_hd__mux2i_2 at tt_025C_1v80 and tt_025C_0v20**:
-CI builds their truth tables, speed probes, drive ladders, pin charge and NLDM afresh and checks
+**sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2 and sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
+and tt_025C_0v20**: CI builds their truth tables, speed probes, drive ladders, pin charge, NLDM
+and (dfxtp_1) the clock->Q tables, setup, hold and min_pulse_width afresh and checks
 that each regenerated Liberty fragment stands byte for byte in the committed `samples/` (the
 library's fastest edge needs the speed probes of all seven cells at those corners). CI also runs
 the NLDM step study on mux2i_2 at tt_025C_1v80, the verification on its fixed subset
@@ -41,8 +46,10 @@ the NLDM step study on mux2i_2 at tt_025C_1v80, the verification on its fixed su
 6; plus planted faults on copies of a sample), and the timed paths with SPEF and SDF at
 tt_025C_1v80 and tt_025C_0v20 (ss and ff take their SPICE delays from reports/path.json, whose
 deck hashes must match today's decks). Every committed
-sample (all cells, four corners) is read by liberty-parser, Yosys (maps `tests/cases/map_top.v`)
-and OpenSTA (with `sta/<corner>.sdc`), and passes the QA rules that need no bulk results.
+sample (all cells, four corners) is read by liberty-parser, Yosys (maps `tests/cases/map_top.v`,
+and `tests/cases/seq_top.v` with tribuf, dfflibmap and abc) and OpenSTA (with `sta/<corner>.sdc`;
+setup, hold, latch and min_pulse_width checks and an SDF round trip with `sta/seq_<corner>.sdc`),
+and passes the QA rules that need no bulk results.
 `tests/stages.sh` prints the time of each part.
 
 ## Layout

@@ -12,9 +12,9 @@ in `tests/` (inputs we write: `tests/cases/`, files taken from elsewhere: `tests
 | `sim/` | 1. deck templates and the sweep runner | `runner` (render, hash, cache, run, convergence check, `cards`) |
 | `device/` | 2. device LUT store and fitter | `cv_lut`, `charge_check`, `cv_fit` |
 | `ratio/` | 3. equal rise/fall Wp/Wn | `solver` |
-| `pincap/` | 4. pin-charge bench, prediction, extraction | `pin_charge`, `predict`, `extract` |
-| `liberty/` | 5. Liberty writer, NLDM, QA, shipped comparison | `header`, `nldm`, `writer`, `qa`, `shipped` |
-| `cell/` | the one cell model every stage asks | `netlist`, `verilog`, `logic`, `truth`, `speed`, `model` |
+| `pincap/` | 4. pin-charge bench, prediction, extraction | `pin_charge`, `pin_charge_seq`, `predict`, `extract` |
+| `liberty/` | 5. Liberty writer, NLDM, QA, shipped comparison | `header`, `drive`, `nldm`, `seq_table`, `constraint`, `writer`, `qa`, `shipped`, `shipped_tables`, `verify`, `verify_seq`, `seq_signoff`, `path_timing` |
+| `cell/` | the one cell model every stage asks | `netlist`, `verilog`, `logic`, `sequential`, `sequence`, `truth`, `truth_seq`, `speed`, `model` |
 
 Shared below them: `kit` (kit, corners, devices and bins, report folder, selected cells and
 corners), `atomic` (atomic writes), `unmet` (UNMET.md rows). `cell` imports only `sim` and `kit`;
@@ -67,6 +67,21 @@ parts 2-5 import `cell`; nothing imports a later part, so there is no import cyc
   output ends within 5 % of its own swing. Pin charge and NLDM take their time scales from it.
 * Vmin: the truth table at every supply of a 0.2..0.6 V grid (25 mV) in one deck per
   process/temperature.
+
+## Tri-state, latch and flop cells (docs/SEQUENTIAL.md)
+`Cell.kind` (combinational, tristate, latch, flop) comes from the kit's Verilog
+(`recapo.cell.sequential`: the sequential UDP's clock column, the logic feeding its data input, a
+bufif/notif for a tri-state); the Verilog's sequential UDPs are simulated (`verilog.Module.simulate`)
+so the measured behaviour is checked against the kit's own model. `c.arcs()` stays the
+combinational arcs of the code table (a level is None where the code sets none: high-Z, a stored
+value); `c.seq_arcs()` adds three_state_enable/disable, rising_edge, setup/hold and
+min_pulse_width on the same Arc record. A job of these benches is a clocked sequence
+(`recapo.cell.sequence`: per input edge slots in `compose` tables, `prepare()` stores a value from a
+DC-determined start) ending in the measured edge. Benches: `truth_seq` (function and state),
+`pin_charge_seq`, `seq_table` (every delay arc, its own ladder for max_capacitance), `constraint`
+(setup/hold/min_pulse_width by bisection); `verify_seq` is their independent simulation,
+`seq_signoff` the Yosys/OpenSTA/SDF sign-off. ngspice reads a `compose` list as one expression
+("1 -2" is 1 - 2): `runner.compose_values` parenthesises negative values.
 
 ## Every edge starts from DC steady state
 Each measured edge (speed probe, pin charge, NLDM) is its own `tran` whose initial operating point
@@ -121,6 +136,13 @@ interpolated at our index points as OpenSTA does (bilinear, linear extrapolation
 with units read from both headers. Figure per cell, shipped corner and table kind: the median
 |ours - shipped| / shipped over every arc and point, bound 25 %, with the worst point. A point
 whose shipped value is <= 0 has no relative error and counts as infinitely far.
+Tri-state, latch and flop groups are matched on the pin that holds them (the constrained input
+for setup, hold and min_pulse_width), related_pin, timing_type and the sense where there is one;
+both sides must carry the same non-scalar table kinds (Liberty's `scalar` tables, the disable's
+transitions, are skipped); axes are matched by variable name, 1-D min_pulse_width tables along
+their one axis. Constraints may be negative or near zero: error = (ours - shipped) /
+max(|shipped|, floor), floor = 10 % of the largest |value| of that shipped table, so a factor of 2
+or a sign error still shows wherever |shipped| >= floor.
 
 ## Paths, SPEF and SDF (`recapo.liberty.path_timing`, decks/chain_path.sp)
 A chain in gate-level Verilog (tests/cases/chain_*.v, side inputs tied 1'b0/1'b1) is timed at each
@@ -149,13 +171,14 @@ gets (b) ranges, (c) and (t).
 | ratio | `ratio.solver` | | `reports/ratio.json` |
 | extract | `pincap.extract` | `results/extract/<cell>.spice` | `reports/extract.json` |
 | cells | `cell.truth`, `cell.speed` | `results/truth/<cell>__<corner>__<netlist>.json` | `reports/truth.json`, `speed.json` |
-| pincap | `pincap.pin_charge` | `results/pincap/<cell>__<corner>__<netlist>.json` | `reports/pincap.json` |
+| pincap | `pincap.pin_charge`, `pincap.pin_charge_seq` | `results/pincap/<cell>__<corner>__<netlist>.json` | `reports/pincap.json`, `pincap_seq.json` |
 | predict | `pincap.predict` | | `reports/predict.json` |
 | nldm | `liberty.drive`, `liberty.nldm` | `results/drive/`, `results/nldm/<cell>__<corner>__<netlist>.json` | `reports/drive.json`, `nldm.json` |
 | steps | `liberty.nldm --steps` | `results/nldm/*__fine.json` | `reports/nldm_steps.json` |
+| seq | `liberty.seq_table`, `liberty.constraint` | `results/seq_ladder/`, `results/seq_table/`, `results/constraint/` | `reports/seq_table.json`, `constraint.json` |
 | frags / liberty | `liberty.writer` | `frag/<corner>/<cell>.lib` (+ .json) | `samples/recapo_hd__<corner>.lib`, `reports/liberty__<corner>.json` |
-| signoff | `liberty.shipped`, `liberty.shipped_tables`, `liberty.qa` | | `reports/shipped.json`, `hist_shipped.png`, `shipped_tables.json`, `hist_shipped_tables.png` |
-| verify | `liberty.verify` | `verify/` | `reports/verify.json`, `hist_verify.png` |
+| signoff | `liberty.shipped`, `liberty.shipped_tables`, `liberty.qa`, `liberty.seq_signoff` | | `reports/shipped.json`, `hist_shipped.png`, `shipped_tables.json`, `hist_shipped_tables.png`, `seq_signoff.json` |
+| verify | `liberty.verify`, `liberty.verify_seq` | `verify/` | `reports/verify.json`, `hist_verify.png`, `verify_seq.json` |
 | path | `liberty.path_timing` | `path/<corner>/` (SPEF, SDF) | `reports/path.json` |
 | report | `report` | | `reports/recapo.md` |
 
