@@ -17,7 +17,9 @@ from recapo.sim.runner import Deck, SimError
 
 fF = 1e-15
 CELLS = ["sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__sdfxtp_1"]
-CORNERS = pcs.CORNERS
+# the CI corners (Makefile CI_CORNERS): the bench's every path (pull, latch open and closed, 0.2 V
+# where nothing works) runs there; `make pincap` measures ss and ff with the same decks
+CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
 NOMINAL = "tt_025C_1v80"
 PAIRS = [(c, k) for c in CELLS for k in CORNERS]
 JOBS = {"ebufn_4": 8, "dlxtp_1": 12, "dfxtp_1": 16, "sdfxtp_1": 128}
@@ -306,7 +308,7 @@ VDD = 1.8
 
 def job(expect=(0, 1), side=None):
     from recapo.cell.sequence import Job
-    return {"pin": "D", "in_edge": "rise", "side": side or {"GATE": 1}, "t0": 1e-9,
+    return {"pin": "D", "in_edge": "rise", "side": side or {"GATE": 1}, "t0": 1e-9, "tpre": 1e-9,
             "job": Job(start={"D": 0, "GATE": 1}, edges=[], tstop=5e-9), "expect": {"Q": expect}}
 
 

@@ -142,9 +142,12 @@ def test_yosys_maps_and_opensta_times_the_design(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_yosys_reads_each_function_as_the_measured_table(corner):
-    """-ignore_miss_func: a dont_use cell there has outputs without a function, on purpose."""
+    """-ignore_miss_func: a dont_use cell there has outputs without a function, on purpose. The
+    combinational cells: a stored value (function "IQ") or a high-Z output has no code table for
+    `eval`; their ff / latch groups and three_state are checked against the truth records by QA
+    rule (c) and used by Yosys' dfflibmap and tribuf mapping in tests/test_seq_signoff.py."""
     lib = sample(corner)
-    for name in sorted(functional_cells(corner)):
+    for name in sorted(n for n in functional_cells(corner) if cell(n).kind == "combinational"):
         c = cell(name)
         p = _yosys(f"read_liberty -ignore_miss_func {lib}; hierarchy -top {name}; proc; eval -table {','.join(c.inputs)}")
         head = re.search(r"^\s*((?:\\\w+\s+)+)\|((?:\s+\\\w+)+)\s*$", p.stdout, re.M)

@@ -33,7 +33,6 @@ Result: work/results/constraint/<cell>__<corner>__<netlist>.json.
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import math
 import sys
@@ -46,6 +45,7 @@ from ..cell.truth import NotFunctional, truth_deck
 from ..kit import corner as _corner, reports_dir, selected_corners
 from ..sim.runner import Deck, SimError, cards, compose_values, make_deck, run_all, work_dir
 from . import drive, seq_table
+from .nldm import deck_id
 from .header import header
 
 DEGRADE = 0.10
@@ -197,9 +197,6 @@ def decks(c, corner_name: str, source="schematic") -> list[tuple[Deck, list[dict
             out.append((d, rows))
     return out
 
-
-def deck_id(ds) -> str:
-    return hashlib.sha256(" ".join(d.hash for d in ds).encode()).hexdigest()[:12]
 
 
 def result_path(c, corner_name: str, source="schematic") -> Path:

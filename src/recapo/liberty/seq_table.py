@@ -37,7 +37,6 @@ per-state tables), arcs keyed by key(arc); `python -m recapo.liberty.seq_table` 
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import math
 import sys
@@ -52,6 +51,7 @@ from ..cell.truth import NotFunctional, truth_deck
 from ..kit import KitError, corner as _corner, reports_dir, selected_corners
 from ..sim.runner import Deck, SimError, cards, compose_values, make_deck, run_all, work_dir
 from . import drive, nldm
+from .nldm import deck_id
 from .header import header
 
 LOAD_F = speed.LOAD_F
@@ -340,9 +340,6 @@ def table_decks(c, corner_name: str, lr: dict, cmin: float, source="schematic") 
         out.append((deck_params(c, corner_name, rs, jobs, name, source), rs, jobs))
     return out
 
-
-def deck_id(decks) -> str:
-    return hashlib.sha256(" ".join(d.hash for d in decks).encode()).hexdigest()[:12]
 
 
 def result_path(c, corner_name: str, source="schematic") -> Path:

@@ -529,7 +529,10 @@ def rows_of(kept, sense: str, in_edge: str) -> list[Row]:
 def structure(lc: LibCell) -> list[str]:
     """Findings about the timing groups as a whole: every polarity of every (related pin, output)
     the function shows needs a group of that sense (or non_unate); no group may name a pin that
-    moves nothing; each group has the four tables and is combinational."""
+    moves nothing; each group has the four tables and is combinational. A latch, flop or tri-state
+    cell is recapo.liberty.verify_seq's: nothing here."""
+    if lc.stateful:
+        return []
     out = []
     for o, f in lc.functions.items():
         if not f:

@@ -43,7 +43,10 @@ library's fastest edge needs the speed probes of all seven cells at those corner
 the NLDM step study on mux2i_2 at tt_025C_1v80, the verification on its fixed subset
 (recapo.liberty.verify.CI_SUBSET: a221oi_1 and mux2i_2 at tt_025C_1v80, every arc and side state,
 4 index values per axis, the midpoints of the grid cells starting at them, 4 random points, seed
-6; plus planted faults on copies of a sample), and the timed paths with SPEF and SDF at
+6; plus planted faults on copies of a sample), the same for the tri-state, latch and flop arcs
+(recapo.liberty.verify_seq.CI_SUBSET: dfxtp_1 and ebufn_4 at tt_025C_1v80, 3 index values per
+axis, the midpoints of the grid cells starting at them, 2 random points; planted faults: setup and
+hold swapped, rise/fall swapped on CLK->Q, a setup table halved, a hold group removed), and the timed paths with SPEF and SDF at
 tt_025C_1v80 and tt_025C_0v20 (ss and ff take their SPICE delays from reports/path.json, whose
 deck hashes must match today's decks). Every committed
 sample (all cells, four corners) is read by liberty-parser, Yosys (maps `tests/cases/map_top.v`,

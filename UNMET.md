@@ -66,3 +66,6 @@ One row each. CI prints this file. No release is cut while it has a row.
 | shipped_tables.median.dfxtp_1.cell_fall.ff_n40C_1v95 | median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist) | 30.613 % over 120 points (signed median -30.613 %), worst -56.58 % at CLK->Q:non_unate rising_edge 1.5 ns 0.0011 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.0692 [samples/recapo_hd__ff_n40C_1v95.lib, nldm b118f8edc5fc, ns, pF]. Cause measured: the schematic has no wiring; on Magic's extracted netlists the same ladder (tt_025C_1v80, fastest clock, 4 fF) gives dfxtp_1 CLK->Q 0.306 / 0.301 ns (fall / rise) against 0.169 / 0.197 ns [seq_ladder f68e8714262c / 4ace63deb210], dlxtp_1 GATE->Q 0.278 / 0.313 against 0.165 / 0.216 ns [0de8e5573cd4 / 2db5b90d4d92], ebufn_4 enable 0.097 / 0.062 against 0.066 / 0.049 ns [2f458b4521fc / 3a0a79b891d4]; at ss and ff the corner models also spread less than the kit's corners (as the combinational rows) | 7 |
 | shipped_tables.median.dfxtp_1.rise_transition.ff_n40C_1v95 | median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist) | 32.068 % over 120 points (signed median 32.068 %), worst 39.414 % at CLK->Q:non_unate rising_edge 1.5 ns 0.1541 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.2207 [samples/recapo_hd__ff_n40C_1v95.lib, nldm b118f8edc5fc, ns, pF]. Cause measured: the schematic has no wiring; on Magic's extracted netlists the same ladder (tt_025C_1v80, fastest clock, 4 fF) gives dfxtp_1 CLK->Q 0.306 / 0.301 ns (fall / rise) against 0.169 / 0.197 ns [seq_ladder f68e8714262c / 4ace63deb210], dlxtp_1 GATE->Q 0.278 / 0.313 against 0.165 / 0.216 ns [0de8e5573cd4 / 2db5b90d4d92], ebufn_4 enable 0.097 / 0.062 against 0.066 / 0.049 ns [2f458b4521fc / 3a0a79b891d4]; at ss and ff the corner models also spread less than the kit's corners (as the combinational rows) | 7 |
 | shipped_tables.median.dfxtp_1.rise_constraint.ff_n40C_1v95 | median abs error of rise_constraint against the kit's shipped Liberty (interpolated at our index points; error relative to max(\|shipped\|, 0.1 x the shipped table's largest |value|)) <= 25 % over every setup, hold and min_pulse_width group and point (schematic netlist) | 52.54 % of max(\|shipped\|, floor) over 36 points (signed median -16.288 %), worst 367.784 % at CLK->D:hold_rising related_pin_transition 0.1213 ns constrained_pin_transition 1.5 ns (ours 0.0397695 ns, shipped 0.0042893 ns, floor 0.009647 ns); ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 0.9828 [samples/recapo_hd__ff_n40C_1v95.lib, constraint 4a97b244cfbc, ns]. Cause: the schematic's missing wiring (above), and at slow clock edges (0.5..1.5 ns) setup and hold boundaries that meet where the kit's differ in sign; min_pulse_width: the kit writes 5/3 x the transition at 0.5 and 1.5 ns (a full-swing pulse), ours is the narrowest truncated pulse after which Q is right (docs/SEQUENTIAL.md) | 7 |
+| verify.setup.tt_025C_1v80 | every point within max(5 %, 2 ps) of the worst state (recapo.liberty.verify_seq) | CI subset: 3 of 30 over, all between index points; worst +19.72 % of max(\|sim\|, 40 ps) (dfxtp_1 setup_rising fall_constraint at (0.880 ns clock, 0.0404 ns data), -9.29 ps) [seq_verify 61cebffd7b35]; the index points agree within 0.54 %. Cause: 4 index values per axis (recapo_con_4x4) are too few where setup bends with the clock transition; a denser constraint grid is the fix (the bisection costs ~15 trans per point and state) | 7 |
+| verify.hold.tt_025C_1v80 | every point within max(5 %, 2 ps) of the worst state (recapo.liberty.verify_seq) | CI subset: 2 of 30 over, all between index points; worst -19.76 % of max(\|sim\|, 40 ps) (dfxtp_1 hold_rising fall_constraint at (0.880 ns clock, 0.0404 ns data), +9.66 ps) [seq_verify 85c4c629fee2]; the index points agree within 1.01 %. Cause: as verify.setup.tt_025C_1v80 (4 index values per axis) | 7 |
+| verify.min_pulse_width.tt_025C_1v80 | every point within max(5 %, 2 ps) of the worst state (recapo.liberty.verify_seq) | CI subset: 2 of 14 over, all between index points; worst +12.91 % of max(\|sim\|, 40 ps) (dfxtp_1 CLK high pulse at 0.0404 ns, +11.91 ps) [seq_verify 3a12aef1397c]; the index points agree within 0.2 %. Cause: 4 index values (recapo_mpw_4) from 0.011 to 1.5 ns; the pulse width bends between the first two (0.092 -> 0.149 ns) | 7 |
