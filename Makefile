@@ -64,9 +64,12 @@ nldm: cells pincap
 
 # Tri-state, latch and flop cells (docs/SEQUENTIAL.md): delay tables of every arc (their own
 # ladder sets max_capacitance), then setup / hold / min_pulse_width by bisection.
+# The ladders first; then the table and the constraint decks side by side (each stage alone leaves
+# cores idle: a flop has 2 table decks and 6 constraint decks of a few minutes each).
 seq: cells pincap
-	$(PY) -m recapo.liberty.seq_table
-	$(PY) -m recapo.liberty.constraint
+	$(PY) -m recapo.liberty.seq_table --ladders
+	@$(PY) -m recapo.liberty.seq_table & t=$$!; $(PY) -m recapo.liberty.constraint; c=$$?; wait $$t; s=$$?; \
+	  [ $$c -eq 0 ] && [ $$s -eq 0 ]
 
 steps: nldm
 	$(PY) -m recapo.liberty.nldm --steps

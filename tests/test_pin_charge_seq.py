@@ -39,9 +39,14 @@ def results():
     return out
 
 
+# The step study on the tri-state, the latch and the plain flop: sdfxtp_1's 128 jobs at half the
+# step are the longest deck of CI, and its flop is dfxtp_1's (`make pincap` keeps every deck).
+HALVED = [(c, k) for c, k in PAIRS if c != "sky130_fd_sc_hd__sdfxtp_1"]
+
+
 @pytest.fixture(scope="module")
 def halved():
-    return {(r["cell"], r["corner"]): r for r in pcs.measure_all(PAIRS, tmax_div=2 * pcs.TMAX_DIV)}
+    return {(r["cell"], r["corner"]): r for r in pcs.measure_all(HALVED, tmax_div=2 * pcs.TMAX_DIV)}
 
 
 @pytest.fixture(scope="module")
@@ -282,9 +287,10 @@ def test_state_spread(results):
 
 def test_step_study(results, halved):
     """Halving the largest step (Tr / TMAX_DIV -> Tr / 2 TMAX_DIV) moves no free or held charge of any
-    pin, state and edge by more than 0.1 %, at every corner."""
+    pin, state and edge by more than 0.1 %, at the CI corners (HALVED: every cell but sdfxtp_1)."""
     worst = 0.0
-    for key, r in results.items():
+    for key in halved:
+        r = results[key]
         w = pcs.step_change(r, halved[key])
         worst = max(worst, w["rel"])
         assert pcs.step_ok(w["rel"], STEP_TOL), (key, w)

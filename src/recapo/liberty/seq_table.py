@@ -444,10 +444,17 @@ def load(c, corner_name: str, source="schematic") -> dict:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    # --ladders: only the ladders (the time scales the constraint bench needs), so that make can
+    # run the table decks and the constraint decks side by side afterwards
+    ladders_only = "--ladders" in argv
+    argv = [a for a in argv if a != "--ladders"]
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_"))]
     cells = [_cell(a) for a in named] or [c for c in selected_cells() if c.kind != "combinational"]
     corners = [a for a in argv if a not in named] or selected_corners()
     pairs = [(c, k) for c in cells for k in corners if c.kind != "combinational" and c.functional(k)]
+    if ladders_only:
+        ladder_all(pairs)
+        return 0
     res = compute_all(pairs)
     rep = {"stage": "seq_table", "rule": "docs/SEQUENTIAL.md", "cells": {}}
     for (name, k), r in sorted(res.items()):

@@ -45,8 +45,8 @@ clock inactive (the master follows the data), latch open, tri-state as coded. A 
 value is set by one clock pulse from an initial code whose next state is the value wanted
 (fast edges: the smallest index_1 of the cell's tables as a 20-80 % transition), a closed latch's
 by closing it after the op; then the data pins take the job's code and the measured edges come.
-Every phase lasts PHASE_K x T_lim (T_lim: the largest transition index or max_transition of the
-cell's pins or the library default), the output is checked settled (within SETTLED of Vdd of its
+Every phase lasts PHASE_K x T_lim x max(1, the corner's t_p ratio below) (T_lim: the largest
+transition index or max_transition of the cell's pins or the library default), the output is checked settled (within SETTLED of Vdd of its
 old level at half a phase and at the start of the measured edge), and the window runs at least
 a phase past the last edge.
 
@@ -596,7 +596,12 @@ def limits(lib, sc: SCell, g: SGroup) -> dict:
     out = g.pin if g.cls in _LOADED + ("combinational",) else seq_of(sc).out
     mc = sc.max_capacitance.get(out, lib.default_max_capacitance)
     c_lim = max(caps + ([mc] if mc else [])) if (caps or mc) else None
-    return {"t_lim": t_lim, "t_fast": min(x for x in trs if x > 0), "c_lim": c_lim, "phase": PHASE_K * t_lim}
+    # a slower corner's cell needs longer phases: max_transition stays 1.5 ns at tt, ss and ff, so the
+    # phase also scales with this module's own inverter (never below tt's): at ss_100C_1v60 a half
+    # phase of 0.375 ns was shorter than dlxtp_1's own D->Q (0.38 ns) and a reference run found Q
+    # unsettled
+    return {"t_lim": t_lim, "t_fast": min(x for x in trs if x > 0), "c_lim": c_lim,
+            "phase": PHASE_K * t_lim * max(1.0, tp_ratio(lib))}
 
 
 _LOADED = ("clock_q", "three_state_enable", "three_state_disable")
