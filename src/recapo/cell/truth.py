@@ -277,14 +277,17 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     cells = [cell(a) for a in argv] or selected_cells()
     corners = tuple(selected_corners())
+    # Vmin of the process/temperature conditions the selection has (the spine's four corners: all
+    # three; CI's: tt_025C): a latch's or flop's scan is a deck and a time scale per grid supply
+    conditions = tuple(k for k in VMIN_CONDITIONS if any(x.startswith(k + "_") for x in corners))
     # every deck of the set at once (parallel, cached); the per-cell loop below reads the cache
     run_all([truth_deck(c, k) for c in cells for k in corners]
-            + [vmin_deck(c, k) for c in cells if c.kind == "combinational" for k in VMIN_CONDITIONS])
+            + [vmin_deck(c, k) for c in cells if c.kind == "combinational" for k in conditions])
     rep = {"stage": "truth", "units": "V (level_pct: % of Vdd)", "thresholds_pct_of_vdd": [100 * LOW, 100 * HIGH],
            "cells": {}}
     for c in cells:
         recs = compute(c, corners)
-        vm = vmin(c)
+        vm = vmin(c, conditions)
         rep["cells"][c.name] = {
             "corners": {k: {x: r.get(x) for x in ("deck", "functional", "function", "worst_rail_distance_pct",
                                                   "finding", "worst_output", "worst_code", "worst_level_pct")}

@@ -234,7 +234,7 @@ def _seq_rows(c, d: Deck, res: dict, jobs: list[sequence.Job]) -> list[dict]:
     return out
 
 
-def _code_table(c) -> tuple[dict, dict]:
+def _code_table(c) -> dict:
     """Levels per input code where the code alone sets the output (a latch while transparent),
     None elsewhere: the combinational view the other benches read."""
     s = sequential.storage(c)
@@ -247,7 +247,7 @@ def _code_table(c) -> tuple[dict, dict]:
                 bits[o].append(s.next_of({p: vals[p] for p in s.data}))
             else:
                 bits[o].append(None)
-    return bits, {o: [None if b is None else b * 1.0 for b in v] for o, v in bits.items()}
+    return bits
 
 
 def truth_deck(c, corner_name: str, source="schematic") -> Deck:
@@ -347,7 +347,7 @@ def compute(c, corners, source="schematic") -> dict[str, dict]:
             continue
         # how far the worst sample sits from its rail, % of Vdd (every sample is a logic level here)
         rec["worst_rail_distance_pct"] = float(f"{100 * row['worst'][0]:.3g}")
-        bits, y = _code_table(c)
+        bits = _code_table(c)
         y = {o: [None if b is None else b * v for b in bits[o]] for o in c.outputs}
         out[k] = _finish(c, rec, bits, y)
     return out

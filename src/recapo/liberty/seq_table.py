@@ -293,10 +293,10 @@ def ladder_all(pairs, source="schematic") -> dict:
 
 
 def time_scale(c, corner_name: str, source="schematic") -> dict:
-    """{"delay50_s", "t_p_s", "H_s", "deck"}: the cell's slowest delay and time scale at 4 fF
-    (the ladder's lightest rung), for the pin-charge and constraint benches."""
+    """{"delay50_s", "t_p_s", "deck"}: the cell's slowest delay and time scale at 4 fF (the
+    ladder's lightest rung), for the pin-charge and constraint benches."""
     lr = ladder(c, corner_name, source)
-    return {"delay50_s": lr["delay50_s"], "t_p_s": lr["t_p_s"], "H_s": 10 * lr["t_p_s"], "deck": lr["deck"]}
+    return {"delay50_s": lr["delay50_s"], "t_p_s": lr["t_p_s"], "deck": lr["deck"]}
 
 
 # --- tables -------------------------------------------------------------------------------------
