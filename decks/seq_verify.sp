@@ -21,10 +21,10 @@
 * measured edges get steps of at most gd while the set-up phases do not pay for them. (A PWL guide
 * with one corner per step, measured: 904 corners refined the steps, 1551 and 4032 silently did
 * not; the cause was not traced, the pulse has no such limit.)
-* Every window ends a whole number of steps after its last PWL corner (decks/nldm_verify.sp says
-* why; a constraint deck stopped with "timestep too small" at its final time without it): the guide's
-* step divides tmax and it has a corner on the window end; a constraint job's last corner moves
-* with x, so its window end is set per run (decks/parts/vseq_bisect.sp).
+* Every window ends a whole number of steps and 0.382 of one after its last PWL corner (on the step
+* grid, or without whole steps, trans stopped with "timestep too small" at their final time:
+* recapo.liberty.verify_seq.END_FRACTION); a constraint job's last corner moves with x, so its
+* window end is set per run (decks/parts/vseq_bisect.sp).
 * Per-job tables: compose vectors jv_<name> and, per pin, l0_/t<s>_/r<s>_/l<s>_/m<s>_<pin> (one
 * value per job plus one pad value: a one-value vector is a scalar that cannot be indexed).
 *@meas ${meas}

@@ -45,7 +45,8 @@ ${pwl}
       if tmv > tl
         let tl = tmv
       end
-      let tstop = tl + tmax * ceil((const.jv_ts[j] - tl) / tmax)
+*     the end 0.382 of a step off the step grid (recapo.liberty.verify_seq.END_FRACTION says why)
+      let tstop = tl + tmax * (ceil((const.jv_ts[j] - tl) / tmax) + 0.382)
       tran $$&tmax $$&tstop 0 $$&tmax
       let ntr = ntr + 1
 ${pass}

@@ -13,7 +13,8 @@ ${guide}
   let ng = 0
   while ng < ${ngrow}
     if done < 0.5
-      let tstop = g0 + tmax * ceil((tstop - g0) / tmax - 1e-6)
+*     the end 0.382 of a step off the step grid (recapo.liberty.verify_seq.END_FRACTION says why)
+      let tstop = g0 + tmax * (ceil((tstop - g0) / tmax - 1e-6) + 0.382)
       tran $$&tmax $$&tstop 0 $$&tmax
       let i0 = i(vzm)[0]
       let ith = const.jv_fi[j] * abs(i0)

@@ -105,10 +105,11 @@ the set-up phases make the windows long, so
     C_lim), verify.window's expected output edge);
   constraint jobs: tmax = T_lim / TMAX_DIV_BISECT (2.5 ps at tt), no guide;
   reltol 1e-4 (OPTIONS); a disable job's window grows x GROW (at most NGROW runs) until |I(Z)|
-  ends below its threshold. Every window ends a whole number of steps after its last PWL corner
-  (the guide's step divides tmax; a constraint run sets its end from the corner x has moved): an
-  sdfxtp_1 setup deck stopped with "timestep too small" at its final time without it, as
-  decks/nldm_verify.sp records for verify.py.
+  ends below its threshold. Every window ends a whole number of steps and END_FRACTION of one
+  after its last PWL corner (a constraint run sets its end from the corner x has moved): an
+  sdfxtp_1 setup deck stopped with "timestep too small" at its final time without the whole steps
+  (as decks/nldm_verify.sp records for verify.py), and three sdfxtp_1 decks at ss_100C_1v60 with
+  them but no fraction.
 Step study (tt_025C_1v80, dfxtp_1 of the shipped-tt cut, 2 index values per axis, the deck
 settings changed one at a time): clock_q, 16 points x 4 tables, within 0.015 % (0.05 ps) of
 GUIDE_DIV 40 with tmax / 4 and reltol 1e-5 (GUIDE_DIV 5: 0.06 %, 0.2 ps; no guide at 10 ps: 28 %
@@ -633,9 +634,14 @@ def grid(lim: dict, ramp: float, t_exp: float, g0: float, tstop: float, bisect: 
     return {"tm": tm, "ts": _whole(g0, tstop, tm), "g0": g0, "gd": gd}
 
 
+END_FRACTION = 0.382      # of a step past a whole number of them: where every window ends
+
+
 def _whole(t_from: float, tstop: float, tmax: float) -> float:
-    """The window after t_from a whole number of steps (verify.py's decks/nldm_verify.sp says why)."""
-    return t_from + tmax * math.ceil((tstop - t_from) / tmax - 1e-9)
+    """The window after t_from a whole number of steps and END_FRACTION of one: an end exactly on
+    the step grid (verify.py's decks/nldm_verify.sp) still stopped trans with "timestep too small"
+    at their final time here (sdfxtp_1 at ss_100C_1v60, 3 decks, measured)."""
+    return t_from + tmax * (math.ceil((tstop - t_from) / tmax - 1e-9) + END_FRACTION)
 
 
 def _out_thr(lib, edge: str) -> dict:
