@@ -18,11 +18,11 @@ export TMPDIR := /tmp
 export RECAPO_CELLS ?= $(CELLS)
 export RECAPO_CORNERS ?= $(CORNERS)
 
-.PHONY: all setup device ratio extract cells pincap predict nldm seq steps frags liberty signoff verify path report test clean
+.PHONY: all setup device ratio extract cells pincap predict nldm seq steps frags candidates gates verdict liberty signoff verify path report test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: setup device ratio extract cells pincap predict nldm seq steps liberty signoff verify path report
+all: setup device ratio extract cells pincap predict nldm seq steps candidates gates verdict liberty signoff verify path report
 
 setup: $(VENV)/ok
 
@@ -79,25 +79,46 @@ frags: pincap nldm seq
 	@set -e; for k in $(RECAPO_CORNERS); do for c in $(RECAPO_CELLS); do \
 	  $(PY) -m recapo.liberty.writer frag sky130_fd_sc_hd__$${c#sky130_fd_sc_hd__} $$k; done; done
 
-liberty: frags
+# The candidate library per corner: every fragment, what the accuracy gates measure (not for use).
+candidates: frags
+	@set -e; for k in $(RECAPO_CORNERS); do \
+	  $(PY) -m recapo.liberty.writer candidate $$k \
+	    $$(for c in $(RECAPO_CELLS); do echo work/frag/$$k/sky130_fd_sc_hd__$${c#sky130_fd_sc_hd__}.lib; done); done
+
+# The accuracy gates measured on the candidates (docs/GATES.md): pin caps and tables against the
+# kit, every arc and state against an independent simulation at points the tables never saw.
+gates: candidates
+	$(PY) -m recapo.liberty.shipped
+	$(PY) -m recapo.liberty.shipped_tables
+	$(PY) -m recapo.liberty.verify $(RECAPO_CORNERS:%=work/lib/candidate__%.lib)
+	$(PY) -m recapo.liberty.verify_seq $(RECAPO_CORNERS:%=work/lib/candidate__%.lib)
+
+# One verdict per corner (reports/verdict__<corner>.json): a cell that misses a gate is left out
+# of the written library and listed by name in UNMET.md.
+verdict: gates
+	$(PY) -m recapo.liberty.verdict $(RECAPO_CORNERS)
+	$(PY) -m recapo.liberty.verdict --unmet
+
+# The written libraries: the fragments whose verdict passes (the merge refuses one without).
+liberty: verdict
 	@set -e; for k in $(RECAPO_CORNERS); do \
 	  $(PY) -m recapo.liberty.writer merge $$k samples/recapo_hd__$$k.lib \
 	    $$(for c in $(RECAPO_CELLS); do echo work/frag/$$k/sky130_fd_sc_hd__$${c#sky130_fd_sc_hd__}.lib; done); done
 
 signoff: liberty
-	$(PY) -m recapo.liberty.shipped
-	$(PY) -m recapo.liberty.shipped_tables
 	$(PY) -m recapo.liberty.qa $(SAMPLES)
 	$(PY) -m recapo.liberty.seq_signoff
 
-# Independent simulation of every arc and state at points the tables never saw (reports/verify.json).
+# The verification gate on the written libraries: every cell written passes (cached decks).
 verify: liberty
-	$(PY) -m recapo.liberty.verify $(SAMPLES)
-	$(PY) -m recapo.liberty.verify_seq $(SAMPLES)
+	$(PY) -m recapo.liberty.verify --gate $(SAMPLES)
+	$(PY) -m recapo.liberty.verify_seq --gate $(SAMPLES)
 
-# OpenSTA (sample, SDC, SPEF wires) against ngspice on a >= 6-stage chain per corner; SDF round trip.
+# OpenSTA (sample, SDC, SPEF wires) against ngspice on a >= 6-stage chain per corner; SDF round
+# trip. A corner whose path misses is left out whole (recapo.liberty.verdict --path).
 path: liberty
-	$(PY) -m recapo.liberty.path_timing
+	@$(PY) -m recapo.liberty.path_timing; p=$$?; $(PY) -m recapo.liberty.verdict --path $(RECAPO_CORNERS); \
+	  v=$$?; $(PY) -m recapo.liberty.verdict --unmet && [ $$p -eq 0 ] && [ $$v -eq 0 ]
 
 report: signoff predict ratio device steps verify path
 	$(PY) -m recapo.report

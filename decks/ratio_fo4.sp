@@ -1,4 +1,4 @@
-* FO4 inverter rise/fall bench for the Wp/Wn ratio solver (shared/seeds/000 section 3.2, 3.3.1.1).
+* FO4 inverter rise/fall bench for the Wp/Wn ratio solver (CMOS Digital Cells and VLSI Circuits Design for Ultra-Low Voltage Operation, sections 3.2 and 3.3.1.1).
 * Ideal source -> fixed two-inverter buffer (each Wn=${wbn}, Wp=${wbp} um) -> DUT (Wn=${wn},
 * Wp=${wp} um, L=${l} um) -> four identical copies of the DUT in parallel (FO4).
 * The buffer is n-heavy so that it reaches both rails at 0.2 V, where pfet_01v8 is far stronger

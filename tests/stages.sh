@@ -5,13 +5,13 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=.venv/bin/python
 stages=(
-  "1 runner and decks:tests/test_runner.py"
+  "1 runner and decks:tests/test_runner.py tests/test_unmet.py"
   "cell model:tests/test_cell.py tests/test_cell_seq.py"
   "2 device LUT and fit:tests/test_cv_lut.py tests/test_charge_check.py tests/test_cv_fit.py"
   "3 ratio:tests/test_ratio.py"
   "4 pin charge, prediction, extraction:tests/test_pin_charge.py tests/test_pin_charge_seq.py tests/test_predict.py tests/test_extract.py"
   "5 NLDM axes and limits:tests/test_drive.py"
-  "5 Liberty, QA, sign-off:tests/test_liberty.py tests/test_seq_liberty.py tests/test_qa.py tests/test_signoff.py tests/test_seq_signoff.py tests/test_shipped_tables.py tests/test_ci_sample.py"
+  "5 Liberty, QA, sign-off:tests/test_liberty.py tests/test_seq_liberty.py tests/test_qa.py tests/test_signoff.py tests/test_seq_signoff.py tests/test_shipped_tables.py tests/test_ci_sample.py tests/test_verdict.py"
   "5 verification against independent simulation:tests/test_verify.py tests/test_verify_seq.py"
   "5 paths, SPEF and SDF:tests/test_path.py"
 )

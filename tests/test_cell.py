@@ -171,3 +171,60 @@ def test_arc_out_edge():
     a = logic.Arc("combinational", "A", "Y", "negative_unate", ())
     assert a.out_edge("rise") == "fall" and a.out_edge("fall") == "rise"
     assert logic.Arc("combinational", "A", "X", "positive_unate", ()).out_edge("rise") == "rise"
+
+
+# --- the truth report's fields: null only where a record cannot have one (issue 14) --------------
+# Before issue 14 every field was read with r.get(x), so a record that lost a measured field
+# (its worst code, its function) was reported as null without a word.
+
+REPORT_CASES = [("a221oi_1", NOMINAL), ("a221oi_1", LOW_V), ("dfxtp_1", NOMINAL), ("dfxtp_1", LOW_V)]
+
+
+@pytest.mark.parametrize("name,k", REPORT_CASES)
+def test_truth_report_fields_as_committed(name, k):
+    # the committed reports/truth.json holds these fields for the same decks, byte for byte
+    import json
+    from recapo.kit import REPO
+    c = cell(name)
+    got = truth.report_corner(c, k, truth.status(c, k))
+    assert got == json.loads((REPO / "reports" / "truth.json").read_text())["cells"][c.name]["corners"][k]
+
+
+@pytest.mark.parametrize("name,k", REPORT_CASES)
+def test_truth_report_field_missing_or_extra_fails(name, k):
+    c = cell(name)
+    r = truth.status(c, k)
+    can_miss = {"finding"} if r["functional"] else {"function"}
+    if r["functional"] and c.kind != "combinational":
+        can_miss |= {"worst_output", "worst_code", "worst_level_pct"}
+    for x in truth.REPORT_FIELDS:
+        garbled = dict(r)
+        if x in can_miss:
+            garbled[x] = "added"             # a field this kind of record cannot have
+        else:
+            del garbled[x]                   # a measured field lost
+        with pytest.raises(SimError, match=x):
+            truth.report_corner(c, k, garbled)
+
+
+# --- the report's cell section: every spine corner of every cell (issue 14) ----------------------
+# Before issue 14 a cell without a truth record or speed probe at a spine corner got a "-" there.
+
+@pytest.mark.parametrize("stage", ["truth", "speed"])
+def test_report_cells_section_hole_fails(tmp_path, monkeypatch, stage):
+    import json
+    from recapo import report
+    from recapo.kit import REPO
+    monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
+    reps = {n: json.loads((REPO / "reports" / f"{n}.json").read_text()) for n in ("truth", "speed")}
+    for n, r in reps.items():
+        (tmp_path / f"{n}.json").write_text(json.dumps(r))
+    out = []
+    report._section_cells(out)          # as committed: every cell at every spine corner
+    name = "sky130_fd_sc_hd__nand2_1"
+    assert sum(ln.startswith("| nand2_1 |") for ln in out) == 2
+    cell_rec = reps[stage]["cells"][name]
+    del (cell_rec["corners"] if stage == "truth" else cell_rec)[LOW_V]
+    (tmp_path / f"{stage}.json").write_text(json.dumps(reps[stage]))
+    with pytest.raises(report.ReportError, match=f"{name}.*{LOW_V}"):
+        report._section_cells([])

@@ -176,3 +176,42 @@ def test_logic_corner_mismatch_is_an_error_not_a_finding():
     with pytest.raises(SimError, match="the bench"):
         truth_seq._not_functional(rec, "the bench", None, NOMINAL, _deck())
     assert truth_seq._not_functional(dict(rec), "a finding", None, LOW_V, _deck())["functional"] is False
+
+
+# --- constraint tables: every state, every point (issue 14) --------------------------------------
+# recapo.liberty.constraint takes the per-point maximum over a check's side states. Before issue 14
+# a state that lacked a table the others had dropped out of that maximum, and a point no job
+# filled stayed null in the table, both without a word.
+
+def _states(n=2, kinds=("rise_constraint", "fall_constraint"), size=3):
+    return [{"state": {"IQ": k}, "tables": {t: [[0.01 * (i + j + k) for j in range(size)] for i in range(size)]
+                                            for t in kinds},
+             "ref_delay": {t: [0.1] * size * size for t in kinds}} for k in range(n)]
+
+
+def test_constraint_states_complete_pass():
+    from recapo.liberty import constraint
+    constraint.check_states("dfxtp_1", "tt_025C_1v80", "setup_rising:CLK->D", _states(), ["0" * 12])
+    # a check with one edge only (the latch's min_pulse_width): the same one in every state
+    constraint.check_states("dlxtp_1", "tt_025C_1v80", "min_pulse_width:GATE->GATE",
+                            _states(kinds=("rise_constraint",)), ["0" * 12])
+
+
+@pytest.mark.parametrize("garble", ["state lacks a table", "point not filled", "no states", "no tables",
+                                    "ref_delay missing"])
+def test_constraint_states_incomplete_fail(garble):
+    from recapo.liberty import constraint
+    st = _states()
+    if garble == "state lacks a table":
+        del st[1]["tables"]["fall_constraint"]
+    elif garble == "point not filled":
+        st[0]["tables"]["rise_constraint"][2][1] = None
+    elif garble == "no states":
+        st = []
+    elif garble == "no tables":
+        for s in st:
+            s["tables"].clear()
+    else:
+        del st[1]["ref_delay"]["rise_constraint"]
+    with pytest.raises(constraint.ConstraintError, match="dfxtp_1 tt_025C_1v80 setup_rising:CLK->D"):
+        constraint.check_states("dfxtp_1", "tt_025C_1v80", "setup_rising:CLK->D", st, ["0" * 12])

@@ -75,3 +75,65 @@ def test_agreement_where_no_current_flows():
         dev_ = np.abs(cq - lut.cgg_i[1:-1])
         assert np.max(dev_[:, 0]) < 1e-3 * np.max(lut.cgg_i) + 1e-19
         assert np.max(dev_[:19]) < 1e-3 * np.max(lut.cgg_i) + 1e-19
+
+
+# --- a ramp comparison that cannot run is an error, not a zero (issue 14) ------------------------
+# Before issue 14 a ramp whose currents were all NaN left the worst point unset: ratio_to_bound
+# 0.0 (a pass) and a main() line printing +0.00 %.
+
+def _ramp(dev="nfet_01v8", w=0.65, l=0.15):
+    lut = cv_lut.load_lut(dev, w, l, rng="square")
+    d = cc.ramp_deck(dev, w, l)
+    (res,) = cc.run_all([d])
+    return lut, d, res["data"]["ramp.dat"]
+
+
+def test_ramp_compare_measures_every_vd():
+    # The real ramp: a worst point is found against both references, with its measured figures,
+    # and the charge-consistent one inside its bound (the stated 0.5 % + 0.002 fF).
+    lut, d, arr = _ramp()
+    r = cc.ramp_compare(lut, d, arr)
+    for which in ("worst_vs_lut_total", "worst_vs_charge_total"):
+        w = r[which]
+        assert {"vgs_V", "vds_V", "rel_pct", "dev_fF", "bound_fF"} <= set(w), w
+        assert w["vds_V"] in cc.RAMP_VD and 0.1 <= w["vgs_V"] <= 1.7
+    assert 0 < r["worst_vs_charge_total"]["ratio_to_bound"] <= 1.0
+
+
+@pytest.mark.parametrize("garble", ["current NaN", "one current NaN", "no ramp samples", "vg NaN"])
+def test_ramp_compare_garbled_fails(garble):
+    lut, d, arr = _ramp()
+    arr = arr.copy()
+    y = arr[:, 1::2]
+    if garble == "current NaN":
+        arr[:, 1] = np.nan                   # every current of the first Vd column
+    elif garble == "one current NaN":
+        arr[len(arr) // 2, 3] = np.nan       # one sample inside the ramp, second Vd column
+    elif garble == "no ramp samples":
+        arr = arr[arr[:, 0] < cc.T_DELAY]    # the run stopped before the ramp
+    else:
+        arr[:, 7] = np.nan                   # the v(g) column
+    assert y.shape[1] >= 4
+    with pytest.raises(cc.ChargeCheckError, match=d.hash[:12]):
+        cc.ramp_compare(lut, d, arr)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_ramp_compare_span_gate(end):
+    """The ramp must reach both ends of the compared |Vgs| range (0.1 .. 1.7 V): cut just outside an
+    end it still does (passes); cut just inside, np.interp would hold the end value flat (fails)."""
+    lut, d, arr = _ramp()
+    t, vg = arr[:, 0], arr[:, 7]
+    ramp = (t > cc.T_DELAY) & (t < cc.T_DELAY + cc.T_RAMP)
+    if end == "high":
+        i = int(np.argmax(ramp & (vg >= 1.7)))          # first ramp sample at or above 1.7 V
+        keep, cut = arr[: i + 1], arr[:i]
+    else:
+        below = np.flatnonzero(ramp & (vg <= 0.1))
+        j = int(below[-1])                              # last ramp sample at or below 0.1 V
+        keep = np.delete(arr, below[:-1], axis=0)
+        cut = np.delete(arr, below, axis=0)
+        assert vg[j] <= 0.1 < vg[j + 1]
+    cc.ramp_compare(lut, d, keep)
+    with pytest.raises(cc.ChargeCheckError, match="do not span"):
+        cc.ramp_compare(lut, d, cut)

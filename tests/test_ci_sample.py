@@ -1,32 +1,17 @@
 """The fixed CI sample, regenerated afresh through make, stands byte for byte in the committed
 samples; a second make of it starts no ngspice (counted, not timed)."""
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
+from conftest import CI_CELLS, CI_CORNERS, REPO, ci_make as _make
 
+from recapo.liberty import verdict
 from recapo.sim import runner
-
-REPO = Path(__file__).resolve().parents[1]
-# The README names this sample; the Makefile's CI_CELLS / CI_CORNERS say the same.
-CI_CELLS = ["sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__dfxtp_1"]
-CI_CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
-
-
-def _make(target: str) -> subprocess.CompletedProcess:
-    env = dict(os.environ, RECAPO_CELLS=" ".join(CI_CELLS), RECAPO_CORNERS=" ".join(CI_CORNERS),
-               RECAPO_REPORTS=str(REPO / "work" / "reports"))
-    p = subprocess.run(["make", "-s", target], cwd=REPO, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
-    return p
 
 
 @pytest.fixture(scope="module")
-def built():
-    _make("frags")
+def built(ci_candidates):
+    """The fragments `make candidates` regenerated (it makes frags first)."""
     return {(c, k): REPO / "work" / "frag" / k / f"{c}.lib" for c in CI_CELLS for k in CI_CORNERS}
 
 
@@ -42,9 +27,15 @@ def test_makefile_names_the_same_sample():
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("name", CI_CELLS)
 def test_regenerated_fragment_is_in_the_committed_sample(built, name, corner):
+    """A cell the committed verdict writes stands byte for byte in the sample; a left-out one is
+    absent from it (its fragment is regenerated all the same: the verdict judges it)."""
     frag = built[(name, corner)].read_text()
     sample = (REPO / "samples" / f"recapo_hd__{corner}.lib").read_text()
     assert frag.startswith(f'    cell ("{name}")'), frag[:200]
+    v = verdict.load(corner, REPO / "reports")["cells"][name]["verdict"]
+    if v == "left_out":
+        assert f'cell ("{name}")' not in sample, f"{name} is left out at {corner} but stands in the sample"
+        return
     if frag not in sample:
         # name the first line that differs, so a drift is readable in the CI log
         m = re.search(rf'^    cell \("{re.escape(name)}"\) \{{.*?^    \}}\n', sample, re.M | re.S)

@@ -134,3 +134,18 @@ def test_capacitor_order_is_canonical():
     b = ".subckt c A B Y\nX0 Y A 0 0 n w=1 l=0.15\nC7 A Y 0\nC3 B Y 0.2f\nC9 A B 0.1f\n.ends\n"
     assert canonical_caps(a) == canonical_caps(b)
     assert canonical_caps(b).splitlines()[2:5] == ["C0 A B 0.1f", "C1 A Y 0", "C2 B Y 0.2f"]
+
+
+def test_pin_caps_need_a_capacitor_on_every_pin():
+    """A pin whose net carries no capacitor is an error naming it (before issue 14 the sum over
+    nothing gave 0 fF, and only the 0.05 fF floor stood between that and a result)."""
+    text = ".subckt c A B Y\nX0 Y A 0 0 n w=1 l=0.15\nC0 A B 0.1f\nC1 B Y 0.2f\nC2 A 0 0.05f\n.ends\n"
+    n = parse(text, "c")
+    caps = extract.pin_caps(n, ["A", "B"])
+    assert caps == {"A": pytest.approx(0.15), "B": pytest.approx(0.3)}
+    for pin in ("Y2", "a"):            # a net the netlist does not have; the wrong case
+        with pytest.raises(extract.ExtractError, match=pin):
+            extract.pin_caps(n, ["A", pin])
+    # a pin whose only capacitor is shorted to itself has none to the rest of the cell
+    with pytest.raises(extract.ExtractError, match="pin B"):
+        extract.pin_caps(parse(text.replace("C0 A B", "C0 B B").replace("C1 B Y", "C1 Y Y"), "c"), ["A", "B"])

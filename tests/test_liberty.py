@@ -13,7 +13,6 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from recapo import unmet
 from recapo.cell import truth
 from recapo.cell.model import cell
 from recapo.kit import corner
@@ -247,7 +246,7 @@ def _merge(tmp_path, corner_name, nl=None):
                                    out=tmp_path / "frag" / f"{cell(c).name}.lib", nl=(nl or {}).get(cell(c).name))
              for c in SAMPLE_CELLS]
     out = tmp_path / "lib.lib"
-    writer.merge(corner_name, frags, out, report=tmp_path / "rep.json")
+    writer.candidate(corner_name, frags, out, report=tmp_path / "rep.json")
     return frags, out
 
 
@@ -310,7 +309,7 @@ def test_merge_is_deterministic(tmp_path, tables):
     frags2 = [writer.write_fragment(c, TT, pincap=handmade(c, TT), out=tmp_path / "again" / f"{cell(c).name}.lib",
                                     nl=nl[cell(c).name]) for c in SAMPLE_CELLS]
     out2 = tmp_path / "again" / "lib.lib"
-    writer.merge(TT, list(reversed(frags2)), out2, report=tmp_path / "rep2.json")
+    writer.candidate(TT, list(reversed(frags2)), out2, report=tmp_path / "rep2.json")
     assert out2.read_bytes() == first
     assert (tmp_path / "rep2.json").read_bytes() == rep1
 
@@ -368,7 +367,7 @@ def test_pincap_of_wrong_cell_or_layout_is_rejected(tmp_path):
 def test_merge_cli(tmp_path):
     frag = writer.write_fragment("a221oi_1", LOW, pincap=handmade("a221oi_1", LOW), out=tmp_path / "a.lib")
     out = tmp_path / "m.lib"
-    p = subprocess.run([sys.executable, "-m", "recapo.liberty.writer", "merge", LOW, str(out), str(frag),
+    p = subprocess.run([sys.executable, "-m", "recapo.liberty.writer", "candidate", LOW, str(frag), "--out", str(out),
                         "--report", str(tmp_path / "r.json")], capture_output=True, text=True, cwd=tmp_path)
     assert p.returncode == 0, p.stderr
     text = out.read_text()
@@ -380,14 +379,14 @@ def test_merge_rejects_bad_fragments(tmp_path):
     bad = tmp_path / "x.lib"
     bad.write_text("library (x) { }\n")
     with pytest.raises(writer.LibertyError, match="not a cell fragment"):
-        writer.merge(TT, [bad], tmp_path / "o.lib", report=tmp_path / "r.json")
+        writer.candidate(TT, [bad], tmp_path / "o.lib", report=tmp_path / "r.json")
     nos = tmp_path / "y.lib"
     nos.write_text('cell ("sky130_fd_sc_hd__inv_1") { }\n')
     with pytest.raises(writer.LibertyError, match="no sidecar"):
-        writer.merge(TT, [nos], tmp_path / "o.lib", report=tmp_path / "r.json")
+        writer.candidate(TT, [nos], tmp_path / "o.lib", report=tmp_path / "r.json")
     frag = writer.write_fragment("a221oi_1", LOW, pincap=handmade("a221oi_1", LOW), out=tmp_path / "a.lib")
     with pytest.raises(writer.LibertyError, match="merging"):
-        writer.merge(TT, [frag], tmp_path / "o.lib", report=tmp_path / "r.json")
+        writer.candidate(TT, [frag], tmp_path / "o.lib", report=tmp_path / "r.json")
 
 
 # --- shipped comparison -------------------------------------------------------------------------
@@ -421,10 +420,10 @@ def test_shipped_compare_uses_writer_values(name):
 
 @pytest.mark.parametrize("name", SAMPLE_CELLS)
 def test_shipped_median_error(name):
-    """Measured pin capacitances (worst case over the side states) against shipped at tt."""
+    """Measured pin capacitances (worst case over the side states) against shipped at tt: the
+    sample cells are written at tt by their committed verdict, so they meet the 25 % gate."""
     r = shipped.compare(name, TT)
-    unmet.check(shipped.figure(name, TT), r["met"],
-                f"median |error| {r['median_abs_error_pct']} % over {r['n']} values [pincap {r['pincap_deck']}]")
+    assert r["met"], f"median |error| {r['median_abs_error_pct']} % over {r['n']} values [pincap {r['pincap_deck']}]"
 
 
 # --- step and tolerance study -------------------------------------------------------------------

@@ -2,10 +2,12 @@
 
 The chains are tests/cases/chain_*.v; recapo.liberty.path_timing times, at each corner, the first
 whose cells all work there (>= 6 stages, a wire RC on every stage-to-stage net, R and C from
-sta/spec.json "corner_rc"). ngspice runs at the CI sample corners (tt_025C_1v80, tt_025C_0v20):
-one chain deck each plus, at tt, the side-state survey of the multi-state stages. At ss_100C_1v60
-and ff_n40C_1v95 OpenSTA, SPEF and SDF run here and the SPICE delays come from the committed
-reports/path.json (`make path`), whose deck hash must be today's deck.
+sta/spec.json "corner_rc"). ngspice runs at the CI sample corner with a written chain (tt_025C_1v80): one chain deck plus the
+side-state survey of the multi-state stages. At ss_100C_1v60 and ff_n40C_1v95 OpenSTA, SPEF and
+SDF run here and the SPICE delays come from the committed reports/path.json (`make path`), whose
+deck hash must be today's deck. tt_025C_0v20's written library holds no usable cell: its path
+cannot be timed, and the figure stands on UNMET.md. Every timed edge is an accuracy gate: a miss
+fails.
 Every OpenSTA session must print no line starting Warning or Error (it exits 0 on warnings).
 """
 import json
@@ -20,20 +22,33 @@ from recapo.liberty import header as lh, path_timing as pt
 
 REPO = Path(__file__).resolve().parents[1]
 TT, LOW = "tt_025C_1v80", "tt_025C_0v20"
-CI_CORNERS = (TT, LOW)
-REPORT_CORNERS = tuple(k for k in SPINE_CORNERS if k not in CI_CORNERS)
+# The corners whose written library holds a chain: tt_025C_0v20 holds no usable cell (inv_1, the
+# only one that works there, is left out: docs/GATES.md), so its path cannot be timed and stands
+# on UNMET.md (signoff.timed_path.tt_025C_0v20).
+PATH_CORNERS = tuple(k for k in SPINE_CORNERS if k != LOW)
+CI_CORNERS = (TT,)
+REPORT_CORNERS = tuple(k for k in PATH_CORNERS if k not in CI_CORNERS)
 
 
 @pytest.fixture(scope="module")
 def timed():
-    """Both CI corners in one run (their decks in parallel), the survey at tt."""
+    """The CI corner timed afresh, with the side-state survey."""
     rs = pt.time_corners(CI_CORNERS, with_survey=True)
     return {r["corner"]: r for r in rs}
 
 
 # --- the chains -------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
+def test_no_chain_where_the_written_library_has_no_usable_cell():
+    """A path that cannot be timed is a check that cannot run: chain_for says why, and the
+    figure stands on UNMET.md with that cause."""
+    assert not pt.usable_cells(LOW)
+    with pytest.raises(ValueError, match="no chain"):
+        pt.chain_for(LOW)
+    unmet.check(f"signoff.timed_path.{LOW}", False, "no chain of tests/cases/chain_*.v has all its cells usable")
+
+
+@pytest.mark.parametrize("corner", PATH_CORNERS)
 def test_chain_has_six_stages_of_usable_sample_cells(corner):
     ch = pt.chain_for(corner)
     assert len(ch.stages) >= pt.MIN_STAGES
@@ -42,21 +57,23 @@ def test_chain_has_six_stages_of_usable_sample_cells(corner):
     for s in ch.stages:
         assert s.cell in usable, (corner, s.inst, s.cell)
         assert f'cell ("{s.cell}")' in lib
-    # the mixed chain wherever all its cells work, the inverter chain only where they do not
-    want = "chain_mixed7" if corner != LOW else "chain_inv6"
+    # the first chain whose cells are all written and usable: fa_1 is left out at the nominal
+    # corners (docs/GATES.md), so chain_mixed6
+    want = "chain_mixed6"
     assert ch.name == want, (corner, ch.name)
     assert len(ch.wires) == len(ch.stages) - 1
 
 
-def test_mixed_chain_runs_through_many_kinds_and_only_unate_arcs():
-    ch = pt.read_chain(pt.CHAINS[0])
-    assert len(ch.cells) >= 6, ch.cells
+@pytest.mark.parametrize("chain", pt.CHAINS[:2], ids=lambda p: p.stem)
+def test_mixed_chain_runs_through_many_kinds_and_only_unate_arcs(chain):
+    ch = pt.read_chain(chain)
+    assert len(ch.cells) >= 6 and len(ch.stages) >= pt.MIN_STAGES, ch.cells
     for e in pt.EDGES:
         assert len(pt._edges_along(ch, e)) == len(ch.stages)
 
 
 def test_a_broken_chain_is_refused(tmp_path):
-    src = pt.CHAINS[1].read_text().replace(".A(n2), .Y(n3)", ".A(a), .Y(n3)")
+    src = pt.CHAINS[-1].read_text().replace(".A(n2), .Y(n3)", ".A(a), .Y(n3)")
     p = tmp_path / "broken.v"
     p.write_text(src)
     with pytest.raises(ValueError, match="u3"):
@@ -78,7 +95,7 @@ def _header_keywords(text: str) -> list[str]:
     return [ln.split()[0] for ln in text.split("*D_NET", 1)[0].splitlines() if ln.startswith("*")]
 
 
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
+@pytest.mark.parametrize("corner", PATH_CORNERS)
 def test_spef_header_rc_and_opensta_reads_it(corner, tmp_path):
     """14 keywords in order; R and every C/2 equal sta/spec.json corner_rc; OpenSTA reads the SPEF
     with the sample, the Verilog and the SDC, reports both edges and writes SDF, no Warning/Error."""
@@ -126,7 +143,7 @@ def test_spef_keywords_out_of_order_fail_the_check(tmp_path):
 
 # --- the deck -----------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
+@pytest.mark.parametrize("corner", PATH_CORNERS)
 def test_deck_carries_the_spef_rc_ramp_and_load(corner):
     """The deck's wire R and C/2 + C/2 equal the SPEF's (sta/spec.json corner_rc), its input ramp is
     the SDC's transition x derate / slew span, its output load the SDC's (sta/spec.json)."""
@@ -155,7 +172,7 @@ def test_deck_carries_the_spef_rc_ramp_and_load(corner):
 
 # --- SDF ----------------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
+@pytest.mark.parametrize("corner", PATH_CORNERS)
 def test_sdf_round_trip_is_clean_and_fully_annotated(corner, tmp_path):
     ch = pt.chain_for(corner)
     spef = pt.write_spef(ch, corner, tmp_path / "chain.spef")
@@ -194,8 +211,9 @@ def test_path_error_per_edge(timed, corner):
         x = r["edges"][e]
         assert x["sta_ns"] > 0 and x["spice_ns"] > 0
         assert x["met"] is (abs(x["error_pct"]) <= pt.ERR_BOUND_PCT)
-        unmet.check(x["figure"], x["met"], f"STA {x['sta_ns']} ns, SPICE {x['spice_ns']} ns, "
-                                           f"{x['error_pct']:+.2f} % [{r['deck']}] at {corner}, input {e}")
+        # an accuracy gate: a miss fails CI (and leaves the corner out, recapo.liberty.verdict --path)
+        assert x["met"], (f"{x['figure']}: STA {x['sta_ns']} ns, SPICE {x['spice_ns']} ns, "
+                          f"{x['error_pct']:+.2f} % [{r['deck']}] at {corner}, input {e}")
     assert r["sdf_readback"]["not_annotated"] == 0
 
 
@@ -208,9 +226,8 @@ def test_path_error_per_edge_from_committed_spice(corner):
     assert rep["deck"] == p.deck.hash[:12], f"reports/path.json at {corner} is stale: run make path"
     cmp = pt.compare({e: p.sta[e]["arrival_ns"] for e in pt.EDGES}, {e: rep["edges"][e]["spice_ns"] for e in pt.EDGES})
     for e, c in cmp.items():
-        unmet.check(pt.figure(p.chain, corner, e), c["met"],
-                    f"STA {c['sta_ns']} ns, SPICE {c['spice_ns']} ns, {c['error_pct']:+.2f} % [{rep['deck']}] "
-                    f"at {corner}, input {e}")
+        assert c["met"], (f"{pt.figure(p.chain, corner, e)}: STA {c['sta_ns']} ns, SPICE {c['spice_ns']} ns, "
+                          f"{c['error_pct']:+.2f} % [{rep['deck']}] at {corner}, input {e}")
 
 
 @pytest.mark.parametrize("edge", pt.EDGES)
@@ -225,7 +242,7 @@ def test_path_error_gate_edges(edge, sta, ok):
 def test_side_states_are_the_slowest(timed):
     """The case file's side states are the survey's slowest state of each multi-state stage."""
     sv = timed[TT]["side_state_survey"]
-    assert {s["stage"] for s in sv} == {"u3", "u5", "u6"}
+    assert {s["stage"] for s in sv} == {"u3", "u5"}
     for s in sv:
         assert len(s["states"]) >= 2
         assert s["chosen_is_slowest"], s

@@ -150,9 +150,12 @@ def test_result_format_and_worst_case(results):
                 assert v[e]["gate"] == v[e]["held"]
             assert v["capacitance"] == pytest.approx(0.5 * (v["rise_capacitance"] + v["fall_capacitance"]))
             for st in v["states"]:
+                # GATE's level before the edge: a side input of every other pin's state (its absence
+                # there is an error), and for GATE's own jobs the level its rising edge starts from
+                gate = (st["side"]["GATE"] if p != "GATE" else 0 if "rise" in st else 1) \
+                    if cell(name).kind == "latch" else None
                 assert ("IQ" in st["side"]) == (cell(name).kind == "flop" or
-                                                (cell(name).kind == "latch" and
-                                                 st["side"].get("GATE", 0 if "rise" in st else 1) == 0))
+                                                (cell(name).kind == "latch" and gate == 0))
                 for e in ("rise", "fall"):
                     if e in st:
                         assert st[e]["miller"] == pytest.approx(st[e]["free"] - st[e]["held"])
@@ -212,10 +215,10 @@ def test_outputs_move_as_the_verilog_says(results):
                     nxt = sequential.storage(cell(name)).next_of({q: v for q, v in side.items() if q != "IQ"})
                     assert y["moves"] == (e == "rise" and nxt != side["IQ"])
                 elif short(name) == "dlxtp_1":
-                    assert y["moves"] == ((p == "D" and side.get("GATE") == 1) or
+                    assert y["moves"] == ((p == "D" and side["GATE"] == 1) or
                                           (p == "GATE" and e == "rise" and side["D"] != side["IQ"]))
                 else:
-                    assert y["moves"] == (p == "TE_B" or side.get("TE_B") == 0)
+                    assert y["moves"] == (p == "TE_B" or side["TE_B"] == 0)
 
 
 def test_window_tied_to_the_edge(results):
@@ -462,3 +465,47 @@ def test_gate_no_negative_table_values():
     assert "compose x values 0 1e-30 1" in pcs.compose_cards([{"name": "x", "values": "0 1e-30 1"}])
     with pytest.raises(ValueError, match="negative"):
         pcs.compose_cards([{"name": "x", "values": "0 -1e-30 1"}])
+
+
+# --- the step study compares every pin, state, edge and value, or fails (issue 14) ---------------
+# Before issue 14 zip() stopped at the shorter state list, an edge one result lacked was skipped
+# and a NaN never compared larger: each read as "no change".
+
+def _pc(vals=(1.0, 2.0), cellname="sky130_fd_sc_hd__dfxtp_1"):
+    st = [{"side": {"IQ": k}, "rise": {"free": v * fF, "held": v * fF}, "fall": {"free": v * fF, "held": v * fF}}
+          for k, v in enumerate(vals)]
+    return {"cell": cellname, "corner": NOMINAL, "pins": {"D": {"states": st}}}
+
+
+@pytest.mark.parametrize("frac,ok", [(STEP_TOL * 0.999, True), (STEP_TOL * 1.001, False),
+                                     (-STEP_TOL * 0.999, True), (-STEP_TOL * 1.001, False)])
+def test_step_change_gate(frac, ok):
+    # a held value moved by just under / just over the tolerance, either way
+    b = _pc()
+    b["pins"]["D"]["states"][1]["fall"]["held"] *= 1 + frac
+    w = pcs.step_change(_pc(), b)
+    assert pcs.step_ok(w["rel"], STEP_TOL) is ok, w
+    assert w["where"][2:4] == ["fall", "held"]
+
+
+@pytest.mark.parametrize("garble", ["state missing", "edge missing", "pin missing", "value NaN", "value None",
+                                    "value zero", "no pins"])
+def test_step_change_garbled_fails(garble):
+    a, b = _pc(), _pc()
+    if garble == "state missing":
+        b["pins"]["D"]["states"].pop()
+    elif garble == "edge missing":
+        del b["pins"]["D"]["states"][0]["fall"]
+    elif garble == "pin missing":
+        b["pins"]["CLK"] = b["pins"]["D"]
+    elif garble == "value NaN":
+        b["pins"]["D"]["states"][1]["rise"]["free"] = float("nan")
+    elif garble == "value None":
+        a["pins"]["D"]["states"][0]["rise"]["held"] = None
+    elif garble == "value zero":
+        a["pins"]["D"]["states"][0]["rise"]["held"] = 0.0
+    else:
+        a["pins"].clear()
+        b["pins"].clear()
+    with pytest.raises(ValueError, match="dfxtp_1"):
+        pcs.step_change(a, b)

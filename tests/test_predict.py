@@ -1,13 +1,18 @@
 """Prediction of the gate part from the device fit, against the held-output bench: every default
 cell, input pin, side state and edge at tt_025C_1v80 and tt_025C_0v20."""
 import copy
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from recapo.cell.model import COMBINATIONAL_CELLS, cell
+from recapo.cell.netlist import parse, subckt_text
 from recapo.device.cv_fit import load_fit
+from recapo.kit import check_wl, kit
 from recapo.pincap import pin_charge, predict
 
 CASES = Path(__file__).parent / "cases"
@@ -107,9 +112,50 @@ def test_no_prediction_outside_the_fit_corner():
         predict._fit("nfet_01v8", 0.65, 0.15, "ss_100C_1v60")
 
 
-def test_qa_rule_d_flags_doubled_L_on_A1(measured):
-    """Injected fault: A1's nfet has L doubled; A1 must leave the predicted bound, no other pin."""
-    res = predict.qa_fit_bound(CASES / "a221oi_1_A1_L2x.spice")
+PLANT = CASES / "a221oi_1_A1_L2x.patch"
+
+
+def kit_copy(tmp_path: Path, patch: Path | None = None) -> Path:
+    """The kit's schematic subckt of a221oi_1 copied into tmp_path under the patch's file name, with
+    the patch applied by `git apply` if given (one that does not apply fails the test)."""
+    text = PLANT.read_text()
+    name = re.search(r"^\+\+\+ b/(\S+)$", text, re.M).group(1)
+    d = tmp_path / ("planted" if patch else "clean")
+    d.mkdir()
+    (d / name).write_text(subckt_text(kit().cell_spice.read_text(), A221))
+    if patch:
+        # git looks for no repository above tmp_path: the patch's path is relative to this folder
+        p = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=d, capture_output=True, text=True,
+                           env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path)))
+        assert p.returncode == 0, f"{patch.name} does not apply to the kit's {A221} subckt:\n{p.stdout}{p.stderr}"
+    return d / name
+
+
+def test_plant_is_one_doubled_L_on_A1(tmp_path):
+    """The patch is headed as a deliberate test bug and plants what it says, nothing else: X4 (the
+    nfet whose gate is A1) at L 0.30 um instead of 0.15, still inside the model bins."""
+    assert PLANT.read_text().startswith("# Deliberate test bug"), PLANT.read_text()[:200]
+    ref = parse(kit_copy(tmp_path).read_text(), A221)
+    bad = parse(kit_copy(tmp_path, PLANT).read_text(), A221)
+    assert bad.ports == ref.ports and len(bad.devices) == len(ref.devices) == 10
+    diffs = []
+    for a, b in zip(ref.devices, bad.devices):
+        assert (a.name, a.d, a.g, a.s, a.b, a.model, a.w) == (b.name, b.d, b.g, b.s, b.b, b.model, b.w)
+        if a.l != b.l:
+            diffs.append((a, b))
+    assert len(diffs) == 1, diffs
+    a, b = diffs[0]
+    assert (a.name, a.g, a.model, a.l, b.l) == ("X4", "A1", "sky130_fd_pr__nfet_01v8", 0.15, 0.30)
+    check_wl(b.model, b.w, b.l)  # still inside the model bins: the planted netlist simulates
+
+
+def test_qa_rule_d_flags_doubled_L_on_A1(measured, tmp_path):
+    """Planted fault (tests/cases/a221oi_1_A1_L2x.patch on a copy of the kit's netlist): A1's nfet
+    has L doubled; A1 must leave the predicted bound, no other pin. The unpatched copy, run through
+    the same bench, flags nothing (the control)."""
+    clean = predict.qa_fit_bound(kit_copy(tmp_path))
+    assert not any(r["flagged"] for r in clean.values()), {p: r["flagged"] for p, r in clean.items()}
+    res = predict.qa_fit_bound(kit_copy(tmp_path, PLANT))
     flagged = sorted(p for p, r in res.items() if r["flagged"])
     assert flagged == ["A1"], {p: [(s[e]["held_F"], s[e]["pred_F"]) for s in r["states"] for e in ("rise", "fall")]
                                for p, r in res.items()}

@@ -1,6 +1,9 @@
-"""QA rules (issue section 5), each proven by an injected fault that must make QA fail, with cases
-just past each limit (fail) and just inside (pass); the clean samples must pass. The committed
-cases are regenerated from the committed samples with `python -m recapo.liberty.qa --make-cases`."""
+"""QA rules (issue section 5), each proven by a planted fault that must make QA fail, with cases
+just past each limit (fail) and just inside (pass); the clean samples must pass every rule on every
+cell. The planted faults on the committed samples are patches (tests/cases/qa_*.patch, each headed
+as a deliberate test bug) that the tests apply with `git apply` to a copy of a sample, as it stands
+and with the cells the nominal samples are losing (fa_1, dlxtp_1, sdfxtp_1, dfxtp_1) removed."""
+import os
 import re
 import shutil
 import subprocess
@@ -13,6 +16,7 @@ from recapo.cell import speed
 from recapo.cell.model import cell
 from recapo.kit import SPINE_CORNERS
 from recapo.liberty import qa, writer
+from recapo.pincap import pin_charge, pin_charge_seq
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -41,7 +45,8 @@ def built(tmp_path_factory):
         for c in SAMPLE_CELLS:
             shutil.copy(handmade(c, k), pcd / f"{c}__{k}__schematic.json")
             frags.append(writer.write_fragment(c, k, pincap=handmade(c, k), out=d / "frag" / k / f"{c}.lib"))
-        libs[k] = writer.merge(k, frags, d / "samples" / f"{writer.library_name(k)}.lib", report=d / f"rep_{k}.json")
+        # every fragment merged (writer.candidate: no verdict asked, these are not measurements)
+        libs[k] = writer.candidate(k, frags, d / "samples" / f"{writer.library_name(k)}.lib", report=d / f"rep_{k}.json")
     return {"dir": d, "pincap": pcd, "libs": libs}
 
 
@@ -208,73 +213,199 @@ def test_t_template_length_mismatch_fails(built, tmp_path):
     assert fs and all("template" in x.what for x in fs)
 
 
-# --- the injected-fault cases -------------------------------------------------------------------
+# --- a rule that cannot run is a named item, never a pass ------------------------------------------
 
-def test_make_cases_each_fault_found(built, tmp_path):
-    """make_cases on libraries of known content: each case has exactly its own fault."""
-    dest = tmp_path / "cases"
-    dest.mkdir()
-    qa.make_cases(built["dir"] / "samples", dest, built["pincap"])
-    c, pin, diff = qa.swap_pin(built["libs"][LOW].read_text(), LOW, built["pincap"])
-    assert abs(diff) > qa.CAP_TOL_PCT
-    fa = qa.check(dest / "qa_swapped_rise_fall.lib", built["pincap"])
-    assert {f.rule for f in fa} == {"a"} and {f.where.split(" ")[-1] for f in fa} == {f"{c}/{pin}"}
-    assert {f.what.split()[0] for f in fa} == {"rise_capacitance", "fall_capacitance"}
-    fb = qa.check(dest / "qa_pf_unit_ff_values.lib", built["pincap"])
-    n_caps = 3 * sum(len(cell(x).inputs) for x in SAMPLE_CELLS)
-    assert len(rules(fb, "b")) == n_caps
-    fc = qa.check(dest / "qa_negated_timing_sense.lib", built["pincap"])
-    assert len(fc) == 1 and fc[0].rule == "c" and f"{qa.SENSE_CELL}/Y arc A0" in fc[0].where, [str(x) for x in fc]
+def test_rules_left_out_are_named_items(built):
+    """A caller with the bulk results of some cells only gets one CannotRun item per rule left out,
+    naming its UNMET.md figure and exactly the cells; without a list to collect them, check()
+    returns them as findings (so they fail a caller that ignores them)."""
+    a221, mux = SAMPLE_CELLS
+    items = []
+    fs = qa.check(built["libs"][TT], built["pincap"], measured={a221}, timed={mux}, cannot_run=items)
+    assert fs == [], [str(f) for f in fs]
+    assert sorted((x.rule, x.figure, tuple(x.cells)) for x in items) == [
+        ("a", f"qa.pincap.{TT}", (mux,)), ("b", f"qa.transition.{TT}", (a221,))], [str(x) for x in items]
+    fs = qa.check(built["libs"][TT], built["pincap"], measured={a221}, timed={mux})
+    assert sorted((f.rule, f.where) for f in fs) == [("a", f"recapo_hd__{TT}.lib"), ("b", f"recapo_hd__{TT}.lib")]
+    assert all("cannot run on 1 cell(s)" in f.what for f in fs), [str(f) for f in fs]
+    # below Vmin the cells have pin caps (rule (a) has work) but no tables ((b)'s transitions have none)
+    items = []
+    assert qa.check(built["libs"][LOW], built["pincap"], measured=set(), cannot_run=items) == []
+    assert [(x.figure, sorted(x.cells)) for x in items] == [(f"qa.pincap.{LOW}", sorted(SAMPLE_CELLS))]
+
+
+# --- the committed samples: every rule on every cell, and the planted faults ----------------------
+
+PATCHES = {rule: CASES / f"qa_{name}.patch" for rule, name in
+           (("a", "swapped_rise_fall"), ("b", "pf_unit_ff_values"), ("c", "negated_timing_sense"))}
+P = "sky130_fd_sc_hd__"
+A221, MUX, INV = P + "a221oi_1", P + "mux2i_2", P + "inv_1"
+# Cells the nominal samples are losing (their groups go whole): the patches must not touch them.
+LEAVING = tuple(P + c for c in ("fa_1", "dlxtp_1", "sdfxtp_1", "dfxtp_1"))
+
+
+def sample(corner: str) -> Path:
+    lib = REPO / "samples" / f"recapo_hd__{corner}.lib"
+    assert lib.is_file(), f"sample missing: {lib}"
+    return lib
+
+
+def without_cells(text: str, cells) -> str:
+    """The library text without the groups of `cells`, each from its line `    cell ("<name>") {` to
+    the next line `    }` (the samples' layout); a cell the text does not hold stays absent."""
+    heads = {f'    cell ("{c}") {{\n' for c in cells}
+    out, inside = [], False
+    for ln in text.splitlines(keepends=True):
+        if inside:
+            inside = ln != "    }\n"
+        elif ln in heads:
+            inside = True
+        else:
+            out.append(ln)
+    assert not inside, "a cell group without its closing line"
+    return "".join(out)
+
+
+VARIANTS = {"as_committed": lambda t: t, "cells_removed": lambda t: without_cells(t, LEAVING)}
+
+_measured: set[str] = set()
+
+
+def measure(corner: str) -> None:
+    """Pin-charge results of every cell of the committed sample at its corner (cached decks, a few
+    seconds each where not cached), written where QA rule (a) reads them: every rule runs on every
+    cell, so nothing is left out."""
+    if corner in _measured:
+        return
+    cs = [cell(c) for c in qa.lib_cells(sample(corner).read_text())]
+    for r in pin_charge.measure_all([(c, corner) for c in cs if c.kind == "combinational"]):
+        pin_charge.write(r)
+    for r in pin_charge_seq.measure_all([(c, corner) for c in cs if c.kind != "combinational"]):
+        pin_charge_seq.write(r)
+    _measured.add(corner)
+
+
+def planted(rule: str, text: str, tmp_path: Path) -> Path:
+    """`text` under the patch's file name in a folder of its own, with the rule's patch applied by
+    `git apply` (it finds a hunk whose lines moved where its context matches; a patch that does not
+    apply fails the test with git's message)."""
+    patch = PATCHES[rule]
+    body = patch.read_text()
+    assert body.startswith("# Deliberate test bug"), f"{patch.name} must open by saying it is a deliberate test bug"
+    name = re.search(r"^\+\+\+ b/(\S+)$", body, re.M).group(1)
+    d = tmp_path / f"planted_{rule}"
+    d.mkdir()
+    (d / name).write_text(text)
+    # git looks for no repository above tmp_path: the patch's path is relative to this folder
+    p = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=d, capture_output=True, text=True,
+                       env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path)))
+    assert p.returncode == 0, f"{patch.name} does not apply to the sample:\n{p.stdout}{p.stderr}"
+    return d / name
+
+
+def changed_cells(before: str, after: str) -> set[str]:
+    """The cells whose groups differ; the text outside every cell group must be equal."""
+    names = qa.lib_cells(before)
+    assert qa.lib_cells(after) == names
+    out, rest = set(), [before, after]
+    for c in names:
+        spans = [writer.cell_span(t, c) for t in rest]
+        if rest[0][slice(*spans[0])] != rest[1][slice(*spans[1])]:
+            out.add(c)
+        rest = [t[:a] + t[b:] for t, (a, b) in zip(rest, spans)]
+    assert rest[0] == rest[1], "the patch changed text outside the cell groups"
+    return out
+
+
+def run_cli(lib: Path) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "recapo.liberty.qa", str(lib)], capture_output=True, text=True,
+                          cwd=REPO)
+
+
+@pytest.fixture
+def tt_copies(request, tmp_path):
+    """(clean copy, its text) of the tt sample in the variant's form, and the clean copy passing
+    every rule on every cell (the control of each planted fault)."""
+    measure(TT)
+    text = VARIANTS[request.param](sample(TT).read_text())
+    clean = tmp_path / "clean" / f"recapo_hd__{TT}.lib"
+    clean.parent.mkdir()
+    clean.write_text(text)
+    fs = qa.check(clean)
+    assert fs == [], [str(f) for f in fs]
+    return clean, text
 
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_clean_sample_passes_qa(corner):
-    """Every committed cell passes the rules that need no bulk results ((b) pin-cap and load range,
-    (c), (t)); the fixed CI sample's cells pass every rule, against their regenerated results."""
-    lib = REPO / "samples" / f"recapo_hd__{corner}.lib"
-    assert lib.is_file(), f"sample missing: {lib}"
-    measured = set(SAMPLE_CELLS) if corner in (TT, LOW) else set()
-    from recapo.pincap import pin_charge
-    for r in pin_charge.measure_all([(cell(c), corner) for c in measured]):   # cached decks
-        pin_charge.write(r)
+    """Every committed cell passes every rule ((a) against its regenerated pin charge, (b) with its
+    own time scale, (c), (t)): nothing is left out."""
+    lib = sample(corner)
+    measure(corner)
     notes: list[str] = []
-    fs = qa.check(lib, notes=notes, measured=measured)
+    fs = qa.check(lib, notes=notes)
     assert not fs, [str(f) for f in fs]
-    text = lib.read_text()
-    for c in qa.lib_cells(text):
+    for c in qa.lib_cells(lib.read_text()):
         if not cell(c).functional(corner):
             # rule (c) has no arc to check there: QA says so instead of passing silently
             assert any(f"{c}: timing_sense has nothing to check" in n for n in notes), notes
-        if c not in measured:
-            assert any(f"QA (a) recapo_hd__{corner}.lib {c}: not checked" in n for n in notes), notes
 
 
-def test_committed_a_swapped_rise_fall_fails():
-    case = CASES / "qa_swapped_rise_fall.lib"
-    c, pin, diff = qa.swap_pin((REPO / "samples" / f"recapo_hd__{qa.SWAP_CORNER}.lib").read_text(), qa.SWAP_CORNER)
-    # The fault is only visible when rise and fall differ by more than the QA tolerance.
-    assert abs(diff) > qa.CAP_TOL_PCT, f"largest rise/fall difference at {qa.SWAP_CORNER}: {c} {pin} {diff:+.4f} %"
-    fs = qa.check(case)
-    # Only the swapped pin: other findings would mean the case is stale (regenerate it).
-    assert {f.rule for f in fs} == {"a"} and {f.where.split(" ")[-1] for f in fs} == {f"{c}/{pin}"}, [str(f) for f in fs]
-    assert {f.what.split()[0] for f in fs} == {"rise_capacitance", "fall_capacitance"}
-    p = subprocess.run([sys.executable, "-m", "recapo.liberty.qa", str(case)], capture_output=True, text=True, cwd=REPO)
-    assert p.returncode == 1
+@pytest.mark.parametrize("tt_copies", sorted(VARIANTS), indirect=True)
+def test_planted_a_swapped_rise_fall_fails(tt_copies, tmp_path):
+    clean, text = tt_copies
+    lib = planted("a", text, tmp_path)
+    assert changed_cells(text, lib.read_text()) == {A221}
+    # The fault is visible only where the measured rise and fall differ by more than the tolerance.
+    pc = writer.load_pincap(A221, TT)["pins"]["C1"]
+    r, f = pc["rise_capacitance"], pc["fall_capacitance"]
+    assert abs(200 * (r - f) / (r + f)) > 10 * qa.CAP_TOL_PCT, (r, f)
+    fs = qa.check(lib)
+    assert {x.rule for x in fs} == {"a"} and {x.where.split(" ")[-1] for x in fs} == {f"{A221}/C1"}, [str(x) for x in fs]
+    assert sorted(x.what.split()[0] for x in fs) == ["fall_capacitance", "rise_capacitance"]
+    p = run_cli(lib)
+    assert p.returncode == 1 and f"{A221}/C1" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
+    p = run_cli(clean)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
 
 
-def test_committed_b_pf_unit_with_ff_values_fails():
-    case = CASES / "qa_pf_unit_ff_values.lib"
-    text = (REPO / "samples" / f"recapo_hd__{qa.FAULT_CORNER}.lib").read_text()
-    fs = rules(qa.check(case), "b")
-    # every pin capacitance of every cell is out of the plausible input-pin range (rule (a) also
-    # fires: the values are 1000x the measured ones)
-    n = 3 * sum(len(cell(c).inputs) for c in qa.lib_cells(text))
-    assert len(fs) == n and all("wrong unit" in f.what for f in fs), [str(f) for f in fs]
+@pytest.mark.parametrize("tt_copies", sorted(VARIANTS), indirect=True)
+def test_planted_b_pf_unit_with_ff_values_fails(tt_copies, tmp_path):
+    clean, text = tt_copies
+    lib = planted("b", text, tmp_path)
+    assert changed_cells(text, lib.read_text()) == {A221, INV}
+    fs = qa.check(lib)
+    # every pin capacitance of the two cells is out of the plausible input-pin range, and (rule (a))
+    # 1000x the measured value; nothing else
+    n = 3 * (len(cell(A221).inputs) + len(cell(INV).inputs))
+    fb = [x for x in fs if x.rule == "b"]
+    assert len(fb) == n == 18 and all("wrong unit" in x.what for x in fb), [str(x) for x in fb]
+    assert {x.rule for x in fs} == {"a", "b"} and len(fs) == 2 * n, [str(x) for x in fs]
+    assert {x.where.split(" ")[-1].split("/")[0] for x in fs} == {A221, INV}
 
 
-def test_committed_c_negated_timing_sense_fails():
-    case = CASES / "qa_negated_timing_sense.lib"
-    fs = qa.check(case)
-    assert len(fs) == 1 and fs[0].rule == "c" and f"{qa.SENSE_CELL}/Y arc A0" in fs[0].where, [str(f) for f in fs]
-    p = subprocess.run([sys.executable, "-m", "recapo.liberty.qa", str(case)], capture_output=True, text=True, cwd=REPO)
-    assert p.returncode == 1
+@pytest.mark.parametrize("tt_copies", sorted(VARIANTS), indirect=True)
+def test_planted_c_negated_timing_sense_fails(tt_copies, tmp_path):
+    clean, text = tt_copies
+    lib = planted("c", text, tmp_path)
+    assert changed_cells(text, lib.read_text()) == {MUX}
+    fs = qa.check(lib)
+    assert len(fs) == 1 and fs[0].rule == "c" and f"{MUX}/Y arc A0" in fs[0].where, [str(x) for x in fs]
+    assert "positive_unate" in fs[0].what, fs[0].what
+    p = run_cli(lib)
+    assert p.returncode == 1 and f"{MUX}/Y arc A0" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
+
+
+def test_without_cells_removes_whole_groups():
+    """The simulated sample change: the removed cells' groups go whole, every other cell stays
+    byte for byte, and the result still parses with the same header."""
+    text = (REPO / "samples" / f"recapo_hd__{TT}.lib").read_text()
+    fake = text.replace('    cell ("' + A221 + '") {', '    cell ("' + P + 'fa_1") {\n        area : 1;\n    }\n'
+                        '    cell ("' + A221 + '") {', 1)
+    assert qa.lib_cells(fake) == [P + "fa_1"] + qa.lib_cells(text)
+    assert without_cells(fake, LEAVING) == without_cells(text, LEAVING)
+    out = without_cells(text, LEAVING)
+    assert not set(qa.lib_cells(out)) & set(LEAVING)
+    assert set(qa.lib_cells(out)) == set(qa.lib_cells(text)) - set(LEAVING)
+    for c in qa.lib_cells(out):
+        assert out[slice(*writer.cell_span(out, c))] == text[slice(*writer.cell_span(text, c))]

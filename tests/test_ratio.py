@@ -1,4 +1,5 @@
 """Ratio solver (issue section 3): Wp/Wn for trise = tfall of an FO4 inverter, nfet_01v8/pfet_01v8, tt, 25 C."""
+import json
 import math
 import re
 
@@ -76,7 +77,9 @@ def test_0v2_ratio_or_finding_with_bracket_ends(r02):
         # settled point has the same sign of ln(trise/tfall), and every other point is a rail
         # failure that quotes its deck and levels.
         fs = [p["f"] for p in r["points"] if p["f"] is not None]
-        assert not (min(fs, default=0) < 0 < max(fs, default=0))
+        # no settled point at all leaves nothing to change sign (every point is checked below)
+        if fs:
+            assert not (min(fs) < 0 < max(fs))
         for p in r["points"]:
             if p["f"] is None:
                 assert p["failed"] and p["deck"] in p["failed"] and "yl" in p["levels_V"]
@@ -115,10 +118,11 @@ def test_fail_record_keyed_by_hash_and_atomic(tmp_path, monkeypatch):
     monkeypatch.setenv("RECAPO_WORK", str(tmp_path))
     wn, wp = ratio.widths(1.0, ratio.base_width())
     d = ratio._deck("tt_025C_0v20", wn, wp, ratio.TU0)
-    p = ratio.store_fail_record(d, "no rail", {"yl": 0.17})
+    lv = {"yh0": 0.199, "yl": 0.17, "yh1": 0.199, "ya_lo0": 0.001, "ya_hi": 0.199, "ya_lo": 0.001}
+    p = ratio.store_fail_record(d, "no rail", lv)
     assert p.name == f"fail_{d.hash}.json"
     assert [q.name for q in p.parent.iterdir()] == [p.name]      # no temp file left behind
-    assert ratio.load_fail_record(d.hash)["levels_V"] == {"yl": 0.17}
+    assert ratio.load_fail_record(d.hash)["levels_V"] == lv
     # A record whose content names another deck is refused, not trusted.
     other = ratio._deck("tt_025C_0v20", wn, wp, 2 * ratio.TU0)
     p.rename(ratio.fail_record_path(other.hash))
@@ -198,3 +202,145 @@ def test_p_heavy_buffer_at_0v2_is_a_bench_error(tmp_path, monkeypatch):
         ratio.evaluate("tt_025C_0v20", ratio.base_width(), [1 / 64], tu0=1.6e-5, allow_fail=True)
     assert "bench failure" in str(e.value) and "ratio_fo4/tt_025C_0v20/wn26.88/wp0.42" in str(e.value)
     assert not (tmp_path / "results" / "ratio").exists()
+
+
+# --- a solve that does not converge, or finds no root, is a failed stage (issue 14) --------------
+# Before issue 14 `python -m recapo.ratio.solver` wrote the finding and exited 0.
+
+def _main_with(monkeypatch, tmp_path, capsys, **kw):
+    """main() on tt_025C_1v80 alone, with solve() given the keyword arguments kw."""
+    monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
+    monkeypatch.setattr(ratio, "CORNERS", ["tt_025C_1v80"])
+    real = ratio.solve
+    monkeypatch.setattr(ratio, "solve", lambda c: real(c, **kw))
+    rc = ratio.main([])
+    out = capsys.readouterr()
+    return rc, out.err, json.loads((tmp_path / "ratio.json").read_text()) if (tmp_path / "ratio.json").is_file() else None
+
+
+def _failed_lines(err):
+    return [ln for ln in err.splitlines() if ln.startswith("FAILED")]
+
+
+@pytest.mark.parametrize("extra,ok", [(0, True), (-1, False)])
+def test_main_fails_unless_converged(r18, monkeypatch, tmp_path, capsys, extra, ok):
+    """maxiter = the iterations the solve needs: converged, exit 0; one fewer: not converged, exit 1
+    with a one-line cause naming the corner."""
+    n = r18["iterations"] + extra
+    rc, err, rep = _main_with(monkeypatch, tmp_path, capsys, maxiter=n)
+    r = rep["corners"]["tt_025C_1v80"]
+    if ok:
+        assert rc == 0 and r["status"] == "ratio" and not _failed_lines(err), err
+    else:
+        assert r["status"] == "finding" and r["converged"] == "not converged"
+        bad = _failed_lines(err)
+        assert rc != 0 and len(bad) == 1, err
+        assert "tt_025C_1v80" in bad[0] and "no converged ratio" in bad[0] and f"maxiter={n}" in bad[0]
+
+
+@pytest.mark.parametrize("hi,ok", [(2.0, False), (2.2, True)])
+def test_main_fails_without_root(r18, monkeypatch, tmp_path, capsys, hi, ok):
+    """A bracket [1, hi] that ends just under the 1.8 V root (R near 2.13, r18) holds no sign change:
+    exit 1 naming the corner; one that ends just past it converges: exit 0."""
+    assert 2.0 < r18["R"] < 2.2
+    rc, err, rep = _main_with(monkeypatch, tmp_path, capsys, R_range=(1.0, hi))
+    r = rep["corners"]["tt_025C_1v80"]
+    if ok:
+        assert rc == 0 and r["status"] == "ratio", err
+    else:
+        assert r["status"] == "finding" and r["R"] is None
+        bad = _failed_lines(err)
+        assert rc != 0 and len(bad) == 1 and "tt_025C_1v80" in bad[0] and "no sign change" in bad[0], err
+
+
+@pytest.mark.parametrize("garble", ["fall thresholds differ", "threshold missing"])
+def test_main_fails_on_garbled_header(monkeypatch, tmp_path, capsys, garble):
+    """The slew thresholds are the bench's input: garbled, the solve cannot run, so main exits 1
+    with a one-line cause and writes no report."""
+    import dataclasses
+    h = ratio.header()
+    th = dict(h.thresholds)
+    if garble == "threshold missing":
+        del th["slew_upper_threshold_pct_fall"]
+    else:
+        th["slew_lower_threshold_pct_fall"] = 30.0
+    monkeypatch.setattr(ratio, "header", lambda: dataclasses.replace(h, thresholds=th))
+    rc, err, rep = _main_with(monkeypatch, tmp_path, capsys)
+    bad = _failed_lines(err)
+    assert rc != 0 and len(bad) == 1 and "slew" in bad[0] and rep is None, err
+
+
+def test_rail_failure_levels_all_or_error():
+    """A rail failure's levels are measured values: every one of them is in the log, or the deck
+    fails naming what is missing (before issue 14 a missing level was dropped and printed as nan)."""
+    d = ratio._deck("tt_025C_0v20", *ratio.widths(1.0, ratio.base_width()), ratio.TU0)
+    m = {k: [0.1, v] for k, v in zip(ratio.RAIL_LEVELS, (0.199, 0.17, 0.199, 0.001, 0.199, 0.001))}
+    assert ratio._rail_levels(d, m) == dict(zip(ratio.RAIL_LEVELS, (0.199, 0.17, 0.199, 0.001, 0.199, 0.001)))
+    for k in ratio.RAIL_LEVELS:
+        for bad in ({x: v for x, v in m.items() if x != k}, {**m, k: []}):
+            with pytest.raises(ratio.runner.SimError, match=k):
+                ratio._rail_levels(d, bad)
+
+
+def test_fail_record_without_levels_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECAPO_WORK", str(tmp_path))
+    d = ratio._deck("tt_025C_0v20", *ratio.widths(1.0, ratio.base_width()), ratio.TU0)
+    lv = {"yh0": 0.199, "yl": 0.17, "yh1": 0.199, "ya_lo0": 0.001, "ya_hi": 0.199, "ya_lo": 0.001}
+    with pytest.raises(ratio.RatioError, match="yl"):
+        ratio.store_fail_record(d, "no rail", {k: v for k, v in lv.items() if k != "yl"})
+    p = ratio.store_fail_record(d, "no rail", lv)
+    rec = json.loads(p.read_text())
+    del rec["levels_V"]["ya_hi"]
+    p.write_text(json.dumps(rec))
+    with pytest.raises(ratio.RatioError, match="ya_hi"):
+        ratio.load_fail_record(d.hash)
+    p.write_text("{not json")
+    with pytest.raises(ratio.RatioError, match=p.name):
+        ratio.load_fail_record(d.hash)
+
+
+# --- the report's ratio section reads every field it prints (issue 14) ---------------------------
+# Before issue 14 a finding without iterations or decks was printed as "0" and "" (d.get defaults).
+
+@pytest.fixture
+def ratio_report(tmp_path, monkeypatch):
+    """The committed reports/ratio.json in a folder of its own, for the report to read."""
+    from recapo.kit import REPO
+    monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
+    rep = json.loads((REPO / "reports" / "ratio.json").read_text())
+    return tmp_path / "ratio.json", rep
+
+
+def _ratio_section():
+    from recapo import report
+    out = []
+    report._section_ratio(out)
+    return out
+
+
+def test_report_ratio_section_rows(ratio_report):
+    p, rep = ratio_report
+    p.write_text(json.dumps(rep))
+    rows = [ln for ln in _ratio_section() if ln.startswith("| tt_")]
+    assert len(rows) == len(rep["corners"]) == 2
+    for row, (k, d) in zip(rows, rep["corners"].items()):
+        assert row.startswith(f"| {k} | Wp/Wn = {d['R']:.4f}") and d["deck"] in row
+
+
+@pytest.mark.parametrize("field", ["R", "iterations", "decks", "text"])
+def test_report_ratio_section_missing_field_fails(ratio_report, field):
+    p, rep = ratio_report
+    d = rep["corners"]["tt_025C_0v20"]
+    d.update(status="finding", R=None, text="tt_025C_0v20: no ratio balances (a finding)")
+    del d[field]
+    p.write_text(json.dumps(rep))
+    with pytest.raises(KeyError, match=field):
+        _ratio_section()
+
+
+def test_report_garbled_stage_report_fails(ratio_report):
+    from recapo import report
+    p, _ = ratio_report
+    p.write_text('{"stage": "ratio", "corners": {')
+    with pytest.raises(report.ReportError, match="ratio.json"):
+        _ratio_section()

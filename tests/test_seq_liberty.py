@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import full_library
 
 from recapo.cell import sequential
 from recapo.cell.model import SEQUENTIAL_CELLS, cell
@@ -133,15 +134,21 @@ def test_written_flop_matches_its_results(ci_flop):
 
 # --- QA rule (c) on the state, three_state and constraint groups (faults on copies) ---------------
 
-def _sample(corner: str = TT) -> str:
-    return (REPO / "samples" / f"recapo_hd__{corner}.lib").read_text()
+@pytest.fixture(scope="module")
+def full_text(tmp_path_factory) -> str:
+    """A tt library that holds the four cells: the written sample leaves dlxtp_1, sdfxtp_1 and
+    dfxtp_1 out (docs/GATES.md), so the candidate library or the pinned sample (conftest)."""
+    return full_library(TT, NEW, tmp_path_factory.mktemp("full")).read_text()
 
 
 def _findings(text: str, tmp_path, cells) -> list:
     from recapo.liberty import qa
     p = tmp_path / "lib.lib"
     p.write_text(text)
-    return [f for f in qa.check(p, measured=set()) if any(c in f.where for c in cells)]
+    # rules (a) and (b) need measured results this test does not give: they come back as named
+    # CannotRun items (not findings); rule (c), judged here, needs none
+    left: list = []
+    return [f for f in qa.check(p, measured=set(), cannot_run=left) if any(c in f.where for c in cells)]
 
 
 def _in_cell(text: str, cell_name: str, old: str, new: str) -> str:
@@ -154,8 +161,8 @@ def _in_cell(text: str, cell_name: str, old: str, new: str) -> str:
 NEW = ["sky130_fd_sc_hd__" + c for c in ("ebufn_4", "dlxtp_1", "sdfxtp_1", "dfxtp_1")]
 
 
-def test_qa_clean_sample_new_cells(tmp_path):
-    assert _findings(_sample(), tmp_path, NEW) == []
+def test_qa_clean_sample_new_cells(full_text, tmp_path):
+    assert _findings(full_text, tmp_path, NEW) == []
 
 
 @pytest.mark.parametrize("cell_name, old, new, what", [
@@ -169,6 +176,6 @@ def test_qa_clean_sample_new_cells(tmp_path):
     ("sky130_fd_sc_hd__ebufn_4", "timing_type : three_state_disable;", "timing_type : three_state_enable;",
      "timing_sense"),
 ])
-def test_qa_state_and_check_faults(tmp_path, cell_name, old, new, what):
-    fs = _findings(_in_cell(_sample(), cell_name, old, new), tmp_path, [cell_name])
+def test_qa_state_and_check_faults(full_text, tmp_path, cell_name, old, new, what):
+    fs = _findings(_in_cell(full_text, cell_name, old, new), tmp_path, [cell_name])
     assert fs and any(what in f.what for f in fs), [str(f) for f in fs]

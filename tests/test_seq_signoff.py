@@ -1,65 +1,114 @@
-"""Sign-off of the tri-state, latch and flip-flop cells (issue 7) on the committed samples:
-Yosys maps tests/cases/seq_top.v (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left), OpenSTA
-times it with sta/seq_<corner>.sdc (flop setup and hold, latch time borrowing and hold, a path
-through the latch, the tri-state enable, disable and data arcs, every min_pulse_width, nothing
-unconstrained, no Warning or Error line), and the SDF round trip annotates every delay and check
-(ebufn_4's TE_B->Z in the 6-value form), the flop, latch and tri-state arcs and every pulse width
-with the values they were written with (recapo.liberty.seq_signoff). Where the cells do not work (tt_025C_0v20) they must be dont_use
-with pin capacitances and nothing else, and the map miss is the existing UNMET.md row.
-A copy of the tt sample with one arc kind removed must fail (OpenSTA itself stays silent when a
-setup_rising group is missing: the sign-off looks for each check in the reports).
+"""Sign-off of the tri-state, latch and flip-flop cells (issue 7): Yosys maps tests/cases/seq_top.v
+(dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left), OpenSTA times it with sta/seq_<corner>.sdc
+(flop setup and hold, latch time borrowing and hold, a path through the latch, the tri-state
+enable, disable and data arcs, every min_pulse_width, nothing unconstrained, no Warning or Error
+line), and the SDF round trip annotates every delay and check (ebufn_4's TE_B->Z in the 6-value
+form), the flop, latch and tri-state arcs and every pulse width with the values they were written
+with (recapo.liberty.seq_signoff).
+
+On the committed samples where they can map the design. A sample that cannot (the flop, latch,
+tri-state cell, inverter or 2-input gate left out of it, or dont_use) must really fail to map, and
+the figure signoff.seq_map.<corner> must stand in UNMET.md. The same checks then run on a library
+that holds every cell (full_library: the corner's candidate library, else the last committed
+sample that held them), so they can still fail. Where the cells do not work (tt_025C_0v20) they
+must be dont_use with pin capacitances and nothing else, there too.
+A copy of the tt library with one arc kind removed must fail (OpenSTA itself stays silent when a
+setup_rising group is missing: the sign-off looks for each check in the reports), and so must a
+copy of the sign-off module patched to read the SDF back as OpenSTA writes it.
 """
+import importlib.util
 import json
 import math
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import full_library
+
 from recapo import unmet
+from recapo.cell.model import cell
 from recapo.kit import SPINE_CORNERS
 from recapo.liberty import seq_signoff as so
 from recapo.liberty.path_timing import StaError
 
 REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
 SPEC = json.loads((REPO / "sta" / "spec.json").read_text())
-
-
+TT = "tt_025C_1v80"
+NEEDED = tuple(so.MAPPED + so.ABC_NEEDS)       # the cells seq_top.v is mapped with
+# The last commit whose committed samples hold every default cell at every corner (dfxtp_1,
+# dlxtp_1, ebufn_4 included): the library of the checks where no candidate library holds them.
 def sample(corner: str) -> Path:
     p = REPO / "samples" / f"recapo_hd__{corner}.lib"
     assert p.is_file(), f"sample library missing: {p} (make builds it)"
     return p
 
 
-def new_cells_of(lib: Path) -> dict:
-    cells = so.lib_cells(lib)
-    missing = [c for c in so.NEW_CELLS if c not in cells]
-    assert not missing, f"{lib.name} lacks {missing}: the sample does not hold the issue-7 cells yet"
-    return cells
+@pytest.fixture(scope="module")
+def full(tmp_path_factory):
+    d = tmp_path_factory.mktemp("full")
+    return lambda corner: full_library(corner, NEEDED, d)
 
 
-# --- per corner: the whole sign-off, or dont_use and the UNMET row ------------------------------
-
-@pytest.mark.parametrize("corner", SPINE_CORNERS)
-def test_seq_signoff(corner, tmp_path):
-    lib = sample(corner)
-    cells = new_cells_of(lib)
-    ok = so.usable(lib)
+def _dont_use_shape(lib: Path) -> None:
+    """Every new cell the library holds but does not use: dont_use, pin capacitances, nothing else."""
+    cells, ok = so.lib_cells(lib), so.usable(lib)
     for c in so.NEW_CELLS:
-        if c not in ok:
+        if c in cells and c not in ok:
             so.check_dont_use_cell(cells[c], c)
-    if not so.can_map(lib):
-        # Below Vmin: the cells are dont_use (checked above), Yosys cannot map the design.
-        m = so.map_design(lib, tmp_path / "mapped.v")
-        met = m["ok"] and not m["unexpected_warnings"] and all(m["used"].get(c) for c in so.MAPPED)
-        unmet.check(f"signoff.yosys_map.{corner}", met,
-                    f"{so.DESIGN.name}: cells working at {corner}: {sorted(ok)}")
-        return
-    r = so.signoff(lib, corner, tmp_path)
-    s = so.summary(r)
+
+
+def _maps(lib: Path, out: Path) -> bool:
+    m = so.map_design(lib, out)
+    return m["ok"] and not m["unexpected_warnings"] and all(m["used"].get(c) for c in so.MAPPED)
+
+
+def _signed_off(lib: Path, corner: str, work: Path) -> None:
+    s = so.summary(so.signoff(lib, corner, work))
     ns = [v for k, v in s.items() if k.endswith("_ns") and not isinstance(v, dict)] + list(s["mpw_ns"].values())
     assert ns and all(math.isfinite(v) for v in ns), s
     assert s["sdf_delays"] > 0 and s["sdf_checks"] > 0, s
+
+
+# --- per corner: the sample's sign-off or its UNMET row, and the checks on a full library ---------
+
+@pytest.mark.parametrize("corner", SPINE_CORNERS)
+def test_seq_signoff(corner, tmp_path):
+    """The written sample: the whole sign-off where it can map the design; where it cannot, the
+    map really fails and signoff.seq_map.<corner> stands in UNMET.md (recapo.unmet.check)."""
+    lib = sample(corner)
+    _dont_use_shape(lib)
+    miss = so.missing_for_map(lib)
+    fig = so.cannot_map_figure(corner)
+    if miss:
+        assert not _maps(lib, tmp_path / "mapped.v"), f"{lib.name} maps {so.DESIGN.name} without {miss}"
+        unmet.check(fig, False, f"{so.DESIGN.name} with {lib.name}: {miss} absent or dont_use "
+                                f"(working: {sorted(so.usable(lib))})")
+    else:
+        unmet.check(fig, True, f"{lib.name} holds {list(NEEDED)} working")
+        _signed_off(lib, corner, tmp_path)
+
+
+@pytest.mark.parametrize("corner", SPINE_CORNERS)
+def test_seq_signoff_full_library(corner, full, tmp_path):
+    """The same checks on a library that holds every cell: the whole sign-off where every cell the
+    design needs works at the corner (truth records); below Vmin they are dont_use with pin caps
+    only and Yosys cannot map the design (the figure's row, test_seq_signoff)."""
+    lib = full(corner)
+    _dont_use_shape(lib)
+    works = {c: cell(c).functional(corner) for c in NEEDED}
+    if all(works.values()):
+        assert so.can_map(lib), f"{lib}: {so.missing_for_map(lib)} dont_use although they work at {corner}"
+        _signed_off(lib, corner, tmp_path)
+    else:
+        assert set(so.missing_for_map(lib)) == {c for c, w in works.items() if not w}, (lib, works)
+        assert not _maps(lib, tmp_path / "mapped.v"), f"{lib} maps {so.DESIGN.name} with dont_use cells"
+        unmet.check(so.cannot_map_figure(corner), False, f"not working at {corner}: "
+                                                         f"{sorted(c for c, w in works.items() if not w)}")
 
 
 # --- the SDC is the spec ------------------------------------------------------------------------
@@ -225,9 +274,10 @@ DROPS = {
 
 
 @pytest.fixture(scope="module")
-def tt_text():
-    lib = sample("tt_025C_1v80")
-    new_cells_of(lib)
+def tt_text(full):
+    """The tt library the faults are planted in: one that holds and uses every cell (full_library)."""
+    lib = full(TT)
+    assert so.can_map(lib), (lib, so.missing_for_map(lib))
     return lib.read_text()
 
 
@@ -238,15 +288,41 @@ def test_unmodified_copy_passes(tt_text, tmp_path):
     so.signoff(lib, "tt_025C_1v80", tmp_path / "w")
 
 
+SDF_PATCH = CASES / "seq_signoff_sdf_as_written.patch"
+
+
+def planted_module(tmp_path: Path):
+    """A copy of src/recapo/liberty/seq_signoff.py with SDF_PATCH applied by `git apply` (a patch
+    that does not apply fails the test), imported inside the recapo.liberty package (its relative
+    imports are the product's)."""
+    body = SDF_PATCH.read_text()
+    assert body.startswith("# Deliberate test bug"), f"{SDF_PATCH.name} must open by saying it is a deliberate test bug"
+    rel = Path(so.__file__).resolve().relative_to(REPO)
+    dst = tmp_path / "copy" / rel
+    dst.parent.mkdir(parents=True)
+    shutil.copy(so.__file__, dst)
+    # git looks for no repository above tmp_path: the patch's path is relative to the copy's root
+    p = subprocess.run(["git", "apply", "--verbose", str(SDF_PATCH)], cwd=tmp_path / "copy", capture_output=True,
+                       text=True, env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path)))
+    assert p.returncode == 0, f"{SDF_PATCH.name} does not apply to {rel}:\n{p.stdout}{p.stderr}"
+    assert dst.read_text() != Path(so.__file__).read_text()
+    spec = importlib.util.spec_from_file_location("recapo.liberty._planted_seq_signoff", dst)
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
 def test_sdf_as_opensta_writes_it_misses(tt_text, tmp_path):
     """OpenSTA 3.1 writes ebufn_4's TE_B->Z as a 2-value IOPATH (its enable arc as rise/fall) and
-    reads a tri-state arc from the 0Z/Z1/1Z/Z0 positions: read back as written, the enable and the
-    disable edges are both unannotated. Completed to 6 values (test_unmodified_copy_passes) none is."""
+    reads a tri-state arc from the 0Z/Z1/1Z/Z0 positions: read back as written (the module patched
+    not to complete it), the enable and the disable edges are both unannotated. Completed to 6
+    values (test_unmodified_copy_passes, the product) none is."""
     lib = tmp_path / "copy.lib"
     lib.write_text(tt_text)
-    with pytest.raises(so.SignoffError, match=r"SDF delays: SDF annotates (\d+) of (\d+) delay arcs; "
-                                              r"unannotated: \[.*TE_B -> .*/Z.*TE_B -> .*/Z.*\]"):
-        so.signoff(lib, "tt_025C_1v80", tmp_path / "w", complete_tristate=False)
+    m = planted_module(tmp_path)
+    with pytest.raises(m.SignoffError, match=r"SDF delays: SDF annotates (\d+) of (\d+) delay arcs; "
+                                             r"unannotated: \[.*TE_B -> .*/Z.*TE_B -> .*/Z.*\]"):
+        m.signoff(lib, TT, tmp_path / "w")
 
 
 def test_opensta_tristate_convention(tt_text, tmp_path):

@@ -12,7 +12,8 @@ relative to max(|shipped|, floor) worked by hand; the 25 % gate just past and ju
 for every table kind and both signs (for the constraint kinds also where |shipped| is below the
 floor, with shipped values negative and zero), and a factor of 2, a half and a sign error on every
 constraint kind failing; and the real comparison of every committed sample cell at the shipped
-corners, which meets the bound or has its UNMET.md row. Committed files only: no ngspice.
+corners (the written library), which meets the bound of docs/GATES.md. Committed files only: no
+ngspice.
 """
 import json
 import math
@@ -22,7 +23,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from recapo import unmet
 from recapo.kit import SHIPPED_CORNERS, kit
 from recapo.liberty import shipped_tables as st
 
@@ -441,18 +441,14 @@ def test_sidecar_decks_for_delay_and_constraint_tables(tmp_path, monkeypatch):
         st.sidecar_decks(FLOP, "tt_025C_1v80", groups)
 
 
-def test_unmet_rows_and_measured_text_for_constraint_kinds():
+def test_measured_text_for_constraint_kinds():
     r = {**st.compare_files(SEQ_OURS, SEQ_REF, FLOP), "cell": "sky130_fd_sc_hd__dfxtp_1", "corner": "tt_025C_1v80"}
-    row = st.unmet_row(r, "fall_constraint")
-    assert row.startswith("| shipped_tables.median.dfxtp_1.fall_constraint.tt_025C_1v80 | ") and row.endswith(" | 7 |")
-    assert "max(|shipped|, 0.1 x the shipped table's largest |value|)" in row
+    assert st.figure(r["cell"], "fall_constraint", r["corner"]) == "shipped_tables.median.dfxtp_1.fall_constraint.tt_025C_1v80"
     m = st.measured_text(r, "fall_constraint")
     assert m.startswith("10.0 % of max(|shipped|, floor) over 10 points") and "constraint no sidecar" in m
     assert "related_pin_transition" in m and "floor" in m
     d = st.measured_text(r, "cell_rise")
     assert d.startswith("10.0 % over 4 points") and d.endswith("nldm no sidecar, ns, pF]")
-    assert st.unmet_row(r, "cell_rise").endswith(" | 7 |")
-    assert st.unmet_row({**r, "cell": "sky130_fd_sc_hd__inv_1"}, "cell_rise").endswith(" | 6 |")
 
 
 @pytest.mark.parametrize("with_constraints, panels", [(False, 4), (True, 6)])
@@ -465,9 +461,9 @@ def test_histogram_gets_constraint_panels(tmp_path, with_constraints, panels):
     assert imread(png).shape[1] == panels * 184         # 2.3 in x 80 dpi per panel
 
 
-def test_pin_cap_classes_and_rows_of_the_new_cells():
-    """recapo.liberty.shipped: the new cells have a histogram class, and a missed pin-cap figure's
-    row (hand-made record: ours 30 % and 20 % low) names the figure, the pins and issue 7."""
+def test_pin_cap_classes_and_measured_text_of_the_new_cells():
+    """recapo.liberty.shipped: the new cells have a histogram class, and a pin-cap figure's text
+    (hand-made record: ours 30 % and 20 % low) names the pins and the deck."""
     from recapo.liberty import shipped
     want = {"ebufn_4": "tri-state", "dlxtp_1": "latch/flop", "sdfxtp_1": "latch/flop", "dfxtp_1": "latch/flop",
             "clkbuf_8": "buffer", "nand2_1": "NOR/NAND/INV"}
@@ -475,12 +471,9 @@ def test_pin_cap_classes_and_rows_of_the_new_cells():
     pins = {p: {a: {"error_pct": e} for a in shipped.ATTRS} for p, e in (("CLK", -30.0), ("D", -20.0))}
     r = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": "tt_025C_1v80", "n": 6, "median_abs_error_pct": 25.01,
          "max_abs_error_pct": 30.0, "pincap_deck": "cccccccccccc", "pins": pins}
-    row = shipped.unmet_row(r)
-    assert row == ("| shipped.median.dfxtp_1.tt_025C_1v80 | median abs error of capacitance, rise_capacitance, "
-                   "fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist) "
-                   "| 25.01 % over 6 values, max 30.0 %, ours low on every pin (capacitance CLK -30 %, D -20 %) "
-                   "[pincap cccccccccccc] | 7 |")
-    assert shipped.unmet_row({**r, "cell": "sky130_fd_sc_hd__fa_1"}).endswith(" | 5 |")
+    assert shipped.figure(r["cell"], r["corner"]) == "shipped.median.dfxtp_1.tt_025C_1v80"
+    assert shipped.measured_text(r) == ("25.01 % over 6 values, max 30.0 %, ours low on every pin (capacitance "
+                                        "CLK -30 %, D -20 %) [pincap cccccccccccc]")
 
 
 # --- the kit's groups of the tri-state, latch and flop cells (structure only, no value) ----------
@@ -528,7 +521,7 @@ def test_shipped_seq_groups_are_read(short, corner):
                 assert st.constraint_floor([g], kind) > 0
 
 
-# --- the real comparison: committed samples at the shipped corners ------------------------------
+# --- the real comparison: the written samples at the shipped corners -----------------------------
 
 def _sample_cells(corner):
     text = st.sample_path(corner).read_text()
@@ -540,37 +533,50 @@ CASES_REAL = [(c, k) for k in SHIPPED_CORNERS for c in _sample_cells(k)]
 
 @pytest.mark.parametrize("cell, corner", CASES_REAL, ids=[f"{c.split('__')[-1]}-{k}" for c, k in CASES_REAL])
 def test_sample_against_shipped(cell, corner):
+    """The accuracy gate on the written library: every table kind of every cell written meets its
+    bound (25 %, or the class bound of the corner's committed verdict at ss/ff; docs/GATES.md)."""
+    from recapo.liberty import verdict
     r = st.compare(cell, corner)
     assert r["ours_source"] == f"samples/recapo_hd__{corner}.lib"
     if "nldm_deck" in r:
         assert re.fullmatch(r"[0-9a-f]{12}", r["nldm_deck"])
     n_points = sum(t.values.size for g in st.cell_groups(st.sample_path(corner), cell) for t in g.tables.values())
     assert sum(t["n"] for t in r["tables"].values()) == n_points > 0
-    problems = []
+    bounds = verdict.load(corner, REPO / "reports")["class_bounds"]
+    missed = []
     for kind, t in r["tables"].items():
-        try:
-            unmet.check(st.figure(cell, kind, corner), t["met"], st.measured_text(r, kind))
-        except AssertionError as e:
-            problems.append(str(e))
-    assert not problems, "\n".join(problems)
+        b, basis = verdict.table_bound(cell, kind, bounds)
+        if t["median_abs_error_pct"] > b:
+            missed.append(f"{st.figure(cell, kind, corner)}: {st.measured_text(r, kind)} > {b} % ({basis})")
+    assert not missed, "\n".join(missed)
 
 
 def test_cli_writes_report_and_histogram(tmp_path, monkeypatch):
+    """The stage's CLI measures the candidate library (work/lib/candidate__<corner>.lib); here a
+    copy of each committed sample stands in for it."""
+    from recapo.liberty import writer
     monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
     monkeypatch.setenv("RECAPO_CORNERS", " ".join(SHIPPED_CORNERS))
+    monkeypatch.setenv("RECAPO_WORK", str(tmp_path / "work"))
+    for k in SHIPPED_CORNERS:
+        writer.candidate_path(k).parent.mkdir(parents=True, exist_ok=True)
+        writer.candidate_path(k).write_bytes(st.sample_path(k).read_bytes())
     rc = st.main(["inv_1"])
+    assert rc == 0
     rep = json.loads((tmp_path / "shipped_tables.json").read_text())
     png = tmp_path / "hist_shipped_tables.png"
     assert png.is_file() and png.stat().st_size < 100_000
     entries = rep["cells"]["sky130_fd_sc_hd__inv_1"]
     assert set(entries) == set(SHIPPED_CORNERS)
-    wrong = []
     for k, r in entries.items():
-        assert r["ours_source"] == f"samples/recapo_hd__{k}.lib" and rep["units"]["time"] == "ns"
+        assert r["ours_source"].endswith(f"candidate__{k}.lib") and rep["units"]["time"] == "ns"
         assert list(r["tables"]) == list(st.DELAY_TABLES)
         for kind in st.DELAY_TABLES:
             t = r["tables"][kind]
             assert t["figure"] == f"shipped_tables.median.inv_1.{kind}.{k}"
-            if t["met"] == unmet.listed(t["figure"]):
-                wrong.append(t["figure"])
-    assert rc == (1 if wrong else 0)
+            assert t["met"] == (t["median_abs_error_pct"] <= st.BOUND_PCT)
+        if k != "tt_025C_1v80":
+            assert set(st.DELAY_TABLES) <= set(r["corner_scaling"])
+    # a corner whose candidate is missing cannot be compared: the stage fails
+    writer.candidate_path("ss_100C_1v60").unlink()
+    assert st.main(["inv_1"]) == 1

@@ -52,12 +52,15 @@ def functional_cells(corner: str) -> set[str]:
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_liberty_parser_reads_every_cell(corner):
-    """Every default cell, every input's capacitance triple, and per output one timing group per
+    """Every default cell the corner's committed verdict writes, and no other (a left-out cell is
+    absent: docs/GATES.md); every input's capacitance triple, and per output one timing group per
     arc of the cell's logic (non_unate pins as two groups) or, where the cell does not work at this
     corner, dont_use with no function and no timing."""
+    from recapo.liberty import verdict
     cells = cells_of(corner)
-    assert set(DEFAULT_CELLS) <= set(cells)
-    for name in DEFAULT_CELLS:
+    v = verdict.load(corner, REPO / "reports")
+    assert set(cells) == set(verdict.written(v)) and set(DEFAULT_CELLS) == set(v["cells"])
+    for name in verdict.written(v):
         c, g = cell(name), cells[name]
         pins = {_s(p.args[0]): p for p in g.get_groups("pin")}
         assert set(c.inputs) | set(c.outputs) <= set(pins)
@@ -100,8 +103,9 @@ def can_map(corner: str) -> bool:
     return "sky130_fd_sc_hd__inv_1" in f and "sky130_fd_sc_hd__nand2_1" in f
 
 
-def _sta(corner: str, verilog: Path, top: str) -> str:
-    env = dict(os.environ, RECAPO_LIB=str(sample(corner)), RECAPO_VERILOG=str(verilog), RECAPO_TOP=top,
+def _sta(corner: str, verilog: Path, top: str, lib: Path | None = None) -> str:
+    """OpenSTA with the corner's sample (or `lib`) and SDC on a netlist: a finite run, no Warning or Error."""
+    env = dict(os.environ, RECAPO_LIB=str(lib or sample(corner)), RECAPO_VERILOG=str(verilog), RECAPO_TOP=top,
                RECAPO_SDC=str(REPO / "sta" / f"{corner}.sdc"))
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(REPO / "sta" / "check_design.tcl")],
                        capture_output=True, text=True, env=env, timeout=300, stdin=subprocess.DEVNULL)
@@ -116,28 +120,61 @@ def _arrival(out: str) -> float:
     return float(m.group(1)) if m else math.nan
 
 
+# The last commit whose committed samples hold every default cell at every corner (inv_1 working at
+# tt_025C_0v20 among them; tests/test_seq_signoff.py PINNED).
+PINNED = "d6931038cf197aa8f430881a476deb6da04f3301"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def _library_with(corner: str, name: str, d: Path) -> Path:
+    """A library of the corner in which cell `name` works (not dont_use): the candidate library
+    (work/lib/candidate__<corner>.lib, every fragment) if so, else the committed sample of PINNED
+    (git show); neither: the test fails, naming both."""
+    from recapo.liberty.writer import candidate_path
+
+    def works(p: Path) -> bool:
+        g = {_s(c.args[0]): c for c in parse_liberty(p.read_text()).get_groups("cell")}.get(name)
+        return g is not None and _s(g.get("dont_use")).lower() != "true"
+
+    cand = candidate_path(corner)
+    if cand.is_file() and works(cand):
+        return cand
+    p = subprocess.run(["git", "show", f"{PINNED}:samples/recapo_hd__{corner}.lib"], cwd=REPO,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, f"{cand} has no working {name}, and git show {PINNED}: {p.stderr}"
+    out = d / f"pinned__recapo_hd__{corner}.lib"
+    out.write_text(p.stdout)
+    assert works(out), f"{PINNED}:samples/recapo_hd__{corner}.lib has no working {name} at {corner}"
+    return out
+
+
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
 def test_yosys_maps_and_opensta_times_the_design(corner, tmp_path):
+    """Yosys maps map_top.v with the sample and OpenSTA times it. Where abc has no working inverter
+    and 2-input gate in the sample, the map must really fail and signoff.yosys_map.<corner> must
+    stand in UNMET.md; OpenSTA then times an inverter chain, with the sample where its inverter
+    works, else (the sample holds no working inverter) with a library whose inverter works there."""
     mapped = tmp_path / "mapped.v"
-    if not can_map(corner):
-        # Only the inverter works here: abc has no 2-input gate, the design cannot be mapped.
-        p = map_design(corner, mapped)
-        met = p.returncode == 0 and mapped.is_file()
-        unmet.check(f"signoff.yosys_map.{corner}", met,
-                    f"cells working at {corner}: {sorted(functional_cells(corner))}")
-        # OpenSTA still reads the library and times what does work: an inverter chain.
-        out = _sta(corner, INV_CHAIN, "recapo_inv_chain")
-        assert math.isfinite(_arrival(out)) and _arrival(out) > 0 and "(sky130_fd_sc_hd__inv_1)" in out, out
-        return
     p = map_design(corner, mapped)
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
-    stat = Path(f"{mapped}.stat").read_text()
-    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", stat))
-    assert used <= set(DEFAULT_CELLS) and used & MISSION, used
-    out = _sta(corner, mapped, "recapo_map_top")
-    t = _arrival(out)
-    assert math.isfinite(t) and t > 0, out
-    assert re.search(r"\(sky130_fd_sc_hd__\w+\)", out), out
+    met = p.returncode == 0 and mapped.is_file()
+    if can_map(corner):
+        assert met, p.stdout[-3000:] + p.stderr
+    unmet.check(f"signoff.yosys_map.{corner}", met, f"cells working at {corner}: {sorted(functional_cells(corner))}")
+    if met:
+        stat = Path(f"{mapped}.stat").read_text()
+        used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", stat))
+        assert used <= set(DEFAULT_CELLS) and used & MISSION, used
+        out = _sta(corner, mapped, "recapo_map_top")
+        t = _arrival(out)
+        assert math.isfinite(t) and t > 0, out
+        assert re.search(r"\(sky130_fd_sc_hd__\w+\)", out), out
+    else:
+        # the cause the row states: no working inverter and 2-input gate for abc in the sample
+        assert not can_map(corner), sorted(functional_cells(corner))
+        # OpenSTA still reads a library of this corner and times what works there: an inverter chain
+        lib = sample(corner) if INV in functional_cells(corner) else _library_with(corner, INV, tmp_path)
+        out = _sta(corner, INV_CHAIN, "recapo_inv_chain", lib)
+        assert math.isfinite(_arrival(out)) and _arrival(out) > 0 and f"({INV})" in out, out
 
 
 @pytest.mark.parametrize("corner", SPINE_CORNERS)
@@ -257,26 +294,21 @@ def test_low_supply_max_transition_follows_the_rule():
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
 @pytest.mark.parametrize("name", DEFAULT_CELLS)
 def test_shipped_median_per_cell(name, corner):
-    """The committed sample's pin capacitances against the kit's shipped Liberty at the same corner
-    (comparison only): median |error| over capacitance, rise_capacitance and fall_capacitance of
-    every input pin <= 25 % per cell, or the cell's UNMET.md row."""
-    from recapo.liberty import shipped
-    g = cells_of(corner)[name]
-    lib = parse_liberty(sample(corner).read_text())
-    clu = lib.get("capacitive_load_unit")
-    ours_pF = float(clu[0]) * {"pf": 1.0, "ff": 1e-3}[_s(clu[1]).lower()]
-    ship = shipped.shipped_pin_caps(corner, name)
-    ship_pF = ship["cap_F"] / 1e-12
-    errs = []
-    pins = {_s(p.args[0]): p for p in g.get_groups("pin")}
-    for pin, attrs in ship["pins"].items():
-        for a in shipped.ATTRS:
-            o, s = float(pins[pin][a]) * ours_pF, attrs[a] * ship_pF
-            errs.append(100 * (o - s) / s)
-    r = shipped.summarise(errs)
+    """The accuracy gate on the written library: a cell the sample holds has pin capacitances
+    whose median |error| against the kit's Liberty (capacitance, rise_capacitance, fall_capacitance
+    of every input pin, read back from the sample) is <= 25 %; a cell the sample does not hold is
+    left out by its committed verdict, with the gate it misses (docs/GATES.md)."""
+    from recapo.liberty import shipped, verdict
+    c = cell(name).name
+    v = verdict.load(corner, REPO / "reports")["cells"][c]
+    if c not in cells_of(corner):
+        assert v["verdict"] == "left_out", (c, corner, v["verdict"])
+        assert v["failed"], (c, corner)
+        return
+    assert v["verdict"] == "written", (c, corner, v["verdict"])
+    r = shipped.compare_library(sample(corner), name, corner)
     assert r["n"] == 3 * len(cell(name).inputs)
-    unmet.check(shipped.figure(name, corner), r["met"],
-                f"median abs error {r['median_abs_error_pct']} %, max {r['max_abs_error_pct']} %")
+    assert r["met"], f"{shipped.figure(name, corner)}: median abs error {r['median_abs_error_pct']} % > 25 %"
 
 
 @pytest.mark.parametrize("med,ok", [(24.99, True), (25.0, True), (25.01, False)])

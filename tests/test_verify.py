@@ -19,7 +19,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from recapo import unmet
 from recapo.liberty import verify as v
 from recapo.sim.runner import Deck, SimError, work_dir
 
@@ -141,16 +140,20 @@ def clean_copy(tmp_path_factory):
 
 # --- (a) the CI subset -------------------------------------------------------------------------
 
-def test_ci_subset_meets_bound_or_is_listed(ci_result):
+def test_ci_subset_meets_the_gate(ci_result):
+    """The accuracy gate on the written library: the CI subset's cells stand in the written tt
+    sample, so every class of each meets max(5 %, 2 ps) at every point of the subset (the full run,
+    make verify, judges every cell at every point)."""
     assert ci_result["corner"] == TT and not ci_result["structure"], ci_result["structure"]
-    for t in v.CLASSES:
-        s = ci_result["classes"][t]
-        assert s["n_points"] > 0
-        msg = f"{s['n_over']} of {s['n_points']} points over; worst {s['worst_scaled_pct']} % [{s['worst_at']['deck']}]"
-        if not s["met"]:     # the subset can show a miss; only the full run (make verify) proves a met class
-            unmet.check(v.figure(t, TT), False, msg)
+    missed = []
     for c in v.CI_SUBSET["cells"]:
         assert set(ci_result["cells"][c]["classes"]) == set(v.CLASSES)
+        for t, s in ci_result["cells"][c]["classes"].items():
+            assert s["n_points"] > 0, (c, t)
+            if not s["met"]:
+                missed.append(f"{v.figure(t, TT)} {c}: {s['n_over']} of {s['n_points']} points over; worst "
+                              f"{s['worst_scaled_pct']} % [{s['worst_at']['deck']}]")
+    assert not missed, "\n".join(missed)
 
 
 def test_ci_subset_size(ci_result):
@@ -167,9 +170,8 @@ def test_ci_subset_size(ci_result):
 
 def test_cli_ci_writes_small_report(ci_result, tmp_path, monkeypatch):
     monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
-    rc = v.main(["--ci", str(SAMPLE)])
-    missed_unlisted = [t for t in v.CLASSES if not ci_result["classes"][t]["met"] and not unmet.listed(v.figure(t, TT))]
-    assert rc == (1 if missed_unlisted else 0)
+    rc = v.main(["--ci", "--gate", str(SAMPLE)])
+    assert rc == (0 if all(ci_result["classes"][t]["met"] for t in v.CLASSES) else 1)
     rep = json.loads((tmp_path / "verify.json").read_text())
     assert set(rep["corners"][TT]["classes"]) == set(v.CLASSES)
     png = tmp_path / "hist_verify.png"
@@ -371,11 +373,15 @@ def test_states_from_sample_functions():
     kept = {g.sense: v.states(m, g)[0] for g in m.groups if g.related_pin == "S"}
     assert [x for x, _ in kept["positive_unate"]] == [{"A0": 1, "A1": 0}]
     assert [x for x, _ in kept["negative_unate"]] == [{"A0": 0, "A1": 1}]
-    f = lib.cells["sky130_fd_sc_hd__fa_1"]
-    s = v.sensitising(f.functions["SUM"], f.inputs, "A")
+    # fa_1 is left out of the written library (docs/GATES.md): its functions as the writer spells
+    # them (the candidate library's, reports/liberty__tt_025C_1v80.json)
+    fa = {"SUM": "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)", "COUT": "(B&CIN) | (A&CIN) | (A&B)"}
+    side = json.loads((REPO / "reports" / f"liberty__{TT}.json").read_text())["cells"]["sky130_fd_sc_hd__fa_1"]
+    assert {o: side["function"][o] for o in fa} == fa
+    s = v.sensitising(fa["SUM"], ["A", "B", "CIN"], "A")
     assert len(s) == 4 and sorted(p for _, p in s) == ["negative_unate"] * 2 + ["positive_unate"] * 2
     assert all((x["B"] ^ x["CIN"]) == (p == "negative_unate") for x, p in s)
-    s = v.sensitising(f.functions["COUT"], f.inputs, "CIN")
+    s = v.sensitising(fa["COUT"], ["A", "B", "CIN"], "CIN")
     assert sorted(tuple(x.values()) for x, _ in s) == [(0, 1), (1, 0)] and {p for _, p in s} == {"positive_unate"}
     for c in lib.cells.values():
         assert v.structure(c) == [], c.name
@@ -460,6 +466,7 @@ def test_dont_use_cells_are_skipped_by_design():
     res = v.run(SAMPLE_LOW, cells=[A221, MUX], records=False, quiet=True, **CI)
     assert set(res["skipped"]) == {A221, MUX} and all("dont_use" in w for w in res["skipped"].values())
     assert all(s["n_points"] == 0 for s in res["classes"].values()) and not res["cells"]
+    assert not any(s["met"] for s in res["classes"].values()), "a class with no point judged is not met"
 
 
 def test_independent_of_the_characterisation_bench():

@@ -1,11 +1,13 @@
 """Independent verification of the tri-state, latch and flop arcs (issue 7): recapo.liberty.verify_seq.
 
-The library under test is the committed sample at the CI corner (samples/recapo_hd__tt_025C_1v80.lib)
-once it holds the CI cells; $RECAPO_VERIFY_SEQ_LIB names another file for development (a copy of a
-library cut in a tmp folder): then the UNMET.md rows are not consulted, the report only printed.
-CI subset (verify_seq.CI_SUBSET): dfxtp_1 and ebufn_4 at tt_025C_1v80, every group and state,
-3 index values per axis (first, middle, last), the midpoints of the grid cells starting at them,
-2 random points (seed verify.SEED). Planted faults go into COPIES in a tmp folder and are judged at
+The gate on the written library: verify_seq.CI_SUBSET, ebufn_4 in the committed sample at
+tt_025C_1v80 (samples/recapo_hd__tt_025C_1v80.lib), every group and state, 3 index values per axis
+(first, middle, last), the midpoints of the grid cells starting at them, 2 random points (seed
+verify.SEED): every class must meet the bound. dfxtp_1 is left out of the written library
+(docs/GATES.md), so its arcs (verify_seq.CI_FLOP, the same subset) and the planted faults are judged
+on a test library made of the candidate library CI regenerates (work/lib/candidate__tt_025C_1v80.lib,
+which holds dfxtp_1) with the sample's ebufn_4 group added. Planted faults go into COPIES of that
+library in a tmp folder and are judged at
 the index points of the subset against the unplanted file's records there (each job is its own
 tran from its own op, so a deck's other jobs do not move it): a fault must fail by value wherever
 the unplanted file passes and the fault moves the table by more than twice the bound there, at one
@@ -16,15 +18,12 @@ degrade, glitch) and pulse clip on a synthetic deck whose waveforms are known in
 """
 import ast
 import json
-import os
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from recapo import unmet
 from recapo.liberty import verify as V
 from recapo.liberty import verify_seq as S
 from recapo.sim.runner import Deck, SimError, cards, make_deck, run_all
@@ -35,21 +34,6 @@ SAMPLE = REPO / "samples" / f"recapo_hd__{TT}.lib"
 DFF, EBUF = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__ebufn_4"
 CI = dict(points=S.CI_SUBSET["points"], n_random=S.CI_SUBSET["n_random"], per_axis=S.CI_SUBSET["per_axis"])
 CI_BUDGET = {"edge": 200, "enable": 100, "disable": 100, "bisect": 150}    # jobs of the CI subset per mode
-
-
-def _library() -> tuple[Path, bool]:
-    """(library under test, whether it is the committed sample)."""
-    env = os.environ.get("RECAPO_VERIFY_SEQ_LIB")
-    return (Path(env), False) if env else (SAMPLE, True)
-
-
-def _need_cells():
-    text = LIB.read_text()
-    missing = [c for c in (DFF, EBUF) if f'cell ("{c}")' not in text]
-    assert not missing, f"{LIB.name} has no {missing} yet (issue 7's writer); RECAPO_VERIFY_SEQ_LIB names another file"
-
-
-LIB, COMMITTED = _library()
 
 
 # --- Liberty text edits for the planted copies (the test's own) ---------------------------------
@@ -120,12 +104,11 @@ def drop_group(cell, pin, related, timing_type):
     return edit
 
 
-def plant(dst: Path, *edits) -> Path:
-    _need_cells()
-    text = LIB.read_text()
+def plant(src: Path, dst: Path, *edits) -> Path:
+    text = src.read_text()
     for e in edits:
         text = e(text)
-    assert text != LIB.read_text()
+    assert text != src.read_text()
     dst.write_text(text)
     return dst
 
@@ -149,36 +132,67 @@ def assert_fails_by_value(planted: dict, clean: dict, time_s: float):
 # --- fixtures ----------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def ci_result(tmp_path_factory):
-    _need_cells()
-    return S.run(LIB, cells=S.CI_SUBSET["cells"], corner=S.CI_SUBSET["corner"],
+def lib(ci_candidates, tmp_path_factory) -> Path:
+    """The candidate tt library CI regenerated (dfxtp_1 among its cells) with the written sample's
+    ebufn_4 group added: both kinds of cell in one file, as the planted faults need."""
+    from recapo.liberty.writer import cell_span
+    cand, sample = ci_candidates[TT].read_text(), SAMPLE.read_text()
+    a, b = cell_span(sample, EBUF)
+    assert f'cell ("{DFF}")' in cand and f'cell ("{EBUF}")' not in cand
+    end = cand.rstrip().rindex("}")
+    p = tmp_path_factory.mktemp("lib") / f"recapo_hd__{TT}.lib"
+    p.write_text(cand[:end] + sample[a:b] + "\n" + cand[end:])
+    return p
+
+
+@pytest.fixture(scope="module")
+def gate_result(tmp_path_factory):
+    return S.run(SAMPLE, cells=S.CI_SUBSET["cells"], corner=S.CI_SUBSET["corner"],
+                 records=tmp_path_factory.mktemp("rec"), **CI)
+
+
+@pytest.fixture(scope="module")
+def ci_result(lib, tmp_path_factory):
+    """Both cells on the test library: ebufn_4's decks are the gate's (cached), dfxtp_1's CI_FLOP's."""
+    return S.run(lib, cells=S.CI_SUBSET["cells"] + S.CI_FLOP["cells"], corner=TT,
                  records=tmp_path_factory.mktemp("rec"), **CI)
 
 
 # --- (a) the CI subset -------------------------------------------------------------------------
 
-def test_ci_subset_meets_bound_or_is_listed(ci_result):
-    assert ci_result["corner"] == TT and not ci_result["structure"], ci_result["structure"]
+def test_ci_subset_meets_the_gate(gate_result):
+    """The accuracy gate on the written library: ebufn_4 stands in the written tt sample, so every
+    class meets max(5 %, 2 ps) at every point of the subset (make verify judges every point)."""
+    assert gate_result["corner"] == TT and not gate_result["structure"], gate_result["structure"]
+    assert set(gate_result["classes"]) == {"combinational", "three_state_enable", "three_state_disable"}
+    missed = []
+    for k, s in gate_result["classes"].items():
+        assert s["n_points"] > 0, k
+        if not s["met"]:
+            missed.append(f"{S.figure(k, TT)}: {s['n_over']} of {s['n_points']} points over; worst "
+                          f"{s['worst_scaled_pct']} % [{s['worst_at']['deck']}]")
+    assert not missed, "\n".join(missed)
+    assert set(gate_result["tables"]["three_state_disable"]) == {"cell_rise", "cell_fall"}
+
+
+def test_flop_subset_is_measured(ci_result):
+    """dfxtp_1's classes on the candidate: every class judged at points (its figures; dfxtp_1 is
+    left out of the written library by its kit figures, docs/GATES.md)."""
+    assert not ci_result["structure"], ci_result["structure"]
     assert set(ci_result["classes"]) == set(S.CLASSES)
-    for k, s in ci_result["classes"].items():
-        assert s["n_points"] > 0
-        msg = f"{s['n_over']} of {s['n_points']} points over; worst {s['worst_scaled_pct']} % [{s['worst_at']['deck']}]"
-        print(f"{S.figure(k, TT)}: {msg}")
-        if COMMITTED and not s["met"]:      # the subset can show a miss; the full run proves a met class
-            unmet.check(S.figure(k, TT), False, msg)
+    for k, s in ci_result["cells"][DFF]["classes"].items():
+        assert s["n_points"] > 0, k
     assert set(ci_result["tables"]["clock_q"]) == set(V.CLASSES)
-    assert set(ci_result["tables"]["three_state_disable"]) == {"cell_rise", "cell_fall"}
     assert set(ci_result["tables"]["min_pulse_width"]) == {"rise_constraint", "fall_constraint"}
 
 
-def test_ci_subset_size():
-    _need_cells()
-    lib = S.read(LIB)
+def test_ci_subset_size(lib):
+    lib_ = S.read(lib)
     n = {m: 0 for m in CI_BUDGET}
-    for c in S.CI_SUBSET["cells"]:
-        sc = lib.cells[c]
+    for c in S.CI_SUBSET["cells"] + S.CI_FLOP["cells"]:
+        sc = lib_.cells[c]
         for g in sc.groups:
-            for p in S.plan_group(lib, sc, g, CI["points"], CI["n_random"], CI["per_axis"]):
+            for p in S.plan_group(lib_, sc, g, CI["points"], CI["n_random"], CI["per_axis"]):
                 for j in p.get("jobs", []):
                     n[j.mode] += 1
     assert all(0 < n[m] <= CI_BUDGET[m] for m in n), n
@@ -198,22 +212,32 @@ def test_ci_states(ci_result):
     assert {(r["tbl"], s["state"]) for r in recs for s in r["states"]} == {("cell_rise", "A=0"), ("cell_fall", "A=1")}
 
 
-def test_cli_ci_writes_report(ci_result, tmp_path, monkeypatch):
+def test_cli_ci_gate_writes_report(gate_result, tmp_path, monkeypatch):
     monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
-    rc = S.main(["--ci", str(LIB)])
-    if COMMITTED:
-        missed = [k for k, s in ci_result["classes"].items() if not s["met"] and not unmet.listed(S.figure(k, TT))]
-        assert rc == (1 if missed else 0)
+    rc = S.main(["--ci", "--gate", str(SAMPLE)])
+    assert rc == (0 if all(s["met"] for s in gate_result["classes"].values()) else 1)
     rep = json.loads((tmp_path / "verify_seq.json").read_text())
-    assert set(rep["corners"][TT]["classes"]) == set(S.CLASSES)
+    assert set(rep["corners"][TT]["classes"]) == set(gate_result["classes"])
     assert rep["corners"][TT]["r_pull_ohm"] == pytest.approx(1e5)
+
+
+def test_cli_ci_refuses_a_library_without_the_subset_cell(lib, tmp_path, monkeypatch):
+    """A subset cell the library lacks is a check that cannot run: exit 1, never a silent skip."""
+    from recapo.liberty.writer import cell_span
+    text = lib.read_text()
+    a, b = cell_span(text, EBUF)
+    p = tmp_path / lib.name
+    p.write_text(text[:a] + text[b:])
+    monkeypatch.setenv("RECAPO_REPORTS", str(tmp_path))
+    assert S.main(["--ci", "--gate", str(p)]) == 1
+    assert not (tmp_path / "verify_seq.json").exists()
 
 
 # --- (b) planted faults, judged at the index points --------------------------------------------
 
-def test_planted_setup_hold_swapped(ci_result, tmp_path):
+def test_planted_setup_hold_swapped(ci_result, lib, tmp_path):
     clean = ci_result                   # the unplanted file: its index points, judged by the same jobs
-    p = plant(tmp_path / LIB.name, swap_timing_types(DFF, "D", "CLK", "setup_rising", "hold_rising"))
+    p = plant(lib, tmp_path / lib.name, swap_timing_types(DFF, "D", "CLK", "setup_rising", "hold_rising"))
     res = S.run(p, cells=[DFF], classes=("setup", "hold"), points=("index",), n_random=0,
                 per_axis=CI["per_axis"], records=False, quiet=True)
     for arc in ("CLK->D:setup_rising", "CLK->D:hold_rising"):
@@ -221,9 +245,9 @@ def test_planted_setup_hold_swapped(ci_result, tmp_path):
             assert_fails_by_value(at_index(res, DFF, arc, t), at_index(clean, DFF, arc, t), 1e-9)
 
 
-def test_planted_clock_q_rise_fall_swapped(ci_result, tmp_path):
+def test_planted_clock_q_rise_fall_swapped(ci_result, lib, tmp_path):
     clean = ci_result
-    p = plant(tmp_path / LIB.name, swap_tables(DFF, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"))
+    p = plant(lib, tmp_path / lib.name, swap_tables(DFF, "Q", "CLK", "rising_edge", "cell_rise", "cell_fall"))
     res = S.run(p, cells=[DFF], classes=("clock_q",), points=("index",), n_random=0,
                 per_axis=CI["per_axis"], records=False, quiet=True)
     for t in ("cell_rise", "cell_fall"):
@@ -235,9 +259,9 @@ def test_planted_clock_q_rise_fall_swapped(ci_result, tmp_path):
         assert set(a) == set(b) and all(a[k]["sim"] == pytest.approx(b[k]["sim"], rel=1e-4) for k in a)
 
 
-def test_planted_constraint_halved(ci_result, tmp_path):
+def test_planted_constraint_halved(ci_result, lib, tmp_path):
     clean = ci_result
-    p = plant(tmp_path / LIB.name, scale_table(DFF, "D", "CLK", "setup_rising", "fall_constraint", 0.5))
+    p = plant(lib, tmp_path / lib.name, scale_table(DFF, "D", "CLK", "setup_rising", "fall_constraint", 0.5))
     res = S.run(p, cells=[DFF], groups=["CLK->D:setup_rising"], points=("index",), n_random=0,
                 per_axis=CI["per_axis"], records=False, quiet=True)
     assert_fails_by_value(at_index(res, DFF, "CLK->D:setup_rising", "fall_constraint"),
@@ -248,22 +272,21 @@ def test_planted_constraint_halved(ci_result, tmp_path):
     assert set(a) == set(b) and all(abs(a[k]["sim"] - b[k]["sim"]) * 1e-9 <= 2 * S.RESOLUTION for k in a)
 
 
-def test_planted_missing_group_is_structural(tmp_path):
-    p = plant(tmp_path / LIB.name, drop_group(DFF, "D", "CLK", "hold_rising"))
-    lib = S.read(p)
-    assert "CLK->D:hold_rising: no timing group" in S.structure(lib.cells[DFF])
-    assert S.structure(S.read(LIB).cells[DFF]) == []
+def test_planted_missing_group_is_structural(lib, tmp_path):
+    p = plant(lib, tmp_path / lib.name, drop_group(DFF, "D", "CLK", "hold_rising"))
+    assert "CLK->D:hold_rising: no timing group" in S.structure(S.read(p).cells[DFF])
+    assert S.structure(S.read(lib).cells[DFF]) == []
 
 
-def test_edge_decks_hold_no_table_value(tmp_path):
-    p = plant(tmp_path / LIB.name, scale_table(DFF, "Q", "CLK", "rising_edge", "cell_fall", 3.0),
+def test_edge_decks_hold_no_table_value(lib, tmp_path):
+    p = plant(lib, tmp_path / lib.name, scale_table(DFF, "Q", "CLK", "rising_edge", "cell_fall", 3.0),
               scale_table(EBUF, "Z", "TE_B", "three_state_enable", "cell_rise", 3.0))
     hashes = {}
-    for name, path in (("clean", LIB), ("planted", p)):
-        lib = S.read(path)
-        hashes[name] = [d.hash for c in (DFF, EBUF) for g in lib.cells[c].groups
+    for name, path in (("clean", lib), ("planted", p)):
+        lib_ = S.read(path)
+        hashes[name] = [d.hash for c in (DFF, EBUF) for g in lib_.cells[c].groups
                         if g.cls in ("clock_q", "three_state_enable", "three_state_disable")
-                        for pl in S.plan_group(lib, lib.cells[c], g, ("index",), 0, 2) for d in pl["decks"]]
+                        for pl in S.plan_group(lib_, lib_.cells[c], g, ("index",), 0, 2) for d in pl["decks"]]
     assert hashes["clean"] == hashes["planted"] and hashes["clean"]
 
 

@@ -19,11 +19,18 @@ from .sim.runner import runs_count
 SPINE_STARTS = {"tt_025C_1v80": 22, "ss_100C_1v60": 22, "ff_n40C_1v95": 22, "tt_025C_0v20": 41}
 
 
+class ReportError(RuntimeError):
+    pass
+
+
 def _load(name: str) -> dict:
     p = reports_dir() / f"{name}.json"
     if not p.is_file():
         raise FileNotFoundError(f"{p} missing: run its stage first")
-    return json.loads(p.read_text())
+    try:
+        return json.loads(p.read_text())
+    except json.JSONDecodeError as e:
+        raise ReportError(f"{p}: not JSON ({e}): run its stage again") from None
 
 
 def _short(cell: str) -> str:
@@ -41,10 +48,11 @@ def _section_cells(out: list[str]) -> None:
     for cell, d in tr["cells"].items():
         row = []
         for k in SPINE_CORNERS:
-            r = d["corners"].get(k)
-            if r is None:
-                row.append("-")
-            elif r["functional"]:
+            if k not in d["corners"]:
+                # every cell runs at every spine corner; a hole is a missing truth run
+                raise ReportError(f"truth.json: {cell} has no record at {k}")
+            r = d["corners"][k]
+            if r["functional"]:
                 row.append(f"works [{r['deck']}]")
             else:
                 row.append(f"no: {r['worst_output']} at {r['worst_level_pct']:.1f} % of Vdd, code "
@@ -57,8 +65,11 @@ def _section_cells(out: list[str]) -> None:
             "per cell and corner, s [deck].", "",
             "| cell | " + " | ".join(SPINE_CORNERS) + " |", "|---|" + "---|" * len(SPINE_CORNERS)]
     for cell, d in sp["cells"].items():
+        for k in SPINE_CORNERS:
+            if k not in d:
+                raise ReportError(f"speed.json: {cell} has no speed probe at {k}")
         out.append(f"| {_short(cell)} | " + " | ".join(
-            f"{d[k]['delay50_s']:.3g} [{d[k]['deck']}]" if k in d else "-" for k in SPINE_CORNERS) + " |")
+            f"{d[k]['delay50_s']:.3g} [{d[k]['deck']}]" for k in SPINE_CORNERS) + " |")
     out += ["", "ngspice starts per cell and corner: truth table 1, speed probe 1, pin charge 1, NLDM 1 (none "
             "where the cell is not functional), i.e. 4 (3); the spine's a221oi_1 bench needed "
             + ", ".join(f"{v} at {k}" for k, v in SPINE_STARTS.items()) + ".", ""]
@@ -97,12 +108,13 @@ def _section_ratio(out: list[str]) -> None:
             f"Rule: {r['rule']}.", "",
             "| corner | result | trise (s) | tfall (s) | iterations | deck |", "|---|---|---|---|---|---|"]
     for c, d in r["corners"].items():
-        if d.get("R") is not None:
+        # every solve writes R (None for a finding), its iterations and decks
+        if d["R"] is not None:
             out.append(f"| {c} | Wp/Wn = {d['R']:.4f} (Wn {d['Wn_um']} um, Wp {d['Wp_um']} um) | "
                        f"{d['trise_s']:.4e} | {d['tfall_s']:.4e} | {d['iterations']} | {d['deck']} |")
         else:
-            out.append(f"| {c} | finding: {d['text']} | - | - | {d.get('iterations', 0)} | "
-                       f"{', '.join(d.get('decks', []))} |")
+            out.append(f"| {c} | finding: {d['text']} | - | - | {d['iterations']} | "
+                       f"{', '.join(d['decks'])} |")
     out.append("")
 
 
@@ -124,8 +136,8 @@ def _section_pincap(out: list[str]) -> None:
         for k, d in ks.items():
             out.append(f"| {_short(cell)} | {k} | {d['worst_err_pct']:.2f} % | {d['worst_ratio_to_bound']:.2f} | "
                        f"{d['deck']} |")
-    q = pr["qa_rule_d"]
-    out += ["", f"QA rule (d), {q['netlist']} at {q['corner']}: flagged {q['flagged']} [{q['deck']}].", ""]
+    out += ["", "QA rule (d) is proven on a planted fault, a patch applied to a copy of the kit's netlist "
+            "(tests/test_predict.py, tests/cases/a221oi_1_A1_L2x.patch).", ""]
 
 
 def _section_liberty(out: list[str]) -> None:
@@ -135,7 +147,9 @@ def _section_liberty(out: list[str]) -> None:
             "| cell | corner | arc | states | cell_rise spread | cell_fall spread | deck |", "|---|---|---|---|---|---|---|"]
     for cell, ks in nl["cells"].items():
         for k, d in ks.items():
-            for name, a in d.get("arcs", {}).items():
+            if "not_functional" in d:
+                continue        # no arcs where the cell does not work (its truth deck is quoted there)
+            for name, a in d["arcs"].items():
                 if a["n_states"] < 2:
                     continue
                 out.append(f"| {_short(cell)} | {k} | {name} | {a['n_states']} | "
@@ -143,17 +157,23 @@ def _section_liberty(out: list[str]) -> None:
                            f"{d['deck']} |")
     out += ["", "Arcs with one sensitising state (nor3_4, clkbuf_8, inv_1, nand2_1, mux2i_2 S) have no spread.", "",
             "Shipped comparison (comparison only; pF; median |error| over capacitance, rise_capacitance, "
-            f"fall_capacitance of every input pin; bound {sh.get('bound_median_abs_error_pct', 25.0)} %):", "",
+            f"fall_capacitance of every input pin; bound {sh['bound_median_abs_error_pct']} %):", "",
             "| cell | class | " + " | ".join(SHIPPED_CORNERS) + " |", "|---|---|" + "---|" * len(SHIPPED_CORNERS)]
     for cell, ks in sh["cells"].items():
         cls = next(iter(ks.values()))["class"]
+        for k in SHIPPED_CORNERS:
+            if k not in ks:
+                # every cell is compared at every shipped corner; a "-" would hide the missing one
+                raise ReportError(f"shipped.json: {cell} has no comparison at {k}")
         out.append(f"| {_short(cell)} | {cls} | " + " | ".join(
             (f"{ks[k]['median_abs_error_pct']:.1f} % (max {ks[k]['max_abs_error_pct']:.1f} %)"
-             + ("" if ks[k]["met"] else " MISS")) if k in ks else "-" for k in SHIPPED_CORNERS) + " |")
-    for name, ex in sh.get("extracted", {}).items():
-        if "median_abs_error_pct" in ex:
-            out.append(f"\nMagic-extracted {_short(name)} at {ex['corner']}: median {ex['median_abs_error_pct']:.1f} % "
-                       f"(max {ex['max_abs_error_pct']:.1f} %) [pincap {ex['pincap_deck']}].")
+             + ("" if ks[k]["met"] else " MISS")) for k in SHIPPED_CORNERS) + " |")
+    for name, ex in sh["extracted"].items():
+        if "error" in ex:
+            # recapo.liberty.shipped records a failed comparison and goes on; here it would vanish
+            raise ReportError(f"shipped.json: no extracted comparison of {name}: {ex['error']}")
+        out.append(f"\nMagic-extracted {_short(name)} at {ex['corner']}: median {ex['median_abs_error_pct']:.1f} % "
+                   f"(max {ex['max_abs_error_pct']:.1f} %) [pincap {ex['pincap_deck']}].")
     out.append("")
 
 
@@ -209,12 +229,40 @@ def _section_checks(out: list[str]) -> None:
             "|---|---|" + "---|" * (len(cls) + 2)]
     for cell, ks in st["cells"].items():
         for k, d in ks.items():
-            if "tables" not in d:
-                continue
+            if "error" in d:
+                # a comparison that could not run (recapo.liberty.shipped_tables records it) is no row
+                raise ReportError(f"shipped_tables.json: {cell} {k}: no comparison: {d['error']}")
+            for c in cls:
+                # every cell has the four delay tables; only the constraint kinds are per cell kind
+                if c not in d["tables"]:
+                    raise ReportError(f"shipped_tables.json: {cell} {k} has no {c} comparison")
             out.append(f"| {_short(cell)} | {k} | " + " | ".join(
                 f"{d['tables'][c]['median_abs_error_pct']:.1f} %" + ("" if d["tables"][c]["met"] else " MISS")
                 if c in d["tables"] else "-" for c in cls + ("rise_constraint", "fall_constraint")) + " |")
     out.append("")
+
+
+def _section_verdicts(out: list[str]) -> None:
+    """What each written library holds, by the committed verdicts (docs/GATES.md)."""
+    from .liberty import verdict
+    out += ["## 7. Written libraries: the verdicts (recapo.liberty.verdict, docs/GATES.md)", "",
+            "| corner | written | dont_use | left out (gates missed) | timed path |", "|---|---|---|---|---|"]
+    bounds = []
+    for p in sorted(reports_dir().glob("verdict__*.json")):
+        v = verdict.load(p.stem.split("__", 1)[1], reports_dir())
+        w = [c for c in verdict.written(v) if v["cells"][c]["functional"]]
+        d = [c for c in verdict.written(v) if not v["cells"][c]["functional"]]
+        lo = [f"{_short(c)} ({', '.join(g['gate'] for g in v['cells'][c]['gates'] if not g['pass'])})"
+              for c in verdict.left_out(v)]
+        pa = v.get("path")
+        out.append(f"| {v['corner']} | {', '.join(map(_short, w)) or '-'} | {', '.join(map(_short, d)) or '-'} | "
+                   f"{'; '.join(lo) or '-'} | {pa['measured'] if pa else 'not timed'} |")
+        for ref, kinds in v["class_bounds"].items():
+            bounds += [f"| {v['corner']} | {_short(ref)} | {kind} | {b['term_pct']:.2f} % | {b['bound_pct']:.2f} % |"
+                       for kind, b in kinds.items()]
+    out += ["", "Class bounds of the kit-table gate at ss and ff: 25 % + the reference cell's corner term, at most "
+            "50 % (inv_1's term for every cell but inv_1, nand2_1's for inv_1).", "",
+            "| corner | reference | kind | term | bound |", "|---|---|---|---|---|"] + bounds + [""]
 
 
 def _section_seq(out: list[str]) -> None:
@@ -227,7 +275,7 @@ def _section_seq(out: list[str]) -> None:
             "|---|---|---|---|---|---|"]
     for cell, ks in tb["cells"].items():
         for k, d in ks.items():
-            arcs = "; ".join(f"{a}: {v['cell_rise_11']} / {v['cell_fall_11']}" for a, v in d.get("first", {}).items())
+            arcs = "; ".join(f"{a}: {v['cell_rise_11']} / {v['cell_fall_11']}" for a, v in d["first"].items())
             out.append(f"| {_short(cell)} | {k} | " + ", ".join(f"{o} {v:g}" for o, v in d["drive"]["max_capacitance"].items())
                        + f" | {d['drive']['c_min']['value']:g} ({d['drive']['c_min']['pin']}) | {arcs} | {d['deck']} |")
     out += ["", "Setup, hold, min_pulse_width (recapo.liberty.constraint; bisection, "
@@ -238,11 +286,13 @@ def _section_seq(out: list[str]) -> None:
         for k, d in ks.items():
             for a, v in d["arcs"].items():
                 def ends(t):
-                    x = v.get(t)
-                    if x is None:
-                        return None
+                    x = v[t]
                     return (x[0], x[-1]) if not isinstance(x[0], list) else (x[0][0], x[-1][-1])
-                e = {t: ends(t) for t in ("rise_constraint", "fall_constraint")}
+                # a check may have one edge only (a latch's min_pulse_width), never none
+                kinds = [t for t in ("rise_constraint", "fall_constraint") if t in v]
+                if not kinds:
+                    raise ReportError(f"constraint.json: {cell} {k} {a} has no constraint table")
+                e = {t: ends(t) if t in v else None for t in ("rise_constraint", "fall_constraint")}
                 f = " / ".join(f"{e[t][0]:.4g}" for t in e if e[t])
                 sl = " / ".join(f"{e[t][1]:.4g}" for t in e if e[t])
                 out.append(f"| {_short(cell)} | {k} | {a} | {f} | {sl} | {d['deck']} |")
@@ -260,7 +310,7 @@ def _section_seq(out: list[str]) -> None:
             "| corner | class | worst | over / points |", "|---|---|---|---|"]
     for k, v in vs["corners"].items():
         for cls, x in v["classes"].items():
-            if x.get("n_points"):
+            if x["n_points"]:           # a class with no point at this corner has no worst
                 out.append(f"| {k} | {cls} | {x['worst_scaled_pct']:+.2f} % [{x['worst_at']['deck']}] | "
                            f"{x['n_over']} / {x['n_points']} |")
     so = _load("seq_signoff")
@@ -268,7 +318,7 @@ def _section_seq(out: list[str]) -> None:
             "| corner | flop setup | flop hold | latch borrow | latch hold | min_pulse_width | SDF delays / checks |",
             "|---|---|---|---|---|---|---|"]
     for k, v in so["corners"].items():
-        if not v.get("mapped"):
+        if not v["mapped"]:
             out.append(f"| {k} | not mapped: cells working {', '.join(_short(c) for c in v['working_cells'])} | | | | | |")
             continue
         out.append(f"| {k} | {v['flop_setup_ns']:.4g} | {v['flop_hold_ns']:.4g} | {v['latch_borrow_ns']:.4g} | "
@@ -304,18 +354,18 @@ def build() -> str:
     out = ["# Recapo report: the default cells at the spine corners", "",
            "Generated by `python -m recapo.report` from reports/*.json. Capacitances in fF unless stated; "
            "Liberty values in pF, times in ns; deck hashes are the first 12 hex of the deck's sha256.", ""]
-    _section_cells(out)
-    _section_device(out)
-    _section_ratio(out)
-    _section_pincap(out)
-    _section_liberty(out)
-    _section_tables(out)
-    _section_checks(out)
-    _section_seq(out)
+    for section in (_section_cells, _section_device, _section_ratio, _section_pincap, _section_liberty,
+                    _section_tables, _section_checks, _section_seq, _section_verdicts):
+        try:
+            section(out)
+        except KeyError as e:
+            # a field a stage always writes is gone: name it and the section, never print a gap
+            raise ReportError(f"report section {section.__name__.removeprefix('_section_')}: field {e} missing "
+                              f"from its stage report in {reports_dir()}") from None
     h = histogram()
     out += ["## Histograms", "", f"![{h.stem}]({h.name})", "![hist_shipped](hist_shipped.png)",
             "![hist_verify](hist_verify.png)", "![hist_shipped_tables](hist_shipped_tables.png)", ""]
-    rows = unmet.rows()
+    rows = unmet.rows("figures")
     out += ["## Not yet met (UNMET.md)", ""]
     out += [f"- {k}: goal {v[1]}; measured {v[2]}" for k, v in rows.items()] or ["- none"]
     out += ["", "A cached rerun of `make frags` starts no ngspice run (tests/test_ci_sample.py).", ""]

@@ -271,6 +271,31 @@ def vmin(c, conditions=VMIN_CONDITIONS, source="schematic") -> dict:
                     "higher grid supply", "conditions": out}
 
 
+REPORT_FIELDS = ("deck", "functional", "function", "worst_rail_distance_pct", "finding", "worst_output",
+                 "worst_code", "worst_level_pct")
+
+
+def report_corner(c, corner_name: str, r: dict) -> dict:
+    """The report's fields of one corner's record. A field is null only where the record cannot
+    have it: a functional corner has no finding, a not-functional one no function, and a working
+    latch, flop or tri-state cell no worst code (every sample of it is a logic level). Any other
+    field missing from the record is an error naming it (it was written as null before)."""
+    if "functional" not in r:
+        raise SimError(truth_deck(c, corner_name), f"{c.name} {corner_name} truth record has no functional")
+    absent = {"finding"} if r["functional"] else {"function"}
+    if r["functional"] and c.kind != "combinational":
+        absent |= {"worst_output", "worst_code", "worst_level_pct"}
+    missing = [x for x in REPORT_FIELDS if x not in absent and x not in r]
+    extra = [x for x in REPORT_FIELDS if x in absent and x in r]
+    if missing or extra:
+        raise SimError(truth_deck(c, corner_name), f"{c.name} {corner_name} truth record "
+                       + (f"has no {', '.join(missing)}" if missing else "")
+                       + ("; " if missing and extra else "")
+                       + (f"has {', '.join(extra)}, which a {'working' if r['functional'] else 'failing'} "
+                          f"{c.kind} corner cannot have" if extra else ""))
+    return {x: None if x in absent else r[x] for x in REPORT_FIELDS}
+
+
 def main(argv=None) -> int:
     from ..kit import reports_dir, selected_corners
     from .model import cell, selected_cells
@@ -289,9 +314,7 @@ def main(argv=None) -> int:
         recs = compute(c, corners)
         vm = vmin(c, conditions)
         rep["cells"][c.name] = {
-            "corners": {k: {x: r.get(x) for x in ("deck", "functional", "function", "worst_rail_distance_pct",
-                                                  "finding", "worst_output", "worst_code", "worst_level_pct")}
-                        for k, r in recs.items()},
+            "corners": {k: report_corner(c, k, r) for k, r in recs.items()},
             "vmin_V": {k: {x: v[x] for x in ("vmin_V", "deck", "at_grid_bottom")} for k, v in vm["conditions"].items()}}
         for k, r in recs.items():
             what = r["function"] if r["functional"] else f"NOT FUNCTIONAL: {r['finding']}"

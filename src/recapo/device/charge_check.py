@@ -49,6 +49,7 @@ hashes (12 hex), the corner and the units (fF and %).
 """
 from __future__ import annotations
 
+import math
 import sys
 from pathlib import Path
 
@@ -111,14 +112,23 @@ def sweep_compare(lut, qg: np.ndarray) -> dict:
 
 def ramp_compare(lut, deck: Deck, arr: np.ndarray) -> dict:
     _, sgn = _validate(lut.device, lut.w, lut.l, lut.process, STEP)
+    where = f"qg_ramp {deck.name} [{deck.hash[:12]}]"
+    # A NaN compares false with everything, so it would never become the worst point, and an
+    # empty or short ramp would be interpolated at its ends: either reads as a pass.
+    if not np.all(np.isfinite(arr)):
+        raise ChargeCheckError(f"{where}: {int(np.sum(~np.isfinite(arr)))} non-finite values in ramp.dat")
     y = arr[:, 1::2]
     t = arr[:, 0]
     vg = y[:, 3]                             # v(g) is the |Vgs| control node: always >= 0
     slope = VMAX / T_RAMP
     inside = (t > T_DELAY + 1e-12) & (t < T_DELAY + T_RAMP - 1e-12)
     targets = lut.vgs[(lut.vgs >= 0.1 - 1e-9) & (lut.vgs <= 1.7 + 1e-9)]
+    if np.sum(inside) < 2 or not (vg[inside].min() <= targets.min() and vg[inside].max() >= targets.max()):
+        raise ChargeCheckError(f"{where}: the ramp samples ({int(np.sum(inside))} inside the ramp) do not span "
+                               f"|Vgs| {targets.min():g} .. {targets.max():g} V")
     rows = []
-    worst = {"vs_lut": (0.0, None), "vs_charge": (0.0, None)}
+    # -inf: the first compared point is always recorded, so a worst point exists for every check
+    worst = {"vs_lut": (-math.inf, None), "vs_charge": (-math.inf, None)}
     for c, vd in enumerate(RAMP_VD):
         ctran = sgn * y[:, c] / slope          # current into the gate / dVg/dt
         ct = np.interp(targets, vg[inside], ctran[inside])
@@ -127,6 +137,9 @@ def ramp_compare(lut, deck: Deck, arr: np.ndarray) -> dict:
         for which, ref in (("vs_lut", lut.cgg[ii, j]), ("vs_charge", lut.cgg_q[ii, j])):
             bound = TRAN_REL * ref + TRAN_ABS
             r = np.abs(ct - ref) / bound
+            if not np.all(np.isfinite(r)):
+                raise ChargeCheckError(f"{where}: {which} at Vds = {vd:g} V is not a number at "
+                                       f"|Vgs| {targets[~np.isfinite(r)].tolist()} V (LUT {lut.hash12})")
             q = int(np.argmax(r))
             if r[q] > worst[which][0]:
                 worst[which] = (float(r[q]), {"vgs_V": float(targets[q]), "vds_V": vd,
@@ -136,11 +149,13 @@ def ramp_compare(lut, deck: Deck, arr: np.ndarray) -> dict:
                                               "rel_pct": float((ct[q] - ref[q]) / ref[q] * 100),
                                               "bound_fF": float(bound[q] * 1e15)})
         rows.append(vd)
+    for which, (r, at) in worst.items():
+        if at is None:
+            raise ChargeCheckError(f"{where}: no point compared {which}")
     return {"vds_V": rows, "vgs_range_V": [0.1, 1.7],
             "bound": f"{TRAN_REL * 100:g} % + {TRAN_ABS * 1e15:g} fF",
-            "worst_vs_lut_total": {"ratio_to_bound": worst["vs_lut"][0], **(worst["vs_lut"][1] or {})},
-            "worst_vs_charge_total": {"ratio_to_bound": worst["vs_charge"][0],
-                                      **(worst["vs_charge"][1] or {})}}
+            "worst_vs_lut_total": {"ratio_to_bound": worst["vs_lut"][0], **worst["vs_lut"][1]},
+            "worst_vs_charge_total": {"ratio_to_bound": worst["vs_charge"][0], **worst["vs_charge"][1]}}
 
 
 def run_checks(specs=None) -> dict:
@@ -209,8 +224,8 @@ def main(argv: list[str] | None = None) -> int:
               f"dQg/dVg - cgg worst {s['worst_abs_fF']:.4f} fF ({s['worst_rel_pct']:.2f} % intrinsic, "
               f"{s['worst_rel_of_total_pct']:.2f} % of total) at {s['worst_abs_at']}, "
               f"{s['points_over_bound']}/{s['points']} over bound; ramp vs LUT "
-              f"{r['worst_vs_lut_total'].get('rel_pct', 0):+.2f} %, ramp vs charge "
-              f"{r['worst_vs_charge_total'].get('rel_pct', 0):+.2f} %")
+              f"{r['worst_vs_lut_total']['rel_pct']:+.2f} %, ramp vs charge "
+              f"{r['worst_vs_charge_total']['rel_pct']:+.2f} %")
     try:
         check(out)
     except ChargeCheckError as e:

@@ -207,6 +207,28 @@ def key(a) -> str:
     return f"{a.kind}:{a.related_pin}->{a.pin}"
 
 
+class ConstraintError(RuntimeError):
+    pass
+
+
+def check_states(c, corner_name: str, kname: str, states: list[dict], decks: list[str]) -> None:
+    """Every side state of a check has the same constraint tables, each point measured: a state
+    without a table the others have would drop out of the per-point maximum, and a point no job
+    filled would be written as null (both silently, before issue 14)."""
+    kinds = [sorted(s["tables"]) for s in states]
+    where = f"{_cell(c).name} {corner_name} {kname} [{', '.join(decks)}]"
+    if not states or any(k != kinds[0] for k in kinds) or not kinds[0]:
+        raise ConstraintError(f"{where}: tables per state {kinds}, not the same non-empty set in every state")
+    for s in states:
+        for t, g in s["tables"].items():
+            holes = [(i, j) for i, row in enumerate(g) for j, v in enumerate(row) if v is None]
+            if holes:
+                raise ConstraintError(f"{where} state {s['state']} {t}: no value at points {holes}")
+            if sorted(s["ref_delay"]) != sorted(s["tables"]):
+                raise ConstraintError(f"{where} state {s['state']}: ref_delay of {sorted(s['ref_delay'])}, "
+                                      f"tables {sorted(s['tables'])}")
+
+
 def parse(c, corner_name: str, ds: list, results: list, source) -> dict:
     h = header()
     ax = axis(corner_name)
@@ -231,12 +253,13 @@ def parse(c, corner_name: str, ds: list, results: list, source) -> dict:
     for kname, kd in per.items():
         a = kd["arc"]
         states = [kd["states"][i] for i in sorted(kd["states"])]
+        check_states(c, corner_name, kname, states, sorted(kd["decks"]))
         rec = {"kind": a.kind, "related_pin": a.related_pin, "pin": a.pin, "decks": sorted(kd["decks"]),
                "states": [s["state"] for s in states]}
         for t in ("rise_constraint", "fall_constraint"):
             grids = [s["tables"][t] for s in states if t in s["tables"]]
             if not grids:
-                continue
+                continue        # this check has no such edge (check_states: then no state has it)
             if a.kind == "min_pulse_width":
                 grids = [[row[0] for row in g] for g in grids]
                 rec[t] = [max(g[i] for g in grids) for i in range(len(ax))]
@@ -245,7 +268,7 @@ def parse(c, corner_name: str, ds: list, results: list, source) -> dict:
                 rec[t] = [[max(g[i][j] for g in grids) for j in range(len(ax))] for i in range(len(ax))]
                 rec[f"{t}_min"] = [[min(g[i][j] for g in grids) for j in range(len(ax))] for i in range(len(ax))]
         rec["per_state"] = [s["tables"] for s in states]
-        rec["ref_delay"] = [s.get("ref_delay") for s in states]
+        rec["ref_delay"] = [s["ref_delay"] for s in states]
         arcs[kname] = rec
     sd = speed.slowdown(corner_name)
     out = {"cell": c.name, "corner": corner_name, "netlist": _netlist.source_name(source),

@@ -242,7 +242,10 @@ def c_min(c, corner_name: str, source="schematic") -> dict:
     pc = pin_charge.ensure(c, corner_name, source)
     caps = {p: d["capacitance"] / h.cap_F for p, d in pc["pins"].items()}
     p = min(caps, key=caps.get)
-    return {"value": round2(caps[p]), "pin": p, "deck": pc.get("deck")}
+    if "deck" not in pc:
+        # c_min is quoted with the deck that measured it (reports/drive.json); it was null before
+        raise DriveError(f"{_cell(c).name} {corner_name}: pin-charge result without its deck")
+    return {"value": round2(caps[p]), "pin": p, "deck": pc["deck"]}
 
 
 # --- the load ladder ----------------------------------------------------------------------------

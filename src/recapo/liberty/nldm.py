@@ -58,6 +58,16 @@ SWING = drive.SWING
 rows, dc_levels, check_swing, round2 = drive.rows, drive.dc_levels, drive.check_swing, drive.round2
 
 
+class NldmError(RuntimeError):
+    pass
+
+
+class StepError(NldmError):
+    """The step study cannot compare: a (cell, corner), arc, state, table, row or point is in one of
+    the two results and not the other, the axes differ, or a value is not a finite number. Each
+    of these used to read as "no change" (zip stops at the shorter list) or crash unnamed."""
+
+
 def axes(dr: dict, h: Header, keep: list[int] | None = None) -> dict:
     """index_1/index_2 (library units) from the drive record (recapo.liberty.drive), loads (F),
     and per kept row and load q = k x len(index_2) + il the row's time scales (s) at that load."""
@@ -217,7 +227,7 @@ def summary(r: dict) -> dict:
             worst = sorted({k for row in a[f"{t}_worst_state"] for k in row})
             e[t] = {"spread_max_over_min": spread(a[f"{t}_min"], a[t]), "worst_states": [a["states"][k] for k in worst]}
         arcs[name] = e
-    return {"deck": r["deck"], "decks": r.get("decks"), "probe_deck": r["probe"]["deck"], "t_p_s": r["probe"]["t_p_s"],
+    return {"deck": r["deck"], "decks": r["decks"], "probe_deck": r["probe"]["deck"], "t_p_s": r["probe"]["t_p_s"],
             "units": r["units"], "index_1": r["index_1"], "index_2": r["index_2"], "drive": r["drive"], "arcs": arcs}
 
 
@@ -234,6 +244,9 @@ def write_report(cells=None, corners=None, source="schematic") -> dict:
                 rep["cells"].setdefault(c.name, {})[k] = summary(json.loads(p.read_text()))
             elif not c.functional(k, source):
                 rep["cells"].setdefault(c.name, {})[k] = {"not_functional": c.status(k, source)["deck"]}
+            else:
+                # a functional pair without its tables would simply be left out of the report
+                raise NldmError(f"{c.name} {k}: no NLDM result at {p} (stale or missing): run its tables first")
     atomic.write_json(reports_dir() / "nldm.json", rep)
     return rep
 
@@ -241,19 +254,46 @@ def write_report(cells=None, corners=None, source="schematic") -> dict:
 STEP_BOUND_PCT = 0.5            # the step study's bound on any table value's change
 
 
-def step_change(base: dict, fine: dict) -> dict:
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def step_change(base: dict, fine: dict, where: str = "step study", shape: tuple[int, int] | None = None) -> dict:
     """Per table kind: the largest change of any per-state table value (fine - base) in % of the
-    fine value, where it is, and the largest absolute change (library time unit)."""
+    fine value, where it is, and the largest absolute change (library time unit). Both results
+    must hold the same arcs, states, tables and grid points (shape: (len(index_1), len(index_2))
+    of every grid, where the caller knows the axes), every value a finite number, else StepError
+    naming `where` (cell and corner), the table, arc, state and point."""
+    only_b, only_f = sorted(set(base["arcs"]) - set(fine["arcs"])), sorted(set(fine["arcs"]) - set(base["arcs"]))
+    if only_b or only_f or not base["arcs"]:
+        raise StepError(f"{where}: arcs as written {sorted(base['arcs'])}, fine {sorted(fine['arcs'])}: "
+                        f"only as written {only_b}, only fine {only_f}")
     out = {}
     for t in TABLES:
         worst = {"max_change_pct": 0.0, "max_abs_change": 0.0, "where": None, "n": 0}
         for an, a in base["arcs"].items():
-            for k, (sb, sf) in enumerate(zip(a["per_state"], fine["arcs"][an]["per_state"])):
+            fa = fine["arcs"][an]
+            nb, nf, ns = len(a["per_state"]), len(fa["per_state"]), len(a["states"])
+            if not nb == nf == ns or a["states"] != fa["states"]:
+                raise StepError(f"{where} {t} {an}: {nb} state tables as written, {nf} fine, {ns} states named; "
+                                f"states as written {a['states']}, fine {fa['states']}")
+            for k, (sb, sf) in enumerate(zip(a["per_state"], fa["per_state"])):
+                for label, s in (("as written", sb), ("fine", sf)):
+                    if t not in s:
+                        raise StepError(f"{where} {t} {an} state {a['states'][k]}: no {t} table {label}")
+                rows_b, rows_f = [len(r) for r in sb[t]], [len(r) for r in sf[t]]
+                if rows_b != rows_f or not rows_b or 0 in rows_b or (shape and rows_b != [shape[1]] * shape[0]):
+                    raise StepError(f"{where} {t} {an} state {a['states'][k]}: row lengths {rows_b} as written, "
+                                    f"{rows_f} fine" + (f", axes {shape[0]} x {shape[1]}" if shape else ""))
                 for i, (rb, rf) in enumerate(zip(sb[t], sf[t])):
                     for j, (vb, vf) in enumerate(zip(rb, rf)):
+                        if not (_finite(vb) and _finite(vf)):
+                            raise StepError(f"{where} {t} {an} state {a['states'][k]} point ({i}, {j}): "
+                                            f"as written {vb!r}, fine {vf!r}: not a finite number")
                         worst["n"] += 1
                         d = vf - vb
-                        pct = 100.0 * abs(d) / abs(vf) if vf else math.inf
+                        # a value that moves off zero has no relative change: infinitely far
+                        pct = 100.0 * abs(d) / abs(vf) if vf else (0.0 if d == 0 else math.inf)
                         if abs(d) > worst["max_abs_change"]:
                             worst["max_abs_change"] = abs(d)
                         if pct > worst["max_change_pct"]:
@@ -267,21 +307,67 @@ def step_change(base: dict, fine: dict) -> dict:
 
 def step_study(pairs, source="schematic") -> dict:
     """Every table of the pairs with the largest time step and reltol halved (FINE) against the
-    tables as written; <reports>/nldm_steps.json."""
+    tables as written; <reports>/nldm_steps.json. A pair without both results, or whose two results
+    differ in axes, arcs, states or points, is a StepError (step_failures judges the bound)."""
     base = compute_all(pairs, source)
     fine = compute_all(pairs, source, fine=True)
+    want = [(_cell(c).name, k) for c, k in pairs]
+    for key in want:
+        for label, res in (("as written", base), ("fine", fine)):
+            if key not in res:
+                raise StepError(f"{key[0]} {key[1]}: no NLDM result {label}")
+    for key in [*base, *fine]:
+        if key not in want:
+            raise StepError(f"{key[0]} {key[1]}: a result nobody asked for")
     rep = {"stage": "nldm_steps", "bound_pct": STEP_BOUND_PCT,
            "rule": f"largest step max(transition, {RAMP_SHARE} x ramp) / {STEP_DIV} and reltol {RELTOL:g} (as written) "
                    f"against / {FINE['step_div']} and reltol {FINE['reltol']:g}; change in % of the fine value",
            "cells": {}}
     for key in base:
-        ch = step_change(base[key], fine[key])
+        b, f = base[key], fine[key]
+        for ax in ("index_1", "index_2"):
+            # the fine run must sit at the same points, or the change compares different tables
+            if b[ax] != f[ax]:
+                raise StepError(f"{key[0]} {key[1]}: {ax} as written {b[ax]}, fine {f[ax]}")
+        ch = step_change(b, f, f"{key[0]} {key[1]}", (len(b["index_1"]), len(b["index_2"])))
         rep["cells"].setdefault(key[0], {})[key[1]] = {"deck": base[key]["deck"], "fine_deck": fine[key]["deck"],
                                                        "units": base[key]["units"], "tables": ch}
     rep["worst_pct"] = max((v["tables"][t]["max_change_pct"] for c in rep["cells"].values() for v in c.values()
                             for t in TABLES), default=None)
     atomic.write_json(reports_dir() / "nldm_steps.json", rep)
     return rep
+
+
+def step_failures(rep: dict, pairs) -> list[str]:
+    """One line per figure of the study that fails: for every (cell name, corner) of `pairs` and
+    every table kind, max_change_pct must be in the report, a number, and <= STEP_BOUND_PCT. A
+    missing pair, table or figure, or one that is not a number, is a failure; so is a study of no
+    pair at all (it checked nothing). Each line names cell, corner, table and figure."""
+    if not pairs:
+        return ["nldm step study: no functional (cell, corner) pair: nothing was compared"]
+    bad = []
+    cells = rep["cells"] if "cells" in rep else {}
+    for name, k in pairs:
+        if name not in cells or k not in cells[name]:
+            bad.append(f"{name} {k}: no step study record (max_change_pct of every table missing)")
+            continue
+        v = cells[name][k]
+        tabs = v["tables"] if "tables" in v else {}
+        for t in TABLES:
+            if t not in tabs or "max_change_pct" not in tabs[t]:
+                bad.append(f"{name} {k} {t}: max_change_pct missing from the step study record")
+                continue
+            x = tabs[t]
+            p = x["max_change_pct"]
+            if not isinstance(p, (int, float)) or isinstance(p, bool) or math.isnan(p):
+                bad.append(f"{name} {k} {t}: max_change_pct {p!r} is not a number")
+            elif p > STEP_BOUND_PCT:
+                w = x["where"] if "where" in x else None
+                at = (f" at {w['arc']} state {w['state']} point ({w['i']}, {w['j']}): as written {w['base']}, "
+                      f"fine {w['fine']}") if w else ""
+                bad.append(f"{name} {k} {t}: max_change_pct {p:g} % > STEP_BOUND_PCT {STEP_BOUND_PCT:g} %{at} "
+                           f"[nldm {v['deck']} / fine {v['fine_deck']}]")
+    return bad
 
 
 def main(argv=None) -> int:
@@ -307,9 +393,13 @@ def main(argv=None) -> int:
                     print(f"{_cell(name).short:9s} {k} [{v['deck']} / fine {v['fine_deck']}] " + "  ".join(
                         f"{t} {x['max_change_pct']:.3g} %" for t, x in v["tables"].items()))
             print(f"worst change {rep['worst_pct']} % (bound {STEP_BOUND_PCT} %)")
-            return 0
+            # the study is a gate: a value past the bound, or a figure that is missing, fails it
+            bad = step_failures(rep, [(c.name, k) for c, k in pairs])
+            for b in bad:
+                print(f"FAILED nldm step study: {b}", file=sys.stderr)
+            return 1 if bad else 0
         res = compute_all(pairs)
-    except (SimError, KitError) as e:
+    except (SimError, KitError, NldmError) as e:
         print(f"FAILED {e}", file=sys.stderr)
         return 1
     for (name, k), r in res.items():
@@ -319,7 +409,11 @@ def main(argv=None) -> int:
         for an, a in s["arcs"].items():
             print(f"    {an:24s} " + "  ".join(
                 f"{t} x{a[t]['spread_max_over_min']}" for t in ("cell_rise", "cell_fall")))
-    write_report(cells, corners)
+    try:
+        write_report(cells, corners)
+    except NldmError as e:
+        print(f"FAILED {e}", file=sys.stderr)
+        return 1
     return 0
 
 

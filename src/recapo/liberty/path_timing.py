@@ -34,7 +34,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import atomic
+from .. import atomic, unmet
 from ..cell.model import cell as _cell
 from ..kit import REPO, corner as _corner, reports_dir, selected_corners, shown
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
@@ -43,7 +43,7 @@ from .header import header
 CASES = REPO / "tests" / "cases"
 STA_DIR = REPO / "sta"
 # In order of preference: the first whose cells all work at a corner is timed there.
-CHAINS = (CASES / "chain_mixed7.v", CASES / "chain_inv6.v")
+CHAINS = (CASES / "chain_mixed7.v", CASES / "chain_mixed6.v", CASES / "chain_inv6.v")
 MIN_STAGES = 6
 ERR_BOUND_PCT = 10.0
 EDGES = ("rise", "fall")
@@ -656,11 +656,18 @@ def _sta_pin(ch: Chain, n: dict) -> str:
     return f"{b.inst}/{b.in_pin}"
 
 
-def write_report(results: list[dict]) -> dict:
+def cannot_run_figure(corner_name: str) -> str:
+    """The UNMET.md figure of a corner whose written library holds no chain (not an accuracy gate:
+    nothing was timed)."""
+    return f"signoff.timed_path.{corner_name}"
+
+
+def write_report(results: list[dict], cannot_run: dict | None = None) -> dict:
     rep = {"stage": "path", "units": {"sta": "ns", "spice": "ns", "r": "ohm", "c": "fF", "ramp": "s", "load": "F"},
            "rule": f"|STA - SPICE| / SPICE <= {ERR_BOUND_PCT:g} % per input edge at every corner "
                    "(input 50 % -> output 50 %; OpenSTA with the sample library, the SDC and the SPEF)",
-           "corners": {r["corner"]: r for r in results}}
+           "corners": {r["corner"]: r for r in results},
+           "cannot_run": cannot_run or {}}
     atomic.write_json(reports_dir() / "path.json", rep)
     return rep
 
@@ -668,8 +675,19 @@ def write_report(results: list[dict]) -> dict:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     corners = argv or selected_corners()
+    rc, timed, cannot = 0, [], {}
+    for k in corners:
+        try:
+            chain_for(k)
+            timed.append(k)
+        except ValueError as e:     # no chain in the written library: a figure on the list, never a pass
+            cannot[k] = str(e)
+            print(f"{k}: the path cannot be timed ({e})", file=sys.stderr)
+            if not unmet.listed(cannot_run_figure(k)):
+                print(f"FAILED {cannot_run_figure(k)} has no row in UNMET.md", file=sys.stderr)
+                rc = 1
     try:
-        results = time_corners(corners, with_survey=True)
+        results = time_corners(timed, with_survey=True)
     except (SimError, StaError, ValueError) as e:
         print(f"FAILED {e}", file=sys.stderr)
         return 1
@@ -683,8 +701,10 @@ def main(argv=None) -> int:
         for s in r.get("side_state_survey", []):
             print(f"    {s['stage']} {s['cell']} {s['arc']}: chosen {s['chosen']}, slowest {s['slowest']}"
                   f"{'' if s['chosen_is_slowest'] else '  <- NOT the slowest'}")
-    write_report(results)
-    return 0
+        if not all(x["met"] for x in r["edges"].values()):
+            rc = 1          # an accuracy gate: recapo.liberty.verdict --path leaves the corner out
+    write_report(results, cannot)
+    return rc
 
 
 if __name__ == "__main__":

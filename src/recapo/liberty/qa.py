@@ -1,9 +1,9 @@
 """QA of written Liberty files against the project's own measurements.
 
     python -m recapo.liberty.qa <lib>...        exit 1 on any finding
-    python -m recapo.liberty.qa --make-cases [--from DIR]   write tests/cases/qa_*.lib
 
-Rules (each proven by an injected fault under tests/cases/):
+Rules (each proven by a planted fault: a patch under tests/cases/qa_*.patch that tests/test_qa.py
+applies to a copy of a committed sample; nothing in this module plants a fault):
   (a) pin capacitances: capacitance / rise_capacitance / fall_capacitance of every input pin equal
       the measured worst-case values of work/results/pincap/<cell>__<corner>__schematic.json within
       CAP_TOL_PCT. The Liberty is a copy of a deterministic, cached measurement printed with 6
@@ -33,6 +33,12 @@ recapo.cell.sequential.pulses); rule (b)'s time scale is the cell's own ladder
 (recapo.liberty.seq_table.time_scale), and rule (t) covers the constraint tables too.
 The corner is the library's default_operating_conditions.
 
+Rule (a) needs the cell's pin-charge result and the transition check of rule (b) its time scale
+(bulk results). A caller that has them for some cells only says which (check(measured=, timed=));
+every rule left out on a cell is then a CannotRun item, one per rule and library, named by its
+UNMET.md figure (qa.pincap.<corner>, qa.transition.<corner>): it is never a pass. Passed no list to
+collect them, check() returns each as a finding.
+
 At a corner where the truth run classifies a cell as not functional (recapo.cell.truth), rule (c)
 checks the other side: the cell must be dont_use and its outputs must carry no function and no
 timing; timing_sense then has nothing to check, which QA states as a note (not a finding).
@@ -46,10 +52,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import atomic
 from ..cell import logic
 from ..cell.model import cell as _cell
-from ..kit import REPO
 from . import writer
 from .header import unit_scale
 
@@ -70,6 +74,34 @@ class Finding:
 
     def __str__(self):
         return f"QA ({self.rule}) {self.where}: {self.what}"
+
+
+FIGURES = {"a": "qa.pincap", "b": "qa.transition"}
+NEEDS = {"a": "no pin-charge result of it in this run",
+         "b": "no time scale (speed probe or ladder) of it in this run"}
+
+
+def figure(rule: str, corner_name: str) -> str:
+    """The UNMET.md figure of a rule that could not run on some cells of a library at a corner."""
+    return f"{FIGURES[rule]}.{corner_name}"
+
+
+@dataclass
+class CannotRun:
+    """Rule `rule` did not run on `cells` of library `where` (they have something it checks, but
+    the run lacks their bulk results). Not a pass: the caller accounts for it (tests/test_qa.py:
+    the figure's UNMET.md row through recapo.unmet)."""
+    rule: str
+    figure: str
+    where: str
+    cells: list[str]
+
+    def __str__(self):
+        return (f"QA ({self.rule}) {self.where}: cannot run on {len(self.cells)} cell(s) "
+                f"({', '.join(self.cells)}): {NEEDS[self.rule]} [{self.figure}]")
+
+    def finding(self) -> Finding:
+        return Finding(self.rule, self.where, str(self).split(": ", 1)[1])
 
 
 def _s(v) -> str:
@@ -191,13 +223,19 @@ class _NoBulk(Exception):
 
 
 def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | None = None,
-          measured: set[str] | None = None) -> list[Finding]:
+          measured: set[str] | None = None, timed: set[str] | None = None,
+          cannot_run: list[CannotRun] | None = None) -> list[Finding]:
     """Findings of every rule; `notes` (if given) collects what a rule had nothing to check.
 
-    measured: the cells whose bulk results (pin charge, speed probe) this run has; rule (a) and
-    the transition check of rule (b) run only for them (None: every cell). CI checks every
-    committed cell with the rules that need no bulk results, and all rules on its fixed sample."""
+    measured: the cells whose pin-charge results this run has; rule (a) runs only on them (None:
+    every cell, and a missing result is a finding). timed: the cells whose time scale (speed probe
+    or ladder, cached decks) this run may compute; the transition check of rule (b) runs only on
+    them (default: `measured`; None: every cell). A rule left out on a cell that has something for
+    it to check (input pins for (a), a transition table for (b)) is a CannotRun item appended to
+    `cannot_run`; without that list it is returned as a finding, so it never passes unseen."""
     notes = notes if notes is not None else []
+    timed = measured if timed is None else timed
+    left_out: dict[str, list[str]] = {"a": [], "b": []}
     lib = parse_liberty(Path(lib_path).read_text())
     name = Path(lib_path).name
     out: list[Finding] = []
@@ -211,8 +249,9 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
     for cg in lib.get_groups("cell"):
         cname = _s(cg.args[0])
         bulk = measured is None or cname in measured
-        if not bulk:
-            notes.append(f"QA (a) {name} {cname}: not checked in this run (no pin-charge or speed results of it)")
+        has_tp = timed is None or cname in timed
+        if not bulk and cg.get_groups("pin"):
+            left_out["a"].append(cname)
         try:
             if not bulk:
                 raise _NoBulk
@@ -308,7 +347,10 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
                         vals = [float(x) for x in tab.get_array("values").ravel()]
                         if len(vals) != len(i1) * max(1, len(i2)):
                             out.append(Finding("t", tw, f"{len(vals)} values for {len(i1)}x{len(i2)} indices"))
-                        if tname.endswith("transition") and bulk:
+                        if tname.endswith("transition") and not has_tp:
+                            if cname not in left_out["b"]:
+                                left_out["b"].append(cname)
+                        elif tname.endswith("transition"):
                             tp = _t_p(cname, corner_name, tp_cache)
                             for x in vals:
                                 q = x * time_s / tp["t_p_s"]
@@ -320,96 +362,25 @@ def check(lib_path: Path, pincap_dir: Path | None = None, notes: list[str] | Non
                             if not LOAD_RANGE_F[0] <= x * cap_F <= LOAD_RANGE_F[1]:
                                 out.append(Finding("b", tw, f"load index {x:g} x {cap_F:g} F is outside "
                                                             f"{LOAD_RANGE_F[0]:g}..{LOAD_RANGE_F[1]:g} F"))
+    for rule, cells in left_out.items():
+        if cells:
+            item = CannotRun(rule, figure(rule, corner_name), name, cells)
+            if cannot_run is not None:
+                cannot_run.append(item)
+            else:
+                out.append(item.finding())
     return out
-
-
-# --- injected faults (tests/cases/qa_*.lib) ------------------------------------------------------
-
-CASES = REPO / "tests" / "cases"
-SAMPLES = REPO / "samples"
-SWAP_CORNER = "tt_025C_0v20"
-FAULT_CORNER = "tt_025C_1v80"
-SENSE_CELL = "sky130_fd_sc_hd__mux2i_2"
-SENSE_ARC = ("A0", "Y")
 
 
 def lib_cells(text: str) -> list[str]:
     return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.M)
 
 
-def swap_pin(lib_text: str, corner_name: str = SWAP_CORNER, pincap_dir: Path | None = None) -> tuple[str, str, float]:
-    """(cell, input pin, rise - fall in % of their mean) whose measured worst-case rise and fall
-    capacitances differ most, over the cells of a library."""
-    best = None
-    for cname in lib_cells(lib_text):
-        pc = writer.load_pincap(cname, corner_name, "schematic",
-                                pincap_dir / f"{cname}__{corner_name}__schematic.json" if pincap_dir else None)
-        for p, d in pc["pins"].items():
-            r, f = d["rise_capacitance"], d["fall_capacitance"]
-            diff = 200 * (r - f) / (r + f)
-            if best is None or abs(diff) > abs(best[2]):
-                best = (cname, p, diff)
-    if best is None:
-        raise KeyError("library without cells")
-    return best
-
-
-def make_cases(src: Path = SAMPLES, dest: Path = CASES, pincap_dir: Path | None = None) -> list[Path]:
-    """Write the injected-fault libraries, each an edit of a library in `src` (the committed
-    samples): (a) the 0.2 V library with rise and fall swapped on the pin whose measured values
-    differ most; (b) the tt_025C_1v80 library with every pin capacitance in fF numbers; (c) the
-    tt_025C_1v80 library with the mux2i_2 A0 -> Y timing_sense negated."""
-    out = []
-    text = (src / f"{writer.library_name(SWAP_CORNER)}.lib").read_text()
-    cname, pin, diff = swap_pin(text, SWAP_CORNER, pincap_dir)
-    a, b = writer.cell_span(text, cname)
-    body = text[a:b]
-    m = re.search(rf'pin \("{pin}"\) \{{\s*direction : input;\s*capacitance : [^;]+;\s*'
-                  r"rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);", body)
-    if not m:
-        raise RuntimeError(f"{src.name}/{writer.library_name(SWAP_CORNER)}.lib: {cname} has no input pin {pin} to swap")
-    r, f = m.group(1), m.group(2)
-    body = body[:m.start(1)] + f + body[m.end(1):m.start(2)] + r + body[m.end(2):]   # the injected fault
-    note = (f"/* Injected fault for QA rule (a), written by python -m recapo.liberty.qa --make-cases: "
-            f"rise_capacitance and fall_capacitance of {cname} pin {pin} swapped (measured rise - fall "
-            f"{diff:+.3f} % of their mean, the largest at {SWAP_CORNER}). */\n")
-    p = dest / "qa_swapped_rise_fall.lib"
-    atomic.write_text(p, note + text[:a] + body + text[b:])
-    out.append(p)
-    text = (src / f"{writer.library_name(FAULT_CORNER)}.lib").read_text()
-    # (b): the numbers of a library written in fF under a pF unit.
-    fF = re.sub(r"(\b(?:rise_|fall_)?capacitance : )([0-9.eE+-]+);",
-                lambda m: f"{m.group(1)}{writer.fmt(float(m.group(2)) * 1000)};", text)
-    p = dest / "qa_pf_unit_ff_values.lib"
-    atomic.write_text(p, "/* Injected fault for QA rule (b): pin capacitances in fF numbers under "
-                         "capacitive_load_unit (1, pf). */\n" + fF)
-    out.append(p)
-    # (c): timing_sense of the mux2i_2 A0 -> Y arc negated.
-    a, b = writer.cell_span(text, SENSE_CELL)
-    body = text[a:b]
-    o = re.search(rf'pin \("{SENSE_ARC[1]}"\) \{{\s*direction : output;', body)
-    m = re.compile(rf'related_pin : "{SENSE_ARC[0]}";\s*timing_sense : (\w+);').search(body, o.end()) if o else None
-    if not m:
-        raise RuntimeError(f"{writer.library_name(FAULT_CORNER)}.lib: {SENSE_CELL} has no arc "
-                           f"{SENSE_ARC[0]} -> {SENSE_ARC[1]}")
-    neg = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}[m.group(1)]
-    body = body[:m.start(1)] + neg + body[m.end(1):]
-    p = dest / "qa_negated_timing_sense.lib"
-    atomic.write_text(p, f"/* Injected fault for QA rule (c): timing_sense of {SENSE_CELL} {SENSE_ARC[0]} -> "
-                         f"{SENSE_ARC[1]} negated ({m.group(1)} -> {neg}). */\n" + text[:a] + body + text[b:])
-    out.append(p)
-    return out
-
-
 def main(argv=None) -> int:
+    """Every rule on every cell (the stage has every bulk result; a missing one is a finding)."""
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["--make-cases"]:
-        src = Path(argv[argv.index("--from") + 1]) if "--from" in argv else SAMPLES
-        for p in make_cases(src):
-            print(p)
-        return 0
-    if not argv:
-        print("usage: python -m recapo.liberty.qa <lib>... | --make-cases [--from DIR]", file=sys.stderr)
+    if not argv or any(a.startswith("-") for a in argv):
+        print("usage: python -m recapo.liberty.qa <lib>...", file=sys.stderr)
         return 2
     n = 0
     for p in argv:

@@ -50,7 +50,9 @@ without rise_transition / fall_transition makes read_liberty print "Warning 1210
 rise_transition" (and fall_transition).
 
 `python -m recapo.liberty.seq_signoff [corner...]` signs off the committed samples and prints a
-summary (default $RECAPO_CORNERS).
+summary (default $RECAPO_CORNERS); where a sample cannot map the design (its cells left out, or
+dont_use), the corner's UNMET.md row signoff.seq_map.<corner> must stand and the checks run on the
+corner's candidate library instead (main()).
 """
 from __future__ import annotations
 
@@ -132,10 +134,14 @@ def usable(lib: Path) -> set[str]:
     return {n for n, g in lib_cells(lib).items() if _s(g.get("dont_use")).lower() != "true"}
 
 
+def missing_for_map(lib: Path) -> list[str]:
+    """The cells seq_top.v needs that the library lacks or marks dont_use: Yosys can map it only if
+    the flop, the latch, the tri-state cell, an inverter and a 2-input gate all work there."""
+    return sorted(set(MAPPED + ABC_NEEDS) - usable(lib))
+
+
 def can_map(lib: Path) -> bool:
-    """Yosys can map seq_top.v only if the flop, the latch, the tri-state cell, an inverter and a
-    2-input gate all work (not dont_use) in the library."""
-    return set(MAPPED + ABC_NEEDS) <= usable(lib)
+    return not missing_for_map(lib)
 
 
 def check_dont_use_cell(g, name: str) -> None:
@@ -594,10 +600,10 @@ def check_readback(out: str) -> dict:
 
 # --- the whole sign-off --------------------------------------------------------------------------
 
-def signoff(lib: Path, corner_name: str, work: Path, complete_tristate: bool = True) -> dict:
+def signoff(lib: Path, corner_name: str, work: Path) -> dict:
     """Map, time, write and read back SDF for one library at one corner's SDC; raises SignoffError
-    (or StaError for a session that warned or failed) at the first gate missed. complete_tristate
-    False reads back the SDF as OpenSTA wrote it (the tests show that this misses)."""
+    (or StaError for a session that warned or failed) at the first gate missed. (That the SDF as
+    OpenSTA writes it misses is shown by tests/test_seq_signoff.py on a patched copy of this module.)"""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     check_tristate_pin(lib)
@@ -618,10 +624,9 @@ def signoff(lib: Path, corner_name: str, work: Path, complete_tristate: bool = T
                            f"{lib_unit and lib_unit.group(1)}: report_edges values could not be written into it")
     written = {"raw_tristate_iopaths": {i: iopaths(text).get((i, TRI_EN, TRI_OUT))
                                         for i in nl["instances"].get(TRI, [])}}
-    if complete_tristate:
-        text = complete_tristate_iopaths(text, rep["edges"], nl["instances"].get(TRI, []))
-        check_tristate_sdf(text, nl["instances"].get(TRI, []))
-        sdf.write_text(text)
+    text = complete_tristate_iopaths(text, rep["edges"], nl["instances"].get(TRI, []))
+    check_tristate_sdf(text, nl["instances"].get(TRI, []))
+    sdf.write_text(text)
     back = check_readback(run_sta("seq_sdf_read.tcl", sta_env(lib, mapped, sdc(corner_name), RECAPO_SDF=sdf),
                                   f"seq {corner_name} SDF"))
     ours = {i for c in MAPPED for i in nl["instances"].get(c, [])}
@@ -645,31 +650,60 @@ def summary(r: dict) -> dict:
             "sdf_checks": r["readback"]["annotation"]["checks"]["total"]}
 
 
+def cannot_map_figure(corner_name: str) -> str:
+    """The UNMET.md figure of a corner whose written library cannot map seq_top.v: a sign-off step
+    that cannot run there (not an accuracy gate)."""
+    return f"signoff.seq_map.{corner_name}"
+
+
+def _signoff_summary(lib: Path, k: str) -> dict:
+    with tempfile.TemporaryDirectory(dir="/tmp") as d:
+        return {"mapped": True, "library": str(lib), **summary(signoff(lib, k, Path(d)))}
+
+
 def main(argv=None) -> int:
-    from .. import atomic
+    """Per corner: the written sample, where it can map the design; where it cannot (the cells are
+    left out of it, or dont_use), the figure's UNMET.md row must stand, and the same checks run on
+    the corner's candidate library (work/lib/candidate__<corner>.lib, every fragment), so they can
+    still fail. Exit 1 on a missed check, a missing row, or a corner where no library holds the
+    cells the design needs."""
+    from .. import atomic, unmet
     from ..kit import reports_dir
+    from .writer import candidate_path
     corners = (argv if argv is not None else sys.argv[1:]) or selected_corners()
     rc = 0
-    rep = {"stage": "seq_signoff", "design": DESIGN.name, "units": "ns", "corners": {}}
+    rep = {"stage": "seq_signoff", "design": DESIGN.name, "units": "ns", "corners": {}, "candidates": {}}
     for k in corners:
         lib = sample_lib(k)
-        absent = [c for c in NEW_CELLS if c not in lib_cells(lib)]
-        if absent:
-            print(f"{k}: {lib.name} lacks {absent}")
-            rc = 1
-            continue
-        if not can_map(lib):
-            print(f"{k}: cannot map (working cells {sorted(usable(lib))})")
-            rep["corners"][k] = {"mapped": False, "working_cells": sorted(usable(lib))}
-            continue
-        with tempfile.TemporaryDirectory(dir="/tmp") as d:
-            try:
-                s = summary(signoff(lib, k, Path(d)))
-                rep["corners"][k] = {"mapped": True, **s}
+        miss = missing_for_map(lib)
+        try:
+            if not miss:
+                rep["corners"][k] = s = _signoff_summary(lib, k)
                 print(k, json.dumps(s, indent=1))
-            except (SignoffError, StaError) as e:
-                print(f"{k}: {e}")
+                continue
+            fig = cannot_map_figure(k)
+            rep["corners"][k] = {"mapped": False, "library": str(lib), "working_cells": sorted(usable(lib)),
+                                 "missing": miss, "figure": fig}
+            print(f"{k}: {lib.name} cannot map {DESIGN.name}: {miss} absent or dont_use [{fig}]")
+            if not unmet.listed(fig):
+                print(f"FAILED {fig} has no row in UNMET.md", file=sys.stderr)
                 rc = 1
+            cand = candidate_path(k)
+            cmiss = missing_for_map(cand) if cand.is_file() else sorted(set(MAPPED + ABC_NEEDS))
+            if not cmiss:
+                rep["candidates"][k] = s = _signoff_summary(cand, k)
+                print(k, cand.name, json.dumps(s, indent=1))
+            elif cand.is_file() and set(cmiss) <= set(lib_cells(cand)):
+                # every cell is there but dont_use (below Vmin): nothing works to map; the row says so
+                rep["candidates"][k] = {"mapped": False, "library": str(cand), "missing": cmiss}
+                print(f"{k}: {cand.name} has {cmiss} dont_use: the design cannot be mapped at this corner")
+            else:
+                print(f"FAILED {k}: no library holds {cmiss}: the sign-off cannot run anywhere "
+                      f"({cand} {'lacks them' if cand.is_file() else 'missing: make candidates'})", file=sys.stderr)
+                rc = 1
+        except (SignoffError, StaError) as e:
+            print(f"{k}: {e}")
+            rc = 1
     atomic.write_json(reports_dir() / "seq_signoff.json", rep)
     return rc
 

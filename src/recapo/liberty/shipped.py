@@ -9,13 +9,14 @@ a221oi_1), bound BOUND_PCT. Ours are exactly the values the Liberty writer print
 The tri-state, latch and flop cells (issue 7) follow the same rule over every input pin, the
 clock (CLK, GATE) and enable (TE_B) pins included.
 
-    python -m recapo.liberty.shipped [--unmet-rows] [cell...]
+    python -m recapo.liberty.shipped [cell...]
 
 (default $RECAPO_CELLS at the shipped corners among $RECAPO_CORNERS) writes <reports>/shipped.json
-and <reports>/hist_shipped.png (errors per cell class; recapo.kit.reports_dir). A cell/corner
-whose median misses the bound must have its row in UNMET.md (figure shipped.median.<cell>.<corner>);
---unmet-rows prints the rows every missed figure needs (UNMET.md is edited by hand; a row's cause
-is added there).
+and <reports>/hist_shipped.png (errors per cell class; recapo.kit.reports_dir). It measures every
+candidate cell (the pin-charge results the writer prints) and exits non-zero only where a
+comparison cannot run; the gate is recapo.liberty.verdict's (figure shipped.median.<cell>.<corner>):
+a cell that misses is left out of the written library, and the tests judge the written library
+with compare_library.
 """
 from __future__ import annotations
 
@@ -27,8 +28,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import atomic, unmet
-from ..cell.model import SEQUENTIAL_CELLS, cell as _cell, selected_cells
+from .. import atomic
+from ..cell.model import cell as _cell, selected_cells
 from ..kit import SHIPPED_CORNERS, kit, reports_dir, selected_corners, shown
 from . import writer
 from .header import header, read_header
@@ -114,8 +115,36 @@ def compare(cell: str, corner_name: str, netlist: str = "schematic", pincap: Pat
             errs.append(e)
             rows[pin][a] = {"ours_pF": round(o, 7), "shipped_pF": round(s, 7), "error_pct": round(e, 3)}
     return {"cell": c.name, "class": cell_class(c.name), "corner": corner_name, "shipped_corner": sc,
-            "netlist": netlist, "units": "pF", "pincap_source": pc["_path"], "pincap_deck": pc.get("deck"),
+            "netlist": netlist, "units": "pF", "pincap_source": pc["_path"], "pincap_deck": pc["deck"],
             "shipped_source": ship["source"], **summarise(errs), "pins": rows}
+
+
+def compare_library(lib_path: Path, cell: str, corner_name: str) -> dict:
+    """The same figure read from a written Liberty file instead of the pin-charge result: what a
+    user of that file gets (the gate on the written library, tests/test_signoff.py)."""
+    c = _cell(cell)
+    text = Path(lib_path).read_text()
+    m = re.search(r"capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
+    if not m:
+        raise writer.LibertyError(f"{lib_path}: no capacitive_load_unit")
+    ours_pF = float(m.group(1)) * {"pf": 1.0, "ff": 1e-3}[m.group(2).lower()]
+    try:
+        g = parse_liberty("library (x) {\n" + cell_group_text(Path(lib_path), c.name) + "\n}\n").get_groups("cell")[0]
+    except KeyError:
+        raise writer.LibertyError(f"{lib_path}: no cell {c.name}") from None
+    pins = {str(p.args[0]).strip('"'): p for p in g.get_groups("pin")}
+    ship = shipped_pin_caps(corner_name, c.name)
+    errs = []
+    for pin, attrs in ship["pins"].items():
+        if pin not in pins:
+            raise writer.LibertyError(f"{lib_path}: {c.name} lacks pin {pin}")
+        for a in ATTRS:
+            v = pins[pin].get(a)
+            if v is None:
+                raise writer.LibertyError(f"{lib_path}: {c.name} pin {pin} lacks {a}")
+            o, s_ = float(v) * ours_pF, attrs[a] * ship["cap_F"] / 1e-12
+            errs.append(100.0 * (o - s_) / s_)
+    return {"cell": c.name, "corner": corner_name, "library": shown(Path(lib_path)), **summarise(errs)}
 
 
 def measured_text(r: dict) -> str:
@@ -125,13 +154,6 @@ def measured_text(r: dict) -> str:
             "ours high on every pin " if all(e > 0 for e in caps.values()) else "")
     return (f"{r['median_abs_error_pct']} % over {r['n']} values, max {r['max_abs_error_pct']} %, {side}(capacitance "
             + ", ".join(f"{pin} {e:+.0f} %" for pin, e in caps.items()) + f") [pincap {r['pincap_deck']}]")
-
-
-def unmet_row(r: dict) -> str:
-    goal = ("median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the "
-            f"kit's shipped Liberty <= {BOUND_PCT:g} % (schematic netlist)")
-    issue = 7 if r["cell"] in SEQUENTIAL_CELLS else 5
-    return f"| {figure(r['cell'], r['corner'])} | {goal} | {measured_text(r)} | {issue} |"
 
 
 def error_panels(panels: list[tuple[str, list[float]]], lim: int, step: int, ylabel: str, path: Path,
@@ -173,9 +195,7 @@ def histogram(rep: dict, path: Path | None = None) -> Path:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    rows = "--unmet-rows" in argv
-    cells = [_cell(a).name for a in argv if a != "--unmet-rows"] or [c.name for c in selected_cells()]
-    proposed = []
+    cells = [_cell(a).name for a in argv] or [c.name for c in selected_cells()]
     out = {"stage": "shipped", "units": "pF, error in % of shipped", "bound_median_abs_error_pct": BOUND_PCT,
            "rule": "median |error| over capacitance, rise_capacitance, fall_capacitance of every input pin",
            "cells": {}}
@@ -189,14 +209,8 @@ def main(argv=None) -> int:
                 bad.append(f"{_cell(name).short} {k}: no comparison")
                 print(f"{_cell(name).short:9s} {k}: FAILED {e}", file=sys.stderr)
                 continue
-            fig = figure(name, k)
-            r["figure"] = fig
-            r["unmet_listed"] = unmet.listed(fig)
+            r["figure"] = figure(name, k)
             out["cells"].setdefault(name, {})[k] = r
-            if r["met"] == r["unmet_listed"]:
-                bad.append(f"{fig}: {'met but listed in' if r['met'] else 'missed and not listed in'} UNMET.md")
-            if not r["met"]:
-                proposed.append(unmet_row(r))
             print(f"{_cell(name).short:9s} {k}: median |error| {r['median_abs_error_pct']} % over {r['n']} values "
                   f"(max {r['max_abs_error_pct']} %) {'<=' if r['met'] else '>'} {BOUND_PCT} % "
                   f"[pincap {r['pincap_deck']}]")
@@ -213,8 +227,6 @@ def main(argv=None) -> int:
             print(f"{_cell(c).short} {k} extracted: no result ({e})")
     atomic.write_json(reports_dir() / "shipped.json", out)
     histogram(out)
-    if rows:
-        print("\n".join(["proposed UNMET.md rows (every figure missed now):"] + proposed))
     for b in bad:
         print(b, file=sys.stderr)
     return 1 if bad else 0

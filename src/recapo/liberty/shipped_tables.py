@@ -3,7 +3,8 @@
 
 Only the cell's group is read from the shipped library (its text is cut out first, as
 recapo.liberty.shipped does, then parsed), plus the header's units, thresholds and table templates;
-nothing from it enters our libraries. Ours are the committed samples/recapo_hd__<corner>.lib.
+nothing from it enters our libraries. Ours: the candidate library work/lib/candidate__<corner>.lib
+(every fragment; the CLI), or any Liberty file given (the tests give the committed samples).
 
 Matching rule (MATCH_RULE): for each of our timing groups (the pin that holds it, related_pin,
 timing_sense where there is one, timing_type) the shipped groups on the same pin whose related_pin
@@ -43,14 +44,14 @@ value says nothing. Within 25 % a point can then hide twice the shipped value on
 |shipped| < floor / 8. Figure per (cell, corner, table kind): median |error| over
 every arc and point of ours, bound BOUND_PCT; the worst point is reported with where it is.
 
-    python -m recapo.liberty.shipped_tables [--unmet-rows] [cell...]
+    python -m recapo.liberty.shipped_tables [cell...]
 
-(default $RECAPO_CELLS at the shipped corners among $RECAPO_CORNERS) writes
-<reports>/shipped_tables.json and <reports>/hist_shipped_tables.png (signed errors per table kind;
-the constraint panels only when there are constraint points).
-A figure missed must have its row in UNMET.md (shipped_tables.median.<cell>.<table>.<corner>), a
-figure met must not; otherwise the exit status is 1. --unmet-rows prints the rows every missed
-figure needs (UNMET.md is edited by hand). Beside each figure at ss/ff, corner_scaling compares how
+(default $RECAPO_CELLS at the shipped corners among $RECAPO_CORNERS) measures the candidate
+libraries and writes <reports>/shipped_tables.json and <reports>/hist_shipped_tables.png (signed
+errors per table kind; the constraint panels only when there are constraint points); the exit
+status is 1 only where a comparison cannot run. `met` there is against the flat BOUND_PCT; the gate
+itself, with the class bounds at ss and ff, is recapo.liberty.verdict's (figure
+shipped_tables.median.<cell>.<table>.<corner>). Beside each figure at ss/ff, corner_scaling compares how
 far our corner moves the tables from tt_025C_1v80 with how far the shipped corner does (over the
 points where all four values are > 0).
 """
@@ -69,8 +70,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import atomic, unmet
-from ..cell.model import SEQUENTIAL_CELLS, cell as _cell, selected_cells
+from .. import atomic
+from ..cell.model import cell as _cell, selected_cells
 from ..kit import REPO, SHIPPED_CORNERS, KitError, kit, reports_dir, selected_corners, shown
 from .header import REFERENCE_CORNER, THRESHOLD_ATTRS, header_text, read_header
 from . import shipped
@@ -512,15 +513,20 @@ def sidecar_decks(cell: str, corner_name: str, groups: list[Group]) -> dict:
     return out
 
 
-def compare(cell: str, corner_name: str, ours_path: Path | None = None) -> dict:
+def compare(cell: str, corner_name: str, ours_path: Path | None = None, path_of=None) -> dict:
+    """One cell's tables in `ours_path` (default: the committed sample) against the kit's at the
+    same corner; `path_of(corner)` names our library at another corner for the corner scaling
+    (default: the sample of that corner when ours_path is the sample, else no scaling)."""
     c = _cell(cell)
     ours_path = ours_path or sample_path(corner_name)
     if not ours_path.is_file():
-        raise CompareError(f"no sample library {shown(ours_path)}")
+        raise CompareError(f"no library {shown(ours_path)}")
+    if path_of is None and ours_path == sample_path(corner_name):
+        path_of = sample_path
     r = compare_files(ours_path, kit().shipped_lib(corner_name), c.name)
     return {"cell": c.name, "class": cell_class(c.name), "corner": corner_name, "netlist": "schematic",
             **sidecar_decks(c.name, corner_name, cell_groups(ours_path, c.name)), **r,
-            "corner_scaling": corner_scaling(c.name, corner_name) if ours_path == sample_path(corner_name) else None}
+            "corner_scaling": corner_scaling(c.name, corner_name, path_of=path_of) if path_of else None}
 
 
 def _overlap_points(a: Table, b: Table) -> list[dict]:
@@ -536,7 +542,7 @@ def _overlap_points(a: Table, b: Table) -> list[dict]:
     return pts
 
 
-def corner_scaling(cell: str, corner_name: str, ref: str = REFERENCE_CORNER) -> dict | None:
+def corner_scaling(cell: str, corner_name: str, ref: str = REFERENCE_CORNER, path_of=sample_path) -> dict | None:
     """How far our corner moves the tables from `ref`, relative to how far the shipped corner moves
     them: per table kind the median over arcs and shared points of
     (ours at corner / ours at ref) / (shipped at corner / shipped at ref); 1 = the same scaling,
@@ -545,7 +551,7 @@ def corner_scaling(cell: str, corner_name: str, ref: str = REFERENCE_CORNER) -> 
         return None
     c = _cell(cell).name
     try:
-        ok, oref = (cell_groups(sample_path(k), c) for k in (corner_name, ref))
+        ok, oref = (cell_groups(path_of(k), c) for k in (corner_name, ref))
         sk, sref = (cell_groups(kit().shipped_lib(k), c) for k in (corner_name, ref))
     except (CompareError, KeyError, OSError, KitError) as e:
         return {"reference_corner": ref, "error": str(e)}
@@ -588,18 +594,6 @@ def measured_text(r: dict, kind: str) -> str:
             f"{w['error_pct']} % at {w['arc']} {at} (ours {w['ours_ns']} ns, shipped {w['shipped_ns']} ns, "
             f"floor {w.get('floor_ns')} ns)" + scaling
             + f" [{r['ours_source']}, constraint {r.get('constraint_deck', 'no sidecar')}, ns]")
-
-
-def unmet_row(r: dict, kind: str) -> str:
-    if kind in DELAY_TABLES:
-        goal = (f"median abs error of {kind} against the kit's shipped Liberty (interpolated at our index points) "
-                f"<= {BOUND_PCT:g} % over every arc and point (schematic netlist)")
-    else:
-        goal = (f"median abs error of {kind} against the kit's shipped Liberty (interpolated at our index points; "
-                f"error relative to max(|shipped|, {CONSTRAINT_FLOOR_FRAC:g} x the shipped table's largest |value|)) "
-                f"<= {BOUND_PCT:g} % over every setup, hold and min_pulse_width group and point (schematic netlist)")
-    issue = 7 if _cell(r["cell"]).name in SEQUENTIAL_CELLS else 6
-    return f"| {figure(r['cell'], kind, r['corner'])} | {goal} | {measured_text(r, kind)} | {issue} |"
 
 
 def _finite(obj):
@@ -651,10 +645,9 @@ def histogram(errors: dict, path: Path | None = None) -> Path:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    rows = "--unmet-rows" in argv
-    cells = [_cell(a).name for a in argv if a != "--unmet-rows"] or [c.name for c in selected_cells()]
+    cells = [_cell(a).name for a in argv] or [c.name for c in selected_cells()]
     corners = [k for k in selected_corners() if k in SHIPPED_CORNERS]
-    proposed = []
+    from .writer import candidate_path
     out = {"stage": "shipped_tables", "units": {"time": "ns", "capacitance": "pF",
                                                  "error": "% of shipped; constraint kinds: % of max(|shipped|, floor)"},
            "bound_median_abs_error_pct": BOUND_PCT, "match_rule": MATCH_RULE, "interpolation": INTERPOLATION,
@@ -674,7 +667,7 @@ def main(argv=None) -> int:
         for k in corners:
             short = _cell(name).short
             try:
-                r = compare(name, k)
+                r = compare(name, k, candidate_path(k), path_of=candidate_path)
             except (CompareError, KeyError, ValueError, OSError, KitError) as e:
                 out["cells"].setdefault(name, {})[k] = {"error": str(e)}
                 bad.append(f"{short} {k}: no comparison ({e})")
@@ -682,19 +675,12 @@ def main(argv=None) -> int:
             for kind, e in r.pop("errors_pct").items():
                 hist[kind] += e
             for kind, t in r["tables"].items():
-                fig = figure(name, kind, k)
-                t["figure"], t["unmet_listed"] = fig, unmet.listed(fig)
-                if t["met"] == t["unmet_listed"]:
-                    bad.append(f"{fig}: {'met but listed in' if t['met'] else 'missed and not listed in'} UNMET.md")
-                if not t["met"]:
-                    proposed.append(unmet_row(r, kind))
+                t["figure"] = figure(name, kind, k)
                 print(f"{short:9s} {k} {kind:15s} {'<=' if t['met'] else '> '} {BOUND_PCT:g} %: "
                       f"{measured_text(r, kind)}")
             out["cells"].setdefault(name, {})[k] = r
     atomic.write_text(reports_dir() / "shipped_tables.json", report_text(out) + "\n")
     histogram(hist)
-    if rows:
-        print("\n".join(["proposed UNMET.md rows (every figure missed now):"] + proposed))
     for b in bad:
         print(b, file=sys.stderr)
     return 1 if bad else 0

@@ -27,8 +27,8 @@ Per point the worst (max) over the states of the simulated value is compared wit
 table interpolated bilinearly as OpenSTA's Table2::findValue does (linear in each axis inside the
 grid cell that holds the point). err = table - sim; a point passes if
 |err| <= max(REL x |sim|, ABS_S). Goal: no point over the bound, per arc class (cell_rise,
-cell_fall, rise_transition, fall_transition) and corner; a class that misses needs its UNMET.md
-row verify.<class>.<corner>.
+cell_fall, rise_transition, fall_transition), cell and corner: a cell that misses is left out of
+the corner's written library (recapo.liberty.verdict, gate verify.<class>).
 
 Time grid: two trans per point, each from the DC steady state of the pre-edge code. Windows and
 steps come from index values, library limits and the simulation itself, never from table values,
@@ -61,9 +61,11 @@ the direction the output really moved. Decks: one per (cell, timing group, input
 ROWS_PER_DECK states, up to POINTS_PER_DECK points), every point a tran inside one control loop.
 
 API: run(lib_path, cells=None, corner=None, points=("index","mid","random"), arcs=None) -> result.
-CLI: python -m recapo.liberty.verify [--ci] samples/recapo_hd__<corner>.lib ... writes
-<reports>/verify.json and hist_verify.png; exit 1 when a class misses without its UNMET.md row
-(or, on the full run, is met but still listed), or a timing group is structurally wrong.
+CLI: python -m recapo.liberty.verify [--ci] [--gate] <library.lib> ... writes <reports>/verify.json
+and hist_verify.png with the figures per class and per cell; exit 1 when a timing group is
+structurally wrong or a simulation fails, and with --gate (a written library: every cell in it
+must pass) when a class misses or has no point. `make verify` measures the candidate libraries
+(work/lib/candidate__<corner>.lib); recapo.liberty.verdict leaves out each cell that misses.
 CI subset (CI_SUBSET): a221oi_1 and mux2i_2 at tt_025C_1v80, every arc and state, 4 index values
 per axis (16 index points), the 16 midpoints of the grid cells starting at them, 4 random points.
 """
@@ -83,7 +85,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import atomic, unmet
+from .. import atomic
 from ..cell.model import cell as _cell
 from ..kit import corner as _corner, reports_dir, shown
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
@@ -739,8 +741,8 @@ def compare(lib: Library, lc: LibCell, g: Group, jobs: list[Job], meas: list) ->
 def summarise(recs: list[dict]) -> dict:
     """Counts and worst points: worst_scaled_pct (% of max(|sim|, 40 ps), the bound is +-5 %),
     worst_rel_pct (plain %, over the points where the 5 % bound governs), worst_abs_ps."""
-    if not recs:
-        return {"n_points": 0, "n_over": 0, "met": True}
+    if not recs:                # nothing judged is not a pass (a gate that cannot run fails)
+        return {"n_points": 0, "n_over": 0, "met": False}
     keep = ("cell", "arc", "kind", "transition", "load", "state", "deck", "table", "sim")
     n_over = sum(r["over"] for r in recs)
     out = {"n_points": len(recs), "n_over": n_over, "met": n_over == 0,
@@ -830,6 +832,15 @@ def figure(cls: str, corner: str) -> str:
     return f"verify.{cls}.{corner}"
 
 
+def gate_misses(r: dict) -> list[str]:
+    """The gate on a written library: every cell it holds passes every class it has (a class with
+    no point is not met). One line per (cell, class) that misses, for a run() result of this module
+    or of recapo.liberty.verify_seq."""
+    return [f"{figure(k, r['corner'])} {_short(c)}: the written library misses the verification gate "
+            f"({s['n_over']} of {s['n_points']} points over)"
+            for c, v in r["cells"].items() for k, s in v["classes"].items() if not s["met"]]
+
+
 def histogram(results: list[dict], path: Path) -> None:
     """Errors (%) per arc class (rows) and corner (columns), clipped at +-CLIP %."""
     import matplotlib
@@ -864,8 +875,8 @@ def histogram(results: list[dict], path: Path) -> None:
 
 
 def _cell_line(s: dict) -> dict:
-    out = {k: s[k] for k in ("n_points", "n_over") if k in s}
-    if s.get("n_points"):
+    out = {k: s[k] for k in ("n_points", "n_over")}
+    if s["n_points"]:
         out |= {"worst_scaled_pct": s["worst_scaled_pct"], "deck": s["worst_at"]["deck"],
                 "worst_abs_ps": s["worst_abs_ps"], "deck_abs": s["worst_abs_at"]["deck"]}
     return out
@@ -896,10 +907,10 @@ def _short(name: str) -> str:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    ci = "--ci" in argv
+    ci, gate = "--ci" in argv, "--gate" in argv
     libs = [a for a in argv if not a.startswith("--")]
     if not libs:
-        print("usage: python -m recapo.liberty.verify [--ci] samples/recapo_hd__<corner>.lib ...", file=sys.stderr)
+        print("usage: python -m recapo.liberty.verify [--ci] [--gate] <library.lib> ...", file=sys.stderr)
         return 2
     results = []
     try:
@@ -920,23 +931,19 @@ def main(argv=None) -> int:
     rc = 0
     for r in results:
         for t, s in r["classes"].items():
-            if not s["n_points"]:
-                continue
             fig = figure(t, r["corner"])
+            if not s["n_points"]:
+                print(f"{fig}: no point judged", file=sys.stderr)
+                continue
             at = s["worst_at"]
             msg = (f"{s['n_over']} of {s['n_points']} points over max(5 %, 2 ps); worst {s['worst_scaled_pct']:+.2f} % "
                    f"of max(|sim|, 40 ps) ({_short(at['cell'])} {at['arc']} at ({at['transition']:g}, "
                    f"{at['load']:g}) {r['units']['time']}/{r['units']['capacitance']}, {at['state']}) [{at['deck']}]; "
                    f"worst {s['worst_abs_ps']:+.2f} ps [{s['worst_abs_at']['deck']}]")
             print(f"{fig}: {msg}")
-            try:
-                if not s["met"]:
-                    unmet.check(fig, False, msg)
-                elif not ci:        # a subset that meets proves nothing about the whole class
-                    unmet.check(fig, True, msg)
-            except AssertionError as e:
-                print(f"FAILED {e}", file=sys.stderr)
-                rc = 1
+        for line in (gate_misses(r) if gate else []):
+            print(f"FAILED {line}", file=sys.stderr)
+            rc = 1
         for c, why in r["skipped"].items():
             print(f"{_short(c)} {r['corner']}: skipped ({why})")
         for s in r["structure"]:

@@ -14,7 +14,7 @@ decks/parts/vseq_*.sp. Liberty reading helpers, point placement (verify.points),
 (verify.interpolate, as OpenSTA), the bound max(5 %, 2 ps) (verify.bound) and the per-point
 judgement (verify.judge: the worst state is the largest value) are verify.py's, imported.
 
-Classes (one UNMET.md row each when missed: verify.<class>.<corner>):
+Classes (a cell that misses one is left out of the corner's written library, recapo.liberty.verdict):
   clock_q              rising_edge / falling_edge groups (flop CLK->Q, latch GATE->Q), four tables
   combinational        the combinational group of a latch (D->Q, latch open) or tri-state buffer
                        (A->Z, enabled): verify.py's own decks and measurement, with the output
@@ -120,10 +120,12 @@ T_lim / 1200 and reltol 1e-5 (tmax T_lim / 300: 0.44 ps; a guide /10 at T_lim / 
 
 API: run(lib_path, cells=None, corner=None, points=("index","mid","random"), classes=CLASSES,
 groups=None, n_random=N_RANDOM, per_axis=None) -> result (per class summaries, per cell, records).
-CLI: python -m recapo.liberty.verify_seq [--ci] <lib> ... writes <reports>/verify_seq.json and
-checks UNMET.md (a missed class needs verify.<class>.<corner>; on the full run a met class must
-not be listed). CI subset (CI_SUBSET): dfxtp_1 and ebufn_4 at tt_025C_1v80, 3 index values per
-axis, the midpoints of the grid cells starting at them, 2 random points.
+CLI: python -m recapo.liberty.verify_seq [--ci] [--gate] <lib> ... writes <reports>/verify_seq.json
+with the figures per class and per cell; exit 1 on a structural fault or a failed simulation, and
+with --gate (a written library) when a class misses or has no point. CI subset (CI_SUBSET, the
+gate on the written library): ebufn_4 at tt_025C_1v80, 3 index values per axis, the midpoints of
+the grid cells starting at them, 2 random points; CI_FLOP: dfxtp_1 the same way on the candidate
+library (dfxtp_1 is left out of the written one; its figures and the planted faults need it).
 """
 from __future__ import annotations
 
@@ -139,7 +141,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import atomic, unmet
+from .. import atomic
 from ..cell.model import cell as _cell
 from ..kit import corner as _corner, reports_dir, shown
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
@@ -177,8 +179,9 @@ GROW, NGROW = 4, 4           # disable: the window after the edge grows x4 (at m
 OPTIONS = "reltol=1e-4"
 JOBS_PER_DECK = {"edge": 40, "enable": 40, "disable": 40, "bisect": 12}
 NETLIST = "schematic"
-CI_SUBSET = {"cells": ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__ebufn_4"), "corner": "tt_025C_1v80",
+CI_SUBSET = {"cells": ("sky130_fd_sc_hd__ebufn_4",), "corner": "tt_025C_1v80",
              "points": POINT_KINDS, "n_random": 2, "per_axis": 3}
+CI_FLOP = {**CI_SUBSET, "cells": ("sky130_fd_sc_hd__dfxtp_1",)}
 _CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
 _KIND_OF_TYPE = {"rising_edge": "clock_q", "falling_edge": "clock_q", "three_state_enable": "three_state_enable",
                  "three_state_disable": "three_state_disable", "setup_rising": "setup", "setup_falling": "setup",
@@ -1106,8 +1109,8 @@ def judge_points(lib, sc: SCell, g: SGroup, cls: str, jobs: list[SJob], got: lis
 def summarise(recs: list[dict]) -> dict:
     """verify.summarise's figures (worst scaled %, worst relative % where 5 % governs, worst ps)
     with the point named by its own axes."""
-    if not recs:
-        return {"n_points": 0, "n_over": 0, "met": True}
+    if not recs:                # nothing judged is not a pass (a gate that cannot run fails)
+        return {"n_points": 0, "n_over": 0, "met": False}
     keep = ("cell", "arc", "tbl", "kind", "x", "y", "state", "deck", "table", "sim")
     n_over = sum(r["over"] for r in recs)
     out = {"n_points": len(recs), "n_over": n_over, "met": n_over == 0}
@@ -1346,7 +1349,8 @@ def report(results: list[dict], ci: bool = False) -> dict:
             "library": r["library"], "library_sha12": r["library_sha12"], "points": r["points"],
             "r_pull_ohm": r["r_pull_ohm"], "classes": r["classes"], "tables": r["tables"],
             "cells": {c: {"classes": {k: {a: s[a] for a in ("n_points", "n_over", "worst_scaled_pct", "worst_abs_ps")
-                                          if a in s} for k, s in v["classes"].items()},
+                                          if a in s} | ({"deck": s["worst_at"]["deck"]} if s["n_points"] else {})
+                                      for k, s in v["classes"].items()},
                           "n_decks": sum(len(g["decks"]) for g in v["groups"].values())}
                       for c, v in r["cells"].items()},
             "skipped": r["skipped"], "structure": r["structure"]}
@@ -1359,10 +1363,10 @@ def _short(name: str) -> str:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    ci = "--ci" in argv
+    ci, gate = "--ci" in argv, "--gate" in argv
     libs = [a for a in argv if not a.startswith("--")]
     if not libs:
-        print("usage: python -m recapo.liberty.verify_seq [--ci] samples/recapo_hd__<corner>.lib ...", file=sys.stderr)
+        print("usage: python -m recapo.liberty.verify_seq [--ci] [--gate] <library.lib> ...", file=sys.stderr)
         return 2
     results = []
     try:
@@ -1371,12 +1375,15 @@ def main(argv=None) -> int:
                 lib = read(p)
                 if lib.corner != CI_SUBSET["corner"]:
                     continue
-                results.append(run(p, cells=[c for c in CI_SUBSET["cells"] if c in lib.cells],
+                missing = [c for c in CI_SUBSET["cells"] if c not in lib.cells]
+                if missing:     # a subset cell the library lacks is a check that cannot run
+                    raise ValueError(f"{p}: no {', '.join(missing)} of the CI subset")
+                results.append(run(p, cells=list(CI_SUBSET["cells"]),
                                    points=CI_SUBSET["points"], n_random=CI_SUBSET["n_random"],
                                    per_axis=CI_SUBSET["per_axis"]))
             else:
                 results.append(run(p))
-    except SimError as e:
+    except (SimError, ValueError) as e:
         print(f"FAILED {e}", file=sys.stderr)
         return 1
     if not results:
@@ -1385,7 +1392,9 @@ def main(argv=None) -> int:
     rc = 0
     for r in results:
         for k, s in r["classes"].items():
+            fig = figure(k, r["corner"])
             if not s["n_points"]:
+                print(f"{fig}: no point judged", file=sys.stderr)
                 continue
             at = s["worst_at"]
             ax = f"({at['x']:g}" + (f", {at['y']:g})" if at["y"] is not None else ")")
@@ -1393,16 +1402,10 @@ def main(argv=None) -> int:
                    f"of max(|sim|, 40 ps) ({_short(at['cell'])} {at['arc']} {at['tbl']} at {ax} "
                    f"{r['units']['time']}, {at['state']}) [{at['deck']}]; worst {s['worst_abs_ps']:+.2f} ps "
                    f"[{s['worst_abs_at']['deck']}]")
-            fig = figure(k, r["corner"])
             print(f"{fig}: {msg}")
-            try:
-                if not s["met"]:
-                    unmet.check(fig, False, msg)
-                elif not ci:
-                    unmet.check(fig, True, msg)
-            except AssertionError as e:
-                print(f"FAILED {e}", file=sys.stderr)
-                rc = 1
+        for line in (V.gate_misses(r) if gate else []):
+            print(f"FAILED {line}", file=sys.stderr)
+            rc = 1
         for c, why in r["skipped"].items():
             print(f"{_short(c)} {r['corner']}: skipped ({why})")
         for s in r["structure"]:

@@ -17,11 +17,14 @@ every arc from recapo.liberty.seq_table, setup / hold / min_pulse_width from
 recapo.liberty.constraint, pin capacitances from recapo.pincap.pin_charge_seq (same result layout).
 
     python -m recapo.liberty.writer frag <cell> <corner> [--netlist N] [--pincap FILE] [--out F]
-    python -m recapo.liberty.writer merge <corner> <out.lib> <frag.lib>... [--report R]
+    python -m recapo.liberty.writer candidate <corner> <frag.lib>... [--out F] [--report R]
+    python -m recapo.liberty.writer merge <corner> <out.lib> <frag.lib>... [--verdict V]
 
-A fragment work/frag/<corner>/<cell>.lib has a sidecar <cell>.json (report fields); merge writes
-the library atomically (cells in name order, so the same fragments give the same bytes) and
-<reports>/liberty__<corner>.json from the sidecars (recapo.kit.reports_dir).
+A fragment work/frag/<corner>/<cell>.lib has a sidecar <cell>.json (report fields). `candidate`
+merges every fragment into work/lib/candidate__<corner>.lib (what the accuracy gates measure) and
+<reports>/liberty__<corner>.json from the sidecars (recapo.kit.reports_dir); `merge` writes the
+library users get, atomically, from the fragments whose verdict (recapo.liberty.verdict) passes
+(cells in name order, so the same fragments and verdict give the same bytes).
 """
 from __future__ import annotations
 
@@ -484,10 +487,7 @@ def _frag_cell(text: str, f: Path) -> str:
     return m.group(1)
 
 
-def merge(corner_name: str, fragments, out, report: Path | None = None) -> Path:
-    """Header + fragments (in cell-name order) + closing brace, written atomically; the sidecar
-    reports are gathered into reports/liberty__<corner>.json (or `report`)."""
-    out = Path(out)
+def _read_fragments(corner_name: str, fragments) -> tuple[dict, dict]:
     frags = [Path(f) for f in fragments]
     if not frags:
         raise LibertyError("merge: no fragments")
@@ -505,11 +505,50 @@ def merge(corner_name: str, fragments, out, report: Path | None = None) -> Path:
         if r["corner"] != corner_name or r["cell"] != name:
             raise LibertyError(f"{f}: sidecar of {r['cell']} at {r['corner']}, merging {name} at {corner_name}")
         reports[name] = r
-    atomic.write_text(out, header_text(corner_name) + "".join(body[n] for n in sorted(body)) + "}\n")
+    return body, reports
+
+
+def _library_text(corner_name: str, body: dict) -> str:
+    return header_text(corner_name) + "".join(body[n] for n in sorted(body)) + "}\n"
+
+
+def candidate_path(corner_name: str) -> Path:
+    """Every fragment of the corner merged: what the accuracy gates measure (recapo.liberty.verdict)."""
+    return work_dir() / "lib" / f"candidate__{corner_name}.lib"
+
+
+def candidate(corner_name: str, fragments, out: Path | None = None, report: Path | None = None) -> Path:
+    """Header + every fragment (in cell-name order), written atomically; the sidecar reports are
+    gathered into reports/liberty__<corner>.json (or `report`). Not a library to use: the gates
+    judge its cells, and `merge` writes the ones that pass."""
+    out = Path(out) if out else candidate_path(corner_name)
+    body, reports = _read_fragments(corner_name, fragments)
+    atomic.write_text(out, _library_text(corner_name, body))
     if report is None:
         report = reports_dir() / f"liberty__{corner_name}.json"
     atomic.write_text(report, json.dumps({"stage": "liberty", "corner": corner_name, "library": str(out.name),
                                           "cells": {n: reports[n] for n in sorted(reports)}}, indent=1) + "\n")
+    return out
+
+
+def merge(corner_name: str, fragments, out, verdict: dict) -> Path:
+    """The written library: header + the fragments whose verdict is `written` or `dont_use`, in
+    cell-name order (the same fragments and verdict give the same bytes). A fragment with no
+    verdict, or a verdict of another corner, is refused; a left-out cell is not written."""
+    out = Path(out)
+    if verdict.get("corner") != corner_name:
+        raise LibertyError(f"merge {corner_name}: the verdict is of {verdict.get('corner')}")
+    body, _ = _read_fragments(corner_name, fragments)
+    keep = {}
+    for name, text in body.items():
+        v = verdict["cells"].get(name)
+        if v is None:
+            raise LibertyError(f"merge {corner_name}: {name} has no verdict (python -m recapo.liberty.verdict)")
+        if v["verdict"] in ("written", "dont_use"):
+            keep[name] = text
+    if not keep:
+        raise LibertyError(f"merge {corner_name}: no cell passes its gates")
+    atomic.write_text(out, _library_text(corner_name, keep))
     return out
 
 
@@ -524,17 +563,30 @@ def main(argv=None) -> int:
     f.add_argument("--netlist", default="schematic")
     f.add_argument("--pincap", type=Path, help="pin-charge result file (default: work/results/pincap/...)")
     f.add_argument("--out", type=Path)
-    m = sub.add_parser("merge", help="header + fragments -> one library")
+    c = sub.add_parser("candidate", help="header + every fragment -> work/lib/candidate__<corner>.lib")
+    c.add_argument("corner")
+    c.add_argument("frags", nargs="+", type=Path)
+    c.add_argument("--out", type=Path)
+    c.add_argument("--report", type=Path, help="default reports/liberty__<corner>.json")
+    m = sub.add_parser("merge", help="header + the fragments the verdict passes -> the written library")
     m.add_argument("corner")
     m.add_argument("out", type=Path)
     m.add_argument("frags", nargs="+", type=Path)
-    m.add_argument("--report", type=Path, help="default reports/liberty__<corner>.json")
+    m.add_argument("--verdict", type=Path, help="default reports/verdict__<corner>.json")
     a = ap.parse_args(argv)
     if a.cmd == "frag":
         p = write_fragment(a.cell, a.corner, a.netlist, a.pincap, a.out)
         print(p)
+    elif a.cmd == "candidate":
+        print(candidate(a.corner, a.frags, a.out, a.report))
     else:
-        print(merge(a.corner, a.frags, a.out, a.report))
+        from . import verdict as _verdict
+        try:
+            v = json.loads(a.verdict.read_text()) if a.verdict else _verdict.load(a.corner)
+            print(merge(a.corner, a.frags, a.out, v))
+        except (LibertyError, _verdict.VerdictError, OSError) as e:
+            print(f"merge: {e}", file=sys.stderr)
+            return 1
     return 0
 
 

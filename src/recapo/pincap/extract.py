@@ -197,7 +197,12 @@ def pin_caps(n: Netlist, pins: list[str]) -> dict[str, float]:
     """Total parasitic capacitance (fF) on each pin net: every capacitor with one end on it."""
     out = {}
     for p in pins:
-        out[p] = sum(c for _, a, b, c in n.caps if p in (a, b) and a != b)
+        on = [c for _, a, b, c in n.caps if p in (a, b) and a != b]
+        if not on:
+            # sum() of nothing is 0 fF: a pin net missing from the netlist (or named otherwise)
+            # would read as a pin without wiring; Magic (cthresh 0) puts capacitors on every pin
+            raise ExtractError(f"{n.cell}: no parasitic capacitor on pin {p} in the extracted netlist")
+        out[p] = sum(on)
     return out
 
 

@@ -637,20 +637,33 @@ def gate_estimate(c, res: dict, source="schematic", nseg: int = N_SEG_SS) -> dic
 
 def step_change(a: dict, b: dict) -> dict:
     """The largest relative change of any free or held value between two results of the same cell
-    and corner (e.g. Tr / TMAX_DIV and half of it)."""
+    and corner (e.g. Tr / TMAX_DIV and half of it). Both must hold the same pins, states and edges,
+    every value a finite number and a's non-zero, else ValueError naming what differs: zip() would
+    stop at the shorter list and a NaN never compares larger, so either read as no change."""
+    where = f"{a['cell']} {a['corner']}"
+    if set(a["pins"]) != set(b["pins"]) or not a["pins"]:
+        raise ValueError(f"{where}: pins {sorted(a['pins'])} against {sorted(b['pins'])}")
     worst = {"rel": 0.0, "abs_F": 0.0, "where": None}
     for p, v in a["pins"].items():
+        if len(v["states"]) != len(b["pins"][p]["states"]) or not v["states"]:
+            raise ValueError(f"{where} {p}: {len(v['states'])} states against {len(b['pins'][p]['states'])}")
         for sa, sb in zip(v["states"], b["pins"][p]["states"]):
             if sa["side"] != sb["side"]:
                 raise ValueError(f"{a['cell']} {p}: states differ between the two results")
-            for e in ("rise", "fall"):
-                if e not in sa:
-                    continue
+            edges = [e for e in ("rise", "fall") if e in sa]
+            if not edges or edges != [e for e in ("rise", "fall") if e in sb]:
+                raise ValueError(f"{where} {p} {sa['side']}: edges {edges} against "
+                                 f"{[e for e in ('rise', 'fall') if e in sb]}")
+            for e in edges:
                 for part in ("free", "held"):
-                    d = abs(sb[e][part] - sa[e][part])
+                    x, y = sa[e][part], sb[e][part]
+                    if not (isinstance(x, (int, float)) and isinstance(y, (int, float))
+                            and math.isfinite(x) and math.isfinite(y) and x != 0):
+                        raise ValueError(f"{where} {p} {sa['side']} {e} {part}: {x!r} against {y!r}")
+                    d = abs(y - x)
                     worst["abs_F"] = max(worst["abs_F"], d)
-                    if d / abs(sa[e][part]) > worst["rel"]:
-                        worst.update(rel=d / abs(sa[e][part]), where=[p, sa["side"], e, part, sa[e][part], sb[e][part]])
+                    if d / abs(x) > worst["rel"]:
+                        worst.update(rel=d / abs(x), where=[p, sa["side"], e, part, x, y])
     return worst
 
 

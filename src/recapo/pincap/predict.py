@@ -40,7 +40,8 @@ edge at both corners (tests/test_predict.py; `python -m recapo.pincap.predict` e
 QA rule (d): qa_fit_bound(netlist file) runs the pin-charge bench on the given netlist and flags
 each pin whose held capacitance, in any state and edge, lies outside the prediction +- max(5 %,
 0.1 fF); the prediction is that of the design intent, i.e. the kit's schematic devices at the
-schematic's held-run bias.
+schematic's held-run bias. tests/test_predict.py proves it on a planted fault (a patch applied to a
+copy of the kit's netlist); this module runs no fault.
 """
 from __future__ import annotations
 
@@ -64,7 +65,6 @@ FIT_VMAX = cv_lut.LUT_VMAX     # V, top of the fitted rectangle
 FIT_VGS_MIN = cv_lut.VGS_MIN   # V, bottom of its |Vgs| axis
 CLIP_TOL = 0.02                # V: a midpoint within this of the rectangle is clipped onto it, no more
 REPORT = REPO / "reports" / "predict.json"
-FAULT = REPO / "tests" / "cases" / "a221oi_1_A1_L2x.spice"
 QA_CELL = "sky130_fd_sc_hd__a221oi_1"
 fF = 1e15
 
@@ -277,25 +277,12 @@ def report(cells=None, corners=CORNERS) -> dict:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     rep = report(argv or None)
-    if FAULT.is_file():
-        q = qa_fit_bound(FAULT)
-        rep["qa_rule_d"] = {"netlist": FAULT.name, "corner": "tt_025C_1v80", "units": "fF",
-                            "flagged": sorted(p for p, r in q.items() if r["flagged"]),
-                            "deck": next(iter(q.values()))["deck"],
-                            "pins": {p: {"flagged": r["flagged"],
-                                         "worst_dev_over_bound": round(max(
-                                             abs(s[e]["held_F"] - s[e]["pred_F"]) / s[e]["bound_F"]
-                                             for s in r["states"] for e in ("rise", "fall")), 3)}
-                                     for p, r in q.items()}}
     atomic.write_json(reports_dir() / REPORT.name, rep, sig=6)
     for cell, cr in rep["cells"].items():
         for k, v in cr.items():
             worst = ", ".join(f"{p} {x['worst_err_pct']:+.2f} %" for p, x in v["pins"].items())
             print(f"{cell.removeprefix('sky130_fd_sc_hd__'):9s} {k} [{v['deck']}] worst |pred - held| "
                   f"{v['worst_ratio_to_bound']:.2f} of bound: {worst}", file=sys.stderr)
-    if "qa_rule_d" in rep:
-        print(f"QA rule (d) {FAULT.name}: flagged {rep['qa_rule_d']['flagged']} [{rep['qa_rule_d']['deck']}]",
-              file=sys.stderr)
     return 0 if rep["pass"] else 1
 
 

@@ -1,4 +1,4 @@
-"""Wp/Wn ratio of an inverter for equal output rise and fall time (shared/seeds/000, section 3).
+"""Wp/Wn ratio of an inverter for equal output rise and fall time (CMOS Digital Cells and VLSI Circuits Design for Ultra-Low Voltage Operation, section 3).
 
 Bench (decks/ratio_fo4.sp): ideal source -> fixed two-inverter buffer -> the inverter under test
 (nfet_01v8 / pfet_01v8, L = 0.15 um) -> FO4 load of four identical copies of it. trise/tfall are
@@ -32,7 +32,7 @@ Bracket low end 1/512 (Wn = 215 um, inside the nfet bins): with the input on the
 1/30 and 1 the 0.2 V DUT's own output low sits 1.1-1.4 % of the supply above ground (measured
 with its input within 0.1 % of both rails), so those points are rail failures of the DUT.
 
-Sizing: R = Wp/Wn always (seed 000, section 3). The smaller device sits at the base width
+Sizing: R = Wp/Wn always (CMOS Digital Cells and VLSI Circuits Design for Ultra-Low Voltage Operation, section 3). The smaller device sits at the base width
 W0 = X * Wmin (Wmin of the L = 0.15 um bins) and the other one grows:
     R >= 1:  Wn = W0,      Wp = R * W0
     R <  1:  Wp = W0,      Wn = W0 / R
@@ -56,7 +56,10 @@ Outcomes that are results, not exceptions ("findings"): no sign change over the 
 points; a point whose inverter output never settles within RAIL_PCT of both rails (the deck
 says so; the finding quotes that deck and the levels it printed); the iteration count exhausted.
 Any other deck failure (convergence, missing output, DUT input off a rail) is an error naming the
-deck, and a rail failure inside a sign-change bracket is an error too.
+deck, and a rail failure inside a sign-change bracket is an error too. solve() returns a finding
+as a result; `python -m recapo.ratio.solver` writes it to the report and then exits 1 with a
+one-line cause per corner that has no ratio (both corners balance, so a finding there is a failed
+stage, never a pass), and exits 1 with the cause, writing no report, when a solve cannot run.
 
 Rail-failure records: the runner caches only good runs, so a deck that ran cleanly but whose
 output never reached a rail would be rerun on every main(). That outcome is a measured result of
@@ -79,7 +82,7 @@ from pathlib import Path
 
 from .. import atomic
 from ..sim import runner
-from ..kit import bins, check_wl, corner, pdk_root, reports_dir
+from ..kit import KitError, bins, check_wl, corner, pdk_root, reports_dir
 from ..liberty.header import header
 
 CORNERS = ["tt_025C_1v80", "tt_025C_0v20"]
@@ -99,6 +102,9 @@ W_GRID = 1e-4     # um; the grown width is rounded so deck text (and hash) is re
 TU0, TU_GROW, NTRIES, RAIL_PCT = 1e-12, 4, 14, 1.0
 NEDGE = 6         # decks to locate the edge of the rail-settling region when an end does not settle
 RAIL_FAIL_MARK = "ratio_fo4: DUT output did not reach both rails"
+# Levels of a rail failure's last try (deck .meas): the DUT output high/low/high and its input
+# low/high/low at the same instants. All are measured values a finding quotes: none may be missing.
+RAIL_LEVELS = ("yh0", "yl", "yh1", "ya_lo0", "ya_hi", "ya_lo")
 BENCH_FAIL_MARK = "ratio_fo4: bench failure"
 
 
@@ -147,6 +153,10 @@ def thresholds() -> dict:
     h = header()
     names = ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
              "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")
+    missing = [n for n in names if n not in h.thresholds]
+    if missing:
+        # the bench's measurement levels: without them there is nothing to measure
+        raise RatioError(f"shipped header {h.source} has no {', '.join(missing)}")
     th = {n: float(h.pct(n)) for n in names}
     # The deck measures both edges with one pair of levels; a library with different rise and
     # fall thresholds would need two pairs, so say so instead of picking one.
@@ -192,22 +202,50 @@ def fail_record_path(h: str) -> Path:
     return runner.work_dir() / "results" / "ratio" / f"fail_{h}.json"
 
 
+def _check_levels(levels, where: str) -> None:
+    """A rail failure is quoted with all its levels (RAIL_LEVELS), each a finite number."""
+    missing = [k for k in RAIL_LEVELS if k not in levels]
+    if missing:
+        raise RatioError(f"{where}: rail-failure levels {', '.join(missing)} missing")
+    bad = [k for k in RAIL_LEVELS if not (isinstance(levels[k], (int, float)) and math.isfinite(levels[k]))]
+    if bad:
+        raise RatioError(f"{where}: rail-failure levels {', '.join(f'{k}={levels[k]!r}' for k in bad)} not numbers")
+
+
 def load_fail_record(h: str) -> dict | None:
     p = fail_record_path(h)
     if not p.is_file():
         return None
-    rec = json.loads(p.read_text())
+    try:
+        rec = json.loads(p.read_text())
+    except json.JSONDecodeError as e:
+        # a garbled record is no measurement: say which file (delete it to re-measure)
+        raise RatioError(f"{p}: not a JSON record ({e}); delete it to re-measure") from None
     if "hash" not in rec:
         return None     # record from before records named their hash: measure again
     if rec["hash"] != h:
-        raise RatioError(f"{p}: record names deck hash {rec.get('hash')!r}, not its own key")
+        raise RatioError(f"{p}: record names deck hash {rec['hash']!r}, not its own key")
+    for k in ("failed", "levels_V"):
+        if k not in rec:
+            raise RatioError(f"{p}: record has no {k!r}; delete it to re-measure")
+    _check_levels(rec["levels_V"], str(p))
     return rec
 
 
 def store_fail_record(d: runner.Deck, failed: str, levels: dict) -> Path:
+    _check_levels(levels, f"deck {d.name} [{d.hash[:12]}]")
     p = fail_record_path(d.hash)
     atomic.write_json(p, {"hash": d.hash, "deck": d.name, "failed": failed, "levels_V": levels})
     return p
+
+
+def _rail_levels(d: runner.Deck, m: dict) -> dict:
+    """The last try's RAIL_LEVELS from the parsed .meas lines of a rail failure; a level missing
+    from the log is a failed deck (it used to be dropped, and the finding printed nan)."""
+    missing = [k for k in RAIL_LEVELS if k not in m or not m[k]]
+    if missing:
+        raise runner.SimError(d, f"{RAIL_FAIL_MARK}, but the log has no {', '.join(missing)} level")
+    return {k: m[k][-1] for k in RAIL_LEVELS}
 
 
 def _check_input(d: runner.Deck, lo0: float, hi: float, lo1: float, vdd: float) -> None:
@@ -254,9 +292,8 @@ def evaluate(cname: str, base: float, Rs: list[float], tu0: float = TU0, allow_f
                 raise runner.SimError(d, line.strip()) from None
             if not (allow_fail and RAIL_FAIL_MARK in text and ".meas trise missing from the log" in e.why):
                 raise
-            m = runner.parse_meas(text)
-            # Last try's levels: the DUT output high/low/high and its input high/low.
-            p.levels_V = {k: m[k][-1] for k in ("yh0", "yl", "yh1", "ya_lo0", "ya_hi", "ya_lo") if m.get(k)}
+            # Last try's levels: the DUT output high/low/high and its input low/high/low.
+            p.levels_V = _rail_levels(d, runner.parse_meas(text))
             _check_input(d, p.levels_V["ya_lo0"], p.levels_V["ya_hi"], p.levels_V["ya_lo"], vdd)
             p.failed = f"{e} ({RAIL_FAIL_MARK} within {NTRIES} tries)"
             store_fail_record(d, p.failed, p.levels_V)
@@ -297,8 +334,8 @@ def _describe(p: Point) -> str:
     if p.failed:
         lv = p.levels_V
         return (f"R={p.R:.4g} (Wn {p.wn_um:g} um, Wp {p.wp_um:g} um, deck {p.deck}): output never settles "
-                f"at both rails: high {lv.get('yh0', float('nan')):.4g} V, low {lv.get('yl', float('nan')):.4g} V, "
-                f"DUT input high {lv.get('ya_hi', float('nan')):.4g} V / low {lv.get('ya_lo', float('nan')):.4g} V")
+                f"at both rails: high {lv['yh0']:.4g} V, low {lv['yl']:.4g} V, "
+                f"DUT input high {lv['ya_hi']:.4g} V / low {lv['ya_lo']:.4g} V")
     return (f"R={p.R:.4g} (Wn {p.wn_um:g} um, Wp {p.wp_um:g} um, deck {p.deck}): ln(trise/tfall) = {p.f:+.4f} "
             f"(trise {p.trise_s:.4g} s, tfall {p.tfall_s:.4g} s)")
 
@@ -442,11 +479,26 @@ def solve(cname: str, x: int = X, R_range=R_BRACKET, maxiter: int = MAXITER,
     return out
 
 
+def failure(r: dict) -> str | None:
+    """One line saying why a corner has no ratio (not converged, no sign change, no settling
+    point), or None when it has one. Both corners balance today (reports/ratio.json), so a corner
+    without a ratio is a failed stage, never a result to pass on."""
+    if r["status"] == "ratio":
+        return None
+    return "ratio " + " ".join(r["text"].split())      # every text starts with its corner
+
+
 def main(argv: list[str] | None = None) -> int:
     results = {}
     for cname in CORNERS:
-        results[cname] = solve(cname)
-    rep = {"stage": "ratio", "rule": "shared/seeds/000 section 3.2/3.3.1.1: trise = tfall (20-80 %), "
+        try:
+            results[cname] = solve(cname)
+        except (RatioError, runner.SimError, KitError) as e:
+            # the solve could not run (bench failure, ngspice error, garbled header or record):
+            # no report, and the one-line cause
+            print(f"FAILED ratio {cname}: " + " ".join(str(e).split()), file=sys.stderr)
+            return 1
+    rep = {"stage": "ratio", "rule": "CMOS Digital Cells and VLSI Circuits Design for Ultra-Low Voltage Operation, sections 3.2 and 3.3.1.1: trise = tfall (20-80 %), "
            "FO4 of identical inverters, driven by a fixed buffer", "corners": results}
     out = reports_dir() / "ratio.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -462,7 +514,10 @@ def main(argv: list[str] | None = None) -> int:
     for r in results.values():
         print(r["text"])
     print(f"wrote {out}", file=sys.stderr)
-    return 0
+    bad = [f for f in map(failure, results.values()) if f]
+    for f in bad:
+        print(f"FAILED {f}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -13,11 +13,11 @@ in `tests/` (inputs we write: `tests/cases/`, files taken from elsewhere: `tests
 | `device/` | 2. device LUT store and fitter | `cv_lut`, `charge_check`, `cv_fit` |
 | `ratio/` | 3. equal rise/fall Wp/Wn | `solver` |
 | `pincap/` | 4. pin-charge bench, prediction, extraction | `pin_charge`, `pin_charge_seq`, `predict`, `extract` |
-| `liberty/` | 5. Liberty writer, NLDM, QA, shipped comparison | `header`, `drive`, `nldm`, `seq_table`, `constraint`, `writer`, `qa`, `shipped`, `shipped_tables`, `verify`, `verify_seq`, `seq_signoff`, `path_timing` |
+| `liberty/` | 5. Liberty writer, NLDM, QA, shipped comparison | `header`, `drive`, `nldm`, `seq_table`, `constraint`, `writer`, `qa`, `shipped`, `shipped_tables`, `verify`, `verify_seq`, `verdict`, `seq_signoff`, `path_timing` |
 | `cell/` | the one cell model every stage asks | `netlist`, `verilog`, `logic`, `sequential`, `sequence`, `truth`, `truth_seq`, `speed`, `model` |
 
 Shared below them: `kit` (kit, corners, devices and bins, report folder, selected cells and
-corners), `atomic` (atomic writes), `unmet` (UNMET.md rows). `cell` imports only `sim` and `kit`;
+corners), `atomic` (atomic writes), `unmet` (UNMET.md: its three parts and their audit against `scope.json`). `cell` imports only `sim` and `kit`;
 parts 2-5 import `cell`; nothing imports a later part, so there is no import cycle.
 
 ## Kit and corners (`recapo.kit`)
@@ -176,10 +176,12 @@ gets (b) ranges, (c) and (t).
 | nldm | `liberty.drive`, `liberty.nldm` | `results/drive/`, `results/nldm/<cell>__<corner>__<netlist>.json` | `reports/drive.json`, `nldm.json` |
 | steps | `liberty.nldm --steps` | `results/nldm/*__fine.json` | `reports/nldm_steps.json` |
 | seq | `liberty.seq_table`, `liberty.constraint` | `results/seq_ladder/`, `results/seq_table/`, `results/constraint/` | `reports/seq_table.json`, `constraint.json` |
-| frags / liberty | `liberty.writer` | `frag/<corner>/<cell>.lib` (+ .json) | `samples/recapo_hd__<corner>.lib`, `reports/liberty__<corner>.json` |
-| signoff | `liberty.shipped`, `liberty.shipped_tables`, `liberty.qa`, `liberty.seq_signoff` | | `reports/shipped.json`, `hist_shipped.png`, `shipped_tables.json`, `hist_shipped_tables.png`, `seq_signoff.json` |
-| verify | `liberty.verify`, `liberty.verify_seq` | `verify/` | `reports/verify.json`, `hist_verify.png`, `verify_seq.json` |
-| path | `liberty.path_timing` | `path/<corner>/` (SPEF, SDF) | `reports/path.json` |
+| frags / candidates | `liberty.writer frag`, `liberty.writer candidate` | `frag/<corner>/<cell>.lib` (+ .json), `lib/candidate__<corner>.lib` | `reports/liberty__<corner>.json` |
+| gates | `liberty.shipped`, `liberty.shipped_tables`, `liberty.verify`, `liberty.verify_seq` (on the candidates) | `verify/` | `reports/shipped.json`, `hist_shipped.png`, `shipped_tables.json`, `hist_shipped_tables.png`, `verify.json`, `hist_verify.png`, `verify_seq.json` |
+| verdict / liberty | `liberty.verdict`, `liberty.writer merge` (docs/GATES.md) | | `reports/verdict__<corner>.json`, UNMET.md's left-out part, `samples/recapo_hd__<corner>.lib` |
+| signoff | `liberty.qa`, `liberty.seq_signoff` | | `reports/seq_signoff.json` |
+| verify | `liberty.verify --gate`, `liberty.verify_seq --gate` (on the samples; cached decks) | `verify/` | |
+| path | `liberty.path_timing`, `liberty.verdict --path` | `path/<corner>/` (SPEF, SDF) | `reports/path.json` |
 | report | `report` | | `reports/recapo.md` |
 
 Capacitances in results are in farads; Liberty writes pF (the shipped header's

@@ -15,6 +15,10 @@ Functional: every output of every code within 20 % / 80 % of Vdd from its rail (
 | fa_1 | works [5d471350ba34] | works [079db4d196d2] | works [96911f91307a] | no: COUT at 50.8 % of Vdd, code 110 [3e3728d3d522] | 0.275 / 0.2 (grid bottom) / 0.375 |
 | inv_1 | works [3abba78c83a8] | works [83b37acb8f8e] | works [c9e87d3accd6] | works [60bd195ed326] | 0.2 (grid bottom) / 0.2 (grid bottom) / 0.375 |
 | nand2_1 | works [76c6b682d9d0] | works [0e2fcc6fd860] | works [85359c38e80c] | no: Y at 70.3 % of Vdd, code 10 [85eadc77ffc4] | 0.225 / 0.2 (grid bottom) / 0.4 |
+| ebufn_4 | works [f7b630b9d062] | works [1ebbcb225ddd] | works [15b504c4aca7] | no: Z at 61.0 % of Vdd, code 11 [91907970fca6] | 0.4 / 0.3 / 0.525 |
+| dlxtp_1 | works [dd41cd7b9e3c] | works [5ae43b2c07d8] | works [c19b4e5b7eec] | no: Q at 53.3 % of Vdd, code 0 [1c4bb6b44e87] | 0.25 / 0.2 (grid bottom) / 0.4 |
+| sdfxtp_1 | works [5329be862519] | works [b2eb74bc86f4] | works [22f91c9ef99b] | no: Q at 50.2 % of Vdd, code 000 [4e359f882a24] | 0.275 / 0.225 / 0.475 |
+| dfxtp_1 | works [8d83eb7709c3] | works [0479cf958238] | works [db58c4e08fb3] | no: Q at 50.2 % of Vdd, code 0 [dd81f74c4f3a] | 0.275 / 0.2 (grid bottom) / 0.45 |
 
 Speed probe (window x20 from 1e-08 s until every moving output ends within 5 % of its own swing; 4 fF on every output): slowest 50 % delay per cell and corner, s [deck].
 
@@ -54,12 +58,12 @@ Fit: scipy RBFInterpolator thin_plate_spline on ln(C/fF), smoothing 0, degree 1;
 
 ## 3. Equal rise/fall ratio Wp/Wn (nfet_01v8 / pfet_01v8, tt, 25 C, FO4, 20-80 %)
 
-Rule: shared/seeds/000 section 3.2/3.3.1.1: trise = tfall (20-80 %), FO4 of identical inverters, driven by a fixed buffer.
+Rule: CMOS Digital Cells and VLSI Circuits Design for Ultra-Low Voltage Operation, sections 3.2 and 3.3.1.1: trise = tfall (20-80 %), FO4 of identical inverters, driven by a fixed buffer.
 
 | corner | result | trise (s) | tfall (s) | iterations | deck |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | Wp/Wn = 2.1314 (Wn 0.42 um, Wp 0.8952 um) | 9.3493e-11 | 9.3791e-11 | 3 | 61abe57bbe86 |
-| tt_025C_0v20 | Wp/Wn = 0.0073 (Wn 57.2383 um, Wp 0.42 um) | 2.5148e-04 | 2.5153e-04 | 2 | 32fd7c422ae2 |
+| tt_025C_1v80 | Wp/Wn = 2.1314 (Wn 0.42 um, Wp 0.8952 um) | 9.3493e-11 | 9.3791e-11 | 3 | b8d6becf1090 |
+| tt_025C_0v20 | Wp/Wn = 0.0073 (Wn 57.2383 um, Wp 0.42 um) | 2.5148e-04 | 2.5153e-04 | 2 | 4ef8976c80f3 |
 
 ## 4. Pin charge over every sensitising side state (fF)
 
@@ -167,7 +171,7 @@ Prediction of the gate part from the device fit (line integral of the fitted Cgg
 | nand2_1 | tt_025C_1v80 | 0.48 % | 0.08 | 4361dddbae7e |
 | nand2_1 | tt_025C_0v20 | 1.90 % | 0.22 | b08ae23b1994 |
 
-QA rule (d), a221oi_1_A1_L2x.spice at tt_025C_1v80: flagged ['A1'] [b44393719344].
+QA rule (d) is proven on a planted fault, a patch applied to a copy of the kit's netlist (tests/test_predict.py, tests/cases/a221oi_1_A1_L2x.patch).
 
 ## 5. NLDM over every side state, Liberty, shipped comparison
 
@@ -237,6 +241,10 @@ Shipped comparison (comparison only; pF; median |error| over capacitance, rise_c
 | fa_1 | AOI/complex | 39.5 % (max 43.2 %) MISS | 39.9 % (max 43.5 %) MISS | 39.9 % (max 43.4 %) MISS |
 | inv_1 | NOR/NAND/INV | 16.0 % (max 18.2 %) | 15.7 % (max 17.2 %) | 14.4 % (max 16.9 %) |
 | nand2_1 | NOR/NAND/INV | 17.4 % (max 19.5 %) | 19.6 % (max 21.4 %) | 15.9 % (max 18.5 %) |
+| ebufn_4 | tri-state | 20.4 % (max 21.7 %) | 23.0 % (max 23.6 %) | 19.2 % (max 20.9 %) |
+| dlxtp_1 | latch/flop | 26.7 % (max 28.1 %) MISS | 23.8 % (max 25.0 %) | 27.9 % (max 29.8 %) MISS |
+| sdfxtp_1 | latch/flop | 27.9 % (max 33.6 %) MISS | 28.3 % (max 33.1 %) MISS | 30.5 % (max 33.7 %) MISS |
+| dfxtp_1 | latch/flop | 32.9 % (max 36.0 %) MISS | 29.9 % (max 36.6 %) MISS | 33.7 % (max 37.6 %) MISS |
 
 Magic-extracted a221oi_1 at tt_025C_1v80: median 3.3 % (max 9.2 %) [pincap 41d277d70fa9].
 
@@ -271,32 +279,11 @@ index_1 = 12 input transitions from the library's fastest edge to max_transition
 | nor3_4 | ss_100C_1v60 | 1.5 | 0.015 (nor3_4) | 0.0075 (B) | Y 0.1273 | 692ae49f1ce7 |
 | nor3_4 | tt_025C_1v80 | 1.5 | 0.011 (nor3_4) | 0.0077 (B) | Y 0.1862 | c410649ddabe |
 
-Step and tolerance study (largest step max(transition, 0.02 x ramp) / 40 and reltol 0.0005 (as written) against / 80 and reltol 0.00025; change in % of the fine value): largest change of any table value 0.2624 % (bound 0.5 %).
+Step and tolerance study (largest step max(transition, 0.02 x ramp) / 40 and reltol 0.0005 (as written) against / 80 and reltol 0.00025; change in % of the fine value): largest change of any table value 0.171 % (bound 0.5 %).
 
 | cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | deck / fine |
 |---|---|---|---|---|---|---|
-| a221oi_1 | tt_025C_1v80 | 0.0525 % | 0.0332 % | 0.0496 % | 0.0507 % | 9b2558907a2b / 2bf438aca955 |
-| a221oi_1 | ss_100C_1v60 | 0.0696 % | 0.054 % | 0.0557 % | 0.0528 % | 929324f49686 / 4c3267567b9c |
-| a221oi_1 | ff_n40C_1v95 | 0.0372 % | 0.0618 % | 0.0474 % | 0.0487 % | 435705e97430 / 8918737c643b |
-| nor3_4 | tt_025C_1v80 | 0.0346 % | 0.0311 % | 0.0216 % | 0.0249 % | 1630b1130209 / f70950710063 |
-| nor3_4 | ss_100C_1v60 | 0.0381 % | 0.0372 % | 0.0225 % | 0.0272 % | 64d2cb7bed6f / f05e747e8b50 |
-| nor3_4 | ff_n40C_1v95 | 0.0279 % | 0.0288 % | 0.0215 % | 0.0224 % | f8f20737b449 / 59a82af9dda7 |
-| clkbuf_8 | tt_025C_1v80 | 0.0647 % | 0.0272 % | 0.031 % | 0.0242 % | 9b75fc78fdd8 / df27e4138ddf |
-| clkbuf_8 | ss_100C_1v60 | 0.0414 % | 0.0306 % | 0.029 % | 0.0232 % | 3fb6ce59941e / 0b8f9d5de2c2 |
-| clkbuf_8 | ff_n40C_1v95 | 0.0468 % | 0.0197 % | 0.0293 % | 0.0235 % | 708a25dadccd / 2c40f6f5a1da |
 | mux2i_2 | tt_025C_1v80 | 0.171 % | 0.035 % | 0.0228 % | 0.0252 % | 616247cdaa97 / caf6f8d11570 |
-| mux2i_2 | ss_100C_1v60 | 0.188 % | 0.0381 % | 0.0233 % | 0.0237 % | 2db6a1613b2e / 60a07720de98 |
-| mux2i_2 | ff_n40C_1v95 | 0.186 % | 0.161 % | 0.0219 % | 0.0267 % | f79aba4ac256 / d05a40fd0bb0 |
-| fa_1 | tt_025C_1v80 | 0.106 % | 0.023 % | 0.0441 % | 0.0266 % | 21a240b65be3 / 9e4b34b30128 |
-| fa_1 | ss_100C_1v60 | 0.0432 % | 0.0208 % | 0.0474 % | 0.0304 % | 4ab546842e10 / ec5f1e3728f0 |
-| fa_1 | ff_n40C_1v95 | 0.162 % | 0.0427 % | 0.0426 % | 0.0309 % | 4d0e088281c4 / 9ad1178e3215 |
-| inv_1 | tt_025C_1v80 | 0.0398 % | 0.0311 % | 0.0365 % | 0.0437 % | 8dbfdd40db51 / f28e3ffb1747 |
-| inv_1 | ss_100C_1v60 | 0.0476 % | 0.0376 % | 0.044 % | 0.0444 % | b08dcbd54493 / 2643e72ff155 |
-| inv_1 | ff_n40C_1v95 | 0.0298 % | 0.164 % | 0.0352 % | 0.0283 % | d95a74b9da94 / 200bb60ec15b |
-| inv_1 | tt_025C_0v20 | 0.176 % | 0.262 % | 0.107 % | 0.0836 % | 208a3148409a / 6679b061464d |
-| nand2_1 | tt_025C_1v80 | 0.045 % | 0.0295 % | 0.0506 % | 0.0457 % | a6dfb3cbd769 / 309d22013b70 |
-| nand2_1 | ss_100C_1v60 | 0.0521 % | 0.0356 % | 0.057 % | 0.0463 % | 44800b281526 / 2777740ad396 |
-| nand2_1 | ff_n40C_1v95 | 0.0333 % | 0.0519 % | 0.0473 % | 0.0505 % | 4ba70478c980 / b039c51aaf25 |
 
 ## 5b. Tables against an independent simulation (recapo.liberty.verify)
 
@@ -313,40 +300,191 @@ Worst error per arc class and corner over index points, geometric midpoints and 
 
 | corner | chain | input edge | STA ns | SPICE ns | error | deck | SDF annotated |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | recapo_chain_mixed7 | rise | 1.1628 | 1.19103 | -2.37 % | eaabb9888f79 | 33/33 |
-| tt_025C_1v80 | recapo_chain_mixed7 | fall | 1.48273 | 1.50364 | -1.39 % | eaabb9888f79 | 33/33 |
-| ss_100C_1v60 | recapo_chain_mixed7 | rise | 1.90515 | 1.97269 | -3.42 % | e1f1d7bcbd08 | 33/33 |
-| ss_100C_1v60 | recapo_chain_mixed7 | fall | 2.40117 | 2.4457 | -1.82 % | e1f1d7bcbd08 | 33/33 |
-| ff_n40C_1v95 | recapo_chain_mixed7 | rise | 0.816594 | 0.825306 | -1.06 % | 147d5b822e0b | 33/33 |
-| ff_n40C_1v95 | recapo_chain_mixed7 | fall | 1.0709 | 1.08344 | -1.16 % | 147d5b822e0b | 33/33 |
-| tt_025C_0v20 | recapo_chain_inv6 | rise | 2.01158e+07 | 1.88161e+07 | +6.91 % | 785b6421bf99 | 13/13 |
-| tt_025C_0v20 | recapo_chain_inv6 | fall | 1.74142e+07 | 1.75586e+07 | -0.82 % | 785b6421bf99 | 13/13 |
+| tt_025C_1v80 | recapo_chain_mixed6 | rise | 0.80857 | 0.8383 | -3.55 % | a9ba36ba5b66 | 23/23 |
+| tt_025C_1v80 | recapo_chain_mixed6 | fall | 1.25661 | 1.27263 | -1.26 % | a9ba36ba5b66 | 23/23 |
+| ss_100C_1v60 | recapo_chain_mixed6 | rise | 1.306 | 1.37347 | -4.91 % | 86a45a2be94c | 23/23 |
+| ss_100C_1v60 | recapo_chain_mixed6 | fall | 2.03082 | 2.06349 | -1.58 % | 86a45a2be94c | 23/23 |
+| ff_n40C_1v95 | recapo_chain_mixed6 | rise | 0.578249 | 0.58807 | -1.67 % | 707d443d9168 | 23/23 |
+| ff_n40C_1v95 | recapo_chain_mixed6 | fall | 0.900295 | 0.910237 | -1.09 % | 707d443d9168 | 23/23 |
 
 ## 5d. Tables against the kit's (median |error| per table kind, our index points; bound 25.0 %)
 
-| cell | corner | cell_rise | cell_fall | rise_transition | fall_transition |
+| cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | rise_constraint | fall_constraint |
+|---|---|---|---|---|---|---|---|
+| a221oi_1 | tt_025C_1v80 | 4.9 % | 9.8 % | 8.3 % | 7.2 % | - | - |
+| a221oi_1 | ss_100C_1v60 | 16.3 % | 30.8 % MISS | 21.3 % | 27.4 % MISS | - | - |
+| a221oi_1 | ff_n40C_1v95 | 25.7 % MISS | 12.1 % | 31.0 % MISS | 3.7 % | - | - |
+| nor3_4 | tt_025C_1v80 | 14.9 % | 6.3 % | 17.0 % | 12.6 % | - | - |
+| nor3_4 | ss_100C_1v60 | 25.1 % MISS | 22.5 % | 27.7 % MISS | 16.9 % | - | - |
+| nor3_4 | ff_n40C_1v95 | 6.5 % | 15.3 % | 6.0 % | 13.9 % | - | - |
+| clkbuf_8 | tt_025C_1v80 | 18.3 % | 8.6 % | 21.7 % | 15.9 % | - | - |
+| clkbuf_8 | ss_100C_1v60 | 25.4 % MISS | 15.8 % | 29.9 % MISS | 19.6 % | - | - |
+| clkbuf_8 | ff_n40C_1v95 | 6.4 % | 2.8 % | 8.1 % | 14.5 % | - | - |
+| mux2i_2 | tt_025C_1v80 | 19.4 % | 11.8 % | 20.7 % | 14.3 % | - | - |
+| mux2i_2 | ss_100C_1v60 | 27.3 % MISS | 28.7 % MISS | 28.4 % MISS | 31.0 % MISS | - | - |
+| mux2i_2 | ff_n40C_1v95 | 7.5 % | 9.0 % | 13.2 % | 15.7 % | - | - |
+| fa_1 | tt_025C_1v80 | 12.6 % | 21.3 % | 8.8 % | 13.7 % | - | - |
+| fa_1 | ss_100C_1v60 | 24.7 % | 38.2 % MISS | 9.7 % | 32.4 % MISS | - | - |
+| fa_1 | ff_n40C_1v95 | 13.4 % | 10.7 % | 27.5 % MISS | 8.2 % | - | - |
+| inv_1 | tt_025C_1v80 | 21.3 % | 6.0 % | 12.5 % | 5.3 % | - | - |
+| inv_1 | ss_100C_1v60 | 14.2 % | 22.5 % | 9.1 % | 19.8 % | - | - |
+| inv_1 | ff_n40C_1v95 | 27.6 % MISS | 8.3 % | 34.1 % MISS | 3.1 % | - | - |
+| nand2_1 | tt_025C_1v80 | 12.1 % | 4.1 % | 7.2 % | 3.0 % | - | - |
+| nand2_1 | ss_100C_1v60 | 3.0 % | 24.4 % | 5.3 % | 23.8 % | - | - |
+| nand2_1 | ff_n40C_1v95 | 20.1 % | 16.0 % | 27.3 % MISS | 6.1 % | - | - |
+| ebufn_4 | tt_025C_1v80 | 15.6 % | 9.4 % | 16.7 % | 13.4 % | - | - |
+| ebufn_4 | ss_100C_1v60 | 26.7 % MISS | 23.6 % | 22.8 % | 23.6 % | - | - |
+| ebufn_4 | ff_n40C_1v95 | 8.5 % | 7.2 % | 8.0 % | 14.5 % | - | - |
+| dlxtp_1 | tt_025C_1v80 | 22.2 % | 22.1 % | 11.5 % | 12.1 % | 42.2 % MISS | 11.1 % |
+| dlxtp_1 | ss_100C_1v60 | 38.2 % MISS | 35.3 % MISS | 10.0 % | 29.3 % MISS | 48.2 % MISS | 14.3 % |
+| dlxtp_1 | ff_n40C_1v95 | 16.2 % | 13.9 % | 31.4 % MISS | 9.0 % | 31.7 % MISS | 5.5 % |
+| sdfxtp_1 | tt_025C_1v80 | 27.5 % MISS | 36.8 % MISS | 12.6 % | 13.1 % | 32.1 % MISS | 24.2 % |
+| sdfxtp_1 | ss_100C_1v60 | 40.4 % MISS | 44.5 % MISS | 9.6 % | 30.1 % MISS | 32.1 % MISS | 35.1 % MISS |
+| sdfxtp_1 | ff_n40C_1v95 | 21.5 % | 30.5 % MISS | 32.6 % MISS | 9.6 % | 22.4 % | 14.3 % |
+| dfxtp_1 | tt_025C_1v80 | 27.5 % MISS | 36.9 % MISS | 12.5 % | 13.0 % | 41.4 % MISS | 18.2 % |
+| dfxtp_1 | ss_100C_1v60 | 40.7 % MISS | 44.6 % MISS | 9.9 % | 30.2 % MISS | 31.1 % MISS | 22.8 % |
+| dfxtp_1 | ff_n40C_1v95 | 21.6 % | 30.6 % MISS | 32.1 % MISS | 9.4 % | 52.5 % MISS | 12.5 % |
+
+## 6. Tri-state, latch and flop cells (docs/SEQUENTIAL.md)
+
+Delay tables 12 x 10 (recapo.liberty.seq_table, ns, pF): max_capacitance from the cell's own ladder, and the value at the fastest input and lightest load per arc (worst state) [deck id of the cell's table decks].
+
+| cell | corner | max_capacitance | c_min | arcs (cell_rise / cell_fall at index (1, 1)) | deck |
 |---|---|---|---|---|---|
-| a221oi_1 | tt_025C_1v80 | 4.9 % | 9.8 % | 8.3 % | 7.2 % |
-| a221oi_1 | ss_100C_1v60 | 16.3 % | 30.8 % MISS | 21.3 % | 27.4 % MISS |
-| a221oi_1 | ff_n40C_1v95 | 25.7 % MISS | 12.1 % | 31.0 % MISS | 3.7 % |
-| nor3_4 | tt_025C_1v80 | 14.9 % | 6.3 % | 17.0 % | 12.6 % |
-| nor3_4 | ss_100C_1v60 | 25.1 % MISS | 22.5 % | 27.7 % MISS | 16.9 % |
-| nor3_4 | ff_n40C_1v95 | 6.5 % | 15.3 % | 6.0 % | 13.9 % |
-| clkbuf_8 | tt_025C_1v80 | 18.3 % | 8.6 % | 21.7 % | 15.9 % |
-| clkbuf_8 | ss_100C_1v60 | 25.4 % MISS | 15.8 % | 29.9 % MISS | 19.6 % |
-| clkbuf_8 | ff_n40C_1v95 | 6.4 % | 2.8 % | 8.1 % | 14.5 % |
-| mux2i_2 | tt_025C_1v80 | 19.4 % | 11.8 % | 20.7 % | 14.3 % |
-| mux2i_2 | ss_100C_1v60 | 27.3 % MISS | 28.7 % MISS | 28.4 % MISS | 31.0 % MISS |
-| mux2i_2 | ff_n40C_1v95 | 7.5 % | 9.0 % | 13.2 % | 15.7 % |
-| fa_1 | tt_025C_1v80 | 12.6 % | 21.3 % | 8.8 % | 13.7 % |
-| fa_1 | ss_100C_1v60 | 24.7 % | 38.2 % MISS | 9.7 % | 32.4 % MISS |
-| fa_1 | ff_n40C_1v95 | 13.4 % | 10.7 % | 27.5 % MISS | 8.2 % |
-| inv_1 | tt_025C_1v80 | 21.3 % | 6.0 % | 12.5 % | 5.3 % |
-| inv_1 | ss_100C_1v60 | 14.2 % | 22.5 % | 9.1 % | 19.8 % |
-| inv_1 | ff_n40C_1v95 | 27.6 % MISS | 8.3 % | 34.1 % MISS | 3.1 % |
-| nand2_1 | tt_025C_1v80 | 12.1 % | 4.1 % | 7.2 % | 3.0 % |
-| nand2_1 | ss_100C_1v60 | 3.0 % | 24.4 % | 5.3 % | 23.8 % |
-| nand2_1 | ff_n40C_1v95 | 20.1 % | 16.0 % | 27.3 % MISS | 6.1 % |
+| dfxtp_1 | ff_n40C_1v95 | Q 0.1541 | 0.0011 (D) | rising_edge:CLK->Q:non_unate: 0.117395 / 0.11064 | b118f8edc5fc |
+| dfxtp_1 | ss_100C_1v60 | Q 0.1041 | 0.001 (D) | rising_edge:CLK->Q:non_unate: 0.287264 / 0.253354 | 1eb530a6fc3e |
+| dfxtp_1 | tt_025C_1v80 | Q 0.1422 | 0.0011 (D) | rising_edge:CLK->Q:non_unate: 0.173976 / 0.154661 | 618e80127266 |
+| dlxtp_1 | ff_n40C_1v95 | Q 0.1539 | 0.0013 (GATE) | combinational:D->Q:positive_unate: 0.155567 / 0.104057; rising_edge:GATE->Q:non_unate: 0.13469 / 0.107754 | 2e5b4d8f15b4 |
+| dlxtp_1 | ss_100C_1v60 | Q 0.1041 | 0.0012 (GATE) | combinational:D->Q:positive_unate: 0.345496 / 0.242208; rising_edge:GATE->Q:non_unate: 0.31487 / 0.25654 | 8e6623bb2d8a |
+| dlxtp_1 | tt_025C_1v80 | Q 0.142 | 0.0013 (GATE) | combinational:D->Q:positive_unate: 0.218729 / 0.145004; rising_edge:GATE->Q:non_unate: 0.194546 / 0.152466 | dcc0dbe2bd31 |
+| ebufn_4 | ff_n40C_1v95 | Z 0.3249 | 0.002 (A) | combinational:A->Z:positive_unate: 0.0500616 / 0.0829243; three_state_enable:TE_B->Z:negative_unate: 0.0309453 / 0.0481045; three_state_disable:TE_B->Z:positive_unate: 0.024229 / 0.0294762 | f9dc92e2bf40 |
+| ebufn_4 | ss_100C_1v60 | Z 0.1877 | 0.0019 (A) | combinational:A->Z:positive_unate: 0.106809 / 0.147253; three_state_enable:TE_B->Z:negative_unate: 0.0615323 / 0.0931918; three_state_disable:TE_B->Z:positive_unate: 0.0540827 / 0.0297753 | e5eb47aa5453 |
+| ebufn_4 | tt_025C_1v80 | Z 0.269 | 0.002 (A) | combinational:A->Z:positive_unate: 0.0701583 / 0.101086; three_state_enable:TE_B->Z:negative_unate: 0.0412711 / 0.0616407; three_state_disable:TE_B->Z:positive_unate: 0.0355295 / 0.021268 | e3675c9045c1 |
+| sdfxtp_1 | ff_n40C_1v95 | Q 0.1541 | 0.0013 (SCD) | rising_edge:CLK->Q:non_unate: 0.118824 / 0.11173 | 27a341ef77f4 |
+| sdfxtp_1 | ss_100C_1v60 | Q 0.1041 | 0.0012 (SCD) | rising_edge:CLK->Q:non_unate: 0.289784 / 0.255294 | 9491b3faef8d |
+| sdfxtp_1 | tt_025C_1v80 | Q 0.1422 | 0.0012 (SCD) | rising_edge:CLK->Q:non_unate: 0.174789 / 0.155477 | 9e295f9d9212 |
+
+Setup, hold, min_pulse_width (recapo.liberty.constraint; bisection, {'degrade': 0.1, 'glitch': 0.1, 'end_frac': 0.1, 'resolution_s': 2.3100000000000003e-13, 'load_F': 4e-15}; ns): the value at the fastest clock and data edges, and at the slowest, per check (rise_constraint / fall_constraint).
+
+| cell | corner | check | fastest | slowest | deck |
+|---|---|---|---|---|---|
+| dfxtp_1 | ff_n40C_1v95 | setup_rising:CLK->D | 0.02108 / 0.05415 | 0.07889 / 0.487 | 4a97b244cfbc |
+| dfxtp_1 | ff_n40C_1v95 | hold_rising:CLK->D | -0.01319 / -0.03393 | -0.07227 / -0.4379 | 4a97b244cfbc |
+| dfxtp_1 | ff_n40C_1v95 | min_pulse_width:CLK->CLK | 0.05664 / 0.083 | 1.09 / 1.422 | 4a97b244cfbc |
+| dfxtp_1 | ss_100C_1v60 | setup_rising:CLK->D | 0.07305 / 0.1537 | 0.206 / 0.4849 | c395ff14a489 |
+| dfxtp_1 | ss_100C_1v60 | hold_rising:CLK->D | -0.0416 / -0.05812 | -0.1844 / -0.4022 | c395ff14a489 |
+| dfxtp_1 | ss_100C_1v60 | min_pulse_width:CLK->CLK | 0.1596 / 0.1959 | 1.263 / 1.42 | c395ff14a489 |
+| dfxtp_1 | tt_025C_1v80 | setup_rising:CLK->D | 0.03457 / 0.08263 | 0.1143 / 0.4687 | 1563ef9bd0f4 |
+| dfxtp_1 | tt_025C_1v80 | hold_rising:CLK->D | -0.02084 / -0.04119 | -0.1045 / -0.4098 | 1563ef9bd0f4 |
+| dfxtp_1 | tt_025C_1v80 | min_pulse_width:CLK->CLK | 0.09184 / 0.1169 | 1.141 / 1.4 | 1563ef9bd0f4 |
+| dlxtp_1 | ff_n40C_1v95 | setup_falling:GATE->D | 0.1016 / 0.02313 | -0.08075 / 0.00927 | 07360ebb0e8c |
+| dlxtp_1 | ff_n40C_1v95 | hold_falling:GATE->D | -0.09813 / -0.0188 | 0.1531 / -0.008034 | 07360ebb0e8c |
+| dlxtp_1 | ff_n40C_1v95 | min_pulse_width:GATE->GATE | 0.07843 | 1.095 | 07360ebb0e8c |
+| dlxtp_1 | ss_100C_1v60 | setup_falling:GATE->D | 0.2335 / 0.08217 | 0.3044 / 0.04654 | d338439b1a5c |
+| dlxtp_1 | ss_100C_1v60 | hold_falling:GATE->D | -0.2174 / -0.06285 | -0.2322 / -0.03985 | d338439b1a5c |
+| dlxtp_1 | ss_100C_1v60 | min_pulse_width:GATE->GATE | 0.1876 | 1.253 | d338439b1a5c |
+| dlxtp_1 | tt_025C_1v80 | setup_falling:GATE->D | 0.1451 / 0.03721 | 0.04247 / 0.01468 | 33375b91ca47 |
+| dlxtp_1 | tt_025C_1v80 | hold_falling:GATE->D | -0.1383 / -0.02992 | 0.01717 / -0.01197 | 33375b91ca47 |
+| dlxtp_1 | tt_025C_1v80 | min_pulse_width:GATE->GATE | 0.1149 | 1.14 | 33375b91ca47 |
+| sdfxtp_1 | ff_n40C_1v95 | setup_rising:CLK->D | 0.03887 / 0.08647 | 0.1394 / 0.5157 | 0ed1d352edff |
+| sdfxtp_1 | ff_n40C_1v95 | hold_rising:CLK->D | -0.02722 / -0.06164 | -0.1328 / -0.469 | 0ed1d352edff |
+| sdfxtp_1 | ff_n40C_1v95 | setup_rising:CLK->SCD | 0.05274 / 0.1228 | 0.1901 / 0.5584 | 0ed1d352edff |
+| sdfxtp_1 | ff_n40C_1v95 | hold_rising:CLK->SCD | -0.03767 / -0.08236 | -0.1815 / -0.5089 | 0ed1d352edff |
+| sdfxtp_1 | ff_n40C_1v95 | setup_rising:CLK->SCE | 0.112 / 0.09297 | 0.1706 / 0.4916 | 0ed1d352edff |
+| sdfxtp_1 | ff_n40C_1v95 | hold_rising:CLK->SCE | -0.03185 / -0.05496 | -0.06232 / -0.4376 | 0ed1d352edff |
+| sdfxtp_1 | ff_n40C_1v95 | min_pulse_width:CLK->CLK | 0.05643 / 0.09178 | 1.09 / 1.422 | 0ed1d352edff |
+| sdfxtp_1 | ss_100C_1v60 | setup_rising:CLK->D | 0.1324 / 0.2225 | 0.3152 / 0.4561 | 5567b7355bed |
+| sdfxtp_1 | ss_100C_1v60 | hold_rising:CLK->D | -0.08598 / -0.1073 | -0.2927 / -0.3726 | 5567b7355bed |
+| sdfxtp_1 | ss_100C_1v60 | setup_rising:CLK->SCD | 0.1698 / 0.3031 | 0.4142 / 0.5543 | 5567b7355bed |
+| sdfxtp_1 | ss_100C_1v60 | hold_rising:CLK->SCD | -0.1146 / -0.1529 | -0.3854 / -0.4678 | 5567b7355bed |
+| sdfxtp_1 | ss_100C_1v60 | setup_rising:CLK->SCE | 0.2824 / 0.2367 | 0.3771 / 0.4608 | 5567b7355bed |
+| sdfxtp_1 | ss_100C_1v60 | hold_rising:CLK->SCE | -0.09832 / -0.1194 | -0.1556 / -0.3676 | 5567b7355bed |
+| sdfxtp_1 | ss_100C_1v60 | min_pulse_width:CLK->CLK | 0.1596 / 0.2125 | 1.263 / 1.423 | 5567b7355bed |
+| sdfxtp_1 | tt_025C_1v80 | setup_rising:CLK->D | 0.06446 / 0.1319 | 0.1938 / 0.4897 | 69cf3be8a637 |
+| sdfxtp_1 | tt_025C_1v80 | hold_rising:CLK->D | -0.04362 / -0.07891 | -0.1842 / -0.4316 | 69cf3be8a637 |
+| sdfxtp_1 | tt_025C_1v80 | setup_rising:CLK->SCD | 0.08553 / 0.1831 | 0.2651 / 0.5508 | 69cf3be8a637 |
+| sdfxtp_1 | tt_025C_1v80 | hold_rising:CLK->SCD | -0.05931 / -0.1091 | -0.2515 / -0.4895 | 69cf3be8a637 |
+| sdfxtp_1 | tt_025C_1v80 | setup_rising:CLK->SCE | 0.1676 / 0.1412 | 0.2387 / 0.4663 | 69cf3be8a637 |
+| sdfxtp_1 | tt_025C_1v80 | hold_rising:CLK->SCE | -0.05073 / -0.08161 | -0.08829 / -0.4125 | 69cf3be8a637 |
+| sdfxtp_1 | tt_025C_1v80 | min_pulse_width:CLK->CLK | 0.09155 / 0.1316 | 1.141 / 1.401 | 69cf3be8a637 |
+
+Pin charge (Liberty worst case over the states (other inputs' code and the stored value IQ): max free per edge; capacitance = their mean; fF): per pin the free value's range over the states, rise / fall [deck].
+
+| cell | corner | pins |
+|---|---|---|
+| ebufn_4 | tt_025C_1v80 | A 1.949..2.035 / 1.773..1.884; TE_B 5.744..5.961 / 5.694..5.724 [b1b3eb45c2cb] |
+| ebufn_4 | ss_100C_1v60 | A 1.871..1.983 / 1.723..1.860; TE_B 5.630..5.854 / 5.629..5.652 [0fc40bda89f0] |
+| ebufn_4 | ff_n40C_1v95 | A 2.046..2.077 / 1.826..1.900; TE_B 5.840..6.028 / 5.722..5.742 [f1534fb18fc5] |
+| ebufn_4 | tt_025C_0v20 (not functional) | A 1.350..1.350 / 1.305..1.318; TE_B 3.592..3.609 / 3.571..3.583 [22c4d5e9d435] |
+| dlxtp_1 | tt_025C_1v80 | D 1.330..1.331 / 1.292..1.331; GATE 1.329..1.331 / 1.227..1.233 [57bbc978839e] |
+| dlxtp_1 | ss_100C_1v60 | D 1.286..1.287 / 1.253..1.287; GATE 1.282..1.288 / 1.196..1.202 [0a1d507d7dcd] |
+| dlxtp_1 | ff_n40C_1v95 | D 1.364..1.365 / 1.326..1.365; GATE 1.364..1.366 / 1.257..1.261 [753359a9bba7] |
+| dlxtp_1 | tt_025C_0v20 (not functional) | D 0.872..0.872 / 0.871..0.872; GATE 0.871..0.872 / 0.870..0.870 [89e7bdd8a33d] |
+| sdfxtp_1 | tt_025C_1v80 | CLK 1.323..1.331 / 1.181..1.185; D 0.802..1.324 / 0.808..1.172; SCD 1.164..1.261 / 1.139..1.184; SCE 2.249..2.626 / 2.140..2.521 [e67404c851e6] |
+| sdfxtp_1 | ss_100C_1v60 | CLK 1.275..1.287 / 1.152..1.154; D 0.781..1.279 / 0.786..1.142; SCD 1.125..1.206 / 1.100..1.148; SCE 2.214..2.533 / 2.113..2.449 [5ab9507d7c15] |
+| sdfxtp_1 | ff_n40C_1v95 | CLK 1.359..1.366 / 1.207..1.212; D 0.820..1.359 / 0.824..1.203; SCD 1.193..1.300 / 1.174..1.212; SCE 2.271..2.697 / 2.165..2.584 [8c4fd246760a] |
+| sdfxtp_1 | tt_025C_0v20 (not functional) | CLK 0.871..0.871 / 0.868..0.869; D 0.723..0.776 / 0.723..0.776; SCD 0.742..0.761 / 0.742..0.761; SCE 1.572..1.636 / 1.572..1.635 [b36d6302e230] |
+| dfxtp_1 | tt_025C_1v80 | CLK 1.323..1.331 / 1.181..1.184; D 1.077..1.089 / 0.957..1.076 [699342ddb895] |
+| dfxtp_1 | ss_100C_1v60 | CLK 1.276..1.287 / 1.152..1.154; D 1.020..1.042 / 0.920..1.028 [9b50a0d0c402] |
+| dfxtp_1 | ff_n40C_1v95 | CLK 1.360..1.366 / 1.207..1.212; D 1.120..1.127 / 0.986..1.113 [4946068d1cc7] |
+| dfxtp_1 | tt_025C_0v20 (not functional) | CLK 0.871..0.871 / 0.868..0.868; D 0.686..0.696 / 0.685..0.695 [d276348fbd0c] |
+
+Independent simulation of these tables (recapo.liberty.verify_seq, its own decks and criteria): worst error per class, % of max(|sim|, 40 ps), so +-5 % is the bound max(5 %, 2 ps); points over / checked.
+
+| corner | class | worst | over / points |
+|---|---|---|---|
+| tt_025C_1v80 | clock_q | +0.53 % [c35b1bbe906a] | 0 / 2676 |
+| tt_025C_1v80 | combinational | +0.74 % [1964cc3ce53d] | 0 / 1784 |
+| tt_025C_1v80 | three_state_enable | -0.90 % [a7fd4152383d] | 0 / 892 |
+| tt_025C_1v80 | three_state_disable | +4.61 % [032f99101efd] | 0 / 446 |
+| tt_025C_1v80 | setup | +19.72 % [851f89ad4ed2] | 21 / 290 |
+| tt_025C_1v80 | hold | -23.45 % [ee4d490b645c] | 26 / 290 |
+| tt_025C_1v80 | min_pulse_width | +17.20 % [fb7e170ac212] | 12 / 55 |
+| ss_100C_1v60 | combinational | +0.68 % [87e9273a8252] | 0 / 892 |
+| ss_100C_1v60 | three_state_enable | +0.73 % [bc2a4585fc7f] | 0 / 892 |
+| ss_100C_1v60 | three_state_disable | -10.45 % [2c84b417af76] | 9 / 446 |
+| ff_n40C_1v95 | combinational | -1.13 % [3d628ff1c563] | 0 / 892 |
+| ff_n40C_1v95 | three_state_enable | -1.16 % [2f7fa95ae7b1] | 0 / 892 |
+| ff_n40C_1v95 | three_state_disable | -27.92 % [ffee4f93b91b] | 28 / 446 |
+
+Sign-off of seq_top.v (Yosys tribuf, dfflibmap, abc; OpenSTA checks; SDF round trip), ns:
+
+| corner | flop setup | flop hold | latch borrow | latch hold | min_pulse_width | SDF delays / checks |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | not mapped: cells working a221oi_1, clkbuf_8, ebufn_4, inv_1, mux2i_2, nand2_1, nor3_4 | | | | | |
+| ss_100C_1v60 | not mapped: cells working a221oi_1, clkbuf_8, inv_1, mux2i_2, nand2_1, nor3_4 | | | | | |
+| ff_n40C_1v95 | not mapped: cells working a221oi_1, clkbuf_8, inv_1, mux2i_2, nand2_1, nor3_4 | | | | | |
+| tt_025C_0v20 | not mapped: cells working  | | | | | |
+
+## 7. Written libraries: the verdicts (recapo.liberty.verdict, docs/GATES.md)
+
+| corner | written | dont_use | left out (gates missed) | timed path |
+|---|---|---|---|---|
+| ff_n40C_1v95 | a221oi_1, clkbuf_8, inv_1, mux2i_2, nand2_1, nor3_4 | - | dfxtp_1 (kit_pincap, kit_table.rise_constraint, verify); dlxtp_1 (kit_pincap, kit_table.rise_constraint, verify); ebufn_4 (verify.three_state_disable); fa_1 (kit_pincap); sdfxtp_1 (kit_pincap, verify) | chain_mixed6: rise -1.67 %, fall -1.09 % [707d443d9168] |
+| ss_100C_1v60 | a221oi_1, clkbuf_8, inv_1, mux2i_2, nand2_1, nor3_4 | - | dfxtp_1 (kit_pincap, kit_table.cell_rise, kit_table.cell_fall, kit_table.rise_constraint, verify); dlxtp_1 (kit_table.cell_rise, kit_table.rise_constraint, verify); ebufn_4 (verify.three_state_disable); fa_1 (kit_pincap); sdfxtp_1 (kit_pincap, kit_table.cell_rise, kit_table.cell_fall, kit_table.rise_constraint, kit_table.fall_constraint, verify) | chain_mixed6: rise -4.91 %, fall -1.58 % [86a45a2be94c] |
+| tt_025C_0v20 | - | a221oi_1, clkbuf_8, dfxtp_1, dlxtp_1, ebufn_4, fa_1, mux2i_2, nand2_1, nor3_4, sdfxtp_1 | inv_1 (verify.cell_fall, verify.fall_transition) | not timed |
+| tt_025C_1v80 | a221oi_1, clkbuf_8, ebufn_4, inv_1, mux2i_2, nand2_1, nor3_4 | - | dfxtp_1 (kit_pincap, kit_table.cell_rise, kit_table.cell_fall, kit_table.rise_constraint, verify.setup, verify.hold, verify.min_pulse_width); dlxtp_1 (kit_pincap, kit_table.rise_constraint, verify.setup, verify.hold, verify.min_pulse_width); fa_1 (kit_pincap); sdfxtp_1 (kit_pincap, kit_table.cell_rise, kit_table.cell_fall, kit_table.rise_constraint, verify.setup, verify.hold, verify.min_pulse_width) | chain_mixed6: rise -3.55 %, fall -1.26 % [a9ba36ba5b66] |
+
+Class bounds of the kit-table gate at ss and ff: 25 % + the reference cell's corner term, at most 50 % (inv_1's term for every cell but inv_1, nand2_1's for inv_1).
+
+| corner | reference | kind | term | bound |
+|---|---|---|---|---|
+| ff_n40C_1v95 | inv_1 | cell_rise | 5.24 % | 30.24 % |
+| ff_n40C_1v95 | inv_1 | cell_fall | 13.33 % | 38.33 % |
+| ff_n40C_1v95 | inv_1 | rise_transition | 19.18 % | 44.18 % |
+| ff_n40C_1v95 | inv_1 | fall_transition | 2.33 % | 27.33 % |
+| ff_n40C_1v95 | nand2_1 | cell_rise | 7.10 % | 32.10 % |
+| ff_n40C_1v95 | nand2_1 | cell_fall | 15.82 % | 40.82 % |
+| ff_n40C_1v95 | nand2_1 | rise_transition | 19.02 % | 44.02 % |
+| ff_n40C_1v95 | nand2_1 | fall_transition | 4.13 % | 29.13 % |
+| ss_100C_1v60 | inv_1 | cell_rise | 5.80 % | 30.80 % |
+| ss_100C_1v60 | inv_1 | cell_fall | 17.51 % | 42.51 % |
+| ss_100C_1v60 | inv_1 | rise_transition | 9.60 % | 34.60 % |
+| ss_100C_1v60 | inv_1 | fall_transition | 15.27 % | 40.27 % |
+| ss_100C_1v60 | nand2_1 | cell_rise | 9.07 % | 34.07 % |
+| ss_100C_1v60 | nand2_1 | cell_fall | 24.53 % | 49.53 % |
+| ss_100C_1v60 | nand2_1 | rise_transition | 11.41 % | 36.41 % |
+| ss_100C_1v60 | nand2_1 | fall_transition | 24.69 % | 49.69 % |
 
 ## Histograms
 
@@ -359,29 +497,11 @@ Worst error per arc class and corner over index points, geometric midpoints and 
 
 - charge_check.op_cgg_vs_dQg: goal op-point cgg equals dQg/dVg of the charge sweep within the numerical bound (recapo.charge_check) at every grid point, tt 25 C; measured worst +0.0174 fF (3.13 % of intrinsic) nfet_01v8 W0.65 [cv daf4f0ed5bb8, qg 4a9f3a95e1c6]; +0.0401 fF (4.02 %) pfet_01v8_hvt W1 [cv 376f307a12f7, qg 445280612800]; +0.0126 fF (3.53 %) nfet_01v8 W0.42 [cv bbcb11efe8d2, qg f55f32b7e721]; +0.0226 fF (5.40 %) pfet_01v8_hvt W0.42 [cv c7f0cd4136d4, qg f6e4208003c0]; only where drain current flows
 - charge_check.op_cgg_vs_transient: goal op-point total Cgg equals the transient gate-current Cgg within 0.5 % + 0.002 fF, tt 25 C; measured -1.98 % nfet_01v8 W0.65 [ramp 0a12bfaa489a]; -3.48 % pfet_01v8_hvt W1 [ramp 9d6ed173f479]; -2.23 % nfet_01v8 W0.42 [ramp 7ec763ba8682]; -4.67 % pfet_01v8_hvt W0.42 [ramp 1f7af10cfa80] (the charge-based LUT cgg_q meets it: -0.05 .. -0.07 %)
-- signoff.yosys_map.tt_025C_0v20: goal Yosys maps tests/cases/map_top.v with abc -liberty samples/recapo_hd__tt_025C_0v20.lib (no `$_` cell left) and OpenSTA times the mapped design; measured only sky130_fd_sc_hd__inv_1 works at 0.2 V, tt 25 C. The other six have an output between 20 % and 80 % of Vdd at some code (worst code per cell: a221oi_1 Y at 36.6 % [c6b8b9272fc8]; nor3_4 Y at 33.1 % [765a42616d1d]; clkbuf_8 X at 78.4 % [06bd6832dded]; mux2i_2 Y at 45.3 % [d6108ab4ab4c]; fa_1 COUT at 50.8 % [3e3728d3d522]; nand2_1 Y at 70.3 % [85eadc77ffc4]; Vmin tt 25 C 0.225-0.325 V, reports/truth.json), so the sample marks them dont_use with no function and no arcs; abc has no 2-input gate and cannot map. OpenSTA times an inverter chain there instead (met)
-- shipped.median.fa_1.tt_025C_1v80: goal median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist); measured 39.46 % over 9 values, max 43.21 %, ours low on every pin (capacitance A -42 %, B -39 %, CIN -39 %) [pincap da928edf5fe5]. Cause measured: the schematic has no wiring, and fa_1 routes each input to 8 gates across the cell; Magic finds 3.07 / 2.66 / 2.17 fF on A / B / CIN, and the same bench on the extracted netlist gives 10.2 % at tt_025C_1v80 [pincap aa42b9816d3b]
-- shipped.median.fa_1.ss_100C_1v60: goal median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist); measured 39.85 % over 9 values, max 43.53 %, ours low on every pin (capacitance A -43 %, B -39 %, CIN -40 %) [pincap 84dcfcedc026]. Cause measured: the schematic has no wiring, and fa_1 routes each input to 8 gates across the cell; Magic finds 3.07 / 2.66 / 2.17 fF on A / B / CIN, and the same bench on the extracted netlist gives 10.2 % at tt_025C_1v80 [pincap aa42b9816d3b]
-- shipped.median.fa_1.ff_n40C_1v95: goal median abs error of capacitance, rise_capacitance, fall_capacitance of every input pin against the kit's shipped Liberty <= 25 % (schematic netlist); measured 39.87 % over 9 values, max 43.45 %, ours low on every pin (capacitance A -42 %, B -39 %, CIN -39 %) [pincap eb1235f4d42a]. Cause measured: the schematic has no wiring, and fa_1 routes each input to 8 gates across the cell; Magic finds 3.07 / 2.66 / 2.17 fF on A / B / CIN, and the same bench on the extracted netlist gives 10.2 % at tt_025C_1v80 [pincap aa42b9816d3b]
-- shipped_tables.median.a221oi_1.cell_fall.ss_100C_1v60: goal median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 30.763 % over 600 points (signed median -30.763 %), worst -57.893 % at C1->Y:negative_unate 1.5 ns 0.0018 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7931 [samples/recapo_hd__ss_100C_1v60.lib, nldm 929324f49686, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.a221oi_1.fall_transition.ss_100C_1v60: goal median abs error of fall_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.366 % over 600 points (signed median -27.366 %), worst -48.795 % at B1->Y:negative_unate 0.04356 ns 0.0018 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7881 [samples/recapo_hd__ss_100C_1v60.lib, nldm 929324f49686, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.a221oi_1.cell_rise.ff_n40C_1v95: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 25.678 % over 600 points (signed median 25.678 %), worst 101.287 % at C1->Y:negative_unate 0.0062 ns 0.002 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.3256 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 435705e97430, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.a221oi_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 31.009 % over 600 points (signed median 31.009 %), worst 74.752 % at C1->Y:negative_unate 0.0062 ns 0.05566 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.3889 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 435705e97430, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.nor3_4.cell_rise.ss_100C_1v60: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 25.081 % over 360 points (signed median -25.081 %), worst -40.265 % at B->Y:negative_unate 0.015 ns 0.0075 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8826 [samples/recapo_hd__ss_100C_1v60.lib, nldm 64d2cb7bed6f, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.nor3_4.rise_transition.ss_100C_1v60: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.689 % over 360 points (signed median -27.689 %), worst -39.182 % at C->Y:negative_unate 0.1275 ns 0.0075 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8804 [samples/recapo_hd__ss_100C_1v60.lib, nldm 64d2cb7bed6f, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.clkbuf_8.cell_rise.ss_100C_1v60: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 25.389 % over 120 points (signed median -25.389 %), worst -32.863 % at A->X:positive_unate 0.015 ns 0.0031 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.9035 [samples/recapo_hd__ss_100C_1v60.lib, nldm 3fb6ce59941e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.clkbuf_8.rise_transition.ss_100C_1v60: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 29.917 % over 120 points (signed median -29.917 %), worst -41.554 % at A->X:positive_unate 0.015 ns 0.0031 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8925 [samples/recapo_hd__ss_100C_1v60.lib, nldm 3fb6ce59941e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.mux2i_2.cell_rise.ss_100C_1v60: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.29 % over 480 points (signed median -27.29 %), worst -44.761 % at S->Y:negative_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.9077 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.mux2i_2.cell_fall.ss_100C_1v60: goal median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 28.653 % over 480 points (signed median -28.653 %), worst -45.285 % at A0->Y:negative_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8061 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.mux2i_2.rise_transition.ss_100C_1v60: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 28.431 % over 480 points (signed median -28.431 %), worst -47.147 % at S->Y:negative_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.9152 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.mux2i_2.fall_transition.ss_100C_1v60: goal median abs error of fall_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 31.047 % over 480 points (signed median -31.047 %), worst -49.46 % at S->Y:positive_unate 0.015 ns 0.0037 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.8166 [samples/recapo_hd__ss_100C_1v60.lib, nldm 2db6a1613b2e, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.fa_1.cell_fall.ss_100C_1v60: goal median abs error of cell_fall against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 38.235 % over 1080 points (signed median -38.235 %), worst -52.906 % at A->COUT:positive_unate 0.015 ns 0.0026 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7854 [samples/recapo_hd__ss_100C_1v60.lib, nldm 4ab546842e10, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.fa_1.fall_transition.ss_100C_1v60: goal median abs error of fall_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 32.372 % over 1080 points (signed median -32.372 %), worst -44.695 % at A->COUT:positive_unate 0.2661 ns 0.0026 pF; ss_100C_1v60/tt_025C_1v80 scaling ours over shipped 0.7961 [samples/recapo_hd__ss_100C_1v60.lib, nldm 4ab546842e10, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables slow down less than the shipped ones (scaling above < 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.fa_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.528 % over 1080 points (signed median 27.528 %), worst 33.197 % at CIN->COUT:positive_unate 0.8011 ns 0.1543 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.2072 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 4d0e088281c4, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.inv_1.cell_rise.ff_n40C_1v95: goal median abs error of cell_rise against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.633 % over 120 points (signed median 27.633 %), worst 59.232 % at A->Y:negative_unate 0.0062 ns 0.1544 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.0885 [samples/recapo_hd__ff_n40C_1v95.lib, nldm d95a74b9da94, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.inv_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 34.13 % over 120 points (signed median 34.13 %), worst 57.703 % at A->Y:negative_unate 0.2958 ns 0.1544 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.1744 [samples/recapo_hd__ff_n40C_1v95.lib, nldm d95a74b9da94, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
-- shipped_tables.median.nand2_1.rise_transition.ff_n40C_1v95: goal median abs error of rise_transition against the kit's shipped Liberty (interpolated at our index points) <= 25 % over every arc and point (schematic netlist); measured 27.254 % over 240 points (signed median 27.254 %), worst 47.039 % at B->Y:negative_unate 0.02631 ns 0.1534 pF; ff_n40C_1v95/tt_025C_1v80 scaling ours over shipped 1.1663 [samples/recapo_hd__ff_n40C_1v95.lib, nldm 4ba70478c980, ns, pF]. Cause measured: the same tables meet the bound at tt_025C_1v80, and from tt to this corner our tables speed up less than the shipped ones (scaling above > 1): the spread of the corner models we run is narrower than the shipped library's
-- verify.cell_fall.tt_025C_0v20: goal every point within max(5 %, 2 ps) of the worst side state (index points, geometric midpoints, 8 random points; recapo.liberty.verify, independent deck); measured 32 of 227 over, all between index points (30 midpoints, 2 random); the index points agree within 0.29 %. inv_1's 12x10 cell_fall changes sign across the grid (-23.5 ms .. +7.66 ms for 0.23-64 ms input transitions: the output falls long before the input reaches 50 %, the pull-down is ~10x stronger than the hvt pull-up at 0.2 V), and bilinear interpolation misses near the zero crossing: worst at (4.543e6 ns, 0.003936 pF), table -23.9 us vs simulated +7.4 us; largest -326 us at (5.458e7 ns, 0.05622 pF) [nldm_verify 8b7a7c4d5dde]
-- verify.fall_transition.tt_025C_0v20: goal every point within max(5 %, 2 ps) of the worst side state (recapo.liberty.verify); measured 5 of 227 over, all between index points (4 midpoints, 1 random); worst +8.30 % at (489081 ns, 0.006132 pF), table 691 us vs simulated 638 us [nldm_verify 8b7a7c4d5dde]; the index points agree within 0.08 %
+- signoff.yosys_map.tt_025C_0v20: goal Yosys maps tests/cases/map_top.v with abc -liberty samples/recapo_hd__tt_025C_0v20.lib (no `$_` cell left) and OpenSTA times the mapped design; measured no cell works in the written 0.2 V library: inv_1 is left out (left_out.inv_1.tt_025C_0v20, verification gate), and the other cells are dont_use with pin caps only: a221oi_1, nor3_4, clkbuf_8, mux2i_2, fa_1 and nand2_1 have an output between 20 % and 80 % of Vdd at some code (worst code per cell: a221oi_1 Y at 36.6 % [c6b8b9272fc8]; nor3_4 Y at 33.1 % [765a42616d1d]; clkbuf_8 X at 78.4 % [06bd6832dded]; mux2i_2 Y at 45.3 % [d6108ab4ab4c]; fa_1 COUT at 50.8 % [3e3728d3d522]; nand2_1 Y at 70.3 % [85eadc77ffc4]; Vmin tt 25 C 0.225-0.325 V, reports/truth.json), and ebufn_4, dlxtp_1, sdfxtp_1 and dfxtp_1 do not work there either (signoff.seq_map.tt_025C_0v20); abc has no inverter and no 2-input gate and cannot map. OpenSTA times an inverter chain (tests/cases/inv_chain.v) at this corner instead, on a library where inv_1 works (work/lib/candidate__tt_025C_0v20.lib, else the committed sample of d6931038cf19)
+- signoff.seq_map.tt_025C_1v80: goal Yosys maps tests/cases/seq_top.v with tribuf, dfflibmap and abc -liberty samples/recapo_hd__tt_025C_1v80.lib (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left); OpenSTA's flop and latch setup, hold and min_pulse_width checks and the SDF round trip run on the mapped design; measured cannot run: the written library leaves out dfxtp_1 and dlxtp_1 (left_out.dfxtp_1.tt_025C_1v80, left_out.dlxtp_1.tt_025C_1v80: they miss accuracy gates), so dfflibmap has no flop or latch to map to. The same checks run on a library that holds every cell (work/lib/candidate__tt_025C_1v80.lib, else the committed sample of d6931038cf19) and pass there (tests/test_seq_signoff.py::test_seq_signoff_full_library)
+- signoff.seq_map.ss_100C_1v60: goal Yosys maps tests/cases/seq_top.v with tribuf, dfflibmap and abc -liberty samples/recapo_hd__ss_100C_1v60.lib (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left); OpenSTA's flop and latch setup, hold and min_pulse_width checks and the SDF round trip run on the mapped design; measured cannot run: the written library leaves out dfxtp_1, dlxtp_1 and ebufn_4 (left_out.dfxtp_1.ss_100C_1v60, left_out.dlxtp_1.ss_100C_1v60, left_out.ebufn_4.ss_100C_1v60: they miss accuracy gates), so dfflibmap has no flop or latch and iopadmap no tri-state cell to map to. The same checks run on a library that holds every cell (work/lib/candidate__ss_100C_1v60.lib, else the committed sample of d6931038cf19) and pass there (tests/test_seq_signoff.py::test_seq_signoff_full_library)
+- signoff.seq_map.ff_n40C_1v95: goal Yosys maps tests/cases/seq_top.v with tribuf, dfflibmap and abc -liberty samples/recapo_hd__ff_n40C_1v95.lib (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left); OpenSTA's flop and latch setup, hold and min_pulse_width checks and the SDF round trip run on the mapped design; measured cannot run: the written library leaves out dfxtp_1, dlxtp_1 and ebufn_4 (left_out.dfxtp_1.ff_n40C_1v95, left_out.dlxtp_1.ff_n40C_1v95, left_out.ebufn_4.ff_n40C_1v95: they miss accuracy gates), so dfflibmap has no flop or latch and iopadmap no tri-state cell to map to. The same checks run on a library that holds every cell (work/lib/candidate__ff_n40C_1v95.lib, else the committed sample of d6931038cf19) and pass there (tests/test_seq_signoff.py::test_seq_signoff_full_library)
+- signoff.seq_map.tt_025C_0v20: goal Yosys maps tests/cases/seq_top.v with tribuf, dfflibmap and abc -liberty samples/recapo_hd__tt_025C_0v20.lib (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left); OpenSTA's flop and latch setup, hold and min_pulse_width checks and the SDF round trip run on the mapped design; measured cannot run: none of the cells works at 0.2 V, tt 25 C: ebufn_4, dlxtp_1 and dfxtp_1 are dont_use with pin caps only (truth runs: ebufn_4 driven Z at 8.3 % / 70.0 % of Vdd [91907970fca6]; dlxtp_1 Q at 30.1 % [1c4bb6b44e87]; dfxtp_1 Q at 50.2 % after the first clock [dd81f74c4f3a]), nand2_1 is dont_use and inv_1 is left out (signoff.yosys_map.tt_025C_0v20). The candidate library has them dont_use too, and Yosys cannot map there either (tests/test_seq_signoff.py::test_seq_signoff_full_library)
+- signoff.timed_path.tt_025C_0v20: goal OpenSTA with samples/recapo_hd__tt_025C_0v20.lib, the SDC and SPEF wires against ngspice on a chain of >= 6 stages (recapo.liberty.path_timing); measured cannot run: no chain of tests/cases/chain_*.v has all its cells usable in the written 0.2 V library (every cell dont_use or left out, as signoff.yosys_map.tt_025C_0v20)
 
 A cached rerun of `make frags` starts no ngspice run (tests/test_ci_sample.py).
