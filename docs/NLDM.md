@@ -55,7 +55,9 @@ of the value. At STEP_DIV 20, ramp / 10 and reltol 1e-3 the study moved clkbuf_8
 at slow inputs and light loads by 1.5 % (only ~4 steps across its edge), so the written settings
 are the tighter ones above; the cap of ramp / 10 came when a221oi_1 C1 cell_rise at ff moved by
 0.70 % at the 6.2 ps input (too few steps across the ramp). Now the worst change over every table
-value of the seven cells at the four corners is 0.26 % (reports/nldm_steps.json).
+value of the seven cells at the four corners is 0.26 % (reports/nldm_steps.json). The study exits
+1 when any value moves past the bound, and also when a record is missing, unparsable or not a
+finite number, naming the cell, corner and table (tests/test_drive.py).
 
 An ngspice 45 tran stopped once in ~10^4 with "timestep too small" exactly at its final time when
 the end fell a sliver past a whole number of largest steps; the window after the ramp is therefore
