@@ -24,6 +24,17 @@ def ci_make(target: str) -> subprocess.CompletedProcess:
     return p
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _truth_decks_side_by_side():
+    """Every default cell's truth deck at the spine corners in one batch before the tests ask for
+    them one by one (each cell's c.functional(corner) would otherwise run its deck alone): only the
+    cache is warmed, nothing is judged here, and a later session finds them cached."""
+    from recapo.cell import truth
+    from recapo.cell.model import DEFAULT_CELLS
+    from recapo.kit import SPINE_CORNERS
+    truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in SPINE_CORNERS])
+
+
 @pytest.fixture(scope="session")
 def ci_candidates():
     """{corner: work/lib/candidate__<corner>.lib} of the CI cells, from their regenerated fragments."""

@@ -118,6 +118,8 @@ def parse(c, deck: Deck, res: dict, js: list[dict], corner_name: str, source) ->
 
 def probe_all(pairs, source="schematic") -> dict:
     """{(cell name, corner): probe} for many (cell, corner) pairs, their decks run in parallel."""
+    from . import truth
+    truth.prefetch(pairs, source)       # parse() asks each cell whether it works: one batch first
     built = [(cell(c), k, *probe_deck(c, k, source)) for c, k in pairs]
     results = run_all([b[2] for b in built])
     return {(c.name, k): parse(c, d, r, js, k, source) for (c, k, d, js), r in zip(built, results)}

@@ -180,6 +180,23 @@ def compute(c, corners=tuple(SPINE_CORNERS), source="schematic") -> dict[str, di
     return out
 
 
+def prefetch(pairs, source="schematic") -> None:
+    """Run, in one run_all, the truth decks of every (cell, corner) pair whose stored record is not
+    today's. status() of each pair then reads its result from the cache instead of running its deck
+    alone: a stage that asks many cells whether they work (c.functional) waits for one batch of
+    decks side by side, not for a chain of single ones. Nothing is judged here."""
+    from . import truth_seq
+    decks = []
+    for c, k in pairs:
+        c = cell(c)
+        d = (truth_deck if c.kind == "combinational" else truth_seq.truth_deck)(c, k, source)
+        p = result_path(c, k, source)
+        if not (p.is_file() and json.loads(p.read_text()).get("deck") == d.hash[:12]):
+            decks.append(d)
+    if decks:
+        run_all(decks)
+
+
 def status(c, corner_name: str = "tt_025C_1v80", source="schematic") -> dict:
     """The record of one corner, functional or not ("functional": bool); a failed run raises.
     The stored record is used if it belongs to today's deck, else the (cached) deck is rerun."""

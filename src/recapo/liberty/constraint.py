@@ -39,7 +39,7 @@ import sys
 from pathlib import Path
 
 from .. import atomic
-from ..cell import netlist as _netlist, sequence, sequential, speed
+from ..cell import netlist as _netlist, sequence, sequential, speed, truth
 from ..cell.model import cell as _cell, selected_cells
 from ..cell.truth import NotFunctional, truth_deck
 from ..kit import corner as _corner, reports_dir, selected_corners
@@ -311,6 +311,7 @@ def main(argv=None) -> int:
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_"))]
     cells = [_cell(a) for a in named] or [c for c in selected_cells() if c.kind in ("latch", "flop")]
     corners = [a for a in argv if a not in named] or selected_corners()
+    truth.prefetch([(c, k) for c in cells for k in corners])     # one batch, not a chain
     pairs = [(c, k) for c in cells for k in corners if c.kind in ("latch", "flop") and c.functional(k)]
     res = compute_all(pairs)
     rep = {"stage": "constraint", "rule": "docs/SEQUENTIAL.md", "cells": {}}

@@ -34,7 +34,7 @@ import numpy as np
 
 from .. import atomic
 from ..cell import netlist as _netlist
-from ..cell import speed
+from ..cell import speed, truth
 from ..cell.model import COMBINATIONAL_CELLS, cell as _cell, selected_cells
 from ..cell.truth import NotFunctional, truth_deck
 from ..kit import SHIPPED_CORNERS, KitError, corner, kit, reports_dir, selected_corners
@@ -359,6 +359,7 @@ def main(argv=None) -> int:
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_", "sf_", "fs_"))]
     cells = [_cell(a) for a in named] or [c for c in selected_cells() if c.kind == "combinational"]
     corners = [a for a in argv if a not in named] or selected_corners()
+    truth.prefetch([(c, k) for c in cells for k in corners])     # one batch, not a chain
     pairs = [(c, k) for c in cells for k in corners if c.functional(k)]
     try:
         res = measure_all(pairs)

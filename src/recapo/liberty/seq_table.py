@@ -45,7 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import atomic
-from ..cell import netlist as _netlist, sequence, sequential, speed, truth_seq
+from ..cell import netlist as _netlist, sequence, sequential, speed, truth, truth_seq
 from ..cell.model import cell as _cell, selected_cells
 from ..cell.truth import NotFunctional, truth_deck
 from ..kit import KitError, corner as _corner, reports_dir, selected_corners
@@ -454,6 +454,7 @@ def main(argv=None) -> int:
     named = [a for a in argv if not a.startswith(("tt_", "ss_", "ff_"))]
     cells = [_cell(a) for a in named] or [c for c in selected_cells() if c.kind != "combinational"]
     corners = [a for a in argv if a not in named] or selected_corners()
+    truth.prefetch([(c, k) for c in cells for k in corners])     # one batch, not a chain
     pairs = [(c, k) for c in cells for k in corners if c.kind != "combinational" and c.functional(k)]
     if ladders_only:
         ladder_all(pairs)

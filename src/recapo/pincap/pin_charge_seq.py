@@ -458,6 +458,13 @@ def measure_all(pairs, source="schematic", tim: dict | None = None, tmax_div: fl
     """Results for many (cell, corner) pairs, every deck in one run_all. tim: one timing() dict for
     every pair instead of each pair's own."""
     pairs = [(cell(c), k) for c, k in pairs]
+    if tim is None:
+        # timing() asks each cell whether it works and, where it does, for its ladder: both in one
+        # batch each (cached by deck hash) instead of one deck at a time
+        from ..cell import truth
+        from ..liberty import seq_table
+        truth.prefetch(pairs, source)
+        seq_table.ladder_all([(c, k) for c, k in pairs if c.functional(k, source)], source)
     tims = [tim or timing(c, k, source) for c, k in pairs]
     built = [(c, k, t, *pin_charge_seq_deck(c, k, source, t, tmax_div)) for (c, k), t in zip(pairs, tims)]
     results = run_all([b[3] for b in built])
