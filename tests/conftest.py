@@ -26,13 +26,12 @@ def ci_make(target: str) -> subprocess.CompletedProcess:
 
 @pytest.fixture(scope="session", autouse=True)
 def _truth_decks_side_by_side():
-    """Every default cell's truth deck at the spine corners in one batch before the tests ask for
+    """Every default cell's truth deck at the CI corners in one batch before the tests ask for
     them one by one (each cell's c.functional(corner) would otherwise run its deck alone): only the
     cache is warmed, nothing is judged here, and a later session finds them cached."""
     from recapo.cell import truth
     from recapo.cell.model import DEFAULT_CELLS
-    from recapo.kit import SPINE_CORNERS
-    truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in SPINE_CORNERS])
+    truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in CI_CORNERS])
 
 
 @pytest.fixture(scope="session")

@@ -1,6 +1,11 @@
 #!/usr/bin/env bash
 # `make test`: pytest part by part, each timed (CI prints the times). The tests build the fixed
 # CI sample themselves through the cached runner; the committed samples are only read.
+# Stages in one group run side by side (each its own pytest process, its own count of ngspice
+# starts in work/ngspice_runs.<n>.txt, its own run folders): most stages wait on chains of single
+# decks or on Python, so alone they leave cores idle. The groups run one after the other. The
+# Liberty stage runs alone: it proves that a second `make frags` starts no ngspice, which a stage
+# beside it could falsify by starting one.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=.venv/bin/python
@@ -15,20 +20,58 @@ stages=(
   "5 verification against independent simulation:tests/test_verify.py tests/test_verify_seq.py"
   "5 paths, SPEF and SDF:tests/test_path.py"
 )
-total_p=0; total_f=0; rc=0; times=()
-for s in "${stages[@]}"; do
-  name=${s%%:*}; files=${s#*:}
-  echo "==== stage: $name"
+# stage numbers (0-based, in the order above) run side by side; "0 1" runs 0 then 1 in one slot
+groups=("0+1 2 3" "4 5" "6" "7 8")
+out=work/stages
+mkdir -p "$out"
+rm -f "$out"/* work/ngspice_runs.*.txt
+
+run_stage() {       # index: pytest on its files, output and time into work/stages/<index>.*
+  local i=$1 s=${stages[$1]} t0 r
   t0=$(date +%s)
-  out=$($PY -m pytest -q -p no:cacheprovider $files 2>&1); r=$?
-  t1=$(date +%s)
-  echo "$out" | tail -n 40
-  p=$(echo "$out" | grep -Eo '[0-9]+ passed' | tail -1 | grep -Eo '[0-9]+'); f=$(echo "$out" | grep -Eo '[0-9]+ (failed|errors?)' | awk '{s+=$1} END {print s+0}')
-  total_p=$((total_p + ${p:-0})); total_f=$((total_f + ${f:-0}))
-  [ $r -eq 0 ] || rc=1
-  times+=("$(printf '%5d s  %s' $((t1 - t0)) "$name")")
+  RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.$i.txt" $PY -m pytest -q -p no:cacheprovider ${s#*:} \
+    > "$out/$i.log" 2>&1
+  r=$?
+  echo "$r $(( $(date +%s) - t0 ))" > "$out/$i.rc"
+}
+
+T0=$(date +%s)
+# Every default cell's truth deck at the CI corners in one batch first (the cache only: each
+# stage's session fixture then finds them, instead of several stages running them at once).
+t0=$(date +%s)
+RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.warm.txt" $PY -c '
+from recapo.cell import truth
+from recapo.cell.model import DEFAULT_CELLS
+truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in ("tt_025C_1v80", "tt_025C_0v20")])' \
+  || { echo "truth decks could not run"; exit 1; }
+warm=$(( $(date +%s) - t0 ))
+for g in "${groups[@]}"; do
+  pids=()
+  for slot in $g; do
+    ( for i in ${slot//+/ }; do run_stage "$i"; done ) &
+    pids+=($!)
+  done
+  wait "${pids[@]}"
 done
-echo "==== stage times"
+
+total_p=0; total_f=0; rc=0; times=()
+times+=("$(printf '%5d s  %s' "$warm" "0 truth decks side by side (cache only)")")
+for i in "${!stages[@]}"; do
+  s=${stages[$i]}; name=${s%%:*}
+  echo "==== stage: $name"
+  if [ ! -f "$out/$i.rc" ]; then
+    echo "stage did not run"; rc=1; total_f=$((total_f + 1)); continue
+  fi
+  read -r r secs < "$out/$i.rc"
+  tail -n 40 "$out/$i.log"
+  p=$(grep -Eo '[0-9]+ passed' "$out/$i.log" | tail -1 | grep -Eo '[0-9]+')
+  f=$(grep -Eo '[0-9]+ (failed|errors?)' "$out/$i.log" | awk '{s+=$1} END {print s+0}')
+  total_p=$((total_p + ${p:-0})); total_f=$((total_f + ${f:-0}))
+  [ "$r" -eq 0 ] || rc=1
+  times+=("$(printf '%5d s  %s' "$secs" "$name")")
+done
+echo "==== stage times (groups side by side: ${groups[*]})"
 printf '%s\n' "${times[@]}"
+printf '%5d s  total (wall)\n' $(( $(date +%s) - T0 ))
 echo "${total_p} passed, ${total_f} failed"
 exit $rc

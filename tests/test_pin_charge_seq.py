@@ -13,7 +13,7 @@ from recapo.liberty import writer
 from recapo.liberty.header import header
 from recapo.pincap import pin_charge_seq as pcs
 from recapo.pincap import predict
-from recapo.sim.runner import Deck, SimError
+from recapo.sim.runner import Deck, SimError, run_all
 
 fF = 1e-15
 CELLS = ["sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__sdfxtp_1"]
@@ -51,6 +51,8 @@ def halved():
 
 @pytest.fixture(scope="module")
 def estimates(results):
+    # the decks side by side first (cached by hash); gate_estimate then reads each from the cache
+    run_all([pcs.gate_estimate_deck(key[0], r)[0] for key, r in results.items()])
     return {key: pcs.gate_estimate(key[0], r) for key, r in results.items()}
 
 

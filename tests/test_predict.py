@@ -26,11 +26,24 @@ def measured():
         pin_charge.write(r)
 
 
-@pytest.fixture(scope="module", params=[(c, k) for c in COMBINATIONAL_CELLS for k in predict.CORNERS],
-                ids=lambda p: f"{p[0].removeprefix('sky130_fd_sc_hd__')}-{p[1]}")
-def prediction(request, measured):
+PAIRS = [(c, k) for c in COMBINATIONAL_CELLS for k in predict.CORNERS]
+
+
+@pytest.fixture(scope="module")
+def predictions(measured):
+    # the predictions are Python work (the fit at every bias point): one process per core, side by side
+    # (spawned, not forked: a forked child can inherit a lock held by one of this process's threads)
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+    from recapo.sim.runner import jobs
+    with ProcessPoolExecutor(max_workers=min(jobs(), len(PAIRS)), mp_context=multiprocessing.get_context("spawn")) as ex:
+        return dict(zip(PAIRS, ex.map(predict.predict, *zip(*PAIRS))))
+
+
+@pytest.fixture(scope="module", params=PAIRS, ids=lambda p: f"{p[0].removeprefix('sky130_fd_sc_hd__')}-{p[1]}")
+def prediction(request, predictions):
     c, k = request.param
-    return c, k, predict.predict(c, k)
+    return c, k, predictions[(c, k)]
 
 
 def test_gate_part_within_bound(prediction):

@@ -25,6 +25,7 @@ print vmid
 @pytest.fixture
 def tmpwork(tmp_path, monkeypatch):
     monkeypatch.setenv("RECAPO_WORK", str(tmp_path))
+    monkeypatch.delenv("RECAPO_RUNS_LOG", raising=False)     # count this folder's runs only
     return tmp_path
 
 

@@ -281,7 +281,7 @@ def evaluate(cname: str, base: float, Rs: list[float], tu0: float = TU0, allow_f
         try:
             res = runner.run(d)
         except runner.SimError as e:
-            log = runner.work_dir() / "run" / d.hash[:16] / "ngspice.log"
+            log = runner.run_dir(d) / "ngspice.log"
             text = log.read_text() if log.is_file() else ""
             # Only "ran cleanly, output never reached a rail" is a measured outcome; the runner
             # has already ruled out ngspice errors before it complains about the missing .meas.

@@ -185,17 +185,30 @@ def cache_store(h: str, res: dict) -> None:
 _COUNT_LOCK = threading.Lock()
 
 
+def runs_log() -> Path:
+    """The list of real ngspice starts: work/ngspice_runs.txt, or $RECAPO_RUNS_LOG (tests/stages.sh
+    gives each test stage its own, so that stages running side by side do not count each other's)."""
+    return Path(os.environ.get("RECAPO_RUNS_LOG", work_dir() / "ngspice_runs.txt"))
+
+
 def _count_run(deck: Deck) -> None:
     # One line per real ngspice start: tests count these to prove a rerun used the cache.
-    p = work_dir() / "ngspice_runs.txt"
+    p = runs_log()
     p.parent.mkdir(parents=True, exist_ok=True)
     with _COUNT_LOCK, open(p, "a") as f:
         f.write(f"{deck.hash} {deck.name}\n")
 
 
 def runs_count() -> int:
-    p = work_dir() / "ngspice_runs.txt"
+    p = runs_log()
     return len(p.read_text().splitlines()) if p.is_file() else 0
+
+
+def run_dir(deck: Deck) -> Path:
+    """The deck's run folder: one per deck and process (two processes that run the same deck at
+    once, e.g. two test stages side by side, never share one); the cache entry is written
+    atomically, so both runs leave the same result."""
+    return work_dir() / "run" / f"{deck.hash[:16]}.{os.getpid()}"
 
 
 def parse_meas(log: str) -> dict[str, list[float]]:
@@ -245,7 +258,7 @@ def check_result(deck: Deck, log: str, run: Path) -> dict:
 
 
 def _run_one(deck: Deck) -> dict:
-    run = work_dir() / "run" / deck.hash[:16]
+    run = run_dir(deck)
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)

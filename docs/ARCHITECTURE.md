@@ -39,8 +39,11 @@ parts 2-5 import `cell`; nothing imports a later part, so there is no import cyc
 * Deck header lines `*@meas a b` and `*@data f.dat` declare required outputs. Decks write files
   relative to their run folder (the deck hash must be stable across clones).
 * `run_all(decks, workers=None)`: cached by deck hash (deck text + model lib path + ngspice
-  version + .spiceinit) in `work/cache/`; a run folder per deck in `work/run/`; one thread per
-  ngspice; each real start is appended to `work/ngspice_runs.txt`; workers = $RECAPO_JOBS or nproc.
+  version + .spiceinit) in `work/cache/`; a run folder per deck and process in
+  `work/run/<hash>.<pid>` (two test stages side by side may run one deck at once; the cache entry
+  is written atomically); one thread per ngspice; each real start is appended to
+  `work/ngspice_runs.txt` (or $RECAPO_RUNS_LOG: tests/stages.sh gives each stage its own);
+  workers = $RECAPO_JOBS or the cores the process may use.
 * Any ngspice error (timestep too small, singular matrix, a line starting `error`), a
   missing/failed `.meas`, or a NaN raises `SimError` naming the deck; nothing is cached for it.
 * Control-language rule (measured): a control vector must never share a node's name. After an
