@@ -3,9 +3,9 @@
 # CI sample themselves through the cached runner; the committed samples are only read.
 # Stages in one group run side by side (each its own pytest process, its own count of ngspice
 # starts in work/ngspice_runs.<n>.txt, its own run folders): most stages wait on chains of single
-# decks or on Python, so alone they leave cores idle. The groups run one after the other. The
-# Liberty stage runs alone: it proves that a second `make frags` starts no ngspice, which a stage
-# beside it could falsify by starting one.
+# decks or on Python, so alone they leave cores idle. The groups run one after the other. A stage
+# that proves a rerun starts no ngspice counts only its own starts (RECAPO_RUNS_LOG), so a stage
+# beside it cannot falsify that.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=.venv/bin/python
@@ -16,12 +16,15 @@ stages=(
   "3 ratio:tests/test_ratio.py"
   "4 pin charge, prediction, extraction:tests/test_pin_charge.py tests/test_pin_charge_seq.py tests/test_predict.py tests/test_extract.py"
   "5 NLDM axes and limits:tests/test_drive.py"
-  "5 Liberty, QA, sign-off:tests/test_liberty.py tests/test_seq_liberty.py tests/test_qa.py tests/test_signoff.py tests/test_seq_signoff.py tests/test_shipped_tables.py tests/test_ci_sample.py tests/test_verdict.py"
+  "5 CI sample regenerated (fragments, candidates):tests/test_ci_sample.py"
+  "5 Liberty, QA, sign-off, verdicts:tests/test_liberty.py tests/test_seq_liberty.py tests/test_qa.py tests/test_signoff.py tests/test_seq_signoff.py tests/test_shipped_tables.py tests/test_verdict.py"
   "5 verification against independent simulation:tests/test_verify.py tests/test_verify_seq.py"
   "5 paths, SPEF and SDF:tests/test_path.py"
 )
-# stage numbers (0-based, in the order above) run side by side; "0 1" runs 0 then 1 in one slot
-groups=("0+1 2 3" "4 5" "6" "7 8")
+# stage numbers (0-based, in the order above) in one group run side by side; "0+1" runs 0 then 1
+# in one slot. The CI sample (make candidates: the flop's constraint decks are the longest) is
+# built beside the pin-charge and NLDM stages, so the stages after it find it cached.
+groups=("0+1 2 3" "4 5 6" "7 8 9")
 out=work/stages
 mkdir -p "$out"
 rm -f "$out"/* work/ngspice_runs.*.txt
