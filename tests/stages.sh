@@ -30,10 +30,11 @@ mkdir -p "$out"
 rm -f "$out"/* work/ngspice_runs.*.txt
 
 run_stage() {       # index: pytest on its files, output and time into work/stages/<index>.*
-  local i=$1 s=${stages[$1]} t0 r
+  local i=$1 s=${stages[$1]} t0 r TIMEFORMAT='%U %S'
   t0=$(date +%s)
-  RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.$i.txt" $PY -m pytest -q -p no:cacheprovider ${s#*:} \
-    > "$out/$i.log" 2>&1
+  # bash's time: the CPU seconds of pytest and every tool it waited for (no GNU time needed)
+  { time RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.$i.txt" $PY -m pytest -q -p no:cacheprovider \
+      ${RECAPO_PYTEST_ARGS:-} ${s#*:} > "$out/$i.log" 2>&1 ; } 2> "$out/$i.cpu"
   r=$?
   echo "$r $(( $(date +%s) - t0 ))" > "$out/$i.rc"
 }
@@ -42,12 +43,14 @@ T0=$(date +%s)
 # Every default cell's truth deck at the CI corners in one batch first (the cache only: each
 # stage's session fixture then finds them, instead of several stages running them at once).
 t0=$(date +%s)
-RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.warm.txt" $PY -c '
+TIMEFORMAT='%U %S'
+{ time RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.warm.txt" $PY -c '
 from recapo.cell import truth
 from recapo.cell.model import DEFAULT_CELLS
 truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in ("tt_025C_1v80", "tt_025C_0v20")])' \
-  || { echo "truth decks could not run"; exit 1; }
+  > "$out/warm.log" 2>&1 ; } 2> "$out/warm.cpu" || { tail -n 30 "$out/warm.log"; echo "truth decks could not run"; exit 1; }
 warm=$(( $(date +%s) - t0 ))
+warm_cpu=$(awk '{printf "%d", $1 + $2}' "$out/warm.cpu")
 for g in "${groups[@]}"; do
   pids=()
   for slot in $g; do
@@ -57,8 +60,8 @@ for g in "${groups[@]}"; do
   wait "${pids[@]}"
 done
 
-total_p=0; total_f=0; rc=0; times=()
-times+=("$(printf '%5d s  %s' "$warm" "0 truth decks side by side (cache only)")")
+total_p=0; total_f=0; rc=0; times=(); cpu_all=$warm_cpu
+times+=("$(printf '%5d s  %6d s CPU  %s' "$warm" "$warm_cpu" "0 truth decks side by side (cache only)")")
 for i in "${!stages[@]}"; do
   s=${stages[$i]}; name=${s%%:*}
   echo "==== stage: $name"
@@ -66,15 +69,18 @@ for i in "${!stages[@]}"; do
     echo "stage did not run"; rc=1; total_f=$((total_f + 1)); continue
   fi
   read -r r secs < "$out/$i.rc"
+  read -r u sy < "$out/$i.cpu" || { u=0; sy=0; }
   tail -n 40 "$out/$i.log"
   p=$(grep -Eo '[0-9]+ passed' "$out/$i.log" | tail -1 | grep -Eo '[0-9]+')
   f=$(grep -Eo '[0-9]+ (failed|errors?)' "$out/$i.log" | awk '{s+=$1} END {print s+0}')
   total_p=$((total_p + ${p:-0})); total_f=$((total_f + ${f:-0}))
   [ "$r" -eq 0 ] || rc=1
-  times+=("$(printf '%5d s  %s' "$secs" "$name")")
+  cpu=$(awk -v u="$u" -v s="$sy" 'BEGIN {printf "%d", u + s}')
+  cpu_all=$((cpu_all + cpu))
+  times+=("$(printf '%5d s  %6d s CPU  %s' "$secs" "$cpu" "$name")")
 done
-echo "==== stage times (groups side by side: ${groups[*]})"
+echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $(nproc) cores)"
 printf '%s\n' "${times[@]}"
-printf '%5d s  total (wall)\n' $(( $(date +%s) - T0 ))
+printf '%5d s  %6d s CPU  total\n' $(( $(date +%s) - T0 )) "$cpu_all"
 echo "${total_p} passed, ${total_f} failed"
 exit $rc
