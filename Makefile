@@ -15,6 +15,13 @@ SAMPLES := $(CORNERS:%=samples/recapo_hd__%.lib)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export TMPDIR := /tmp
+# One BLAS thread per process: the work runs in parallel by decks and processes, and a BLAS pool
+# per process spins on the cores the other workers use (measured: the gate-part prediction of
+# a221oi_1 at tt_025C_1v80 took 61 s of CPU with OpenBLAS's default threads on 6 cores and 11 s
+# with one, 11.3 s and 13.5 s of wall; bench/ci_time.sh).
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
 export RECAPO_CELLS ?= $(CELLS)
 export RECAPO_CORNERS ?= $(CORNERS)
 

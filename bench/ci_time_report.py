@@ -14,7 +14,7 @@ import subprocess
 from collections import defaultdict
 from pathlib import Path
 
-STAGE_RE = re.compile(r"^\s*(\d+) s\s+(\d+) s CPU\s+(.+)$")
+STAGE_RE = re.compile(r"^\s*(\d+) s\s+(\d+) s CPU\s+(.+?)(?:\s+\(budget [^)]*\).*)?$")
 DUR_RE = re.compile(r"^([\d.]+)s (setup|call|teardown)\s+(\S.*)$")
 
 

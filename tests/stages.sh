@@ -27,6 +27,9 @@ stages=(
 groups=("0+1 2 3" "4 5 6" "7 8 9")
 out=work/stages
 mkdir -p "$out"
+# one pool of ngspice/Yosys/OpenSTA slots (recapo.sim.runner.slot) for every stage side by side,
+# and for tests that run in a work folder of their own
+export RECAPO_SLOTS=$PWD/work/slots
 rm -f "$out"/* work/ngspice_runs.*.txt
 
 run_stage() {       # index: pytest on its files, output and time into work/stages/<index>.*
@@ -79,8 +82,20 @@ for i in "${!stages[@]}"; do
   cpu_all=$((cpu_all + cpu))
   times+=("$(printf '%5d s  %6d s CPU  %s' "$secs" "$cpu" "$name")")
 done
-echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $(nproc) cores)"
-printf '%s\n' "${times[@]}"
-printf '%5d s  %6d s CPU  total\n' $(( $(date +%s) - T0 )) "$cpu_all"
+# The budget (tests/budget.tsv): wall seconds per stage on 8 and on 2 cores, a figure to report
+# and keep, not an assertion (a shared machine's times vary); fewer than 8 cores read the 2-core
+# column.
+ncores=$(nproc)
+col=$([ "$ncores" -ge 8 ] && echo 1 || echo 2)
+budget() { awk -F'\t' -v n="$1" -v c="$col" '!/^#/ && $3 == n {print $c; f=1} END {if (!f) print "-"}' tests/budget.tsv; }
+echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $ncores cores; budget: tests/budget.tsv)"
+for t in "${times[@]}"; do
+  name=${t#*CPU  }; secs=${t%% s*}; b=$(budget "$name")
+  flag=""; [ "$b" != "-" ] && [ "${secs// /}" -gt "$b" ] && flag="  OVER BUDGET"
+  printf '%s  (budget %s s)%s\n' "$t" "$b" "$flag"
+done
+wall=$(( $(date +%s) - T0 )); b=$(budget total); flag=""
+[ "$b" != "-" ] && [ "$wall" -gt "$b" ] && flag="  OVER BUDGET"
+printf '%5d s  %6d s CPU  total  (budget %s s)%s\n' "$wall" "$cpu_all" "$b" "$flag"
 echo "${total_p} passed, ${total_f} failed"
 exit $rc

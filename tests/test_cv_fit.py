@@ -52,6 +52,11 @@ def test_api(fitted):
     assert np.all(f.is_training_point(tp[:, 0], tp[:, 1]))
     assert np.all(f.is_training_point(tp[:5, 0] + 5e-10, tp[:5, 1]))
     assert not np.any(f.is_training_point(tp[:5, 0] + 1e-6, tp[:5, 1]))
+    # each axis alone, each side of the 1e-9 V tolerance (the search is by |Vgs| first)
+    assert np.all(f.is_training_point(tp[:5, 0], tp[:5, 1] - 9e-10))
+    assert not np.any(f.is_training_point(tp[:5, 0], tp[:5, 1] + 1.5e-9))
+    assert not np.any(f.is_training_point(tp[:5, 0] - 1.5e-9, tp[:5, 1]))
+    assert np.all(f.is_training_point(tp[::-1, 0], tp[::-1, 1]))     # any order of the queries
     assert not np.any(f.is_training_point(f.heldout_points[:, 0], f.heldout_points[:, 1]))
     # the LUT rectangle's edges: just inside is evaluated, just outside refused
     f.cgg(2.4, 2.4), f.cgg(-1.8, 0.0)

@@ -1,4 +1,5 @@
 """The sweep runner: convergence errors name their deck, nothing bad is cached, reruns hit the cache."""
+import os
 from pathlib import Path
 
 import pytest
@@ -79,3 +80,90 @@ def test_malformed_corner_is_an_error():
         corner("typical")
     c = corner("ff_n40C_1v95")
     assert (c.process, c.temp, c.vdd) == ("ff", -40.0, 1.95)
+
+
+HOLD = """
+import os, sys, threading, time
+from recapo.sim import runner
+def hold():
+    with runner.slot():
+        t0 = time.monotonic(); time.sleep(0.3)
+        with open(sys.argv[1], "a") as f:
+            f.write(f"{t0} {time.monotonic()}\\n")
+ts = [threading.Thread(target=hold) for _ in range(4)]
+[t.start() for t in ts]; [t.join() for t in ts]
+"""
+
+
+def test_one_slot_pool_across_processes(tmp_path):
+    """Two processes of four workers each, with RECAPO_JOBS=2 and one slot folder: never more than
+    two hold a slot at once, and two do (the pool is used, not a queue of one)."""
+    import subprocess, sys
+    env = dict(os.environ, RECAPO_JOBS="2", RECAPO_SLOTS=str(tmp_path / "slots"))
+    log = tmp_path / "held.txt"
+    ps = [subprocess.Popen([sys.executable, "-c", HOLD, str(log)], env=env) for _ in range(2)]
+    assert [p.wait() for p in ps] == [0, 0]
+    spans = [tuple(map(float, ln.split())) for ln in log.read_text().splitlines()]
+    assert len(spans) == 8
+    events = sorted([(a, 1) for a, _ in spans] + [(b, -1) for _, b in spans])
+    held = most = 0
+    for _, e in events:
+        held += e
+        most = max(most, held)
+    assert most == 2, most
+
+
+def test_slot_of_a_killed_holder_is_freed(tmp_path):
+    import subprocess, sys
+    env = dict(os.environ, RECAPO_JOBS="1", RECAPO_SLOTS=str(tmp_path / "slots"))
+    code = "import os; from recapo.sim import runner\nwith runner.slot(): os._exit(9)"
+    assert subprocess.run([sys.executable, "-c", code], env=env).returncode == 9
+    code2 = "from recapo.sim import runner\nwith runner.slot(): print('got it')"
+    p = subprocess.run([sys.executable, "-c", code2], env=env, capture_output=True, text=True)
+    assert p.stdout.strip() == "got it", p.stderr
+
+
+@pytest.mark.parametrize("bad", ["0", "-2", "two", "1.5"])
+def test_bad_jobs_count_is_an_error(monkeypatch, bad):
+    monkeypatch.setenv("RECAPO_JOBS", bad)
+    with pytest.raises(ValueError, match="RECAPO_JOBS"):
+        runner.jobs()
+
+
+SLOW = """* an RC ramp on a 1 ns step: about a second of ngspice, long enough for two processes to overlap
+*@meas vend
+V1 a 0 PULSE(0 1 0 1n 1n 1u 2u)
+R1 a m 1k
+C1 m 0 ${c}
+.control
+tran 1n 400u
+meas tran vend find v(m) at=399u
+.endc
+.end
+"""
+
+RUN_SLOW = """
+import sys
+from recapo.sim import runner
+r = runner.run(runner.Deck("slow_rc", sys.argv[1]))
+print(r["meas"]["vend"][0])
+"""
+
+
+def test_same_deck_from_two_processes_runs_once(tmp_path):
+    """Two processes ask for the same uncached deck at once: one runs it, the other waits on the
+    deck's lock and reads the cache (one ngspice start in the shared count, the same value)."""
+    import subprocess, sys
+    env = dict(os.environ, RECAPO_WORK=str(tmp_path), RECAPO_SLOTS=str(tmp_path / "slots"))
+    env.pop("RECAPO_RUNS_LOG", None)
+    text = SLOW.replace("${c}", "1n")
+    ps = [subprocess.Popen([sys.executable, "-c", RUN_SLOW, text], env=env, stdout=subprocess.PIPE,
+                           stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    got = [p.communicate() for p in ps]
+    outs = [o.strip() for o, _ in got]
+    assert [p.returncode for p in ps] == [0, 0], got
+    assert outs[0] == outs[1] and 0.5 < float(outs[0]) < 0.9, outs
+    # both found it uncached and asked at once: the second one waited (not a late start)
+    assert sum("run by another worker meanwhile" in e for _, e in got) == 1, got
+    starts = (tmp_path / "ngspice_runs.txt").read_text().splitlines()
+    assert len(starts) == 1, starts

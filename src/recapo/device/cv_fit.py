@@ -37,14 +37,17 @@ pin sees about two such devices, so 2 x 0.02 fF and 2 % leave more than half the
 """
 from __future__ import annotations
 
+import fcntl
 import functools
 import hashlib
 import json
+import pickle
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import scipy
 from scipy.interpolate import RBFInterpolator
 
 from .. import atomic
@@ -62,6 +65,7 @@ GRID_TOL = 1e-9           # V, exact grid match for is_training_point
 REPORT = REPO / "reports" / "cv_fit.json"
 _SOURCES = {"charge": ("cgg_q", "cgd_q", "cgb"), "op": ("cgg", "cgd", "cgb")}
 QUANTITIES = ("cgg", "cgd", "cgb")
+_CODE = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
 
 
 def fit_path(device: str, w: float, l: float, process: str = "tt", temp: float = 25.0,
@@ -131,12 +135,16 @@ class Fit:
         """True where (vgs, vds) matches a training point within 1e-9 V on both axes."""
         vgs, vds = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float))
         q = np.column_stack([vgs.ravel(), vds.ravel()])
-        tp = self.training_points
+        tp = self.training_points[np.argsort(self.training_points[:, 0], kind="stable")]
+        # Candidates by |Vgs| from the sorted training points (a window twice the tolerance wide,
+        # so rounding cannot drop one), then the exact test on both axes for those only: the
+        # all-pairs comparison cost a quarter of a cell's prediction time.
+        lo = np.searchsorted(tp[:, 0], q[:, 0] - 2 * GRID_TOL, "left")
+        hi = np.searchsorted(tp[:, 0], q[:, 0] + 2 * GRID_TOL, "right")
         out = np.zeros(len(q), bool)
-        for k in range(0, len(q), 2048):       # bounded memory: (2048, N) comparisons at a time
-            c = q[k:k + 2048]
-            out[k:k + 2048] = np.any((np.abs(c[:, None, 0] - tp[None, :, 0]) <= GRID_TOL)
-                                     & (np.abs(c[:, None, 1] - tp[None, :, 1]) <= GRID_TOL), axis=1)
+        for i in np.flatnonzero(hi > lo):
+            c = tp[lo[i]:hi[i]]
+            out[i] = bool(np.any((np.abs(q[i, 0] - c[:, 0]) <= GRID_TOL) & (np.abs(q[i, 1] - c[:, 1]) <= GRID_TOL)))
         return out.reshape(vgs.shape)
 
 
@@ -203,10 +211,28 @@ def save(fit: Fit, stats: dict, lut: Lut) -> Path:
     return p
 
 
+def _trained(lut: Lut, source: str) -> tuple[Fit, dict]:
+    """train(lut, source), kept in work/fits/ by the LUT's deck hashes, the seed, this module's
+    text and the NumPy/SciPy versions: the test stages ask for the same fits from many processes
+    (one per cell and corner), and each trained its own. One process trains a given fit while the
+    others wait on its lock, then read it."""
+    key = hashlib.sha256("\0".join([lut.deck_hash, lut.qg_deck_hash, source, str(SEED), _CODE,
+                                     np.__version__, scipy.__version__]).encode()).hexdigest()[:24]
+    p = work_dir() / "fits" / f"{lut.hash12}_{source}_{key}.pkl"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with open(p.with_suffix(".lock"), "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if p.is_file():
+            return pickle.loads(p.read_bytes())
+        fit, stats = train(lut, source)
+        atomic._write(p, "wb", lambda f: pickle.dump((fit, stats), f))
+        return fit, stats
+
+
 @functools.lru_cache(maxsize=64)
 def _load(device: str, w: float, l: float, process: str, temp: float, source: str) -> Fit:
     lut = load_lut(device, w, l, process, temp)
-    fit, stats = train(lut, source)
+    fit, stats = _trained(lut, source)
     p = fit_path(device, w, l, process, temp, source)
     if p.is_file():
         with np.load(p, allow_pickle=False) as z:

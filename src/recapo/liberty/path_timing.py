@@ -38,6 +38,7 @@ from .. import atomic, unmet
 from ..cell.model import cell as _cell
 from ..kit import REPO, corner as _corner, reports_dir, selected_corners, shown
 from ..sim.runner import Deck, SimError, cards, make_deck, run_all, work_dir
+from ..sim import runner
 from .header import header
 
 CASES = REPO / "tests" / "cases"
@@ -366,9 +367,10 @@ _BAD_RE = re.compile(r"^(Warning|Error)", re.M)
 
 def run_sta(tcl: str, env: dict, what: str) -> str:
     """One fresh `sta` session; a non-zero exit or any line starting Warning or Error is a StaError."""
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / tcl)], capture_output=True,
-                       text=True, env=dict(os.environ, **{k: str(v) for k, v in env.items()}),
-                       stdin=subprocess.DEVNULL)
+    with runner.slot():     # one pool with the ngspice runs (runner.slot)
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / tcl)], capture_output=True,
+                           text=True, env=dict(os.environ, **{k: str(v) for k, v in env.items()}),
+                           stdin=subprocess.DEVNULL)
     out = p.stdout + p.stderr
     bad = _BAD_RE.search(out)
     if p.returncode != 0 or bad:

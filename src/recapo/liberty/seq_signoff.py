@@ -66,6 +66,7 @@ import tempfile
 from pathlib import Path
 
 from ..kit import REPO, selected_corners
+from ..sim import runner
 from .path_timing import StaError, check_annotation, parse_annotation, run_sta, sample_lib
 
 CASES = REPO / "tests" / "cases"
@@ -192,9 +193,10 @@ def yosys_script(lib: Path, out: Path) -> str:
 
 
 def run_yosys(script: str) -> subprocess.CompletedProcess:
-    """abc hangs unless TMPDIR=/tmp."""
-    return subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300,
-                          env=dict(os.environ, TMPDIR="/tmp"), stdin=subprocess.DEVNULL)
+    """abc hangs unless TMPDIR=/tmp. One slot of the runner's pool (runner.slot)."""
+    with runner.slot():
+        return subprocess.run(["yosys", "-p", script], capture_output=True, text=True,
+                              env=dict(os.environ, TMPDIR="/tmp"), stdin=subprocess.DEVNULL)
 
 
 def map_design(lib: Path, out: Path) -> dict:

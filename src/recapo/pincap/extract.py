@@ -114,8 +114,9 @@ def run_dir(cell: str) -> Path:
 def _run_magic(cell: str, k: Kit, rd: Path) -> Path:
     shutil.copy2(mag_path(cell, k), rd / f"{cell}.mag")
     env = dict(os.environ, RECAPO_CELL=cell)
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(MAGIC_TCL)],
-                          cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    with runner.slot():     # one pool with the ngspice runs
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(MAGIC_TCL)],
+                              cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + "\n" + proc.stderr
     (rd / "magic.log").write_text(log)
     out = rd / f"{cell}.magic.spice"
@@ -164,9 +165,10 @@ def canonical_caps(body: str) -> str:
 def _run_netgen(cell: str, k: Kit, rd: Path, ext: Path, sch: Path) -> str:
     env = dict(os.environ, RECAPO_NETGEN_SETUP=str(netgen_setup(k)))
     out = rd / "lvs.out"
-    proc = subprocess.run(["netgen", "-batch", "lvs", f"{ext.name} {cell}", f"{sch.name} {cell}",
-                           str(NETGEN_TCL), out.name, "-json"],
-                          cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    with runner.slot():
+        proc = subprocess.run(["netgen", "-batch", "lvs", f"{ext.name} {cell}", f"{sch.name} {cell}",
+                               str(NETGEN_TCL), out.name, "-json"],
+                              cwd=rd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (rd / "netgen.log").write_text(proc.stdout + "\n" + proc.stderr)
     if proc.returncode != 0 or not out.is_file():
         raise ExtractError(f"Netgen failed on {cell} (exit {proc.returncode}); see {rd / 'netgen.log'}")

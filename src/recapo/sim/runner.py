@@ -14,6 +14,8 @@ the deck; nothing is cached for it and no default stands in.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import hashlib
 import json
 import math
@@ -265,9 +267,10 @@ def _run_one(deck: Deck) -> dict:
     (run / "deck.sp").write_text(deck.text)
     (run / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_ASCIIRAWFILE="1")
-    _count_run(deck)
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    with slot():
+        _count_run(deck)
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + "\n" + proc.stderr
     (run / "ngspice.log").write_text(log)
     if proc.returncode != 0:
@@ -278,10 +281,57 @@ def _run_one(deck: Deck) -> dict:
     return res
 
 
+def _run_once(deck: Deck) -> tuple[dict, str]:
+    """_run_one, unless another process or thread is running the same deck: then wait for it and
+    read its result from the cache (two test stages side by side asked for the same NLDM decks,
+    and both ran them). The lock is per deck hash (flock, freed by the kernel if its holder dies);
+    a deck whose run failed is run again by the next one to ask, which meets the same error."""
+    p = work_dir() / "locks" / deck.hash[:2] / f"{deck.hash}.lock"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with open(p, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        c = cache_load(deck.hash)
+        if c is not None:
+            return c, "ok (run by another worker meanwhile)"
+        return _run_one(deck), "ok"
+
+
 def jobs() -> int:
     # the cores this process may use (taskset, cgroups), not the machine's count
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
-    return max(1, int(os.environ.get("RECAPO_JOBS", cores)))
+    v = os.environ.get("RECAPO_JOBS", "")
+    if v and not (v.isdigit() and int(v) > 0):
+        raise ValueError(f"RECAPO_JOBS={v!r}: give a positive whole number of parallel decks")
+    return int(v) if v else max(1, cores)
+
+
+@contextlib.contextmanager
+def slot():
+    """One of jobs() slots shared by every process of this work folder: the make stages and test
+    stages that run side by side each keep a thread pool of jobs() workers, and without a common
+    pool they would start that many ngspice (or Yosys, OpenSTA) runs each. A slot is a lock on
+    work/slots/<k> (flock: the kernel frees it when its holder dies, so a crash leaves none held);
+    a worker that finds them all held waits and tries again. $RECAPO_SLOTS names the folder where
+    processes with work folders of their own share one pool (tests/stages.sh)."""
+    n = jobs()
+    d = Path(os.environ.get("RECAPO_SLOTS", work_dir() / "slots"))
+    d.mkdir(parents=True, exist_ok=True)
+    start = threading.get_ident() % n
+    while True:
+        for k in range(n):
+            f = open(d / str((start + k) % n), "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+                f.close()
+            return
+        time.sleep(0.05)
 
 
 def run(deck: Deck) -> dict:
@@ -310,8 +360,7 @@ def run_all(decks: list[Deck], workers: int | None = None, quiet: bool = False) 
         nonlocal done
         t0 = time.monotonic()
         try:
-            results[i] = _run_one(decks[i])
-            status = "ok"
+            results[i], status = _run_once(decks[i])
         except SimError as e:
             with lock:
                 errors.append(e)
