@@ -3,14 +3,15 @@
 # It clones the committed HEAD into a fresh folder (a cold cache, as on CI), puts timing shims
 # for ngspice, yosys, sta, magic and netgen first on PATH (GNU time: wall, user and system
 # seconds of every call, with the stage and the test that made it), runs `make test` there with
-# pytest's per-test durations, and writes the report (bench/ci_time_report.py).
+# pytest's per-test durations, and writes the report (bench/ci_time_report.py). It runs `.ci/run`
+# (make test, then UNMET.md) with an empty HOME, as CI does.
 #
 #   bench/ci_time.sh [--cpus 0,1] [--label 2core] [--keep]
 #
 # --cpus pins the whole run (taskset -c; RECAPO_JOBS is left unset, so the runner uses the
 # pinned cores); --label names the report, reports/ci_time__<label>.md. The clone is removed
-# afterwards unless --keep. A failed `make test` still gives a report, and this script's exit
-# status is make's.
+# afterwards unless --keep. A failed run still gives a report, and this script's exit status is
+# .ci/run's.
 set -uo pipefail
 here=$(cd "$(dirname "$0")/.." && pwd)
 cpus=""; label=""; keep=0
@@ -43,7 +44,7 @@ home=$clone/home; mkdir -p "$home"
 pin=(); [ -n "$cpus" ] && pin=(taskset -c "$cpus")
 t0=$(date +%s)
 ( cd "$clone/recapo" && HOME=$home CI=true PATH="$shims:$PATH" RECAPO_PYTEST_ARGS="--durations=0" \
-    "${pin[@]}" make test ) > "$clone/make_test.out" 2>&1
+    "${pin[@]}" bash .ci/run ) > "$clone/make_test.out" 2>&1
 rc=$?
 wall=$(( $(date +%s) - t0 ))
 python3 "$here/bench/ci_time_report.py" --clone "$clone/recapo" --tools "$log" --wall "$wall" \

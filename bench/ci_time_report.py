@@ -1,4 +1,4 @@
-"""The report of bench/ci_time.sh: where one `make test` run spent its time.
+"""The report of bench/ci_time.sh: where one `.ci/run` (make test) spent its time.
 
 Inputs, all from the benchmark's clone: the stage table `make test` printed (tests/stages.sh:
 wall and CPU seconds per stage), pytest's per-test durations in work/stages/<i>.log, the shims'
@@ -108,7 +108,7 @@ def main() -> int:
 
     L = [f"# CI time: commit {commit}, cpus {a.cpus}",
          "",
-         f"`bench/ci_time.sh` (a fresh clone, cold cache, empty HOME): `make test` exit {a.rc}, {verdict}, "
+         f"`bench/ci_time.sh` (a fresh clone, cold cache, empty HOME, timing shims on PATH): `.ci/run` exit {a.rc}, {verdict}, "
          f"{a.wall} s wall. Seconds; CPU is user + system of the stage's pytest and every tool it "
          "waited for; Python = CPU less the tools' CPU.",
          "",

@@ -18,8 +18,11 @@ CI_REPORTS = REPO / "work" / "reports"      # never the committed reports/
 def ci_make(target: str) -> subprocess.CompletedProcess:
     env = dict(os.environ, RECAPO_CELLS=" ".join(CI_CELLS), RECAPO_CORNERS=" ".join(CI_CORNERS),
                RECAPO_REPORTS=str(CI_REPORTS))
-    p = subprocess.run(["make", "-s", target], cwd=REPO, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+    # -j: independent make stages (the NLDM tables beside the flop's table and constraint decks)
+    # run side by side; their ngspice runs share the runner's one slot pool (runner.slot)
+    from recapo.sim.runner import jobs
+    p = subprocess.run(["make", "-s", f"-j{jobs()}", target], cwd=REPO, env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
     return p
 
@@ -38,8 +41,17 @@ def _truth_decks_side_by_side():
 def ci_candidates():
     """{corner: work/lib/candidate__<corner>.lib} of the CI cells, from their regenerated fragments."""
     from recapo.liberty.writer import candidate_path
-    ci_make("candidates")
-    return {k: candidate_path(k) for k in CI_CORNERS}
+    # Built once per `make test`: tests/stages.sh names a folder it empties at the start of the
+    # run (RECAPO_BUILT); the first stage to build the candidates leaves a mark there and the later
+    # stages read the same files (a second make finds every deck cached but re-reads them all,
+    # about half a minute of Python; test_ci_sample.py still checks that second make).
+    mark = Path(os.environ["RECAPO_BUILT"]) / "candidates" if os.environ.get("RECAPO_BUILT") else None
+    paths = {k: candidate_path(k) for k in CI_CORNERS}
+    if not (mark and mark.is_file() and all(p.is_file() for p in paths.values())):
+        ci_make("candidates")
+        if mark:
+            mark.write_text("built by make candidates in this run\n")
+    return paths
 
 
 # The last commit whose samples held every cell (before the written libraries left cells out,

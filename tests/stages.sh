@@ -10,7 +10,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=.venv/bin/python
 stages=(
-  "1 runner and decks:tests/test_runner.py tests/test_unmet.py"
+  "1 runner and decks:tests/test_runner.py tests/test_unmet.py tests/test_ci_budget.py"
   "cell model:tests/test_cell.py tests/test_cell_seq.py"
   "2 device LUT and fit:tests/test_cv_lut.py tests/test_charge_check.py tests/test_cv_fit.py"
   "3 ratio:tests/test_ratio.py"
@@ -30,6 +30,8 @@ mkdir -p "$out"
 # one pool of ngspice/Yosys/OpenSTA slots (recapo.sim.runner.slot) for every stage side by side,
 # and for tests that run in a work folder of their own
 export RECAPO_SLOTS=$PWD/work/slots
+# fixtures built once per run leave their mark here (tests/conftest.py: ci_candidates)
+export RECAPO_BUILT=$PWD/$out
 rm -f "$out"/* work/ngspice_runs.*.txt
 
 run_stage() {       # index: pytest on its files, output and time into work/stages/<index>.*
@@ -47,10 +49,13 @@ T0=$(date +%s)
 # stage's session fixture then finds them, instead of several stages running them at once).
 t0=$(date +%s)
 TIMEFORMAT='%U %S'
+# (the CI corners: `make test` gives them as RECAPO_CORNERS)
+[ -n "${RECAPO_CORNERS:-}" ] || { echo "RECAPO_CORNERS is not set: run the tests through make test"; exit 1; }
 { time RECAPO_RUNS_LOG="$PWD/work/ngspice_runs.warm.txt" $PY -c '
+import os
 from recapo.cell import truth
 from recapo.cell.model import DEFAULT_CELLS
-truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in ("tt_025C_1v80", "tt_025C_0v20")])' \
+truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in os.environ["RECAPO_CORNERS"].split()])' \
   > "$out/warm.log" 2>&1 ; } 2> "$out/warm.cpu" || { tail -n 30 "$out/warm.log"; echo "truth decks could not run"; exit 1; }
 warm=$(( $(date +%s) - t0 ))
 warm_cpu=$(awk '{printf "%d", $1 + $2}' "$out/warm.cpu")
@@ -63,8 +68,8 @@ for g in "${groups[@]}"; do
   wait "${pids[@]}"
 done
 
-total_p=0; total_f=0; rc=0; times=(); cpu_all=$warm_cpu
-times+=("$(printf '%5d s  %6d s CPU  %s' "$warm" "$warm_cpu" "0 truth decks side by side (cache only)")")
+total_p=0; total_f=0; rc=0; rows=(); cpu_all=$warm_cpu
+rows+=("$(printf '%d\t%d\t%s' "$warm" "$warm_cpu" "0 truth decks side by side (cache only)")")
 for i in "${!stages[@]}"; do
   s=${stages[$i]}; name=${s%%:*}
   echo "==== stage: $name"
@@ -80,22 +85,13 @@ for i in "${!stages[@]}"; do
   [ "$r" -eq 0 ] || rc=1
   cpu=$(awk -v u="$u" -v s="$sy" 'BEGIN {printf "%d", u + s}')
   cpu_all=$((cpu_all + cpu))
-  times+=("$(printf '%5d s  %6d s CPU  %s' "$secs" "$cpu" "$name")")
+  rows+=("$(printf '%d\t%d\t%s' "$secs" "$cpu" "$name")")
 done
-# The budget (tests/budget.tsv): wall seconds per stage on 8 and on 2 cores, a figure to report
-# and keep, not an assertion (a shared machine's times vary); fewer than 8 cores read the 2-core
-# column.
+# The budget: tests/budget.py beside tests/budget.tsv (a figure to report and keep, not an
+# assertion; a stage without a budget, or no budget file, fails).
 ncores=$(nproc)
-col=$([ "$ncores" -ge 8 ] && echo 1 || echo 2)
-budget() { awk -F'\t' -v n="$1" -v c="$col" '!/^#/ && $3 == n {print $c; f=1} END {if (!f) print "-"}' tests/budget.tsv; }
-echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $ncores cores; budget: tests/budget.tsv)"
-for t in "${times[@]}"; do
-  name=${t#*CPU  }; secs=${t%% s*}; b=$(budget "$name")
-  flag=""; [ "$b" != "-" ] && [ "${secs// /}" -gt "$b" ] && flag="  OVER BUDGET"
-  printf '%s  (budget %s s)%s\n' "$t" "$b" "$flag"
-done
-wall=$(( $(date +%s) - T0 )); b=$(budget total); flag=""
-[ "$b" != "-" ] && [ "$wall" -gt "$b" ] && flag="  OVER BUDGET"
-printf '%5d s  %6d s CPU  total  (budget %s s)%s\n' "$wall" "$cpu_all" "$b" "$flag"
+echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $ncores cores)"
+{ printf '%s\n' "${rows[@]}"; printf '%d\t%d\t%s\n' $(( $(date +%s) - T0 )) "$cpu_all" total; } \
+  | $PY tests/budget.py "$ncores" || rc=1
 echo "${total_p} passed, ${total_f} failed"
 exit $rc
