@@ -13,7 +13,12 @@
 # afterwards unless --keep. A failed run still gives a report, and this script's exit status is
 # .ci/run's.
 set -uo pipefail
-here=$(cd "$(dirname "$0")/.." && pwd)
+here=${RECAPO_BENCH_HERE:-$(cd "$(dirname "$0")/.." && pwd)}
+# run from a copy: bash reads a script as it goes, so an edit during the run would break it
+if [ -z "${RECAPO_BENCH_HERE:-}" ]; then
+  copy=$(mktemp /tmp/ci_time.XXXXXX.sh); cp "$0" "$copy"
+  RECAPO_BENCH_HERE=$here exec bash "$copy" "$@"
+fi
 cpus=""; label=""; keep=0
 while [ $# -gt 0 ]; do
   case $1 in
@@ -25,7 +30,7 @@ while [ $# -gt 0 ]; do
 done
 [ -x /usr/bin/time ] || { echo "bench needs GNU time at /usr/bin/time (apt-get install time)" >&2; exit 2; }
 unset RECAPO_JOBS
-label=${label:-$( [ -n "$cpus" ] && echo "cpus${cpus//,/_}" || echo "$(nproc)core" )}
+label=${label:-$( [ -n "$cpus" ] && echo "cpus${cpus//,/_}" || echo "$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)core" )}
 clone=$(mktemp -d /tmp/recapo_bench.XXXXXX)
 git clone -q "$here" "$clone/recapo" || exit 2
 ln -sfn "$(cd "$here/.." && pwd)/shared" "$clone/shared"
@@ -47,8 +52,10 @@ t0=$(date +%s)
     "${pin[@]}" bash .ci/run ) > "$clone/make_test.out" 2>&1
 rc=$?
 wall=$(( $(date +%s) - t0 ))
-python3 "$here/bench/ci_time_report.py" --clone "$clone/recapo" --tools "$log" --wall "$wall" \
-  --rc "$rc" --cpus "${cpus:-all $(nproc)}" --out "$here/reports/ci_time__$label.md" || rc=2
+python3 "$clone/recapo/bench/ci_time_report.py" --clone "$clone/recapo" --tools "$log" --wall "$wall" \
+  --rc "$rc" --cpus "${cpus:-all $(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}" --out "$here/reports/ci_time__$label.md" || rc=2
 tail -n 20 "$clone/make_test.out"
 [ $keep -eq 1 ] && echo "clone kept: $clone" || rm -rf "$clone"
+
+case $0 in /tmp/ci_time.*.sh) rm -f "$0" ;; esac
 exit $rc

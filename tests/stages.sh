@@ -89,7 +89,8 @@ for i in "${!stages[@]}"; do
 done
 # The budget: tests/budget.py beside tests/budget.tsv (a figure to report and keep, not an
 # assertion; a stage without a budget, or no budget file, fails).
-ncores=$(nproc)
+# the cores this run may use (taskset); not nproc, which reads OMP_NUM_THREADS (the Makefile sets 1)
+ncores=$($PY -c 'import os; print(len(os.sched_getaffinity(0)))')
 echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $ncores cores)"
 { printf '%s\n' "${rows[@]}"; printf '%d\t%d\t%s\n' $(( $(date +%s) - T0 )) "$cpu_all" total; } \
   | $PY tests/budget.py "$ncores" || rc=1
