@@ -53,7 +53,7 @@ def test_edges_each_column_and_order():
     ("10 40 a\n5\t5\ttotal\n", "want"),
     ("ten\t40\ta\n5\t5\ttotal\n", "want"),
     ("10\t40\n5\t5\ttotal\n", "want"),
-])
+], ids=["no-total-row", "stage-twice", "spaces-not-tabs", "not-a-number", "two-fields"])
 def test_garbled_budget_is_an_error(tmp_path, text, why):
     with pytest.raises(B.BudgetError, match=why):
         _budget(tmp_path, text)
