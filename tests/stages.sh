@@ -25,6 +25,12 @@ stages=(
 # in one slot. The CI sample (make candidates: the flop's constraint decks are the longest) is
 # built beside the pin-charge and NLDM stages, so the stages after it find it cached.
 groups=("0+1 2 3" "4 5 6" "7 8 9")
+# what each group waits for: "" = every stage started before it; else those stages only. The
+# Liberty, verification and path stages read the CI sample (stage 6), not the pin-charge stage
+# (4), whose long single decks then run on beside them (measured on 8 cores: stage 4 509 s,
+# stage 6 395 s; bench/ci_time.sh). The runner's slot pool and deck locks keep the stages side
+# by side from starting more ngspice runs than cores, or the same deck twice.
+after=("" "" "6")
 out=work/stages
 mkdir -p "$out"
 # one pool of ngspice/Yosys/OpenSTA slots (recapo.sim.runner.slot) for every stage side by side,
@@ -59,14 +65,19 @@ truth.prefetch([(c, k) for c in DEFAULT_CELLS for k in os.environ["RECAPO_CORNER
   > "$out/warm.log" 2>&1 ; } 2> "$out/warm.cpu" || { tail -n 30 "$out/warm.log"; echo "truth decks could not run"; exit 1; }
 warm=$(( $(date +%s) - t0 ))
 warm_cpu=$(awk '{printf "%d", $1 + $2}' "$out/warm.cpu")
-for g in "${groups[@]}"; do
-  pids=()
-  for slot in $g; do
+declare -A pid_of=()
+for n in "${!groups[@]}"; do
+  if [ -z "${after[$n]}" ]; then
+    [ ${#pid_of[@]} -eq 0 ] || wait "${pid_of[@]}"
+  else
+    for i in ${after[$n]}; do wait "${pid_of[$i]}"; done
+  fi
+  for slot in ${groups[$n]}; do
     ( for i in ${slot//+/ }; do run_stage "$i"; done ) &
-    pids+=($!)
+    for i in ${slot//+/ }; do pid_of[$i]=$!; done
   done
-  wait "${pids[@]}"
 done
+wait
 
 total_p=0; total_f=0; rc=0; rows=(); cpu_all=$warm_cpu
 rows+=("$(printf '%d\t%d\t%s' "$warm" "$warm_cpu" "0 truth decks side by side (cache only)")")

@@ -167,3 +167,47 @@ def test_same_deck_from_two_processes_runs_once(tmp_path):
     assert sum("run by another worker meanwhile" in e for _, e in got) == 1, got
     starts = (tmp_path / "ngspice_runs.txt").read_text().splitlines()
     assert len(starts) == 1, starts
+
+
+RUN_TRUTH = """
+import json, sys
+from recapo.sim import runner
+from recapo.cell import truth
+from recapo.cell.model import cell
+d = truth.truth_deck(cell("sky130_fd_sc_hd__nand2_1"), "tt_025C_1v80")
+r = runner.run(d)
+print(json.dumps({"hash": d.hash, "meas": r["meas"], "data": {k: v.tolist() for k, v in r["data"].items()}}))
+"""
+
+
+def test_allocator_leaves_the_results_unchanged(tmp_path):
+    """nand2_1's truth deck (the kit's models loaded) run with the system malloc and with jemalloc,
+    each in a fresh work folder: the same deck hash and the same values, bit for bit."""
+    import json, subprocess, sys
+    out = {}
+    for m in ("system", "jemalloc"):
+        env = dict(os.environ, RECAPO_WORK=str(tmp_path / m), RECAPO_SLOTS=str(tmp_path / "slots"),
+                   RECAPO_MALLOC=m)
+        env.pop("RECAPO_RUNS_LOG", None)
+        p = subprocess.run([sys.executable, "-c", RUN_TRUTH], env=env, capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr[-2000:]
+        out[m] = json.loads(p.stdout)
+        assert len((tmp_path / m / "ngspice_runs.txt").read_text().splitlines()) == 1   # really ran
+    assert out["system"]["meas"] and out["system"] == out["jemalloc"]
+
+
+def test_allocator_choice(monkeypatch):
+    monkeypatch.setenv("RECAPO_MALLOC", "system")
+    assert runner.allocator() is None and "libjemalloc" not in runner.ngspice_env().get("LD_PRELOAD", "")
+    monkeypatch.setenv("RECAPO_MALLOC", "jemalloc")
+    lib = runner.allocator()
+    assert lib in runner.JEMALLOC and runner.ngspice_env()["LD_PRELOAD"].startswith(lib)
+    monkeypatch.setenv("LD_PRELOAD", "/x/other.so")
+    assert runner.ngspice_env()["LD_PRELOAD"] == f"{lib} /x/other.so"      # kept, not replaced
+    monkeypatch.setenv("RECAPO_MALLOC", "tcmalloc")
+    with pytest.raises(ValueError, match="RECAPO_MALLOC"):
+        runner.allocator()
+    monkeypatch.setenv("RECAPO_MALLOC", "jemalloc")
+    monkeypatch.setattr(runner, "JEMALLOC", ("/nonexistent/libjemalloc.so.2",))
+    with pytest.raises(RuntimeError, match="libjemalloc2"):
+        runner.allocator()

@@ -259,6 +259,40 @@ def check_result(deck: Deck, log: str, run: Path) -> dict:
     return {"meas": {k: v for k, v in meas.items() if k in {n.lower() for n in deck.meas}}, "data": data}
 
 
+# jemalloc for ngspice: glibc's malloc is 40 % of the CPU of reading the kit's model library (perf,
+# a deck that only loads sky130.lib.spice tt: _int_malloc 22 %, malloc_consolidate 7.5 %), which
+# is most of a short deck's time. Measured (bench/ci_time.sh's clone, docs/CI.md): that read 6.1 s
+# of CPU with glibc, 3.0 s with jemalloc; an NLDM table deck about 8 % less. The allocator is not
+# part of the deck's identity: the results are the same bits (45 decks of every template family
+# rerun with it: every .meas line and data file byte-equal; tests/test_runner.py checks a deck).
+JEMALLOC = ("/usr/lib/x86_64-linux-gnu/libjemalloc.so.2", "/usr/lib64/libjemalloc.so.2",
+            "/usr/lib/libjemalloc.so.2")
+
+
+def allocator() -> str | None:
+    """The jemalloc library ngspice runs with, or None for the system's malloc: RECAPO_MALLOC=system
+    asks for the latter, =jemalloc insists on the former (an error if it is not installed);
+    unset, jemalloc where installed (.ci/run installs it)."""
+    want = os.environ.get("RECAPO_MALLOC", "")
+    if want not in ("", "system", "jemalloc"):
+        raise ValueError(f"RECAPO_MALLOC={want!r}: give system or jemalloc")
+    if want == "system":
+        return None
+    found = next((p for p in JEMALLOC if os.path.isfile(p)), None)
+    if want == "jemalloc" and found is None:
+        raise RuntimeError(f"RECAPO_MALLOC=jemalloc but none of {', '.join(JEMALLOC)} exists "
+                           "(apt-get install libjemalloc2)")
+    return found
+
+
+def ngspice_env() -> dict:
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_ASCIIRAWFILE="1")
+    lib = allocator()
+    if lib:
+        env["LD_PRELOAD"] = " ".join(x for x in (lib, os.environ.get("LD_PRELOAD", "")) if x)
+    return env
+
+
 def _run_one(deck: Deck) -> dict:
     run = run_dir(deck)
     if run.exists():
@@ -266,7 +300,7 @@ def _run_one(deck: Deck) -> dict:
     run.mkdir(parents=True)
     (run / "deck.sp").write_text(deck.text)
     (run / ".spiceinit").write_text(SPICEINIT)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_ASCIIRAWFILE="1")
+    env = ngspice_env()
     with slot():
         _count_run(deck)
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
