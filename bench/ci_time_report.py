@@ -87,6 +87,7 @@ def main() -> int:
     ap.add_argument("--rc", type=int, required=True)
     ap.add_argument("--cpus", required=True)
     ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--note", default="", help="a remark on the run, printed under the heading")
     a = ap.parse_args()
     repo, work = a.clone, a.clone / "work"
     out_text = (a.clone.parent / "make_test.out").read_text()
@@ -111,7 +112,7 @@ def main() -> int:
          f"`bench/ci_time.sh` (a fresh clone, cold cache, empty HOME, timing shims on PATH): `.ci/run` exit {a.rc}, {verdict}, "
          f"{a.wall} s wall. Seconds; CPU is user + system of the stage's pytest and every tool it "
          "waited for; Python = CPU less the tools' CPU.",
-         "",
+         ""] + ([a.note, ""] if a.note else []) + [
          "## Stages",
          "",
          "| stage | wall s | CPU s | ngspice calls | ngspice CPU s | yosys/sta/magic/netgen CPU s | Python CPU s |",

@@ -29,7 +29,8 @@ the latch dlxtp_1, the scan flop sdfxtp_1, and dfxtp_1 (Yosys' dfflibmap needs a
 docs/SEQUENTIAL.md (their arcs, starts, criteria for three_state_enable/disable, setup, hold and
 min_pulse_width).
 
-Needs on PATH: ngspice 45, sta (OpenSTA), yosys, magic, netgen; Python 3.11.
+Needs on PATH: ngspice 45, sta (OpenSTA), yosys, magic, netgen; Python 3.11; libjemalloc2 (ngspice
+runs with it where installed, the same results in less CPU: docs/CI.md; `.ci/run` installs it).
 `RECAPO_JOBS` sets the number of parallel ngspice decks (default: all cores; each deck runs one
 thread in its own folder under `work/run/`). Results are cached by deck hash in `work/cache/`,
 so a second `make` runs no ngspice. `make <stage>` builds one stage on the default set (device,
@@ -79,7 +80,10 @@ written library has the cells) and OpenSTA (with `sta/<corner>.sdc`; setup, hold
 min_pulse_width checks and an SDF round trip with `sta/seq_<corner>.sdc`). Every committed sample
 passes the QA rules that need no bulk results. Every accuracy gate fails CI when the written library
 misses it. The planted bugs are patches in `tests/cases/*.patch` that the tests apply to copies.
-`tests/stages.sh` prints the time of each part.
+`tests/stages.sh` prints each stage's wall and CPU time beside its budget (`tests/budget.tsv`, 8
+and 2 cores; over budget is marked, not failed). How the stages share one pool of ngspice slots,
+run a deck once, build the CI sample once, and what the runs measured: docs/CI.md
+(`bench/ci_time.sh` measures a run per stage, tool and test).
 
 ## Layout
 - `decks/` SPICE deck templates, one per measurement (`${name}` placeholders); `decks/parts/`
