@@ -102,7 +102,8 @@ done
 # assertion; a stage without a budget, or no budget file, fails).
 # the cores this run may use (taskset); not nproc, which reads OMP_NUM_THREADS (the Makefile sets 1)
 ncores=$($PY -c 'import os; print(len(os.sched_getaffinity(0)))')
-echo "==== stage times, wall and CPU (groups side by side: ${groups[*]}; $ncores cores)"
+shown=(); for n in "${!groups[@]}"; do shown+=("[${groups[$n]}${after[$n]:+ after ${after[$n]}}]"); done
+echo "==== stage times, wall and CPU (groups side by side: ${shown[*]}; $ncores cores)"
 { printf '%s\n' "${rows[@]}"; printf '%d\t%d\t%s\n' $(( $(date +%s) - T0 )) "$cpu_all" total; } \
   | $PY tests/budget.py "$ncores" || rc=1
 echo "${total_p} passed, ${total_f} failed"
