@@ -55,19 +55,27 @@ At the end, the script prints each stage's wall and CPU seconds beside its budge
 
 ## Measured (clean clones, empty HOME)
 
-| run | commit | cores | `make test` total s | CPU s | report |
-|---|---|---|---:|---:|---|
-| before, plain .ci/run | b88e045 | 0,1 | 2706 | - | stage times below |
-| before, bench | cd80db6 (b88e045 + bench) | 2-7 | 1276 | 6213 | reports/ci_time__before_cpus2-7.md |
-| intermediate, bench | 07c65a9 | 2,3 | 2576 | 4965 | reports/ci_time__try1_2core.md |
-| bench | 1e69802 | all 8 | 1038 | 5419 | reports/ci_time__8core.md |
-| bench | e927ade | 0,1 | see reports/ci_time__2core.md | | reports/ci_time__2core.md |
+| run | commit | cores | `.ci/run` wall s | `make test` total s | CPU s | report |
+|---|---|---|---:|---:|---:|---|
+| before, plain .ci/run | b88e045 | 0,1 | - | 2706 | - | stage times below |
+| before, bench | cd80db6 (b88e045 + bench) | 2-7 | 1321 | 1276 | 6213 | reports/ci_time__before_cpus2-7.md |
+| intermediate, bench | 07c65a9 | 2,3 | - | 2576 | 4965 | reports/ci_time__try1_2core.md |
+| intermediate, bench | 1e69802 | all 8 | 1087 | 1038 | 5419 | reports/ci_time__try2_8core.md |
+| after, bench | e927ade | 0,1 | 2379 | 2325 | 4561 | reports/ci_time__2core.md |
+| after, bench | f34f4d6 | all 8 | 818 | 776 | 4147 | reports/ci_time__8core.md |
 
 Before (b88e045), stage times (wall s) on 2 cores: warm-up 78, runner 2, cell model 95, device 196,
 ratio 206, pin charge 1428, NLDM 834, CI sample 1506, Liberty 565, verification 916, paths 56.
 That is 2706 s in all, 950 passed. On 8 cores the same tree took 1312 s (stop 20's closing note:
 warm-up 48, runner 2, cell 46, device 100, ratio 138, pin charge 698, NLDM 277, CI sample 670,
 Liberty 266, verification 428, paths 33).
+
+After, stage times (wall s; 2 cores at e927ade, 8 cores at f34f4d6, the same code but for the
+stage table's heading and two 2-core budget figures): warm-up 62 / 23, runner 26 / 14, cell model
+71 / 22, device 182 / 63, ratio 131 / 66, pin charge 1529 / 406, NLDM 1170 / 337, CI sample 1244 /
+424, Liberty 790 / 194, verification 837 / 263, paths 371 / 38. On 2 cores the stages of a group
+share the two cores, so a stage's wall includes its waits for slots; the CPU seconds say what each
+costs. Both runs had the timing shims on PATH.
 
 `bench/ci_time.sh [--cpus 0,1] [--label NAME]` runs `.ci/run` in a fresh clone with timing shims
 for every ngspice/Yosys/OpenSTA/Magic/Netgen call and pytest's durations, and writes

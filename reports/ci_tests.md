@@ -1,6 +1,6 @@
-# Tests CI runs: b88e04544e88 (before) and 6bfb975c2ac2 (after)
+# Tests CI runs: b88e04544e88 (before) and f34f4d6dc333 (after)
 
-`bench/ci_tests.py b88e045 HEAD`: pytest's collection at each commit. 950 tests before, 965 after; 0 removed, 15 added.
+`bench/ci_tests.py b88e045 HEAD`: pytest's collection at each commit. 950 tests before, 967 after; 0 removed, 17 added.
 
 | file | before | after |
 |---|---:|---:|
@@ -20,7 +20,7 @@
 | tests/test_predict.py | 24 | 24 |
 | tests/test_qa.py | 33 | 33 |
 | tests/test_ratio.py | 28 | 28 |
-| tests/test_runner.py | 7 | 14 |
+| tests/test_runner.py | 7 | 16 |
 | tests/test_seq_liberty.py | 23 | 23 |
 | tests/test_seq_signoff.py | 72 | 72 |
 | tests/test_shipped_tables.py | 114 | 114 |
@@ -44,6 +44,8 @@ none
 - `tests/test_ci_budget.py::test_garbled_budget_is_an_error[stage-twice]`
 - `tests/test_ci_budget.py::test_garbled_budget_is_an_error[two-fields]`
 - `tests/test_ci_budget.py::test_missing_budget_or_stage_fails`
+- `tests/test_runner.py::test_allocator_choice`
+- `tests/test_runner.py::test_allocator_leaves_the_results_unchanged`
 - `tests/test_runner.py::test_bad_jobs_count_is_an_error[-2]`
 - `tests/test_runner.py::test_bad_jobs_count_is_an_error[0]`
 - `tests/test_runner.py::test_bad_jobs_count_is_an_error[1.5]`
