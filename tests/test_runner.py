@@ -82,6 +82,37 @@ def test_malformed_corner_is_an_error():
     assert (c.process, c.temp, c.vdd) == ("ff", -40.0, 1.95)
 
 
+def test_corner_supply_is_checked_against_the_kit():
+    """0 V and a supply above the kit's highest characterised one (1.95 V, read from its shipped
+    sky130_fd_sc_hd Liberty names) are errors naming the corner; just inside passes."""
+    from recapo.kit import supply_max_V
+    vmax, where = supply_max_V()
+    assert vmax == 1.95 and where.startswith("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__") and "1v95" in where
+    for bad, why in (("tt_025C_0v00", "0 V"), ("tt_025C_1v96", "above 1.95 V"), ("tt_025C_9v99", "above 1.95 V"),
+                     ("ss_n40C_2v00", "above 1.95 V")):
+        with pytest.raises(KitError, match=why) as e:
+            corner(bad)
+        assert bad in str(e.value)
+    assert corner("tt_025C_1v95").vdd == 1.95 and corner("tt_025C_0v01").vdd == 0.01
+
+
+def test_corner_supply_limit_needs_the_kit_liberty(tmp_path, monkeypatch):
+    """A kit without sky130_fd_sc_hd Liberty files cannot say its highest supply: an error, not a
+    default."""
+    from recapo import kit as K
+    root = tmp_path / "sky130A"
+    (root / "libs.tech" / "combined").mkdir(parents=True)
+    (root / "libs.tech" / "combined" / "sky130.lib.spice").write_text("* empty\n")
+    (root / "libs.ref" / "sky130_fd_sc_hd" / "lib").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    K.supply_max_V.cache_clear()
+    try:
+        with pytest.raises(KitError, match="no sky130_fd_sc_hd Liberty"):
+            K.supply_max_V()
+    finally:
+        K.supply_max_V.cache_clear()
+
+
 HOLD = """
 import os, sys, threading, time
 from recapo.sim import runner

@@ -80,14 +80,46 @@ class Corner:
     vdd: float        # V
 
 
+@functools.lru_cache(maxsize=None)
+def supply_max_V(kit_name: str | None = None) -> tuple[float, str]:
+    """The highest supply at which the kit characterises its 1.8 V cells: the largest Vdd in the
+    names of its shipped sky130_fd_sc_hd Liberty files (libs.ref/sky130_fd_sc_hd/lib/
+    sky130_fd_sc_hd__<corner>.lib; on this machine 1.95 V, ff_n40C_1v95 and ff_100C_1v95), and
+    the file it came from. The kit's circuit checker states 1.8 V for their Vgs and Vds
+    (libs.tech/openlane/cvc/models), so 1.95 V is the nominal plus the kit's own fast-corner
+    margin, not a rating of its own."""
+    k = kit(kit_name)
+    best = None
+    for p in sorted((k.sc_hd / "lib").glob("sky130_fd_sc_hd__*.lib")):
+        m = re.search(r"_(\d+)v(\d+)(?:_|\.lib$)", p.name)
+        if m:
+            v = float(f"{m.group(1)}.{m.group(2)}")
+            if best is None or v > best[0]:
+                best = (v, str(p.relative_to(k.root)))
+    if best is None:
+        raise KitError(f"kit {k.name!r}: no sky130_fd_sc_hd Liberty under {k.sc_hd / 'lib'} to read the "
+                       "highest supply from")
+    return best
+
+
 def corner(name: str) -> Corner:
-    """tt_025C_1v80 -> tt, 25 C, 1.80 V; ff_n40C_1v95 -> ff, -40 C, 1.95 V."""
+    """tt_025C_1v80 -> tt, 25 C, 1.80 V; ff_n40C_1v95 -> ff, -40 C, 1.95 V.
+
+    A supply of 0 V, or above the highest the kit characterises its 1.8 V cells at
+    (supply_max_V), is an error naming the corner. (The kit on this machine states no temperature
+    range for its models, so the temperature is not checked: UNMET.md.)"""
     m = _CORNER_RE.match(name)
     if not m:
         raise KitError(f"malformed corner name {name!r} (expected e.g. tt_025C_1v80)")
     proc, neg, t, vi, vf = m.groups()
     temp = -float(t) if neg else float(t)
     vdd = float(f"{vi}.{vf}")
+    if vdd <= 0:
+        raise KitError(f"corner {name!r}: a supply of {vdd:g} V (nothing switches; give e.g. tt_025C_0v20)")
+    vmax, where = supply_max_V()
+    if vdd > vmax:
+        raise KitError(f"corner {name!r}: supply {vdd:g} V is above {vmax:g} V, the highest the kit "
+                       f"characterises its 1.8 V cells at ({where})")
     return Corner(name, proc, temp, vdd)
 
 

@@ -21,6 +21,7 @@ Figures that are not accuracy gates; a stage or test whose figure misses finds i
 | signoff.seq_map.ff_n40C_1v95 | Yosys maps tests/cases/seq_top.v with tribuf, dfflibmap and abc -liberty samples/recapo_hd__ff_n40C_1v95.lib (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left); OpenSTA's flop and latch setup, hold and min_pulse_width checks and the SDF round trip run on the mapped design | cannot run: the written library leaves out dfxtp_1, dlxtp_1 and ebufn_4 (left_out.dfxtp_1.ff_n40C_1v95, left_out.dlxtp_1.ff_n40C_1v95, left_out.ebufn_4.ff_n40C_1v95: they miss accuracy gates), so dfflibmap has no flop or latch and iopadmap no tri-state cell to map to. The same checks run on a library that holds every cell (work/lib/candidate__ff_n40C_1v95.lib, else the committed sample of d6931038cf19) and pass there (tests/test_seq_signoff.py::test_seq_signoff_full_library) | 14 |
 | signoff.seq_map.tt_025C_0v20 | Yosys maps tests/cases/seq_top.v with tribuf, dfflibmap and abc -liberty samples/recapo_hd__tt_025C_0v20.lib (dfxtp_1, dlxtp_1 and ebufn_4 used, no `$` cell left); OpenSTA's flop and latch setup, hold and min_pulse_width checks and the SDF round trip run on the mapped design | cannot run: none of the cells works at 0.2 V, tt 25 C: ebufn_4, dlxtp_1 and dfxtp_1 are dont_use with pin caps only (truth runs: ebufn_4 driven Z at 8.3 % / 70.0 % of Vdd [91907970fca6]; dlxtp_1 Q at 30.1 % [1c4bb6b44e87]; dfxtp_1 Q at 50.2 % after the first clock [dd81f74c4f3a]), nand2_1 is dont_use and inv_1 is left out (signoff.yosys_map.tt_025C_0v20). The candidate library has them dont_use too, and Yosys cannot map there either (tests/test_seq_signoff.py::test_seq_signoff_full_library) | 14 |
 | signoff.timed_path.tt_025C_0v20 | OpenSTA with samples/recapo_hd__tt_025C_0v20.lib, the SDC and SPEF wires against ngspice on a chain of >= 6 stages (recapo.liberty.path_timing) | cannot run: no chain of tests/cases/chain_*.v has all its cells usable in the written 0.2 V library (every cell dont_use or left out, as signoff.yosys_map.tt_025C_0v20) | 14 |
+| kit.corner_temperature | a corner whose temperature lies outside the models' range is an error naming the corner (issue 16, 'Corner names are checked against the kit') | not checked: the kit on this machine states no temperature range for its models (read: libs.tech/ngspice, libs.tech/openlane/cvc/models, libs.ref/sky130_fd_pr); its shipped sky130_fd_sc_hd corners span -40 to 100 C, narrower than the mission's 125 C, so they cannot serve as the range. The supply is checked (recapo.kit.corner: 0 V, and above 1.95 V read from the kit's shipped sky130_fd_sc_hd Liberty names) | 16 |
 | code.defaults_on_measured_values | no `.get(key, default)` or `or {}` stands in for a measured value or a report section: a missing one fails naming what is missing (issue 14, checks that cannot run) | done in report.py, ratio/, device/, cell/truth.py, pincap/ (pin_charge_seq, extract), liberty/ (nldm, drive, seq_table, constraint, verify, shipped); still found (read, not yet changed): shipped_tables.py sidecar_decks (a missing sidecar record skips the index check), writer.py load_pincap / pin_caps (pc.get("pins", {}), d.get(edge, {}), pc.get("deck"), pc.get("load_F")), path_timing.py worst_state_check (a missing NLDM result shortens the survey), seq_signoff.py (instances.get(cell, []) lets a check pass with no instance), qa.py (pc["pins"].get(pin)) | 14 |
 
 ## Left out of the written library
