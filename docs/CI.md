@@ -90,3 +90,20 @@ still 3 s of CPU per deck with jemalloc, over about 400 decks. A deck that loade
 it uses would read faster, but the deck text would change. That changes every deck hash and every
 committed report and sample that cites one, so it needs a full regeneration (`make` on the
 default set). It was not done here.
+
+## Build throughput (issue 16: measure before scaling)
+`bench/build_time.sh --corners "<corners>" [--cells "..."]` builds `make -j<cores> candidates` in
+a fresh clone, with the same shims plus each call's start time. It writes
+`reports/build_time__<label>.md`: wall, CPU, cores busy (CPU / (wall x cores)), ngspice starts and
+CPU per cell and corner, how many tools ran at once, and the longest decks.
+
+Run at tt_025C_0v40 on 8 cores (commit 3f66a11):
+- **All eleven cells:** stopped in the pin-charge stage. ebufn_4's drive ladder fails its own
+  check: deck seq_ladder [4324a3510fca], three_state_enable TE_B->Z with A=0, input fall, load
+  point 12, Z = 0.3245 V at the edge, not within 5 % of the 0.4 V supply. One cell's failure stops
+  the corner; the ladder build has to turn it into a left-out cell.
+- **Without ebufn_4** (reports/build_time__tt_025C_0v40_no_ebufn_4.md): 1405 s of wall and 8726 s
+  of CPU, 77.7 % of the cores busy (goal 90 %). sdfxtp_1's 25 constraint bisections take 5473 s of
+  CPU (63 %), 300-400 s each. The cores are idle in the first quarter (mean 3.9 tools at once: the
+  truth, speed and pin-charge stages run cell by cell before the tables start) and in the last
+  (4.8: the tail of sdfxtp_1's bisections).
