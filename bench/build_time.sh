@@ -28,22 +28,15 @@ while [ $# -gt 0 ]; do
   esac
 done
 [ -n "$corners" ] || { echo "give --corners" >&2; exit 2; }
-[ -x /usr/bin/time ] || { echo "bench needs GNU time at /usr/bin/time (apt-get install time)" >&2; exit 2; }
 unset RECAPO_JOBS
 label=${label:-${corners// /_}}
 clone=$(mktemp -d /tmp/recapo_build.XXXXXX)
 git clone -q "$here" "$clone/recapo" || exit 2
-shims=$clone/shims; mkdir -p "$shims"
-log=$clone/tools.tsv; : > "$log"
-for t in ngspice yosys sta magic netgen; do
-  real=$(command -v "$t") || { echo "bench: $t not on PATH" >&2; exit 2; }
-  # one line per call: tool, wall, user, sys, start (epoch s), working folder
-  cat > "$shims/$t" <<EOF
-#!/bin/sh
-exec /usr/bin/time -a -o "$log" -f "$t\t%e\t%U\t%S\t\$(date +%s.%N)\t\$PWD" "$real" "\$@"
-EOF
-  chmod +x "$shims/$t"
-done
+shims=$clone/shims
+log=$clone/tools.tsv
+# one line per call: tool, wall, user, sys, start (epoch s), working folder
+. "$here/bench/shims.sh"
+make_shims "$shims" "$log" '$(date +%s.%N)\t$PWD' || exit 2
 pin=(); [ -n "$cpus" ] && pin=(taskset -c "$cpus")
 ncores=$("${pin[@]}" env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 args=(RECAPO_CORNERS="$corners"); [ -n "$cells" ] && args+=(RECAPO_CELLS="$cells")

@@ -28,23 +28,16 @@ while [ $# -gt 0 ]; do
     *) echo "usage: $0 [--cpus LIST] [--label NAME] [--keep]" >&2; exit 2 ;;
   esac
 done
-[ -x /usr/bin/time ] || { echo "bench needs GNU time at /usr/bin/time (apt-get install time)" >&2; exit 2; }
 unset RECAPO_JOBS
 label=${label:-$( [ -n "$cpus" ] && echo "cpus${cpus//,/_}" || echo "$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)core" )}
 clone=$(mktemp -d /tmp/recapo_bench.XXXXXX)
 git clone -q "$here" "$clone/recapo" || exit 2
 ln -sfn "$(cd "$here/.." && pwd)/shared" "$clone/shared"
-shims=$clone/shims; mkdir -p "$shims"
-log=$clone/tools.tsv; : > "$log"
-for t in ngspice yosys sta magic netgen; do
-  real=$(command -v "$t") || { echo "bench: $t not on PATH" >&2; exit 2; }
-  # one line per call: tool, wall, user, sys, stage (its runs log), test, working folder
-  cat > "$shims/$t" <<EOF
-#!/bin/sh
-exec /usr/bin/time -a -o "$log" -f "$t\t%e\t%U\t%S\t\${RECAPO_RUNS_LOG##*/}\t\${PYTEST_CURRENT_TEST:-}\t\$PWD" "$real" "\$@"
-EOF
-  chmod +x "$shims/$t"
-done
+shims=$clone/shims
+log=$clone/tools.tsv
+# one line per call: tool, wall, user, sys, stage (its runs log), test, working folder
+. "$here/bench/shims.sh"
+make_shims "$shims" "$log" '${RECAPO_RUNS_LOG##*/}\t${PYTEST_CURRENT_TEST:-}\t$PWD' || exit 2
 home=$clone/home; mkdir -p "$home"
 pin=(); [ -n "$cpus" ] && pin=(taskset -c "$cpus")
 t0=$(date +%s)
