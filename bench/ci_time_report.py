@@ -11,6 +11,7 @@ from __future__ import annotations
 import argparse
 import re
 import subprocess
+import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -60,12 +61,12 @@ def deck_names(work: Path) -> dict[str, str]:
 
 
 def stage_names(repo: Path) -> dict[str, str]:
-    """ngspice_runs.<i>.txt -> the stage's name, from the stages array of tests/stages.sh."""
-    text = (repo / "tests" / "stages.sh").read_text()
-    body = text[text.index("stages=(") + 8: text.index("\n)", text.index("stages=("))]
-    names = re.findall(r'^\s*"([^:"]+):', body, re.M)
-    out = {f"ngspice_runs.{i}.txt": n for i, n in enumerate(names)}
-    out["ngspice_runs.warm.txt"] = "0 truth decks side by side (cache only)"
+    """ngspice_runs.<i>.txt -> the stage's name, from the stages array of tests/stages.sh (read by
+    tests/budget.py, which prints the stage table)."""
+    sys.path.insert(0, str(repo / "tests"))
+    import budget
+    out = {f"ngspice_runs.{i}.txt": n for i, n in enumerate(budget.stage_names(repo / "tests" / "stages.sh"))}
+    out["ngspice_runs.warm.txt"] = budget.WARM
     return out
 
 

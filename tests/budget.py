@@ -7,10 +7,21 @@ or a stage it does not name, is an error (exit 1): the budget of every stage is 
 Fewer than 8 cores read the 2-core column."""
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
 BUDGET = Path(__file__).with_name("budget.tsv")
+STAGES = Path(__file__).with_name("stages.sh")
+WARM = "0 truth decks side by side (cache only)"    # the name tests/stages.sh prints for its warm-up
+
+
+def stage_names(stages_sh: Path = STAGES) -> list[str]:
+    """The stage names of tests/stages.sh's stages array, in order (stage i writes
+    work/ngspice_runs.<i>.txt); the warm-up and the total are not in it."""
+    text = stages_sh.read_text()
+    start = text.index("stages=(")
+    return re.findall(r'^\s*"([^:"]+):', text[start + 8: text.index("\n)", start)], re.M)
 
 
 class BudgetError(ValueError):

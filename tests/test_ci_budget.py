@@ -1,6 +1,5 @@
 """The CI time budget (tests/budget.tsv, printed by tests/budget.py): every stage of tests/stages.sh
 has one on 8 and on 2 cores, within issue 15's targets; over budget is marked, not failed."""
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,14 +9,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent))
 import budget as B  # noqa: E402
 
-STAGES = Path(__file__).with_name("stages.sh")
 TARGET_8, TARGET_2 = 20 * 60, 45 * 60      # s: room under CI's 30 and 60 minutes (issue 15)
 
 
 def stage_names() -> list[str]:
-    text = STAGES.read_text()
-    body = text[text.index("stages=(") + 8: text.index("\n)", text.index("stages=("))]
-    return ["0 truth decks side by side (cache only)"] + re.findall(r'^\s*"([^:"]+):', body, re.M) + ["total"]
+    return [B.WARM] + B.stage_names() + ["total"]
 
 
 def test_every_stage_has_a_budget_within_the_targets():
